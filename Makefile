@@ -1,0 +1,36 @@
+# jorum-spark channel
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/channel.toml
+CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
+export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all main setup test unit signoff clean
+
+all: main
+
+# Run the whole channel at typical, print its hits and plot its waveforms
+main: setup
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt || status=$$?; \
+	cat $(CHAIN_RUN)/post.log || status=1; \
+	$(PYTHON) -m jorum_spark.plot $(CHAIN_RUN)/chain_plot.txt build/chain_tt.png || status=1; \
+	exit $$status
+
+# Run what CI runs
+test: setup unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

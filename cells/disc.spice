@@ -1,0 +1,120 @@
+* Dynamically biased discriminator
+.subckt disc inp inn hit ib1 ib2 blank en vdd vss
+
+* Bias diodes
+XMb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 70 nA diode, the unit of both tails
+XMb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 70 nA diode
+
+* Tail of the first pair, IB1 = 350 nA
+* Tails are repeated units because w scaling of the pfet drifts with its narrow-width threshold shift.
+XMt1a t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt1b t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt1c t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt1d t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt1e t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+
+* Tail of the main pair, IB2 = 350 nA
+XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2b t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2c t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2d t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2e t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+
+* First pair
+* Both pairs are low-Vt with their bulks on their tails. With the standard pfet (|Vth| near 1.05 V
+* at slow_cold) the tails run out of headroom at vdd = 1.7 V and small hits are lost.
+XM11 n13 inn t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4 in weak inversion, 4 um2 so the boost onset stays past the crossing under mismatch
+XM12 n14 inp t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M11
+
+* Ratio the arms
+* M15 sinks three times the M12 arm out of n13, so M13 carries only the excess of M11 over that and
+* the boost starts some 30 mV after inp crosses inn. Keep the onset past the crossing, by more than the
+* first pair's offset: the boost steps the main tail up, M1's gate capacitance couples that step
+* into the high-impedance CSA output, and an onset below inn makes the pair regenerate on charges
+* well under the threshold. At 1.5 times 8 of 30 mismatch samples still did so at fast_hot, and at
+* twice with a 2 um2 first pair, one.
+XM14a n14 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ M12 arm diode, four units
+XM14b n14 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM14c n14 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM14d n14 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15a n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twelve units against four
+XM15b n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15c n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15d n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15e n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15f n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15g n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15h n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15i n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15j n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15k n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XM15l n13 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+
+* K mirror into the main tail, K = 4 x 5 = 20
+XM13 n13 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate, n13 must charge from zero at the onset
+XM8a n9 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ x4 copy of M13
+XM8b n9 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM8c n9 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM8d n9 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM9 n9 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum diode, runs at 4x the arm current to keep n9 fast
+XM10a t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ x5 copy of M9
+XM10b t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM10c t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM10d t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+XM10e t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
+
+* Main pair and mirror load
+XM1 n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 6 mV offset sigma, the low-Vt pfet matches worse than the standard one
+XM2 o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M1
+XM3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um2 because load mismatch adds to the offset
+XM4 o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M3, narrow to keep o1 light
+
+* Hold o1 up while hit is high
+* The boost turning off at the end of a hit kicks the CSA output down, and its recovery could
+* cross the threshold again. About 35 nA into o1 while hit is high gives the main stage some 8 mV
+* of hysteresis, so a pulse fires once. 70 nA held hit high in a fast_hot mismatch sample.
+XMh1 nhys ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the ib2 diode at twice its length, about 35 nA
+XMhs o1 hit_n nhys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on only while hit is high
+Cwnhys nhys vss 0.5f $ wire estimate
+
+* Second stage
+XM5 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on o1, l=0.5 trips 0.15 V lower than l=0.15
+XM6 o2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 35 nA pull-up so M5 trips early, draws only while M5 is on
+
+* Input inverters
+XPf fire o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 cuts off-leakage about tenfold at fast_hot
+XNf fire o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XPbl blank_n blank vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XNbl blank_n blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XPen en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XNen en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* Gate fire with blank and en
+XPg1 hit_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XPg2 hit_n blank_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XPg3 hit_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XNg1 hit_n fire g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
+XNg2 g1 blank_n g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
+XNg3 g2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
+
+* Output driver
+XPo hit hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sub-ns edges into one cell input, l=0.35 because l=0.15 leaks 18 nA at fast_hot
+XNo hit hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sub-ns edges into one cell input
+
+* Power-down clamps
+XMc1 n13 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the K mirror off
+XMc2 n9 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M10 off
+XMc3 n3 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the load gate low
+XMc4 o1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M5 off
+XMc5 o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds o2 high while M6 is off
+XMc6 n14 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the ratio mirror low
+
+* Internal wiring
+Cwt1 t1 vss 1f $ wire estimate
+Cwt2 t2 vss 1f $ wire estimate
+Cwn13 n13 vss 0.5f $ wire estimate
+Cwn14 n14 vss 0.5f $ wire estimate
+Cwn9 n9 vss 0.5f $ wire estimate
+Cwo1 o1 vss 0.5f $ wire estimate
+Cwo2 o2 vss 0.5f $ wire estimate
+.ends disc

@@ -1,0 +1,1 @@
+"""Measurement code of the jorum-spark channel benches."""

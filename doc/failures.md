@@ -1,0 +1,122 @@
+# Design failures
+
+Each entry is a failure met while designing the channel, with its cause and the fix. Figures
+are from the schematic at the typical corner unless the entry names another.
+
+## Channel
+
+**The discriminator fired on 1000 e- in the channel.** In the channel the CSA charge gain read
+63 uV/e-, against 26.7 uV/e- with a 25 fF load in place of the discriminator. The boost of the
+first pair started about 50 mV below inn, only 5 mV above the baseline. The boost steps the main
+tail up, M1's gate capacitance couples that step into the high-impedance CSA output, and the pair
+regenerated on charges well under the threshold. The block bench drove inp from an ideal source,
+so it could not show this. Fix: the M12 arm is mirrored three times into the M11 node, which puts
+the boost onset about 30 mV past the crossing, and the first pair is 4 um2 per device. With a
+ratio of 1.5, 8 of 30 mismatch samples at fast_hot still regenerated (apparent gains of 64 to
+243 uV/e-), and with a ratio of 2 and a 2 um2 pair, one did.
+
+**One pulse gave two hits at fast_hot.** At the end of a hit the boost turns off, the tail steps
+down, the CSA output is kicked down, and its recovery crossed the threshold again (a 20 ke- pulse
+gave hits of 643 ns and 139 ns). Fix: about 35 nA into o1 while hit is high, some 8 mV of
+hysteresis. With 140 nA hits stuck high in the chain, and with 70 nA one fast_hot mismatch sample
+held hit high 40 mV under its threshold.
+
+**A clipped 20 ke- pulse moved the baseline by 20 mV for several microseconds.** The servo's
+transconductor ran its slow mode on 20 nA, and a clipped pulse drives its pair fully to one side,
+so the 1.27 pF filter slewed by I t/C. The 3000 e- injection 2 us later was missed. Fix: the slow
+tail is 4 nA (one unit against a five-unit diode), and fast mode adds 16 units.
+
+**vthr took about 8 us to settle after power-down.** The bias block parks ilsb at vss, and 40 nA
+alone charges the 16 unit gates of the trim DAC slowly. Fix: a 300 fF capacitor precharged to vdd
+in power-down is shared onto the gate line at enable.
+
+**The servo had not settled at 0 nA leakage when blank ended.** At 0 nA the compensation source
+runs at 2 nA and its low gm makes the servo's fast-mode loop slow. Fix: fast mode now lasts
+about 6.4 us and blank about 8.4 us at tt (bias ramp capacitors of 106 fF and 144 fF).
+
+**The first enable after the operating point was slow.** With the operating point taken in
+power-down, the servo's held filter starts from an undefined level, and the baseline took about
+12 us to come back. The benches now start running from the operating point and then power down,
+which is the case the wake-up limit describes. A cold start after power-up is slower, and no row
+covers it.
+
+**Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
+source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
+
+## CSA
+
+**The load mirror gave 2.8 uA instead of 5 uA.** W=5 outputs against a W=1 diode fell in
+different narrow-width model bins. Fix: nf fingers of exactly the diode's W and L.
+
+**The cascode was in triode at the 0.55 V baseline.** The booster's Vgs of 0.48 V left only 70 mV
+across the cascode. Fix: a low-Vt booster device, which holds n1 at 0.34 to 0.39 V.
+
+**The gain was 21 uV/e- with a 138 ns peaking time.** W=4 reset-pair and servo-pair gates added
+about 50 fF to out. Fix: small pairs (W=0.6, L=1).
+
+**The output crept after the rise, and the loop gain was low.** The plain pmos load limited the
+open-loop gain to a few hundred, against a Ctot/Cf of 57. Fix: a low-Vt pmos cascode on the load,
+biased from ibn.
+
+**The booster loop had 41.5 degrees of margin.** A large booster gate loaded n1. Fix: the booster
+device is 3/0.5.
+
+**Wake-up failed with in clamped to vss in power-down.** The long bias mirrors then took about
+10 us to settle. Fix: in is parked at vbl in power-down, and the mirror gate areas are smaller.
+
+**The ENC estimate was 308 e-.** Noise of the ibn diode, amplified 20 times by the load mirror,
+dominated. Fix: an RC filter on the load gate, held in power-down.
+
+**The operating point failed at slow_cold.** nfet_01v8 at W=0.42, L=20 has no model bin at ss and
+-10 C. Fix: L=15.
+
+**Power-down current was 44 nA at fast_hot.** The low-Vt load cascode leaked. Fix: a standard-Vt
+cut device below the load.
+
+**A 0.56/0.42 width ratio gave a 1:1 sink.** Narrow-width effects. Fix: repeated units (3:2).
+
+**The CSA loop bench refused its own loop gain.** With the CSA loop broken, the servo stayed closed
+and swamped the input below 1 MHz. Fix: the bench holds sg through a 1 Tohm and 1 F filter, so
+it follows so at DC only.
+
+## Discriminator and trim DAC
+
+**A w-scaled pmos tail gave a ratio of 1.5 instead of 5.** The narrow-width threshold shift.
+Fix: repeated unit instances.
+
+**Standard-Vt input pairs ran out of headroom.** Their tails sat at 1.55 to 1.6 V, and at
+slow_cold small hits were missed. Fix: low-Vt pairs with their bulks on their tails.
+
+**The main stage was too slow on IB2 alone.** Fix: the boost is on at the crossing (since moved
+past it, above).
+
+**M5 at L=0.15 tripped late.** Its Vth is 0.78 V there. Fix: L=0.5.
+
+**Power-down leakage was 18 nA at fast_hot.** The L=0.15 hit driver pmos. Fix: logic pmos at
+L=0.35, giving 5.3 nA.
+
+**The trim step was 3.44 mV with 83 kohm.** The unit sinks run at 41 nA. Fix: R_t of about 80 kohm.
+
+## Bias and injection
+
+**Wake lasted 1.3 us instead of 200 ns.** iref alone took about 1 us to charge the mirror gate
+line from vss. Fix: a 160 fF capacitor precharged to vdd and shared onto nref at enable.
+
+**Mirror ratios set by width drifted by up to 14% over corners.** The kit's Vt shift depends on
+width. Fix: every mirror is built from one repeated unit.
+
+**Units at L=2 read about 10% high.** The outputs run at a higher drain voltage than the diode.
+Fix: L=4 units and diode units 4% wider.
+
+**Switch charge reached in as a 1475 e- peak-to-peak glitch.** The plate floats during the
+break-before-make gap. Fix: a 41 fF ballast capacitor on the plate, which leaves about 290 e-.
+
+**The injection bench read -73 and -142 e- with nothing switching.** Integrating the current of a
+0 V source picked up numerical offset. Fix: the bench reads the charge from an ideal integrator.
+
+## Open
+
+**The baseline wanders after wake-up.** In fast mode the servo settles out about 17 mV below vbl,
+and when fast mode ends the baseline steps to about 8 mV above vbl and returns over tens of
+microseconds in slow mode (``wakeup`` at tt). The chain and wake-up rows are met, but the threshold
+is off by up to about 500 e- in that time. The cause is not yet found.
