@@ -41,14 +41,14 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - R_t is res_high_po, about 80 kohm, with a 3.3 mV step at tt. ``disp`` tunes vth per
        corner on the nominal die.
      - ``trimdac_tb``: step 3.30, 3.65 and 2.92 mV (tt, slow_cold, fast_hot). ``disp`` prints
-       lsb_e and whether the code ended at 0 or 15 for each sample. Dispersion is not yet met;
-       see the pending list.
+       lsb_e and whether the code ended at 0 or 15 for each sample: 2, 2 and 3 of 30 samples end
+       there (CI run). Dispersion is not yet met: 119, 102 and 165 e-.
    * - R4
      - If = 20 nA gives a reset time constant close to the rise, and the discriminator gates
        were left out of the load, so the gain falls to about 0.54 q/Cf.
      - Degrades margin, and blocks dispersion with R3
      - If is 8 nA, and the benches load the CSA with the discriminator itself.
-     - ``enc``, CI run, gain with the threshold held out of reach: 31.8, 25.8 and 38.8 uV/e-
+     - ``enc``, CI run, gain with the threshold held out of reach: 32.5, 26.2 and 39.7 uV/e-
        (tt, slow_cold, fast_hot). ``csa_tb`` at tt with 25 fF: 26.4 uV/e-, 53 ns to the peak.
    * - R5
      - At baseline the first pair's arm carries 50 to 70 nA, so K copies up to 1.4 uA into
@@ -62,16 +62,16 @@ Figures are from the transistor schematic and name the bench that printed them. 
        ENC reads low.
      - Under-reports a binding figure
      - The detector model adds 2qI through a 2kT/(qI) resistor copied into ``in`` by a CCCS.
-     - ``enc`` runs both in one deck, CI run: 217.8 e- with the element and 207.5 e- without
-       at tt, 231.3 and 222.9 e- at fast_hot. The difference at tt, 66 e- in quadrature, is
+     - ``enc`` runs both in one deck, CI run: 211.2 e- with the element and 200.9 e- without
+       at tt, 224.2 and 215.8 e- at fast_hot. The difference at tt, 65 e- in quadrature, is
        close to a hand value of 76 e- for 10 nA into a CR-RC response peaking at 50 ns.
    * - R7
      - A 2 um2 main pair gives about 6 mV of offset, over the budget that the trim range was
        sized for.
      - Degrades dispersion
      - The main pair is 4 um2 per device. The spread before trim is still well over budget.
-     - ``disp`` prints thr_raw_e beside thr_trim_e at every corner (CI run): sigma before trim
-       is listed with the dispersion in the pending list.
+     - ``disp`` prints thr_raw_e beside thr_trim_e at every corner. CI run, sigma before trim:
+       473, 564 and 439 e- (tt, slow_cold, fast_hot), about twice the budget.
    * - S1
      - One wake signal both closes the out-to-in switch and selects the servo's fast mode.
        With the switch closed out sits at the input device's Vgs, not at vbl, so the fast

@@ -34,6 +34,13 @@ def phase_margins(frequency, gain):
     return found
 
 
+def worst(margins):
+    """The (unity-gain frequency, margin) pair with the smallest margin."""
+    if not margins:
+        raise WaveformError("no phase margin to judge")
+    return min(margins, key=lambda pair: pair[1])
+
+
 def read_loop(path):
     frequency, real, imaginary = read_columns(path, 3)
     return frequency, [complex(a, b) for a, b in zip(real, imaginary)]
@@ -51,7 +58,7 @@ def main():
         except WaveformError as error:
             print(f"error: {path.name}: {error}", file=sys.stderr)
             return 1
-        unity, margin = min(margins, key=lambda pair: pair[1])
+        unity, margin = worst(margins)
         print(f"ugf_hz = {unity:.6g}")
         print(f"pm_deg = {margin:.4g}")
     return 0

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from jorum_spark.loop import phase_margins, read_loop
+from jorum_spark.loop import phase_margins, read_loop, worst
 from jorum_spark.waveform import WaveformError
 
 
@@ -79,3 +79,17 @@ def test_garbled_and_missing_files_fail(tmp_path):
     path.write_text(" 1.0 2.0 3.0\n 2.0 1.0\n")
     with pytest.raises(WaveformError):
         read_loop(path)
+
+
+def test_every_crossing_is_found_and_the_worst_taken_in_either_order():
+    print("judging a loop gain that crosses unity twice")
+    # |T| falls through 1, rises above it, and falls through again with another phase
+    frequency = [1, 2, 3, 4, 5, 6]
+    values = [10, 0.5 * cmath.exp(-1j * math.radians(60)), 2 * cmath.exp(-1j * math.radians(100)),
+              0.5 * cmath.exp(-1j * math.radians(150)), 0.1, 0.05]
+    found = phase_margins(frequency, values)
+    assert len(found) == 2
+    assert worst(found)[1] == pytest.approx(worst(list(reversed(found)))[1])
+    assert worst(found)[1] < found[0][1]
+    with pytest.raises(WaveformError):
+        worst([])

@@ -42,11 +42,11 @@ ngspice by `signoff run signoff/channel.toml`, the run that CI makes. Corners ar
 |---|---|---|---|---|---|
 | Function at typical (function_tt) | 0 wrong decisions | 0 | tt | schematic | `chain` |
 | Function at every corner | 0 wrong decisions | 0 | all three | schematic | `chain` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 231 e- | fast_hot | schematic, .noise estimate | `enc` |
-| ENC at typical (stretch) | at most 200 e- | 218 e-, missed | tt | schematic, .noise estimate | `enc` |
-| Threshold dispersion after trim | at most 80 e- | see the pending list | | schematic | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | see below | | schematic | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 45.1 ns | slow_cold | schematic disc, not yet extracted | `timewalk` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 224 e- | fast_hot | schematic, .noise estimate | `enc` |
+| ENC at typical (stretch) | at most 200 e- | 211 e-, missed | tt | schematic, .noise estimate | `enc` |
+| Threshold dispersion after trim | at most 80 e- | 165 e-, missed (119 at tt, 102 at slow_cold) | fast_hot | schematic, static trip points | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 564 e- (473 at tt, 439 at fast_hot) | slow_cold | schematic, static trip points | `disp`, 30 samples a corner |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 45.5 ns | slow_cold | schematic disc, not yet extracted | `timewalk` |
 | Wake-up to the first 3000 e- hit | at most 20 us | 9.6 us | slow_cold | schematic | `wakeup` |
 | Idle supply current, code 15 | at most 10 uA | 6.37 uA (0.85 uA in the disc) | tt | schematic | `idle` |
 | Power-down current | at most 100 nA | 10.6 nA | fast_hot | schematic | `pd` |
@@ -55,13 +55,18 @@ ngspice by `signoff run signoff/channel.toml`, the run that CI makes. Corners ar
 | Leakage servo phase margin, 0 and 10 nA, slow and fast mode | at least 45 deg | 64.6 deg | fast_hot, fast mode | schematic | `leak_loop` |
 | Model delay, controller rows, average disc current | | not built yet | | | |
 
-The figures were read from a full sign-off run of this tree. The dispersion figures are in
-`signoff/pending` with the best figure reached and its cause. The model, the trim controller and
-the drawn discriminator and DAC are not built yet and stand in the pending list too.
+The figures were read from `make test` on a clean clone of this tree, which ended in SIGNOFF
+OPEN: every row that runs is met except the dispersion, which stands in `signoff/pending` with its
+figures and cause. The spread before trim, about 15 mV of offset from the CSA baseline and the
+discriminator, is wider than the 15 trim steps, so 2 to 3 samples of 30 at each corner end at
+code 0 or 15. The dispersion bench replays the controller's search on static trip points, so the
+extra overdrive that a short pulse needs is not in its thresholds. The model, the trim controller
+and the drawn discriminator and DAC are not built yet and stand in the pending list too.
 
 ![The chain at typical](doc/chain_tt.png)
 
-The plot shows the `chain` run at tt on the 10 nA channel: two rounds of power-down and wake-up,
+The plot is drawn by `jorum_spark.plot` from the `chain` run of that clean clone at tt, on the
+10 nA channel: two rounds of power-down and wake-up,
 then 1000, 3000, 10000 and 20000 e- from the detector and a 3000 e- injection. The CSA output
 rises by about 30 uV/e- and returns through the reset pair, the threshold node vthr sits at trim
 code 8, and the supply current shows the discriminator's spike at each hit.
