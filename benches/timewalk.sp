@@ -48,8 +48,17 @@ repeat 11
   end
 end
 
-* Delays at threshold + 600 e- and at 20 ke-
+* Refuse a threshold at either end of the bisection: a dead channel or one that fires on
+* anything would otherwise still print a walk
 let thr_e = $high
+if thr_e < 310
+  echo "walk_ns = failed"
+end
+if thr_e > 7900
+  echo "walk_ns = failed"
+end
+
+* Delays at threshold + 600 e- and at 20 ke-
 let near_e = $high + 600
 alterparam qin = $&near_e
 reset

@@ -10,7 +10,8 @@ NAMES = ["en", "in", "out", "vthr", "hit", "supply"]
 
 
 def plot(source, target):
-    os.environ.setdefault("MPLCONFIGDIR", str(Path(target).parent / ".matplotlib"))
+    # Keep matplotlib's font cache in build/, never beside the picture
+    os.environ.setdefault("MPLCONFIGDIR", str(Path("build") / ".matplotlib"))
     import matplotlib
 
     matplotlib.use("Agg")
