@@ -1,5 +1,7 @@
 # jorum-spark channel
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
@@ -17,6 +19,14 @@ main: setup
 	cat $(CHAIN_RUN)/post.log || status=1; \
 	$(PYTHON) -m jorum_spark.plot $(CHAIN_RUN)/chain_plot.txt build/chain_tt.png || status=1; \
 	exit $$status
+
+# Install pytest and matplotlib inside the clone
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # Run what CI runs
 test: setup unit signoff

@@ -4,7 +4,11 @@
 Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdd}
 Vth vth 0 dc {vth_v} ac 1
-Ilsb 0 ilsb dc 40n
+* Unit current, cut and parked at vss in power-down as the bias block does
+Ilsb 0 ilsb pwl(0 40n 32u 40n 32.01u 0)
+Spark ilsb 0 pd_ctl 0 park
+Vpd_ctl pd_ctl 0 pwl(0 0 32u 0 32.01u 1)
+.model park sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 * Enable and bit drivers, one code every 2 us, then power-down at code 8
 Ven_in en_in 0 pwl(0 {vdd} 32u {vdd} 32.002u 0)
@@ -65,6 +69,23 @@ echo "vthr15_mv = $&vthr15_mv"
 echo "step_mv = $&step_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
+
+* Settling after each code change, to a tenth of a step
+let tolerance = step_mv/10000
+let settle_worst_us = 0
+let code = 1
+while code < 16
+  let t_change = 2u*code
+  let t_final = 2u*(code+1) - 20n
+  let error = abs(v(vthr) - vthr_code[code])
+  meas tran t_settle when error=tolerance cross=LAST from=$&t_change to=$&t_final
+  let settle_us = (t_settle - t_change)*1e6
+  if settle_us > settle_worst_us
+    let settle_worst_us = settle_us
+  end
+  let code = code + 1
+end
+echo "settle_us = $&settle_worst_us"
 
 * Supply current at code 15, vdd and vth together
 meas tran ivdd avg i(Vdd) from=31u to=31.9u

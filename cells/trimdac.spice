@@ -39,11 +39,20 @@ XMu3f d3 ilsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 p
 XMu3g d3 ilsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 XMu3h d3 ilsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 
-* Group switches to vthr
+* Steer each group to vthr or to vth
+* A group that is off keeps its current, steered to vth, so its drains stay within the 50 mV
+* between vth and vthr. Cut instead, the drains fell to vss and each code change kicked the
+* shared gate line by up to 22 mV through the units' drain-gate capacitance, which only the
+* 40 nA diode restored, over several microseconds. The vth pin also draws a current that no
+* code changes.
 XMs0 vthr s0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode at 40 nA, l=0.5 keeps off-leakage into vthr low
 XMs1 vthr s1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode at 80 nA
 XMs2 vthr s2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode at 160 nA
 XMs3 vthr s3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode at 320 nA, under 1 mV drop
+XMt0 vth sn0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs0, so the drain sits as high on either side
+XMt1 vth sn1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs1
+XMt2 vth sn2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs2
+XMt3 vth sn3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMs3
 
 * Gate each bit with en
 XPn0 sn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage, static bits need no speed

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .hits import ELECTRON
@@ -12,19 +13,42 @@ TARGET_E = 2000
 CINJ = 5e-15
 VTH_START = 0.63
 CODES = range(16)
+MID_CODE = 8
 
-# Schedule of the one transient, in seconds
+# Schedule of the static run, in seconds
+CHARGE_AT = 2e-6
+INJECT_AT = 4e-6
 STAIR_START = 6e-6
-STAIR_STEP = 1e-6
-RAMP_START = 23e-6
+STAIR_STEP = 1.2e-6
+SETTLE_CHECK = 0.4e-6
+RAMP_START = STAIR_START + 16 * STAIR_STEP + 0.8e-6
 RAMP_LENGTH = 12e-6
-RAMP_SPAN = 0.12
-RAMP_CODE = 8
+RAMP_LIFT = 0.06
+RAMP_SPAN = 0.18
 STOP = RAMP_START + RAMP_LENGTH + 0.2e-6
+
+# Bisection of the injected charge, in fractions of the calibrated vcal
+BISECT_INJECT_AT = 1.5e-6
+BISECT_STOP = 2.3e-6
+BISECT_LOW = 0.2
+BISECT_HIGH = 3.0
+BISECT_STEPS = 10
 
 
 class SimulationError(Exception):
     """ngspice failed, or a figure that the search needs was not measured."""
+
+
+@dataclass
+class StaticRun:
+    """Figures of one static run, voltages on the CSA output."""
+
+    gain: float          # detector charge gain, V/e-
+    injection: float     # peak of the injection at the run's vcal, V
+    thresholds: list     # static threshold above the baseline at each code, V
+    unsettled: float     # largest change of vthr over the last SETTLE_CHECK of a code, V
+    baseline: float      # CSA output above vbl before the ramp, V
+    trip: float          # CSA output above vthr where the ramp tripped the discriminator, V
 
 
 def search(trips, target):
@@ -44,17 +68,19 @@ def search(trips, target):
 
 
 def code_at(time):
-    """The trim code that the bit sources hold at a time: a staircase down from 15 to 0, else RAMP_CODE.
+    """The trim code that the bit sources hold at a time: a staircase down from 15 to 0, else MID_CODE.
 
     The staircase ends on the highest threshold, so a hit that a low threshold set is released
     before the ramp.
     """
     step = int((time - STAIR_START) // STAIR_STEP)
-    return 15 - step if 0 <= step < 16 else RAMP_CODE
+    return 15 - step if 0 <= step < 16 else MID_CODE
 
 
-def bit_sources(vdd):
-    """PWL sources for the four bits, switching 2 ns after each step of the staircase."""
+def bit_sources(vdd, code=None):
+    """Sources for the four bits: the staircase schedule, or one fixed code."""
+    if code is not None:
+        return [f"Vbit{bit} bit{bit} 0 dc {vdd * (code >> bit & 1):.4f}" for bit in range(4)]
     edges = [0.0] + [STAIR_START + step * STAIR_STEP for step in range(17)]
     lines = []
     for bit in range(4):
@@ -68,75 +94,169 @@ def bit_sources(vdd):
     return lines
 
 
-def shift_source(low):
-    """Vshift: 0 V, then from low up by RAMP_SPAN over RAMP_LENGTH."""
-    return (f"Vshift inp out pwl(0 0 {RAMP_START - 0.5e-6:.9g} 0 {RAMP_START - 0.4e-6:.9g} {low:.6f} "
-            f"{RAMP_START:.9g} {low:.6f} {RAMP_START + RAMP_LENGTH:.9g} {low + RAMP_SPAN:.6f})")
+def vth_source(vth):
+    """vth held, then lifted by RAMP_LIFT and ramped down by RAMP_SPAN to find the trip at MID_CODE."""
+    top = vth + RAMP_LIFT
+    return (f"Vvth vth 0 pwl(0 {vth:.6f} {RAMP_START - 0.6e-6:.9g} {vth:.6f} {RAMP_START - 0.5e-6:.9g} {top:.6f} "
+            f"{RAMP_START:.9g} {top:.6f} {RAMP_START + RAMP_LENGTH:.9g} {top - RAMP_SPAN:.6f})")
 
 
-def control():
+def static_control():
     lines = [".control", f"tran 2n {STOP:.9g} 0 10n",
-             "meas tran base_q find v(out) at=1.99u", "meas tran top_q max v(out) from=2u to=2.6u",
-             "meas tran base_i find v(out) at=3.99u", "meas tran top_i max v(out) from=4u to=4.6u",
+             "meas tran base_q find v(xch.out) at=1.99u", "meas tran top_q max v(xch.out) from=2u to=2.6u",
+             "meas tran base_i find v(xch.out) at=3.99u", "meas tran top_i max v(xch.out) from=4u to=4.6u",
              'echo "result gain_q $&top_q $&base_q"', 'echo "result gain_i $&top_i $&base_i"']
     for code in CODES:
-        moment = STAIR_START + (16 - code) * STAIR_STEP - 20e-9
-        lines += [f"meas tran vthr{code} find v(vthr) at={moment:.9g}", f'echo "result vthr {code} $&vthr{code}"']
-    lines += [f"meas tran early max v(hit) from={RAMP_START - 0.3e-6:.9g} to={RAMP_START:.9g}",
+        end = STAIR_START + (16 - code) * STAIR_STEP - 20e-9
+        lines += [f"meas tran vthr{code} find v(xch.vthr) at={end:.9g}",
+                  f"meas tran early{code} find v(xch.vthr) at={end - SETTLE_CHECK:.9g}",
+                  f'echo "result vthr {code} $&vthr{code} $&early{code}"']
+    lines += [f"meas tran before max v(hit) from={RAMP_START - 0.3e-6:.9g} to={RAMP_START:.9g}",
               f"meas tran trip when v(hit)=v(half) rise=1 from={RAMP_START:.9g}",
-              'echo "result early $&early"', 'echo "result trip $&trip"', ".endc"]
+              "meas tran vthr_trip find v(xch.vthr) at=trip",
+              f"meas tran out_ramp avg v(xch.out) from={RAMP_START - 0.3e-6:.9g} to={RAMP_START:.9g}",
+              "meas tran vbl_level find v(vbl) at=1u",
+              'echo "result before $&before"', 'echo "result vbl $&vbl_level"', 'echo "result trip $&trip $&vthr_trip $&out_ramp"', ".endc"]
     return lines
 
 
-def deck(header, netlist, root, vth, vcal, low, vdd, nominal):
+def bisect_range(vcal):
+    """The vcal range of the bisection, rounded as the deck writes it."""
+    return float(f"{BISECT_LOW * vcal:.6g}"), float(f"{BISECT_HIGH * vcal:.6g}")
+
+
+def bisect_control(vcal, half):
+    """Bisect vcal at a fixed code; each step is echoed so that the script replays it."""
+    return [".control",
+            f"set low = {bisect_range(vcal)[0]!r}", f"set high = {bisect_range(vcal)[1]!r}",
+            f"repeat {BISECT_STEPS}",
+            "  let middle = ($low + $high)/2", '  set middle = "$&middle"',
+            "  alterparam vcal_v = $middle", "  reset",
+            f"  tran 1n {BISECT_STOP:.9g} 0 5n",
+            f"  meas tran before max v(hit) from={BISECT_INJECT_AT - 0.3e-6:.9g} to={BISECT_INJECT_AT:.9g}",
+            f"  meas tran top max v(hit) from={BISECT_INJECT_AT:.9g} to={BISECT_STOP:.9g}",
+            '  echo "result step $middle $&top $&before"',
+            f"  if top > {half:.4f}", '    set high = "$middle"', "  else", '    set low = "$middle"', "  end",
+            "end", ".endc"]
+
+
+def header_text(header, nominal):
     text = Path(header).read_text()
     if nominal:
         text, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\s*$", ".param MC_MM_SWITCH=0", text)
         if count != 1 and "_mm" in text:
             raise SimulationError("the header's mismatch switch was not found, so the nominal die can't be run")
-    return "\n".join(["* disp " + ("nominal die" if nominal else "sample"), text,
+    return text
+
+
+def deck(header, netlist, root, nominal, sources, control, title):
+    return "\n".join([f"* disp {title} " + ("nominal die" if nominal else "sample"), header_text(header, nominal),
                       f'.include "{netlist}"', f'.include "{root}/benches/fixtures.spice"',
-                      f'.include "{root}/benches/levels.spice"',
-                      f".param vth_v={vth:.6f}", f".param vcal_v={vcal:.6f}",
-                      f'.include "{root}/benches/disp_circuit.spice"', *bit_sources(vdd), shift_source(low),
-                      *control(), ".end", ""])
+                      f'.include "{root}/benches/levels.spice"', f'.include "{root}/cells/channel.spice"',
+                      f'.include "{root}/benches/disp_circuit.spice"', *sources, *control, ".end", ""])
 
 
-def parse(log, low, vdd):
-    """(detector gain in V/e-, injection peak in V, [threshold above the baseline in V at each code])."""
-    gains, vthr, found = {}, {}, {}
+def static_deck(header, netlist, root, nominal, vth, vcal, vdd):
+    sources = [vth_source(vth), f"Vvcal vcal 0 dc {vcal:.6f}",
+               f"Vinj inj_drive 0 pwl(0 0 {INJECT_AT:.9g} 0 {INJECT_AT + 2e-9:.9g} {vdd})",
+               f"Iq in 0 pulse(0 {TARGET_E * ELECTRON / 5e-9:.6g} {CHARGE_AT:.9g} 10p 10p 4.99n 1)",
+               *bit_sources(vdd)]
+    return deck(header, netlist, root, nominal, sources, static_control(), "static")
+
+
+def bisect_deck(header, netlist, root, nominal, vth, vcal, vdd, code):
+    sources = [f"Vvth vth 0 dc {vth:.6f}", f".param vcal_v={vcal:.6f}", "Vvcal vcal 0 dc {vcal_v}",
+               f"Vinj inj_drive 0 pwl(0 0 {BISECT_INJECT_AT:.9g} 0 {BISECT_INJECT_AT + 2e-9:.9g} {vdd})",
+               *bit_sources(vdd, code)]
+    return deck(header, netlist, root, nominal, sources, bisect_control(vcal, vdd / 2), f"bisection at code {code}")
+
+
+def result_lines(log):
     for line in log.splitlines():
         words = line.split()
-        if words[:1] != ["result"]:
-            continue
-        try:
-            if words[1] == "vthr":
-                vthr[int(words[2])] = float(words[3])
-            elif words[1] in ("gain_q", "gain_i"):
-                gains[words[1]] = float(words[2]) - float(words[3])
-            else:
-                found[words[1]] = float(words[2])
-        except (IndexError, ValueError):
-            raise SimulationError(f"garbled result line: {line.strip()!r}") from None
+        if words[:1] == ["result"] and len(words) > 1:
+            yield line, words[1], words[2:]
+
+
+def numbers(line, values, count):
+    try:
+        found = [float(value) for value in values]
+    except ValueError:
+        raise SimulationError(f"garbled result line: {line.strip()!r}") from None
+    if len(found) != count:
+        raise SimulationError(f"garbled result line: {line.strip()!r}")
+    return found
+
+
+def parse_static(log, vdd):
+    """Gain, injection and the static threshold at each code from a static run."""
+    gains, vthr, found = {}, {}, {}
+    for line, name, values in result_lines(log):
+        if name == "vthr":
+            code, settled, early = numbers(line, values, 3)
+            vthr[int(code)] = (settled, early)
+        elif name in ("gain_q", "gain_i"):
+            top, base = numbers(line, values, 2)
+            gains[name] = top - base
+        elif name == "before":
+            found["before"] = numbers(line, values, 1)[0]
+        elif name == "trip":
+            found["trip"] = numbers(line, values, 3)
+        elif name == "vbl":
+            found["vbl"] = numbers(line, values, 1)[0]
     missing = [f"vthr at code {code}" for code in CODES if code not in vthr]
-    missing += [name for name in ("gain_q", "gain_i") if name not in gains] + [name for name in ("early", "trip") if name not in found]
+    missing += [name for name in ("gain_q", "gain_i") if name not in gains]
+    missing += [name for name in ("before", "trip", "vbl") if name not in found]
     if missing:
         raise SimulationError(f"not measured: {', '.join(missing)}")
     if gains["gain_q"] <= 0 or gains["gain_i"] <= 0:
         raise SimulationError(f"the CSA gave no positive pulse (gain_q {gains['gain_q']:.3g} V, gain_i {gains['gain_i']:.3g} V)")
-    if found["early"] > vdd / 2:
-        raise SimulationError(f"hit was already high at the start of the ramp from {low * 1e3:.1f} mV")
-    share = (found["trip"] - RAMP_START) / RAMP_LENGTH
-    if not 0 < share < 1:
-        raise SimulationError(f"the trip at {found['trip']:.4g} s lies outside the ramp")
-    shift = low + share * RAMP_SPAN
-    trips = [vthr[code] - vthr[RAMP_CODE] + shift for code in CODES]
-    return gains["gain_q"] / TARGET_E, gains["gain_i"], trips
+    if found["before"] > vdd / 2:
+        raise SimulationError("hit was already high at the start of the vth ramp")
+    when, vthr_trip, out_ramp = found["trip"]
+    if not RAMP_START < when < RAMP_START + RAMP_LENGTH:
+        raise SimulationError(f"the trip at {when:.4g} s lies outside the vth ramp")
+
+    # A pulse fires once out rises past vthr by the difference that the ramp tripped at
+    thresholds = [vthr[code][0] - vthr_trip for code in CODES]
+    unsettled = max(abs(vthr[code][0] - vthr[code][1]) for code in CODES)
+    return StaticRun(gains["gain_q"] / TARGET_E, gains["gain_i"], thresholds, unsettled,
+                     out_ramp - found["vbl"], out_ramp - vthr_trip)
+
+
+def parse_bisection(log, vcal, vdd):
+    """The vcal at which the channel fires half the time, from the echoed bisection steps.
+
+    Returns (vcal_50, note): vcal_50 is 0 when hit was high before the first injection, and the
+    upper end of the range when no step fired.
+    """
+    low, high = bisect_range(vcal)
+    top_of_range = high
+    steps = 0
+    for line, name, values in result_lines(log):
+        if name != "step":
+            continue
+        middle, top, before = numbers(line, values, 3)
+        if abs(middle - (low + high) / 2) > 1e-4 * top_of_range:
+            raise SimulationError(f"bisection step at {middle:.6g} V does not follow the range {low:.6g} to {high:.6g} V")
+        if before > vdd / 2:
+            return 0.0, "hit was high before the injection, so the threshold lies below the baseline"
+        if top > vdd / 2:
+            high = middle
+        else:
+            low = middle
+        steps += 1
+    if steps != BISECT_STEPS:
+        raise SimulationError(f"the bisection ran {steps} steps, {BISECT_STEPS} expected")
+    if high == top_of_range:
+        return top_of_range, "the channel never fired, so the threshold lies above the range"
+    return (low + high) / 2, ""
 
 
 def simulate(name, text, folder):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
+    print(f"running {name}", flush=True)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
@@ -146,40 +266,82 @@ def simulate(name, text, folder):
     return log
 
 
-def main():
+@dataclass
+class Tuning:
+    """The global settings found on the nominal die at one corner."""
+
+    vcal: float          # injection level for 2000 e- of detector charge, V
+    vth: float           # global threshold that puts code 8 at 2000 e-, V
+    overdrive: float     # how far past its static threshold a 2000 e- pulse must reach, V
+
+
+def environment():
+    """(header, netlist, run folder, vdd) from the sign-off environment."""
     try:
         header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return header, netlist, folder, float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"error: the sign-off environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    root = Path.cwd()
-    vcal = TARGET_E * ELECTRON / CINJ
-    try:
-        # Tune vth on the nominal die so that code 8 sits at the injection target
-        print("tuning vth on the nominal die")
-        low = 0.0
-        log = simulate("nominal", deck(header, netlist, root, VTH_START, vcal, low, vdd, True), folder)
-        gain, target, trips = parse(log, low, vdd)
-        vth = VTH_START + target - trips[RAMP_CODE]
-        print(f"nominal: gain {gain * 1e6:.2f} uV/e-, target {target * 1e3:.2f} mV, "
-              f"code 8 at {trips[RAMP_CODE] * 1e3:.2f} mV, vth {vth:.4f} V")
+        raise SimulationError(f"the sign-off environment is incomplete ({error})") from None
 
-        # Run the sample with that vth, its ramp centred on the target
-        print("running the sample")
-        low = target - RAMP_SPAN / 2
-        log = simulate("sample", deck(header, netlist, root, vth, vcal, low, vdd, False), folder)
-        gain, target, trips = parse(log, low, vdd)
+
+def tune(header, netlist, root, folder, vdd):
+    """Calibrate vcal and tune vth on the nominal die, as the user does before a trim."""
+    vcal_start = TARGET_E * ELECTRON / CINJ
+    log = simulate("nominal_static", static_deck(header, netlist, root, True, VTH_START, vcal_start, vdd), folder)
+    nominal = parse_static(log, vdd)
+    vcal = vcal_start * nominal.gain * TARGET_E / nominal.injection
+    peak = nominal.gain * TARGET_E
+    print(f"nominal: gain {nominal.gain * 1e6:.2f} uV/e-, vcal {vcal * 1e3:.2f} mV for {TARGET_E} e-")
+
+    # Tune vth twice so that code 8 fires at half the injections of 2000 e-. The static
+    # thresholds follow vth one to one, and the overdrive that a pulse needs is read at the
+    # tuned vth, because it grows with the threshold.
+    vth = VTH_START
+    for attempt in (1, 2):
+        log = simulate(f"nominal_bisection_{attempt}",
+                       bisect_deck(header, netlist, root, True, vth, vcal, vdd, MID_CODE), folder)
+        vcal_50, note = parse_bisection(log, vcal, vdd)
+        if note:
+            raise SimulationError(f"nominal die at code {MID_CODE}: {note}")
+        dynamic = peak * vcal_50 / vcal
+        overdrive = dynamic - (nominal.thresholds[MID_CODE] + vth - VTH_START)
+        print(f"nominal: code {MID_CODE} fires at {dynamic / nominal.gain:.1f} e- with vth {vth:.4f} V, "
+              f"{overdrive * 1e3:.2f} mV past its static threshold")
+        vth += peak - dynamic
+    print(f"nominal: vth tuned to {vth:.4f} V")
+    return Tuning(vcal, vth, overdrive)
+
+
+def main():
+    root = Path.cwd()
+    try:
+        header, netlist, folder, vdd = environment()
+        tuning = tune(header, netlist, root, folder, vdd)
+
+        # Read the sample's offset and steps, and run the controller's search on them
+        log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd), folder)
+        sample = parse_static(log, vdd)
+        code = search(sample.thresholds, sample.injection - tuning.overdrive)
+
+        # Find the trimmed threshold by bisecting the injected charge at that code
+        log = simulate("sample_bisection",
+                       bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code), folder)
+        vcal_50, note = parse_bisection(log, tuning.vcal, vdd)
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    code = search(trips, target)
-    steps = [(trips[index] - trips[index + 1]) / gain for index in range(15)]
-    print(f"sample: gain {gain * 1e6:.2f} uV/e-, target {target * 1e3:.2f} mV, trim code {code}")
-    print(f"smallest step {min(steps):.1f} e-, largest {max(steps):.1f} e-")
-    print(f"thr_raw_e = {trips[RAMP_CODE] / gain:.2f}")
-    print(f"thr_trim_e = {trips[code] / gain:.2f}")
-    print(f"lsb_e = {(trips[0] - trips[15]) / 15 / gain:.2f}")
+    if note:
+        print(f"note: at code {code} {note}")
+    electrons = TARGET_E * (vcal_50 / tuning.vcal) * sample.injection / (sample.gain * TARGET_E)
+    steps = [(sample.thresholds[index] - sample.thresholds[index + 1]) / sample.gain for index in range(15)]
+    print(f"sample: gain {sample.gain * 1e6:.2f} uV/e-, injection {sample.injection / sample.gain:.1f} e-, trim code {code}")
+    print(f"smallest step {min(steps):.1f} e-, largest {max(steps):.1f} e-, "
+          f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code")
+    print(f"baseline_mv = {sample.baseline * 1e3:.3f}")
+    print(f"disc_trip_mv = {sample.trip * 1e3:.3f}")
+    print(f"thr_raw_e = {(sample.thresholds[MID_CODE] + tuning.overdrive) / sample.gain:.2f}")
+    print(f"thr_trim_e = {electrons:.2f}")
+    print(f"lsb_e = {(sample.thresholds[0] - sample.thresholds[15]) / 15 / sample.gain:.2f}")
     print(f"trim_code = {code}")
     print(f"code_at_limit = {int(code in (0, 15))}")
     return 0

@@ -4,6 +4,8 @@ import pytest
 
 from jorum_spark import disp
 
+VDD = 1.8
+
 
 def ladder(top, step):
     return [top - step * code for code in range(16)]
@@ -35,69 +37,126 @@ def test_search_needs_sixteen_codes():
         disp.search([1.0] * 15, 0.5)
 
 
-def result_log(trip, vthr=None, gains=("0.60 0.55", "0.615 0.55"), early="4e-09"):
+def static_log(trip_time=None, vthr=None, gains=("0.61 0.55", "0.615 0.55"), before="4e-09",
+               vthr_trip=0.560, out_ramp=0.552, drift=0.0001):
+    trip_time = disp.RAMP_START + 0.4 * disp.RAMP_LENGTH if trip_time is None else trip_time
     vthr = vthr or [0.64 - 0.0033 * code for code in range(16)]
     lines = ["noise line", f"result gain_q {gains[0]}", f"result gain_i {gains[1]}"]
-    lines += [f"result vthr {code} {value}" for code, value in enumerate(vthr)]
-    return "\n".join(lines + [f"result early {early}", f"result trip {trip}"])
+    lines += [f"result vthr {code} {value} {value + drift}" for code, value in enumerate(vthr)]
+    lines += [f"result before {before}", "result vbl 0.55", f"result trip {trip_time} {vthr_trip} {out_ramp}"]
+    return "\n".join(lines)
 
 
-def test_parse_reads_gains_and_thresholds():
-    print("parsing a synthetic run of the search")
-    # The trip a quarter into the ramp, from -10 mV
-    trip = disp.RAMP_START + 0.25 * disp.RAMP_LENGTH
-    gain, target, trips = disp.parse(result_log(trip), -0.010, 1.8)
-    assert gain == pytest.approx(0.05 / 2000)
-    assert target == pytest.approx(0.065)
-    shift = -0.010 + 0.25 * disp.RAMP_SPAN
-    assert trips[disp.RAMP_CODE] == pytest.approx(shift)
+def test_static_run_gives_thresholds_above_the_trip():
+    print("parsing a synthetic static run")
+    run = disp.parse_static(static_log(), VDD)
+    assert run.gain == pytest.approx(0.06 / 2000)
+    assert run.injection == pytest.approx(0.065)
+    # Code 8 sits at 0.64 - 8 * 3.3 mV, 53.6 mV above the vthr that tripped
+    assert run.thresholds[8] == pytest.approx(0.64 - 8 * 0.0033 - 0.560)
     # A higher code lowers vthr, so its threshold is lower
-    assert trips[15] == pytest.approx(shift - 7 * 0.0033)
-    assert trips[0] == pytest.approx(shift + 8 * 0.0033)
+    assert run.thresholds[15] < run.thresholds[0]
+    assert run.thresholds[0] - run.thresholds[15] == pytest.approx(15 * 0.0033)
+    assert run.baseline == pytest.approx(0.002)
+    assert run.trip == pytest.approx(-0.008)
+    assert run.unsettled == pytest.approx(0.0001)
 
 
-def test_parse_fails_on_missing_or_garbled_results():
-    trip = disp.RAMP_START + 0.5 * disp.RAMP_LENGTH
+def test_static_run_fails_on_missing_or_garbled_results():
     with pytest.raises(disp.SimulationError):
-        disp.parse(result_log(trip).replace("result vthr 3 ", "result vthr x "), 0.0, 1.8)
+        disp.parse_static(static_log().replace("result vthr 3 ", "result vthr x "), VDD)
     with pytest.raises(disp.SimulationError):
-        disp.parse("\n".join(result_log(trip).splitlines()[:-1]), 0.0, 1.8)
+        disp.parse_static("\n".join(static_log().splitlines()[:-1]), VDD)
     with pytest.raises(disp.SimulationError):
-        disp.parse(result_log(trip, gains=("0.50 0.55", "0.6 0.55")), 0.0, 1.8)
+        disp.parse_static(static_log(gains=("0.50 0.55", "0.6 0.55")), VDD)
 
 
-def test_parse_refuses_a_hit_before_the_ramp_and_a_trip_outside_it():
-    inside = disp.RAMP_START + 0.5 * disp.RAMP_LENGTH
+def test_static_run_refuses_a_hit_before_the_ramp_and_a_trip_outside_it():
     with pytest.raises(disp.SimulationError):
-        disp.parse(result_log(inside, early="1.8"), 0.0, 1.8)
+        disp.parse_static(static_log(before="1.8"), VDD)
     with pytest.raises(disp.SimulationError):
-        disp.parse(result_log(disp.RAMP_START + 1.5 * disp.RAMP_LENGTH), 0.0, 1.8)
+        disp.parse_static(static_log(trip_time=disp.RAMP_START + 1.5 * disp.RAMP_LENGTH), VDD)
+
+
+def bisection_log(vcal, threshold, before=0.0):
+    """Steps of a bisection against a channel that fires above threshold (in volts of vcal)."""
+    low, high = disp.bisect_range(vcal)
+    lines = []
+    for _ in range(disp.BISECT_STEPS):
+        middle = (low + high) / 2
+        fired = middle > threshold
+        lines.append(f"result step {middle:.9g} {VDD if fired else 0.01} {before}")
+        if fired:
+            high = middle
+        else:
+            low = middle
+    return "\n".join(lines)
+
+
+def test_bisection_finds_the_half_point():
+    print("replaying a synthetic bisection")
+    vcal = 0.064
+    found, note = disp.parse_bisection(bisection_log(vcal, 0.071), vcal, VDD)
+    assert note == ""
+    span = (disp.BISECT_HIGH - disp.BISECT_LOW) * vcal
+    assert found == pytest.approx(0.071, abs=span / 2 ** disp.BISECT_STEPS)
+
+
+def test_bisection_reports_both_ends_of_the_range():
+    vcal = 0.064
+    found, note = disp.parse_bisection(bisection_log(vcal, 1.0), vcal, VDD)
+    assert found == pytest.approx(disp.bisect_range(vcal)[1]) and "never fired" in note
+    found, note = disp.parse_bisection(bisection_log(vcal, 0.03, before=VDD), vcal, VDD)
+    assert found == 0.0 and "below the baseline" in note
+
+
+def test_bisection_fails_when_steps_are_missing_or_off_course():
+    vcal = 0.064
+    lines = bisection_log(vcal, 0.071).splitlines()
+    with pytest.raises(disp.SimulationError):
+        disp.parse_bisection("\n".join(lines[:-1]), vcal, VDD)
+    with pytest.raises(disp.SimulationError):
+        disp.parse_bisection("\n".join([lines[0].replace("result step ", "result step 0.5")] + lines[1:]), vcal, VDD)
+    with pytest.raises(disp.SimulationError):
+        disp.parse_bisection(lines[0].replace(f"{VDD}", "high"), vcal, VDD)
 
 
 def test_nominal_deck_turns_mismatch_off(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=1\n.include x_mm\n.param vdd=1.8\n")
-    text = disp.deck(header, "cells.spice", tmp_path, 0.63, 0.064, 0.0, 1.8, True)
+    text = disp.static_deck(header, "cells.spice", tmp_path, True, 0.63, 0.064, VDD)
     assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
-    sample = disp.deck(header, "cells.spice", tmp_path, 0.63, 0.064, 0.0, 1.8, False)
+    sample = disp.bisect_deck(header, "cells.spice", tmp_path, False, 0.63, 0.064, VDD, 8)
     assert "MC_MM_SWITCH=1" in sample
 
 
-def test_staircase_walks_down_and_returns_to_the_ramp_code():
+def test_staircase_walks_down_and_returns_to_the_mid_code():
     print("checking the code schedule of the bit sources")
     inside = [disp.code_at(disp.STAIR_START + (step + 0.5) * disp.STAIR_STEP) for step in range(16)]
     assert inside == list(range(15, -1, -1))
-    assert disp.code_at(0.0) == disp.RAMP_CODE
-    assert disp.code_at(disp.RAMP_START) == disp.RAMP_CODE
+    assert disp.code_at(0.0) == disp.MID_CODE
+    assert disp.code_at(disp.RAMP_START) == disp.MID_CODE
 
 
-def test_bit_sources_follow_the_schedule():
-    lines = disp.bit_sources(1.8)
+def test_bit_sources_follow_the_schedule_or_hold_a_code():
+    lines = disp.bit_sources(VDD)
     assert len(lines) == 4 and all(line.startswith(f"Vbit{bit} bit{bit} 0 pwl(") for bit, line in enumerate(lines))
     # Bit 0 is high at code 15, the first step, and low at code 14
     points = lines[0][lines[0].index("(") + 1:-1].split()
     pairs = list(zip(points[::2], points[1::2]))
     level = {float(time): float(value) for time, value in pairs}
     first = disp.STAIR_START + 2e-9
-    assert level[first] == pytest.approx(1.8)
+    assert level[first] == pytest.approx(VDD)
     assert level[first + disp.STAIR_STEP] == pytest.approx(0.0)
+    # Code 9 is bits 3 and 0
+    fixed = [float(line.split()[-1]) for line in disp.bit_sources(VDD, 9)]
+    assert fixed == [VDD, 0.0, 0.0, VDD]
+
+
+def test_vth_ramp_falls_through_the_trip_window():
+    source = disp.vth_source(0.62)
+    points = [float(word) for word in source[source.index("(") + 1:-1].split()]
+    level = dict(zip(points[::2], points[1::2]))
+    assert level[0.0] == pytest.approx(0.62)
+    assert level[disp.RAMP_START] == pytest.approx(0.62 + disp.RAMP_LIFT)
+    assert level[disp.RAMP_START + disp.RAMP_LENGTH] == pytest.approx(0.62 + disp.RAMP_LIFT - disp.RAMP_SPAN)

@@ -1,13 +1,11 @@
-idle: settled supply current at trim code 15
-.include fixtures.spice
-.include levels.spice
+* Channel for the idle current at trim code 15
+* The idle script writes vth, tuned on the nominal die at the corner.
 
 * Supplies
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vvbl vbl 0 {vbl_v}
-Vvth vth 0 {vth_v}
 Vvcal vcal 0 0
 Xen vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 Xinj 0 0 0 vddd vddd inj sky130_fd_sc_hd__buf_2
@@ -29,16 +27,16 @@ Xinj in inj vcal en vdd 0 inject
 Xbias iref en ibn ibc ibf ibl ib1 ib2 ilsb wake fast blank vdd 0 bias
 Xload hit 0 0 vddd vddd hit_b sky130_fd_sc_hd__inv_1
 
-.save i(vdd) i(vdisc) v(out) v(vthr) v(hit)
-.tran 10n 20u 0 100n
-
+.save i(vdd) i(vdisc) i(vvth) i(vvbl) i(vvcal) v(out) v(vthr) v(hit)
 .control
-run
+tran 10n 20u 0 100n
 meas tran supply avg i(vdd) from=15u to=20u
 meas tran discriminator avg i(vdisc) from=15u to=20u
-meas tran hits max v(hit) from=15u to=20u
-let idd_ua = -supply*1e6
-let idisc_ua = discriminator*1e6
-let hit_max_v = hits
-print idd_ua idisc_ua hit_max_v
+meas tran threshold avg i(vvth) from=15u to=20u
+meas tran baseline avg i(vvbl) from=15u to=20u
+meas tran calibration avg i(vvcal) from=15u to=20u
+meas tran hits max v(hit) from=1u to=20u
+let gap = v(vthr) - v(out)
+meas tran margin avg gap from=15u to=20u
+echo "result idle $&supply $&discriminator $&threshold $&baseline $&calibration $&hits $&margin"
 .endc
