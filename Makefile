@@ -8,7 +8,7 @@ CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup test unit signoff clean
+.PHONY: all main setup test unit signoff crossings second-draw clean
 
 all: main
 
@@ -41,6 +41,22 @@ signoff: setup
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Run the short benches at the crossings of the ranges, outside CI, into doc/crossings.md
+crossings:
+	$(SYSTEM_PYTHON) -m jorum_spark.crossings
+
+# Run dispersion on a second draw of mismatch samples, outside CI, into doc/second_draw.md
+second-draw:
+	@mkdir -p build; rm -f build/second_draw.log; \
+	for corner in tt slow_cold fast_hot; do \
+	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2" >> build/second_draw.log; \
+	  $(SIGNOFF) sim $(CONFIG) disp --corner $$corner --seed 2 >> build/second_draw.log 2>&1 || true; \
+	done; \
+	{ echo "# Dispersion on a second draw of samples"; echo; \
+	  echo "Written by \`make second-draw\` from the transistor schematic, 30 samples a corner drawn with seed 2."; echo; \
+	  echo '```'; grep -E '^(signoff sim|disp .* mismatch|row dispersion)' build/second_draw.log; echo '```'; } > doc/second_draw.md; \
+	cat doc/second_draw.md
 
 clean:
 	rm -rf build
