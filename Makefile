@@ -5,15 +5,18 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/trimdac.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup test unit signoff clean
+.PHONY: all main setup layout test unit signoff clean
 
 all: main
 
 # Run the whole channel at typical, print its hits and plot its waveforms
-main: setup
+main: setup layout
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt || status=$$?; \
 	cat $(CHAIN_RUN)/post.log || status=1; \
@@ -28,13 +31,23 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# Draw the layouts in Magic
+# Magic exits with 0 even when its script fails, so the GDS is removed first and must come back.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@grep "^$*:" build/layout/$*.log || true
+	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+
 # Run what CI runs
 test: setup unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
