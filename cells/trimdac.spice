@@ -3,7 +3,12 @@
 
 * Threshold resistor and filter
 XRt vth vthr vss sky130_fd_pr__res_high_po w=1.41 l=352 $ 80 kohm, 3.3 mV step with the 41 nA unit, 1.41 um body keeps the width error and Pelgrom term under 0.2%
-XCf vthr vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, kT/C about 45 uV and 170 ns settling with R_t
+* Four equal plates of 16 um make the 2 pF, because the kit's MIM generator stops at 30 um a side.
+* The area is that of one 32 um plate, and the longer edge adds about 1% in the model.
+XCf_a vthr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 2 pF in all, kT/C about 45 uV and 170 ns settling with R_t
+XCf_b vthr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ filter plate
+XCf_c vthr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ filter plate
+XCf_d vthr vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ filter plate
 
 * Reference unit fed by ilsb
 XMref ilsb ilsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 um2 unit near weak inversion, about 3% current sigma
