@@ -11,7 +11,7 @@ LAYOUTS := build/layout/trimdac.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout test unit signoff clean
+.PHONY: all main setup layout layout-plot test unit signoff clean
 
 all: main
 
@@ -40,6 +40,10 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@grep "^$*:" build/layout/$*.log || true
 	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+
+# Redraw the layout picture in doc
+layout-plot: build/layout/trimdac.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/trimdac_layout.png
 
 # Run what CI runs
 test: setup unit signoff
