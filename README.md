@@ -34,8 +34,9 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet), simulated in
-ngspice by `signoff run signoff/channel.toml`, the run that CI makes. Corners are tt (1.8 V,
+Every figure below is from the transistor schematic, simulated in ngspice by
+`signoff run signoff/channel.toml`, the run that CI makes, and was recorded before the trim DAC
+was drawn. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 
 | Row | Limit | Figure | Worst corner | View | Run |
@@ -61,7 +62,13 @@ figures and cause. The spread before trim, about 15 mV of offset from the CSA ba
 discriminator, is wider than the 15 trim steps, so 2 to 3 samples of 30 at each corner end at
 code 0 or 15. The dispersion bench replays the controller's search on static trip points, so the
 extra overdrive that a short pulse needs is not in its thresholds. The model, the trim controller
-and the drawn discriminator and DAC are not built yet and stand in the pending list too.
+and the drawn discriminator are not built yet and stand in the pending list too.
+
+The trim DAC is now drawn in Magic and signed off by `signoff run signoff/trimdac.toml` (DRC, LVS,
+extraction, and settling within 1 us on the extracted layout), and the channel's benches simulate
+its extracted netlist. Its figures are in [doc/trimdac_layout.md](doc/trimdac_layout.md). At tt,
+`trimdac_tb`, `chain`, `idle` and `pd` pass on it. The other benches and corners have not been run
+again since.
 
 ![The chain at typical](doc/chain_tt.png)
 
@@ -80,6 +87,8 @@ The project needs these tools on the PATH:
 | `signoff` | the sign-off command, which runs the benches over corners and mismatch and judges every row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice | every simulation |
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
+| magic | draws the trim DAC from `layout/trimdac.tcl` (`make layout`) |
+| klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-up:
 
@@ -87,6 +96,9 @@ The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-
 make          # the whole channel at typical: prints its hits and writes build/chain_tt.png
 make test     # what CI runs: the unit tests, then signoff run on every configuration
 ```
+
+Both build `build/layout/trimdac.gds` first with `make layout`, because the sign-off
+configurations read the layout from there.
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/channel.toml BENCH --corner tt`. Its run folder is
@@ -116,6 +128,7 @@ own supply.
 | `cells/` | csa, disc, trimdac, inject, bias, and the `channel` wiring |
 | `benches/` | ngspice decks and their shared fixtures and levels |
 | `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the plot) |
-| `tests/` | unit tests of that code; `tests/faults/` holds the planted fault |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | blocks and ports, the design review table and the failure notes |
+| `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
+| `layout/` | the Magic script that draws the trim DAC, and the KLayout script for its picture |
+| `signoff/` | the locked limits, the configurations and the pending list |
+| `doc/` | blocks and ports, the trim DAC layout, the design review table and the failure notes |

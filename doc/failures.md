@@ -114,6 +114,32 @@ break-before-make gap. Fix: a 41 fF ballast capacitor on the plate, which leaves
 **The injection bench read -73 and -142 e- with nothing switching.** Integrating the current of a
 0 V source picked up numerical offset. Fix: the bench reads the charge from an ideal integrator.
 
+## Trim DAC layout
+
+Figures in this section are from the extracted layout, `signoff run signoff/trimdac.toml`.
+
+**The extracted DAC settled in 1.03 to 1.08 us, against 0.34 to 0.53 us on the schematic.** While
+en is high the kick switch makes kick and ilsb one node, and the kick rail ran beside the s rail
+of every bit for the length of the row, about 1 fF a bit. Each code change put 1 to 3 mV on the
+gate line, and only the 40 nA reference diode took it off, over microseconds. Moving ilsb away
+from the d0 rail alone (8.8 fF) changed nothing (1.09 to 1.11 us). Fix: the kick switches sit at
+the right end of the row under the kick capacitor, and the rails run vss, ilsb, vdd, kick, en
+before the bit nets, which gives 0.43 to 0.64 us.
+
+**LVS found s0 joined to s1, and s2 to s3.** Mirroring every second slice put the two inverter
+outputs face to face, and their rail segments overlapped. Fix: the pmos of a slice are placed in
+the order Pe, Pi, Pn, so a slice ends on a vdd pad.
+
+**The filter capacitor landed on top of R_t.** The generator places most devices with the lower
+left corner of their bounding box at the cursor, but the 2 by 2 MIM array came out offset. Fix:
+`place` reads the placed and the cell's own bounding box and moves the instance by the difference.
+
+**The MIM generator drew 30 um for a 32 um plate.** It clamps each side to 30 um. Fix: four 16 um
+plates in the netlist and the layout.
+
+**Magic exits with 0 when its script fails.** A failed layout script would have left the old GDS
+to be signed off. Fix: `make layout` removes the GDS first and fails if none comes back.
+
 ## Open
 
 **The baseline wanders after wake-up.** In fast mode the servo settles out about 17 mV below vbl,
