@@ -6,7 +6,7 @@ drc off
 load trimdac -force
 puts "trimdac: placing devices"
 
-# Paint helpers, all in um
+# Paint a box or a square in um
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -35,7 +35,7 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
-# Tap strip: diffusion, contacts, local interconnect and metal1
+# Draw a tap strip up to metal1
 proc tap {kind x0 y0 x1 y1} {
     if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
     rect $diff $x0 $y0 $x1 $y1
@@ -46,6 +46,7 @@ proc tap {kind x0 y0 x1 y1} {
 }
 
 # Place a kit generator with its own origin at x y
+# Most cells land with their lower left corner at the cursor, but MIM arrays do not.
 proc place {name device x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -62,16 +63,16 @@ proc place {name device x y args} {
     select clear
 }
 
-# Port label on metal
+# Label a port on metal
 proc port_label {name layer x0 y0 x1 y1 index} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make $index
 }
 
-# Rails: m3 tracks above the device row, one per net
-# The gate line ilsb and the kick node keep to quiet neighbours. With kick beside the s rail,
-# every code change put about 1.5 mV on the gate line through 1 fF, and only the 40 nA diode
+# Stack one metal3 rail a net above the device row
+# Keep the gate line ilsb and the kick node between quiet rails. With kick beside the s rail,
+# every code change put 1 to 3 mV on the gate line through 1 fF, and only the 40 nA diode
 # took it off again, over microseconds.
 set rail_nets {vss ilsb vdd kick en b x sn s vth vthr d0 d1 d2 d3}
 set rail_base 2.0
@@ -85,21 +86,21 @@ proc rail_y {net} {
     return [expr {$rail_base + $rail_pitch * $index + 0.25}]
 }
 
-# Rise on metal2 from a via at y to the rail of net, with a via2 on the rail
+# Rise on metal2 from a via to the rail of a net
 proc rise {x y net} {
     set rail [rail_y $net]
     rect metal2 [expr {$x - 0.16}] [expr {min($y - 0.16, $rail)}] [expr {$x + 0.16}] [expr {max($y + 0.16, $rail)}]
     via2 $x $rail
 }
 
-# Drop on metal4 from y to the rail of net, with a via3 on the rail
+# Drop on metal4 to the rail of a net
 proc drop {x y net} {
     set bottom [rail_y $net]
     rect metal4 [expr {$x - 0.2}] [expr {$bottom - 0.19}] [expr {$x + 0.2}] $y
     via3 $x $bottom
 }
 
-# Step down from metal1 at x y to a metal4 drop, one via a level
+# Step down from metal1 to a metal4 drop
 proc stack_drop {x y net} {
     via1 $x $y
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.89}] [expr {$x + 0.19}] [expr {$y + 0.16}]
@@ -109,7 +110,7 @@ proc stack_drop {x y net} {
     drop $x [expr {$y - 1.4}] $net
 }
 
-# Connections along each rail
+# Collect the connections along each rail
 set segments [dict create]
 proc note {net x} {
     global segments
@@ -117,9 +118,9 @@ proc note {net x} {
 }
 
 # ---------------------------------------------------------------------------
-# Unit array: reference and 15 units in one column, a dummy at each end
-# Group 3 2 3 1 3 2 3 R 0 3 2 3 1 3 2 3 is symmetric about the centre for
-# groups 1 to 3, and puts the reference and bit 0 on either side of it.
+# Place the reference and 15 units in one column, a dummy at each end
+# The order 3 2 3 1 3 2 3 R 0 3 2 3 1 3 2 3 is symmetric about the centre for
+# bits 1 to 3, and puts the reference and bit 0 on either side of it.
 set array_x 6.0
 set array_y 19.0
 set array_pitch 1.8
@@ -147,15 +148,15 @@ for {set k 0} {$k < [llength $array_order]} {incr k} {
     }
     place $name sky130_fd_pr__nfet_01v8 $array_x $y w 1 l 10 nf 1 guard 0 botc 0
 
-    # Source to the vss bus
+    # Take the source to the vss bus
     rect metal1 $vss_right [expr {$y - 0.655}] [expr {$array_x - 5.03}] [expr {$y + 0.345}]
 
-    # Drain to the gate strip for the dummies and the diode-connected reference
+    # Join drain and gate strip on the dummies and the reference diode
     if {$role eq "dummy" || $role eq "ref"} {
         rect metal1 [expr {$array_x + 4.9}] [expr {$y + 0.2}] [expr {$array_x + 5.26}] [expr {$y + 0.735}]
     }
 
-    # Tie dummy gates to vss, and land every other gate on the ilsb line
+    # Tie dummy gates to vss, land the others on the gate line
     if {$role eq "dummy"} {
         rect metal1 $vss_right [expr {$y + 0.505}] [expr {$array_x - 4.9}] [expr {$y + 0.735}]
     } else {
@@ -163,7 +164,7 @@ for {set k 0} {$k < [llength $array_order]} {incr k} {
         via1 $array_x [expr {$y + 0.665}]
     }
 
-    # Drain to its group track
+    # Take the drain to its bit track
     if {[string is integer $role]} {
         set x [dict get $track_x $role]
         rect metal1 [expr {$array_x + 5.03}] [expr {$y - 0.655}] [expr {$x + 0.16}] [expr {$y + 0.345}]
@@ -172,20 +173,20 @@ for {set k 0} {$k < [llength $array_order]} {incr k} {
     }
 }
 
-# Substrate tap under the vss bus, then the bus itself
+# Draw the vss bus over a substrate tap
 tap p [expr {$vss_left - 0.1}] [expr {$array_y - 0.655}] [expr {$vss_left + 0.5}] [expr {$array_top + 0.735}]
 rect metal1 $vss_left [expr {$array_y - 1.5}] $vss_right [expr {$array_top + 0.735}]
 via1 [expr {$vss_left + 0.3}] [expr {$array_y - 1.2}]
 rise [expr {$vss_left + 0.3}] [expr {$array_y - 1.2}] vss
 note vss [expr {$vss_left + 0.3}]
 
-# Shared gate line down to the ilsb rail
+# Run the gate line down to the ilsb rail
 set gate_top [expr {$array_top - $array_pitch + 0.825}]
 rect metal2 [expr {$array_x - 0.16}] [rail_y ilsb] [expr {$array_x + 0.16}] $gate_top
 via2 $array_x [rail_y ilsb]
 note ilsb $array_x
 
-# Group tracks down to their rails
+# Run the bit tracks down to their rails
 foreach group {0 1 2 3} {
     set x [dict get $track_x $group]
     rise $x [dict get $group_top $group] d$group
@@ -193,10 +194,10 @@ foreach group {0 1 2 3} {
 }
 
 # ---------------------------------------------------------------------------
-# Device row: one slice per bit with its switches and gating, then the kick switches
+# Place one slice per bit with its switches and gating, then the kick switches
 puts "trimdac: placing the switch and gating row"
 
-# Pad and gate positions of each device kind, from its generator
+# List pad and gate positions of each device kind, as its generator draws them
 #   kind {generator parameters pad_edge pad_bottom pad_top gate_bottom pmos}
 set kinds {
     logic_n {sky130_fd_pr__nfet_01v8 {w 0.42 l 0.35} 0.435 -0.365 0.055 0.215 0}
@@ -206,8 +207,8 @@ set kinds {
     kick_p  {sky130_fd_pr__pfet_01v8 {w 0.42 l 4} 2.26 -0.39 0.03 0.235 1}
 }
 
-# One slice: device, kind, left pad, right pad, gate
-# Bit nets must not reach the slice ends, where mirrored neighbours would join them.
+# List one slice: device, kind, left pad, right pad, gate
+# Keep bit nets off the slice ends, where a mirrored neighbour would join them.
 set slice {
     Ms switch  d   vthr s
     Mt switch  d   vth  sn
@@ -219,7 +220,7 @@ set slice {
     Pn logic_p sn  vdd  b
 }
 
-# Devices in row order: name kind left right gate, with the nets of each bit
+# Expand the slices into the row, with the nets of each bit
 set row {}
 for {set bit 0} {$bit < 4} {incr bit} {
     set devices {}
@@ -262,7 +263,7 @@ foreach {name kind left right gate} $row {
     set previous_edge $edge
     place $name $device $x 0 {*}$parameters nf 1 guard 0 botc 0
 
-    # Pads out to their vias and up to the rails
+    # Take the pads out to their vias and up to the rails
     set pad_y [expr {($pad_bottom + $pad_top) / 2.0}]
     foreach side {-1 1} net [list $left $right] {
         set inner [expr {$x + $side * $edge}]
@@ -273,20 +274,20 @@ foreach {name kind left right gate} $row {
         rise $via_x $pad_y $net
         note $net $via_x
 
-        # Tie supply pads down to the tap strip below the row
+        # Tie supply pads down to the tap strip
         if {($pmos && $net eq "vdd") || (!$pmos && $net eq "vss")} {
             set pad_x [expr {$x + $side * ($edge - 0.115)}]
             rect metal1 [expr {$pad_x - 0.115}] [expr {$tap_y1 - 0.1}] [expr {$pad_x + 0.115}] $pad_bottom
         }
     }
 
-    # Gate up to its rail
+    # Take the gate up to its rail
     rect metal1 [expr {$x - 0.16}] $gate_bottom [expr {$x + 0.16}] [expr {$gate_bottom + 0.32}]
     via1 $x [expr {$gate_bottom + 0.16}]
     rise $x [expr {$gate_bottom + 0.16}] $gate
     note $gate $x
 
-    # Group neighbours of one well type for taps and nwell
+    # Group neighbours of one well type
     set left_edge [expr {$x - $edge}]
     set right_edge [expr {$x + $edge}]
     if {[llength $runs] && [lindex $runs end 0] == $pmos} {
@@ -297,7 +298,7 @@ foreach {name kind left right gate} $row {
 }
 set row_right [expr {$x + $previous_edge + 0.35}]
 
-# Substrate taps under the nmos, nwell and its taps under the pmos
+# Draw taps under the nmos, nwell and taps under the pmos
 foreach run $runs {
     lassign $run pmos left_edge right_edge
     if {$pmos} {
@@ -309,13 +310,14 @@ foreach run $runs {
 }
 
 # ---------------------------------------------------------------------------
-# Threshold resistor: eight-finger serpentine with a dummy strip at each side
+# Place R_t as an eight-finger serpentine
+# Fingers of 44.66 um extract as l = 351.97 um, because the bends count short.
 puts "trimdac: placing R_t, its dummies and the capacitors"
 set rt_x 30.0
 set rt_y 42.5
 place XRt sky130_fd_pr__res_high_po_1p41 $rt_x $rt_y l 44.66 nx 8 snake 1 guard 0
 
-# Contacts on both ends, vth on the left and vthr on the right
+# Contact both ends, vth on the left and vthr on the right
 foreach side {-1 1} net {vth vthr} {
     set x [expr {$rt_x + $side * 6.615}]
     rect viali [expr {$x - 0.625}] [expr {$rt_y - 23.53}] [expr {$x + 0.625}] [expr {$rt_y - 21.65}]
@@ -324,7 +326,7 @@ foreach side {-1 1} net {vth vthr} {
     note $net $x
 }
 
-# Dummy strips with both ends on vss
+# Add a dummy strip as long as the serpentine on each side, both ends on vss
 foreach side {-1 1} name {XRdummy1 XRdummy2} {
     set x [expr {$rt_x + $side * 8.505}]
     place $name sky130_fd_pr__res_high_po_1p41 $x $rt_y l 43.18 nx 1 guard 0
@@ -335,11 +337,12 @@ foreach side {-1 1} name {XRdummy1 XRdummy2} {
 }
 
 # ---------------------------------------------------------------------------
-# Filter capacitor: four 16 um plates, top plates on vthr below, bottom plates on vss above
+# Place Cf as four 16 um plates
 set cf_x 62.0
 set cf_y 36.0
 place XCf sky130_fd_pr__cap_mim_m3_1 $cf_x $cf_y w 16 l 16 nx 2 ny 2
 
+# Join the top plates below on vthr
 foreach tab {-10.52 8.54} {
     rect metal4 [expr {$cf_x + $tab}] [expr {$cf_y - 18.0}] [expr {$cf_x + $tab + 0.52}] [expr {$cf_y - 17.6}]
 }
@@ -347,6 +350,7 @@ rect metal4 [expr {$cf_x - 10.52}] [expr {$cf_y - 18.5}] [expr {$cf_x + 9.06}] [
 drop [expr {$cf_x - 5.0}] [expr {$cf_y - 18.25}] vthr
 note vthr [expr {$cf_x - 5.0}]
 
+# Join the bottom plates above on vss
 foreach tab {-1.12 17.94} {
     rect metal4 [expr {$cf_x + $tab}] [expr {$cf_y + 17.6}] [expr {$cf_x + $tab + 0.52}] [expr {$cf_y + 18.0}]
 }
@@ -355,7 +359,7 @@ rect metal4 [expr {$cf_x + 18.91}] [expr {$cf_y - 17.0}] [expr {$cf_x + 19.31}] 
 drop [expr {$cf_x + 19.11}] [expr {$cf_y - 17.0}] vss
 note vss [expr {$cf_x + 19.11}]
 
-# Kick capacitor: top plate on vss, bottom plate on kick
+# Place the kick capacitor, top plate on vss
 set ck_x [expr {$cf_x + 27.0}]
 set ck_y 24.0
 place XCkick sky130_fd_pr__cap_mim_m3_1 $ck_x $ck_y w 11.8 l 11.8
@@ -365,7 +369,7 @@ note vss [expr {$ck_x - 3.0}]
 note kick [expr {$ck_x + 6.57}]
 
 # ---------------------------------------------------------------------------
-# Rails, each from its first to its last connection
+# Draw each rail from its first to its last connection
 puts "trimdac: drawing rails and ports"
 dict for {net xs} $segments {
     set y [rail_y $net]
@@ -374,7 +378,7 @@ dict for {net xs} $segments {
     rect metal3 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
 }
 
-# Ports on the rails, in the order of the subcircuit
+# Label the ports on their rails, in subcircuit order
 set index 0
 foreach net {vth vthr b0 b1 b2 b3 ilsb en vdd vss} {
     set y [rail_y $net]
@@ -383,6 +387,7 @@ foreach net {vth vthr b0 b1 b2 b3 ilsb en vdd vss} {
 }
 
 # ---------------------------------------------------------------------------
+# Report the size and write the GDS
 select top cell
 set bounds [box values]
 puts [format "trimdac: %.2f x %.2f um" [magic::i2u [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] \

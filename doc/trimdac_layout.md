@@ -84,6 +84,6 @@ extracted DAC. These runs were made at tt with `signoff sim signoff/channel.toml
 | Bench | Extracted DAC | Schematic DAC |
 |---|---|---|
 | `trimdac_tb` | step 3.245 mV, settling 0.533 us, vthr noise 42.7 uV | step 3.248 mV, settling 0.429 us, vthr noise 43.9 uV |
-| `chain` | 0 wrong hits | 0 wrong hits |
+| `chain` | 0 wrong hits | not run |
 | `idle` | 6.98 uA | 6.98 uA |
 | `pd` | 0.28 nA | not run |
