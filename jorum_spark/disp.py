@@ -28,8 +28,8 @@ RAMP_SPAN = 0.18
 STOP = RAMP_START + RAMP_LENGTH + 0.2e-6
 
 # Bisection of the injected charge, in fractions of the calibrated vcal
-BISECT_INJECT_AT = 1.5e-6
-BISECT_STOP = 2.3e-6
+BISECT_INJECT_AT = 0.3e-6
+BISECT_STOP = 0.9e-6
 BISECT_LOW = 0.2
 BISECT_HIGH = 3.0
 BISECT_STEPS = 10
@@ -268,11 +268,33 @@ def simulate(name, text, folder):
 
 @dataclass
 class Tuning:
-    """The global settings found on the nominal die at one corner."""
+    """The global settings found on the nominal die at one corner, and its pulse response."""
 
     vcal: float          # injection level for 2000 e- of detector charge, V
     vth: float           # global threshold that puts code 8 at 2000 e-, V
-    overdrive: float     # how far past its static threshold a 2000 e- pulse must reach, V
+    response: list       # (static threshold, 50% point of a pulse) pairs on the CSA output, V
+
+
+def interpolate(points, value):
+    """Piecewise-linear through (x, y) points, extended by the end segments."""
+    points = sorted(points)
+    if len(points) < 2 or any(right[0] <= left[0] for left, right in zip(points, points[1:])):
+        raise ValueError("the pulse response needs two or more distinct static thresholds")
+    for left, right in zip(points, points[1:]):
+        if value <= right[0] or right is points[-1]:
+            if value >= left[0] or left is points[0]:
+                return left[1] + (value - left[0]) * (right[1] - left[1]) / (right[0] - left[0])
+    raise AssertionError("unreachable")
+
+
+def predict(response, static, measured_code, measured):
+    """The 50% point at every code from one measured code and the static thresholds.
+
+    A pulse must reach past the static threshold by more at a higher threshold, so the steps of
+    the static thresholds are mapped through the nominal die's pulse response.
+    """
+    anchor = interpolate(response, static[measured_code])
+    return [measured + interpolate(response, level) - anchor for level in static]
 
 
 def environment():
@@ -293,23 +315,36 @@ def tune(header, netlist, root, folder, vdd):
     peak = nominal.gain * TARGET_E
     print(f"nominal: gain {nominal.gain * 1e6:.2f} uV/e-, vcal {vcal * 1e3:.2f} mV for {TARGET_E} e-")
 
-    # Tune vth twice so that code 8 fires at half the injections of 2000 e-. The static
-    # thresholds follow vth one to one, and the overdrive that a pulse needs is read at the
-    # tuned vth, because it grows with the threshold.
-    vth = VTH_START
-    for attempt in (1, 2):
-        log = simulate(f"nominal_bisection_{attempt}",
-                       bisect_deck(header, netlist, root, True, vth, vcal, vdd, MID_CODE), folder)
+    def half_point(name, vth, code):
+        log = simulate(name, bisect_deck(header, netlist, root, True, vth, vcal, vdd, code), folder)
         vcal_50, note = parse_bisection(log, vcal, vdd)
         if note:
-            raise SimulationError(f"nominal die at code {MID_CODE}: {note}")
+            raise SimulationError(f"nominal die at code {code}: {note}")
+        static = nominal.thresholds[code] + vth - VTH_START
         dynamic = peak * vcal_50 / vcal
-        overdrive = dynamic - (nominal.thresholds[MID_CODE] + vth - VTH_START)
-        print(f"nominal: code {MID_CODE} fires at {dynamic / nominal.gain:.1f} e- with vth {vth:.4f} V, "
-              f"{overdrive * 1e3:.2f} mV past its static threshold")
-        vth += peak - dynamic
+        print(f"nominal: code {code} with vth {vth:.4f} V fires at {dynamic / nominal.gain:.1f} e-, "
+              f"{(dynamic - static) * 1e3:.2f} mV past its static threshold")
+        return static, dynamic
+
+    # Tune vth by the secant so that code 8 fires at half the injections of 2000 e-
+    first = half_point("nominal_bisection_1", VTH_START, MID_CODE)
+    vth_second = VTH_START + peak - first[1]
+    second = half_point("nominal_bisection_2", vth_second, MID_CODE)
+    slope = (second[1] - first[1]) / (vth_second - VTH_START)
+    if not 0.3 < slope < 3:
+        raise SimulationError(f"the 50% point moved {slope:.2f} times as far as vth on the nominal die")
+    vth = vth_second + (peak - second[1]) / slope
     print(f"nominal: vth tuned to {vth:.4f} V")
-    return Tuning(vcal, vth, overdrive)
+
+    # Map the pulse response at both ends of the code range
+    ends = [half_point(f"nominal_bisection_code{code}", vth, code) for code in (0, 15)]
+    return Tuning(vcal, vth, [first, second, *ends])
+
+
+def half_point(header, netlist, root, folder, vdd, tuning, code, name):
+    """The sample's 50% point at a code as (injection-equivalent volts on the CSA output, vcal, note)."""
+    log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code), folder)
+    return parse_bisection(log, tuning.vcal, vdd)
 
 
 def main():
@@ -318,30 +353,44 @@ def main():
         header, netlist, folder, vdd = environment()
         tuning = tune(header, netlist, root, folder, vdd)
 
-        # Read the sample's offset and steps, and run the controller's search on them
+        # Read the sample's static thresholds and steps, and its 50% point at code 8
         log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd), folder)
         sample = parse_static(log, vdd)
-        code = search(sample.thresholds, sample.injection - tuning.overdrive)
+        vcal_mid, note_mid = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid")
+        if note_mid:
+            raise SimulationError(f"sample at code {MID_CODE}: {note_mid}")
+
+        # Run the controller's search on the predicted 50% points
+        mid = sample.injection * vcal_mid / tuning.vcal
+        points = predict(tuning.response, sample.thresholds, MID_CODE, mid)
+        code = search(points, sample.injection)
 
         # Find the trimmed threshold by bisecting the injected charge at that code
-        log = simulate("sample_bisection",
-                       bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code), folder)
-        vcal_50, note = parse_bisection(log, tuning.vcal, vdd)
+        if code == MID_CODE:
+            vcal_50, note = vcal_mid, ""
+        else:
+            vcal_50, note = half_point(header, netlist, root, folder, vdd, tuning, code, "sample_bisection_trim")
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if note:
         print(f"note: at code {code} {note}")
-    electrons = TARGET_E * (vcal_50 / tuning.vcal) * sample.injection / (sample.gain * TARGET_E)
-    steps = [(sample.thresholds[index] - sample.thresholds[index + 1]) / sample.gain for index in range(15)]
-    print(f"sample: gain {sample.gain * 1e6:.2f} uV/e-, injection {sample.injection / sample.gain:.1f} e-, trim code {code}")
-    print(f"smallest step {min(steps):.1f} e-, largest {max(steps):.1f} e-, "
+
+    # Express charges in detector electrons through the sample's own injection
+    per_electron = sample.gain * TARGET_E / sample.injection
+    trimmed = TARGET_E * vcal_50 / tuning.vcal / per_electron
+    predicted = points[code] / sample.gain
+    static_steps = [(sample.thresholds[index] - sample.thresholds[index + 1]) / sample.gain for index in range(15)]
+    print(f"sample: gain {sample.gain * 1e6:.2f} uV/e-, injection {sample.injection / sample.gain:.1f} e-, trim code {code}, "
+          f"predicted {predicted:.1f} e- there and found {trimmed:.1f} e-")
+    print(f"static steps from {min(static_steps):.1f} to {max(static_steps):.1f} e-, "
           f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code")
     print(f"baseline_mv = {sample.baseline * 1e3:.3f}")
     print(f"disc_trip_mv = {sample.trip * 1e3:.3f}")
-    print(f"thr_raw_e = {(sample.thresholds[MID_CODE] + tuning.overdrive) / sample.gain:.2f}")
-    print(f"thr_trim_e = {electrons:.2f}")
-    print(f"lsb_e = {(sample.thresholds[0] - sample.thresholds[15]) / 15 / sample.gain:.2f}")
+    print(f"thr_raw_e = {TARGET_E * vcal_mid / tuning.vcal / per_electron:.2f}")
+    print(f"thr_trim_e = {trimmed:.2f}")
+    print(f"lsb_e = {(points[0] - points[15]) / 15 / sample.gain:.2f}")
+    print(f"lsb_static_e = {(sample.thresholds[0] - sample.thresholds[15]) / 15 / sample.gain:.2f}")
     print(f"trim_code = {code}")
     print(f"code_at_limit = {int(code in (0, 15))}")
     return 0
