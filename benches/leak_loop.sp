@@ -49,6 +49,17 @@ Iblf10 iblf10 0 20n
 Vzf10 xf10 yf10 dc 0 ac 0
 Izf10 0 xf10 dc 0 ac 0
 
+* Break the servo between so and sg, fast mode, 0 nA leakage
+Xdetf0 inf0 0 detector cdet=200f ileak=0
+Xcsaf0 inf0 outf0 inf0 vbl ibnf0 ibcf0 ibff0 iblf0 wake fast en bof0 bof0 yf0 xf0 vdd 0 csa
+Cloadf0 outf0 0 25f
+Ibnf0 ibnf0 0 250n
+Ibcf0 ibcf0 0 100n
+Ibff0 ibff0 0 40n
+Iblf0 iblf0 0 20n
+Vzf0 xf0 yf0 dc 0 ac 0
+Izf0 0 xf0 dc 0 ac 0
+
 .options sparse
 .control
 
@@ -93,4 +104,17 @@ let ti = -iy/ix
 let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 wrdata loop_fast_10na.txt t
 alter Izf10 acmag=0
+* Inject at fast mode, 0 nA
+alter Vzf0 acmag=1
+ac dec 40 1 10g
+let tv = -v(yf0)/v(xf0)
+alter Vzf0 acmag=0
+alter Izf0 acmag=1
+ac dec 40 1 10g
+let iy = -ac8.i(vzf0)
+let ix = iy + 1
+let ti = -iy/ix
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+wrdata loop_fast_0na.txt t
+alter Izf0 acmag=0
 .endc
