@@ -79,6 +79,35 @@ cut device below the load.
 and swamped the input below 1 MHz. Fix: the bench holds sg through a 1 Tohm and 1 F filter, so
 it follows so at DC only.
 
+**The baseline spread by 11.5 mV sigma over mismatch.** The servo holds out at vbl plus its own
+offset, and its 0.6 um2 low-Vt pair gave 11.3 mV of that, its 4 um2 mirror 2.0 mV (30 samples at
+tt, each group in turn made large). Fix: a 32 um2 pair and an 8 um2 mirror, which leave 1.8 to
+2.3 mV at every corner.
+
+**The large pair slowed the CSA.** With its gate on out, the gain fell from 26.4 to 22.8 uV/e-, the
+peaking time rose from 52 to 85 ns, and the time walk reached 61.7 ns at slow_cold. Fix: the pair
+sees out through a pseudo-resistor, an nmos whose gate sits one replica Vgs (4 nA) above vbl, so
+it is a few Mohm for small signals and passes at most 4 nA during a pulse. Fast mode shorts it.
+
+**The filtered gate jumped by 50 mV when fast mode ended.** The tail node steps up by 0.1 V, and
+the pair's gate capacitance coupled that onto the floating filtered gate, while the other gate
+sat on vbl. Fix: the same filter on the vbl side, so the step is common mode.
+
+**At 0 nA two of 30 samples sat 25 and 37 mV below vbl.** The reset pair's offset tipped If so far
+that its vbl side carried more than the 5.3 nA sink, and the servo, which can only source, was cut
+off. Fix: three sink units (8 nA).
+
+**The leakage servo had 49 degrees of margin in fast mode.** The third sink unit raised the
+servo's current and gain at 10 nA, and in fast mode the large pair loads out. Fix: twelve
+fast-mode units instead of sixteen.
+
+**The baseline wandered after wake-up.** In fast mode the servo settled, and when fast mode ended
+the baseline stepped by 10 to 20 mV and slow mode took 10 to 20 us to remove it. The tail current
+falls by 13 times, so the mirror gate rises by about 0.17 V and the tail node by 0.1 V, and the
+charge for both passed through the pair and the mirror onto the 1.27 pF filter. Fix: the rising
+fastb supplies that charge through 6.7 fF onto the mirror gate and 2.8 fF onto the filter. Without
+a pulse train the step is now under 4 mV at tt and fast_hot.
+
 ## Discriminator and trim DAC
 
 **A w-scaled pmos tail gave a ratio of 1.5 instead of 5.** The narrow-width threshold shift.
@@ -116,7 +145,9 @@ break-before-make gap. Fix: a 41 fF ballast capacitor on the plate, which leaves
 
 ## Open
 
-**The baseline wanders after wake-up.** In fast mode the servo settles out about 17 mV below vbl,
-and when fast mode ends the baseline steps to about 8 mV above vbl and returns over tens of
-microseconds in slow mode (``wakeup`` at tt). The chain and wake-up rows are met, but the threshold
-is off by up to about 500 e- in that time. The cause is not yet found.
+**The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
+`wakeup` (one pulse a microsecond) the baseline moves by 10 to 14 mV in the microseconds after
+fast mode and blank end, and stays within one trim step only 17 to 21 us after enable
+(`settle_us`, 6.5 to 22.5 us before the servo was changed). The pulses weigh more on the servo in
+fast mode, where the filter is shorted, than in slow mode, and the first hits after blank add
+their own kicks to out. The wake-up row is met at every corner.
