@@ -146,8 +146,11 @@ break-before-make gap. Fix: a 41 fF ballast capacitor on the plate, which leaves
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
-`wakeup` (one pulse a microsecond) the baseline moves by 10 to 14 mV in the microseconds after
-fast mode and blank end, and stays within one trim step only 17 to 21 us after enable
-(`settle_us`, 6.5 to 22.5 us before the servo was changed). The pulses weigh more on the servo in
-fast mode, where the filter is shorted, than in slow mode, and the first hits after blank add
-their own kicks to out. The wake-up row is met at every corner.
+`wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17 to 21 us after
+enable (`settle_us`; 18.5, 22.5 and 6.5 us at tt, slow_cold and fast_hot before the servo was
+changed), and at fast_hot the first hit comes at 11.6 us instead of 7.6 us. At fast_hot fast mode
+ends while a pulse is on out, so the filtered gate keeps the pulse's level. The pseudo-resistor
+conducts well only when one of its ends falls towards vbl, so the gate then stays 50 to 80 mV high
+for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes over 10 us to return.
+At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
+by 10 to 14 mV. The wake-up row is met at every corner.
