@@ -28,11 +28,12 @@ Bcsa inp_src inp_base v = {1/shape_peak} * (
 + (vthr_v - vbl_v + od_small) * u(time-1u) * (exp(-(time-1u)/tau_decay) - exp(-(time-1u)/tau_rise))
 + + (vthr_v - vbl_v + od_mid) * u(time-2u) * (exp(-(time-2u)/tau_decay) - exp(-(time-2u)/tau_rise))
 + + amp_large * u(time-3u) * (exp(-(time-3u)/tau_decay) - exp(-(time-3u)/tau_rise))
-+ + amp_large * u(time-4u) * (exp(-(time-4u)/tau_decay) - exp(-(time-4u)/tau_rise)) )
++ + amp_large * u(time-4u) * (exp(-(time-4u)/tau_decay) - exp(-(time-4u)/tau_rise))
++ + amp_large * u(time-4.45u) * (exp(-(time-4.45u)/tau_decay) - exp(-(time-4.45u)/tau_rise)) )
 Vbase inp_base 0 pwl(0 {vbl_v} 5u {vbl_v} 6u {vthr_v-15m} 26u {vthr_v+15m} 27u {vbl_v})
 Rcsa inp_src inp 10k
 
-* Blank over the fourth pulse, power-down at the end
+* Blank over the fourth pulse and the rise of the fifth, power-down at the end
 Vblank_in blank_in 0 pwl(0 0 3.8u 0 3.801u {vdd} 4.6u {vdd} 4.601u 0)
 Ven_in en_in 0 pwl(0 {vdd} 28u {vdd} 28.001u 0)
 Xbuf_blank blank_in 0 0 vdig vdig blank sky130_fd_sc_hd__buf_2
@@ -46,7 +47,7 @@ set num_threads=1
 
 * Gear keeps i(Vdd) free of trapezoidal ringing
 option method=gear
-save v(inp) v(inn) v(hit) i(Vdd)
+save v(inp) v(inn) v(hit) v(xdut.fire) i(Vdd)
 tran 0.1n 30u 0 2n
 
 * Idle current at baseline
@@ -99,6 +100,14 @@ echo "hit_fall_ns = $&hit_fall_ns"
 meas tran hit_blank_max max v(hit) from=3.9u to=4.5u
 let hit_blanked_mv = hit_blank_max*1000
 echo "hit_blanked_mv = $&hit_blanked_mv"
+
+* Release of blank while the comparator is still high
+meas tran fire_release find v(xdut.fire) at=4.62u
+meas tran hit_release_max max v(hit) from=4.55u to=4.95u
+let fire_at_release_v = fire_release
+let hit_release_mv = hit_release_max*1000
+echo "fire_at_release_v = $&fire_at_release_v"
+echo "hit_release_mv = $&hit_release_mv"
 
 * Trip point on the slow ramp, and edges counted there
 meas tran rise_trip when v(hit)=0.9 rise=1 td=4.9u

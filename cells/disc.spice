@@ -5,26 +5,30 @@
 XMb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 70 nA diode, the unit of both tails
 XMb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 70 nA diode
 
-* Tail of the first pair, IB1 = 350 nA
-* Tails are repeated units because w scaling of the pfet drifts with its narrow-width threshold shift.
-XMt1a t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMt1b t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMt1c t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMt1d t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMt1e t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+* Tail of the first pair, IB1 = 70 nA
+XMt1 t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, the first pair only has to set the boost onset
 
-* Tail of the main pair, IB2 = 350 nA
-XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+* Tail of the main pair, IB2 = 770 nA
+* Tails are repeated units because w scaling of the pfet drifts with its narrow-width threshold shift.
+* Near the threshold the boost is still off and this static current alone drives o1, so it takes
+* most of the idle budget.
+XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eleven units for the time walk
 XMt2b t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2c t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2d t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2e t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2f t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2g t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2h t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2i t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2j t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2k t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 
 * First pair
 * Both pairs are low-Vt with their bulks on their tails. With the standard pfet (|Vth| near 1.05 V
 * at slow_cold) the tails run out of headroom at vdd = 1.7 V and small hits are lost.
-XM11 n13 inn t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4 in weak inversion, 4 um2 so the boost onset stays past the crossing under mismatch
-XM12 n14 inp t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M11
+XM11 n13 inn t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ 4 um2 so the boost onset stays past the crossing under mismatch, two fingers share the drain
+XM12 n14 inp t1 t1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ matches M11
 
 * Ratio the arms
 * M15 sinks three times the M12 arm out of n13, so M13 carries only the excess of M11 over that and
@@ -64,14 +68,18 @@ XM10d t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XM10e t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit copy
 
 * Main pair and mirror load
-XM1 n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for about 6 mV offset sigma, the low-Vt pfet matches worse than the standard one
-XM2 o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M1
-XM3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um2 because load mismatch adds to the offset
-XM4 o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches M3, narrow to keep o1 light
+* Each side is two equal units for a common-centroid layout. The pair's own mismatch sets most of
+* the trip spread, and its gate area loads the CSA output, so the area is a trade with the time walk.
+XM1a n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.5 nf=2 ad=0.78 as=1.57 pd=3.28 ps=6.56 $ 8 um2 unit, 16 um2 a side for about 3.9 mV of offset sigma, two fingers share the drain on o1 and n3
+XM1b n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.5 nf=2 ad=0.78 as=1.57 pd=3.28 ps=6.56 $ unit
+XM2a o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.5 nf=2 ad=0.78 as=1.57 pd=3.28 ps=6.56 $ matches M1
+XM2b o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1.5 nf=2 ad=0.78 as=1.57 pd=3.28 ps=6.56 $ unit
+XM3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and in strong inversion so its low gm keeps the load's share of the offset down, narrow to keep n3 fast
+XM4 o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches M3, narrow to keep o1 light
 
 * Hold o1 up while hit is high
 * The boost turning off at the end of a hit kicks the CSA output down, and its recovery could
-* cross the threshold again. About 35 nA into o1 while hit is high gives the main stage some 8 mV
+* cross the threshold again. About 35 nA into o1 while hit is high gives the main stage a few mV
 * of hysteresis, so a pulse fires once. 70 nA held hit high in a fast_hot mismatch sample.
 XMh1 nhys ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the ib2 diode at twice its length, about 35 nA
 XMhs o1 hit_n nhys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on only while hit is high
@@ -84,17 +92,29 @@ XM6 o2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Input inverters
 XPf fire o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 cuts off-leakage about tenfold at fast_hot
 XNf fire o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-XPbl blank_n blank vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
-XNbl blank_n blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 XPen en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
 XNen en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
 
-* Gate fire with blank and en
+* Hold blank until fire is low
+* A comparator still high when blank falls would give a late hit at the end of blank, so blank is
+* released only once fire is low. hold_n = not (blank or (hold and fire)). fire falls slowly, so the
+* gate is skewed (weak pull-up, strong hold path) to release only well below the threshold at which
+* the output gate already sees fire low, otherwise the release leaves a short hit.
+XPh1 hold_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, see below
+XPh2 hold_p fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XPh3 hold_n blank hold_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XNh1 hold_n blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+XNh2 hold_n hold h1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong hold path
+XNh3 h1 fire vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong hold path
+XPh4 hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XNh4 hold hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* Gate fire with the held blank and en
 XPg1 hit_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
-XPg2 hit_n blank_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
+XPg2 hit_n hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
 XPg3 hit_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 for leakage
 XNg1 hit_n fire g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
-XNg2 g1 blank_n g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
+XNg2 g1 hold_n g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
 XNg3 g2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the three-high stack
 
 * Output driver
@@ -117,4 +137,6 @@ Cwn14 n14 vss 0.5f $ wire estimate
 Cwn9 n9 vss 0.5f $ wire estimate
 Cwo1 o1 vss 0.5f $ wire estimate
 Cwo2 o2 vss 0.5f $ wire estimate
+Cwhold hold vss 0.5f $ wire estimate
+Cwholdn hold_n vss 0.5f $ wire estimate
 .ends disc

@@ -126,6 +126,14 @@ L=0.35, giving 5.3 nA.
 
 **The trim step was 3.44 mV with 83 kohm.** The unit sinks run at 41 nA. Fix: R_t of about 80 kohm.
 
+**The trim DAC was read before it settled.** At codes 13 to 15 vthr read 2 to 15 mV below the
+line through the lower codes, 1 us after each code change. A cut group's drains fell to vss, and
+switching it back on kicked the shared gate line ilsb by up to 22 mV through the units'
+drain-gate capacitance, which only the 40 nA diode restored. Fix: each group is steered to vth
+when its bit is low, so its drains move only by the 50 mV between vth and vthr. `trimdac_tb`
+now settles to a tenth of a step within 0.43, 0.52 and 0.34 us after any code change (tt,
+slow_cold, fast_hot, schematic).
+
 ## Bias and injection
 
 **Wake lasted 1.3 us instead of 200 ns.** iref alone took about 1 us to charge the mirror gate
@@ -142,6 +150,27 @@ break-before-make gap. Fix: a 41 fF ballast capacitor on the plate, which leaves
 
 **The injection bench read -73 and -142 e- with nothing switching.** Integrating the current of a
 0 V source picked up numerical offset. Fix: the bench reads the charge from an ideal integrator.
+
+## Threshold search
+
+**Static trip points did not predict the 50% point of a pulse.** The first dispersion bench
+searched on trip points from a slow ramp. A pulse must reach past its static threshold by 10 to
+25 mV before the discriminator fires within it, and that overdrive grows with the threshold, so
+one step of the DAC moves the 50% point by 131 to 166 e- against a static step of 110 e-
+(nominal die at tt, bisection of the injected charge at codes 0, 4, 8, 12 and 15). Searched on
+static trips, the trimmed 50% points of 30 samples at tt spread by 96 e- even with the codes at
+0 and 15 left out. Fix: each sample's 50% point is bisected at code 8 through its inject block,
+its static steps are mapped through the nominal die's pulse response (50% points at four
+static thresholds), and the trimmed threshold is bisected at the code the search picks.
+
+**The idle bench fired at fast corners.** With a fixed vth, code 15 put vthr on the baseline at
+ff, 1.9 V, 70 C with passives high, and hit rose to the rail while the supply current was read.
+Fix: `idle` tunes vth on the nominal die as `disp` does, reads the margin of vthr above out, and
+fails if hit rises.
+
+**`make test` failed on a fresh machine.** The `setup` target had no recipe, so pytest was missing
+on a python3 without it. Fix: `setup` makes a virtual environment under build/ and installs
+requirements.txt there.
 
 ## Trim DAC layout
 
