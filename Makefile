@@ -7,7 +7,7 @@ CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/trimdac.gds
+LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 

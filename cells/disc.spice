@@ -83,7 +83,6 @@ XM4 o1 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 p
 * of hysteresis, so a pulse fires once. 70 nA held hit high in a fast_hot mismatch sample.
 XMh1 nhys ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the ib2 diode at twice its length, about 35 nA
 XMhs o1 hit_n nhys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on only while hit is high
-Cwnhys nhys vss 0.5f $ wire estimate
 
 * Second stage
 XM5 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on o1, l=0.5 trips 0.15 V lower than l=0.15
@@ -128,15 +127,4 @@ XMc3 n3 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMc4 o1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M5 off
 XMc5 o2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds o2 high while M6 is off
 XMc6 n14 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the ratio mirror low
-
-* Internal wiring
-Cwt1 t1 vss 1f $ wire estimate
-Cwt2 t2 vss 1f $ wire estimate
-Cwn13 n13 vss 0.5f $ wire estimate
-Cwn14 n14 vss 0.5f $ wire estimate
-Cwn9 n9 vss 0.5f $ wire estimate
-Cwo1 o1 vss 0.5f $ wire estimate
-Cwo2 o2 vss 0.5f $ wire estimate
-Cwhold hold vss 0.5f $ wire estimate
-Cwholdn hold_n vss 0.5f $ wire estimate
 .ends disc
