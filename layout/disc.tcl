@@ -64,8 +64,9 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 }
 
 # Stack one metal3 rail a net above the device row
-# Keep inp and inn away from the logic rails, and o1 and n3 next to each other.
-set rail_nets {vss vdd ib1 ib2 t1 inn inp t2 n3 o1 n13 n14 n9 nhys o2 fire en en_n
+# The high-impedance nodes take the lowest rails, where their rises are shortest, and
+# inp and inn stay below the logic. An empty track keeps o1 off n3.
+set rail_nets {o1 - n3 n13 n14 n9 t1 t2 o2 nhys inn inp ib1 ib2 vss vdd fire en en_n
     hold_p hold_n hold h1 g1 g2 hit_n hit blank}
 set rail_base 3.0
 set rail_pitch 0.9
@@ -100,24 +101,10 @@ set lvt sky130_fd_pr__pfet_01v8_lvt
 
 set runs {}
 
-# Bias diodes and tails, M9 among its copies
+# First tail beside its diode
 set devices [list \
     XMb1 $p 1 2 1 ib1 vdd ib1 \
-    XMt1 $p 1 2 1 t1 vdd ib1 \
-    XMh1 $p 1 4 1 nhys vdd ib2 \
-    XMhs $p 0.42 0.15 1 o1 nhys hit_n \
-    XM6 $p 1 4 1 o2 vdd ib2]
-foreach unit {a b c d e} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
-lappend devices XMb2 $p 1 2 1 ib2 vdd ib2
-foreach unit {f g h i j k} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
-lappend devices XMc2 $p 0.42 0.15 1 n9 vdd en
-foreach unit {a b 9 c d e} {
-    if {$unit eq "9"} {
-        lappend devices XM9 $p 0.42 0.15 1 n9 vdd n9
-    } else {
-        lappend devices XM10$unit $p 0.42 0.15 1 t2 vdd n9
-    }
-}
+    XMt1 $p 1 2 1 t1 vdd ib1]
 lappend runs [list p vdd $devices]
 
 # First pair side by side between dummies
@@ -127,6 +114,44 @@ set devices [list \
     XM12 $lvt 2 1 2 n14 t1 inp \
     XDt1b $lvt 2 1 2 t1 t1 t1]
 lappend runs [list p t1 $devices]
+
+# Ratio mirror with the M14 units spread through it, then the K mirror
+set devices [list XMc6 $n 0.42 0.15 1 n14 vss en_n]
+set ratio_units {15a 15b 14a 15c 15d 15e 14b 15f 15g 14c 15h 15i 15j 14d 15k 15l}
+foreach unit $ratio_units {
+    if {[string match 14* $unit]} {
+        lappend devices XM$unit $n 0.42 1 1 n14 vss n14
+    } else {
+        lappend devices XM$unit $n 0.42 1 1 n13 vss n14
+    }
+}
+lappend devices XMc1 $n 0.42 0.15 1 n13 vss en_n
+foreach unit {a b 13 c d} {
+    if {$unit eq "13"} {
+        lappend devices XM13 $n 0.42 0.15 1 n13 vss n13
+    } else {
+        lappend devices XM8$unit $n 0.42 0.15 1 n9 vss n13
+    }
+}
+lappend runs [list n vss $devices]
+
+# M9 among its copies, the main tail units around the ib2 diode, then the hysteresis source
+set devices {}
+foreach unit {a b 9 c d e} {
+    if {$unit eq "9"} {
+        lappend devices XM9 $p 0.42 0.15 1 n9 vdd n9
+    } else {
+        lappend devices XM10$unit $p 0.42 0.15 1 t2 vdd n9
+    }
+}
+lappend devices XMc2 $p 0.42 0.15 1 n9 vdd en
+foreach unit {a b c d e} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
+lappend devices XMb2 $p 1 2 1 ib2 vdd ib2
+foreach unit {f g h i j k} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
+lappend devices \
+    XMh1 $p 1 4 1 vdd nhys ib2 \
+    XMhs $p 0.42 0.15 1 nhys o1 hit_n
+lappend runs [list p vdd $devices]
 
 # Main pair in the order ABBA between dummies
 set devices [list \
@@ -138,45 +163,19 @@ set devices [list \
     XDt2b $lvt 2.7 1.5 2 t2 t2 t2]
 lappend runs [list p t2 $devices]
 
-# Load, K mirror, ratio mirror and the nmos logic
+# Second stage and load right beside the pair
+# Every femtofarad on o1 slows the main stage, so its devices come first.
 set devices [list \
-    XMc3 $n 0.42 0.15 1 n3 vss en_n \
-    XM3 $n 0.42 3.5 1 n3 vss n3 \
-    XM4 $n 0.42 3.5 1 o1 vss n3 \
     XMc4 $n 0.42 0.15 1 o1 vss en_n \
-    XM5 $n 0.42 0.5 1 o2 vss o1]
-foreach unit {a b 13 c d} {
-    if {$unit eq "13"} {
-        lappend devices XM13 $n 0.42 0.15 1 n13 vss n13
-    } else {
-        lappend devices XM8$unit $n 0.42 0.15 1 n9 vss n13
-    }
-}
-lappend devices XMc1 $n 0.42 0.15 1 n13 vss en_n
-set ratio_units {15a 15b 14a 15c 15d 15e 14b 15f 15g 14c 15h 15i 15j 14d 15k 15l}
-foreach unit $ratio_units {
-    if {[string match 14* $unit]} {
-        lappend devices XM$unit $n 0.42 1 1 n14 vss n14
-    } else {
-        lappend devices XM$unit $n 0.42 1 1 n13 vss n14
-    }
-}
-lappend devices \
-    XMc6 $n 0.42 0.15 1 n14 vss en_n \
-    XNf $n 0.42 0.15 1 fire vss o2 \
-    XNen $n 0.42 0.15 1 en_n vss en \
-    XNh1 $n 0.42 0.15 1 hold_n vss blank \
-    XNh2 $n 0.84 0.15 1 hold_n h1 hold \
-    XNh3 $n 0.84 0.15 1 h1 vss fire \
-    XNh4 $n 0.42 0.15 1 hold vss hold_n \
-    XNg1 $n 0.84 0.15 1 hit_n g1 fire \
-    XNg2 $n 0.84 0.15 1 g1 g2 hold_n \
-    XNg3 $n 0.84 0.15 1 g2 vss en \
-    XNo $n 0.42 0.15 1 hit vss hit_n
+    XM5 $n 0.42 0.5 1 o2 vss o1 \
+    XM4 $n 0.42 3.5 1 o1 vss n3 \
+    XM3 $n 0.42 3.5 1 n3 vss n3 \
+    XMc3 $n 0.42 0.15 1 n3 vss en_n]
 lappend runs [list n vss $devices]
 
-# Clamps and pmos logic
+# Pull-up and pmos logic
 set devices [list \
+    XM6 $p 1 4 1 o2 vdd ib2 \
     XMc5 $p 0.42 0.15 1 o2 vdd en \
     XPf $p 0.42 0.35 1 fire vdd o2 \
     XPen $p 0.42 0.35 1 en_n vdd en \
@@ -189,6 +188,20 @@ set devices [list \
     XPg3 $p 0.42 0.35 1 hit_n vdd en \
     XPo $p 0.84 0.35 1 hit vdd hit_n]
 lappend runs [list p vdd $devices]
+
+# Nmos logic
+set devices [list \
+    XNf $n 0.42 0.15 1 fire vss o2 \
+    XNen $n 0.42 0.15 1 en_n vss en \
+    XNh1 $n 0.42 0.15 1 hold_n vss blank \
+    XNh2 $n 0.84 0.15 1 hold_n h1 hold \
+    XNh3 $n 0.84 0.15 1 h1 vss fire \
+    XNh4 $n 0.42 0.15 1 hold vss hold_n \
+    XNg1 $n 0.84 0.15 1 hit_n g1 fire \
+    XNg2 $n 0.84 0.15 1 g1 g2 hold_n \
+    XNg3 $n 0.84 0.15 1 g2 vss en \
+    XNo $n 0.42 0.15 1 hit vss hit_n]
+lappend runs [list n vss $devices]
 
 # ---------------------------------------------------------------------------
 # Place the row, one run after another
@@ -287,7 +300,7 @@ dict for {net xs} $segments {
     set y [rail_y $net]
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
     set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
-    rect metal3 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect metal3 $x0 [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
 }
 
 # Label the ports on their rails, in subcircuit order
@@ -295,7 +308,7 @@ set index 0
 foreach net {inp inn hit ib1 ib2 blank en vdd vss} {
     set y [rail_y $net]
     set x [tcl::mathfunc::min {*}[dict get $segments $net]]
-    port_label $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] [incr index]
+    port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] [incr index]
 }
 
 # ---------------------------------------------------------------------------
