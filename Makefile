@@ -42,8 +42,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
 
 # Redraw the layout picture in doc
-layout-plot: build/layout/trimdac.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/trimdac_layout.png
+layout-plot: build/layout/trimdac.gds build/layout/disc.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/trimdac.gds -rd png=doc/trimdac_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/disc.gds -rd png=doc/disc_layout.png
 
 # Run what CI runs
 test: setup unit signoff
