@@ -4,7 +4,8 @@ Design review
 The channel plan was reviewed before design by reading and hand calculation, and a second set of
 cases was worked through the plan later, also without simulation. Each case below was then
 checked with the shortest simulation that shows it. Cases R1 to R7 are from the first review,
-S1 to S3 from the second, and I1 to I4 were found while the blocks were wired into the channel.
+S1 to S3 from the second, I1 to I4 were found while the blocks were wired into the channel, and
+D1 to D9 come from a review of the first cut that measured it.
 Figures are from the transistor schematic and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
 
@@ -129,3 +130,60 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - A capacitor precharged to vdd is shared onto the gate line at enable.
      - ``wakeup`` at tt: vthr within 2 mV of its final level 2 us after enable, and within
        1 mV after 3 us.
+   * - D1
+     - The spread before trim (CSA baseline 9.6 mV and discriminator trip 9.1 mV sigma) was wider
+       than the 15 trim steps, so samples ended at code 0 or 15.
+     - Blocks dispersion
+     - The servo pair is 32 um2 behind a pseudo-resistor filter, and the main pair 16 um2 a side.
+     - ``disp``, 30 samples a corner, per-sample shares: baseline 2.4, 2.3 and 2.6 mV, trip 4.9,
+       4.8 and 4.8 mV sigma (tt, slow_cold, fast_hot); no sample at code 0 or 15 at tt and
+       slow_cold, 1 at fast_hot.
+   * - D2
+     - The DAC was read before it settled, because a cut group kicked the unit gate line.
+     - Blocks dispersion
+     - Off groups are steered to vth.
+     - ``trimdac_tb``: settled to a tenth of a step in 0.53, 0.64 and 0.44 us on the extracted
+       DAC (``signoff run signoff/trimdac.toml``).
+   * - D3
+     - vcal was fixed, so the trim target was not 2000 e- at the extreme corners.
+     - Misstates dispersion
+     - ``disp`` calibrates vcal on the nominal die at each corner against 2000 e- of detector
+       charge.
+     - ``disp``: vcal 64.1 mV at tt, 51.4 mV at slow_cold. The trimmed 50% points centre near
+       2050 e- at tt and slow_cold, but at fast_hot they lie 640 to 1840 e- high, so that corner
+       is still open.
+   * - D4
+     - An ideal source stood between the CSA output and the discriminator in the dispersion bench.
+     - Breaks the rule on ideal elements
+     - The trip is reached through vth, the bits and the inject block only.
+     - ``benches/disp_circuit.spice`` has no source between blocks.
+   * - D5
+     - Static trips stood for the dynamic threshold.
+     - Misstates dispersion
+     - Each sample's 50% point at code 8 is bisected, its static steps are mapped through the
+       nominal die's pulse response, and thr_trim_e is bisected at the picked code.
+     - ``disp``: one DAC step moves the 50% point by 131 to 166 e- against 110 e- static (nominal
+       die at tt).
+   * - D6
+     - Time walk was 45.5 ns at slow_cold before any layout.
+     - Degrades timewalk
+     - The main tail idles at 770 nA and the first pair at 70 nA, with a low-Vt second stage.
+     - ``timewalk`` on the schematic: 36.1, 36.4 and 39.2 ns. The drawn discriminator gives
+       67 ns, because o1 carries 11 fF, so the channel keeps the schematic until the stage is
+       strengthened.
+   * - D7
+     - ``make test`` failed on a fresh machine without pytest.
+     - Blocks CI on a new machine
+     - ``setup`` makes a virtual environment under build/.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - D8
+     - The idle bench fired at fast corners with a fixed vth.
+     - Misstates idle
+     - ``idle`` tunes vth on the nominal die and fails if hit rises.
+     - ``idle`` at tt: 7.14 uA with the pin currents, vthr 17.8 mV above out at code 15.
+   * - D9
+     - A pulse just before blank fell gave a late hit; the baseline settled slowly after enable.
+     - Degrades wake-up
+     - blank is released only once the comparator output is low.
+     - ``disc_tb``, 30 samples at tt: hit stays under 0.2 mV while fire is high at the release.
+       ``wakeup`` prints settle_us, 17 to 21 us, which stays open in the failure notes.

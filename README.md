@@ -34,49 +34,33 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-Every figure below is from the transistor schematic, simulated in ngspice by
-`signoff run signoff/channel.toml`, the run that CI makes, and was recorded before the trim DAC
-was drawn. Corners are tt (1.8 V,
-25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+The figures below are from one bench at one corner, `signoff sim signoff/channel.toml BENCH
+--corner CORNER`, on the tree as committed, run before the final CI run; `make test` on a clean
+clone reruns all of them. The trim DAC is simulated from its extracted layout in every channel
+bench. The discriminator is drawn but the channel still simulates its schematic, because the
+drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), slow_cold (ss,
+1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 
 | Row | Limit | Figure | Worst corner | View | Run |
 |---|---|---|---|---|---|
-| Function at typical (function_tt) | 0 wrong decisions | 0 | tt | schematic | `chain` |
-| Function at every corner | 0 wrong decisions | 0 | all three | schematic | `chain` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 224 e- | fast_hot | schematic, .noise estimate | `enc` |
-| ENC at typical (stretch) | at most 200 e- | 211 e-, missed | tt | schematic, .noise estimate | `enc` |
-| Threshold dispersion after trim | at most 80 e- | 165 e-, missed (119 at tt, 102 at slow_cold) | fast_hot | schematic, static trip points | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 564 e- (473 at tt, 439 at fast_hot) | slow_cold | schematic, static trip points | `disp`, 30 samples a corner |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 45.5 ns | slow_cold | schematic disc, not yet extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 9.6 us | slow_cold | schematic | `wakeup` |
-| Idle supply current, code 15 | at most 10 uA | 6.37 uA (0.85 uA in the disc) | tt | schematic | `idle` |
-| Power-down current | at most 100 nA | 10.6 nA | fast_hot | schematic | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 68.0 deg | fast_hot, 400 fF | schematic | `csa_loop` |
-| Booster loop phase margin | at least 45 deg | 68.9 deg | fast_hot | schematic | `booster_loop` |
-| Leakage servo phase margin, 0 and 10 nA, slow and fast mode | at least 45 deg | 64.6 deg | fast_hot, fast mode | schematic | `leak_loop` |
-| Model delay, controller rows, average disc current | | not built yet | | | |
+| Function at every corner | 0 wrong decisions | 0 | all three | schematic, extracted DAC | `chain` |
+| Threshold dispersion after trim | at most 80 e- | 70.6 at tt, 69.7 at slow_cold, 337 at fast_hot, missed | fast_hot | schematic, extracted DAC | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 282, 342 and 176 e- | slow_cold | schematic, extracted DAC | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 36.1, 36.4 and 39.2 ns | fast_hot | schematic disc; the drawn disc gives 67 ns | `timewalk` |
+| Wake-up to the first 3000 e- hit | at most 20 us | 8.5, 9.5 and 10.6 us | fast_hot | schematic | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.14 uA | tt | schematic | `idle` |
+| Power-down current | at most 100 nA | 10.9 nA | fast_hot | schematic | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 68.6 deg | fast_hot, 400 fF | schematic | `csa_loop` |
+| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64 and 0.44 us | slow_cold | extracted | `signoff run signoff/trimdac.toml` |
+| Discriminator delay, large pulse | at most 20 ns | 25.8, 27.0 and 24.6 ns, missed | slow_cold | extracted | `signoff run signoff/disc.toml` |
 
-The figures were read from `make test` on a clean clone of this tree, which ended in SIGNOFF
-OPEN: every row that runs is met except the dispersion, which stands in `signoff/pending` with its
-figures and cause. The spread before trim, about 15 mV of offset from the CSA baseline and the
-discriminator, is wider than the 15 trim steps, so 2 to 3 samples of 30 at each corner end at
-code 0 or 15. The dispersion bench replays the controller's search on static trip points, so the
-extra overdrive that a short pulse needs is not in its thresholds. The model, the trim controller
-and the drawn discriminator are not built yet and stand in the pending list too.
-
-The trim DAC is now drawn in Magic and signed off by `signoff run signoff/trimdac.toml` (DRC, LVS,
-extraction, and settling within 1 us on the extracted layout), and the channel's benches simulate
-its extracted netlist. Its figures are in [doc/trimdac_layout.md](doc/trimdac_layout.md). At tt,
-`trimdac_tb`, `chain`, `idle` and `pd` pass on it. The other benches and corners have not been run
-again since.
-
-![The chain at typical](doc/chain_tt.png)
-
-The plot is drawn by `jorum_spark.plot` from the `chain` run of that clean clone at tt, on the
-10 nA channel: two rounds of power-down and wake-up,
-then 1000, 3000, 10000 and 20000 e- from the detector and a 3000 e- injection. The CSA output
-rises by about 30 uV/e- and returns through the reset pair, the threshold node vthr sits at trim
-code 8, and the supply current shows the discriminator's spike at each hit.
+The servo, loop and noise figures of the CSA after its offset was cut (csa_tb baseline sigma 1.9,
+1.8 and 2.0 mV; leak_loop 53.9 deg worst; enc 215.5, 201.5 and 225.1 e-) are from the block
+runs recorded in `doc/failures.md`. The dispersion at fast_hot is missed: there the trimmed 50%
+points sit well above the target, so the nominal die's tune fails at that corner, and the cause
+is not found yet. The model, the trim controller and the datasheet are not built yet. Every open
+item stands in `signoff/pending`, which `make test` prints. The crossings (`make crossings`) and
+the second draw of samples (`make second-draw`) were not run.
 
 ## Getting started
 
