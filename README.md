@@ -34,9 +34,8 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The figures below are from one bench at one corner, `signoff sim signoff/channel.toml BENCH
---corner CORNER`, on the tree as committed, run before the final CI run; `make test` on a clean
-clone reruns all of them. The trim DAC is simulated from its extracted layout in every channel
+The channel figures below come from `make test` on a clean clone of this tree, which ran
+`signoff run signoff/channel.toml` and ended in SIGNOFF OPEN. The trim DAC is simulated from its extracted layout in every channel
 bench. The discriminator is drawn but the channel still simulates its schematic, because the
 drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), slow_cold (ss,
 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
@@ -44,19 +43,20 @@ drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), sl
 | Row | Limit | Figure | Worst corner | View | Run |
 |---|---|---|---|---|---|
 | Function at every corner | 0 wrong decisions | 0 | all three | schematic, extracted DAC | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 70.6 at tt, 69.7 at slow_cold, 337 at fast_hot, missed | fast_hot | schematic, extracted DAC | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 282, 342 and 176 e- | slow_cold | schematic, extracted DAC | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 36.1, 36.4 and 39.2 ns | fast_hot | schematic disc; the drawn disc gives 67 ns | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 8.5, 9.5 and 10.6 us | fast_hot | schematic | `wakeup` |
+| Threshold dispersion after trim | at most 80 e- | 66.1 at tt, 67.9 at slow_cold, 309 at fast_hot, missed | fast_hot | schematic, extracted DAC | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 172 to 340 e- over the corners | | schematic, extracted DAC | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 35.0, 35.1 and 38.1 ns | fast_hot | schematic disc; the drawn disc gives 67 ns | `timewalk` |
+| Wake-up to the first 3000 e- hit | at most 20 us | 8.54, 9.55 and 10.58 us | fast_hot | schematic | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.14 uA | tt | schematic | `idle` |
 | Power-down current | at most 100 nA | 10.9 nA | fast_hot | schematic | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 68.6 deg | fast_hot, 400 fF | schematic | `csa_loop` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 68.8 deg | fast_hot, 400 fF | schematic | `csa_loop` |
 | Trim DAC settling after a code change | at most 1 us | 0.53, 0.64 and 0.44 us | slow_cold | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 25.8, 27.0 and 24.6 ns, missed | slow_cold | extracted | `signoff run signoff/disc.toml` |
 
 The servo, loop and noise figures of the CSA after its offset was cut (csa_tb baseline sigma 1.9,
-1.8 and 2.0 mV; leak_loop 53.9 deg worst; enc 215.5, 201.5 and 225.1 e-) are from the block
-runs recorded in `doc/failures.md`. The dispersion at fast_hot is missed: there the trimmed 50%
+1.8 and 2.0 mV; leak_loop 53.9 deg worst) are from the block runs recorded in `doc/failures.md`. ENC in the CI
+run is 191.9, 184.5 and 193.2 e- (tt, slow_cold, fast_hot), which also meets the 200 e- stretch
+row at tt. The dispersion at fast_hot is missed: there the trimmed 50%
 points sit well above the target, so the nominal die's tune fails at that corner, and the cause
 is not found yet. The model, the trim controller and the datasheet are not built yet. Every open
 item stands in `signoff/pending`, which `make test` prints. The crossings (`make crossings`) and
