@@ -58,6 +58,11 @@ while k < 60
 end
 let settle_us = settle_s * 1e6
 print settle_us
+
+* Show how far the baseline still moves over the last 10 us, since the last sample is taken as final
+meas tran early_v find overdrive at=111.45u
+let end_drift_mv = abs(final_v - early_v) * 1000
+print end_drift_mv
 wrdata wakeup.txt v(en) i(vq) v(hit)
 wrdata wakeup_more.txt v(in) v(xch.out) v(xch.vthr) v(xch.blank) v(xch.fast) v(xch.wake) v(xch.servo) v(xch.ilsb)
 .endc

@@ -42,8 +42,8 @@ with its gate held.
 | ibc | sink | 100 nA | csa, pmos load of the cascode booster |
 | ibf | sink | 40 nA | csa, tail of the reset pair, scaled to If = 8 nA |
 | ibl | sink | 20 nA | csa, leakage servo amplifier in its slow mode |
-| ib1 | sink | 70 nA | disc, tail of the first pair, mirrored to IB1 = 350 nA |
-| ib2 | sink | 70 nA | disc, tail of the main pair, mirrored to IB2 = 350 nA |
+| ib1 | sink | 70 nA | disc, tail of the first pair, IB1 = 70 nA (one unit) |
+| ib2 | sink | 70 nA | disc, tail of the main pair, mirrored to IB2 = 770 nA (eleven units) |
 | ilsb | source | 40 nA | trimdac, one unit sink (I_lsb) |
 
 ## Wake-up timing
