@@ -24,6 +24,8 @@ SETTLE_CHECK = 0.4e-6
 RAMP_START = STAIR_START + 16 * STAIR_STEP + 0.8e-6
 RAMP_LENGTH = 12e-6
 RAMP_LIFT = 0.06
+GAIN_LIFT = 0.2
+GAIN_END = INJECT_AT + 0.8e-6
 RAMP_SPAN = 0.18
 STOP = RAMP_START + RAMP_LENGTH + 0.2e-6
 
@@ -95,9 +97,16 @@ def bit_sources(vdd, code=None):
 
 
 def vth_source(vth):
-    """vth held, then lifted by RAMP_LIFT and ramped down by RAMP_SPAN to find the trip at MID_CODE."""
+    """vth lifted by GAIN_LIFT over the gain pulses, held for the staircase, then lifted by RAMP_LIFT
+    and ramped down by RAMP_SPAN to find the trip at MID_CODE.
+
+    A hit on a gain pulse would couple the boost into the CSA output and add to its peak, so the
+    gain pulses are read with the threshold far above them.
+    """
     top = vth + RAMP_LIFT
-    return (f"Vvth vth 0 pwl(0 {vth:.6f} {RAMP_START - 0.6e-6:.9g} {vth:.6f} {RAMP_START - 0.5e-6:.9g} {top:.6f} "
+    lifted = vth + GAIN_LIFT
+    return (f"Vvth vth 0 pwl(0 {lifted:.6f} {GAIN_END:.9g} {lifted:.6f} {GAIN_END + 0.1e-6:.9g} {vth:.6f} "
+            f"{RAMP_START - 0.6e-6:.9g} {vth:.6f} {RAMP_START - 0.5e-6:.9g} {top:.6f} "
             f"{RAMP_START:.9g} {top:.6f} {RAMP_START + RAMP_LENGTH:.9g} {top - RAMP_SPAN:.6f})")
 
 

@@ -153,10 +153,22 @@ def test_bit_sources_follow_the_schedule_or_hold_a_code():
     assert fixed == [VDD, 0.0, 0.0, VDD]
 
 
+def test_gain_pulses_are_read_under_a_lifted_threshold():
+    source = disp.vth_source(0.62)
+    points = [float(word) for word in source[source.index("(") + 1:-1].split()]
+    times = points[::2]
+    assert times == sorted(times)
+    level = dict(zip(times, points[1::2]))
+    assert level[disp.GAIN_END] == pytest.approx(0.62 + disp.GAIN_LIFT)
+    assert disp.CHARGE_AT < disp.INJECT_AT < disp.GAIN_END < disp.STAIR_START
+    assert level[disp.GAIN_END + 0.1e-6] == pytest.approx(0.62)
+
+
 def test_vth_ramp_falls_through_the_trip_window():
     source = disp.vth_source(0.62)
     points = [float(word) for word in source[source.index("(") + 1:-1].split()]
     level = dict(zip(points[::2], points[1::2]))
-    assert level[0.0] == pytest.approx(0.62)
+    assert level[0.0] == pytest.approx(0.62 + disp.GAIN_LIFT)
+    assert level[float(f"{disp.RAMP_START - 0.6e-6:.9g}")] == pytest.approx(0.62)
     assert level[disp.RAMP_START] == pytest.approx(0.62 + disp.RAMP_LIFT)
     assert level[disp.RAMP_START + disp.RAMP_LENGTH] == pytest.approx(0.62 + disp.RAMP_LIFT - disp.RAMP_SPAN)

@@ -163,6 +163,15 @@ static trips, the trimmed 50% points of 30 samples at tt spread by 96 e- even wi
 its static steps are mapped through the nominal die's pulse response (50% points at four
 static thresholds), and the trimmed threshold is bisected at the code the search picks.
 
+**The trimmed thresholds at fast_hot sat 640 to 1840 e- above the target.** The static run read
+the CSA's charge gain from a 2000 e- pulse while code 8 and the starting vth put the threshold near
+1400 e-, so on the nominal die the pulse fired the discriminator. The boost then coupled into the
+CSA output and added about a quarter to the measured peak (78.8 mV against 62 mV on the samples,
+which did not fire), so vcal was calibrated 25% high and every sample was trimmed against too large
+a charge. Fix: vth is lifted by 0.2 V while the gain and injection pulses are read, so neither can
+fire. Six samples at fast_hot then trimmed to 32 e- sigma (`signoff sim signoff/channel.toml disp
+--corner fast_hot --samples 6`).
+
 **The idle bench fired at fast corners.** With a fixed vth, code 15 put vthr on the baseline at
 ff, 1.9 V, 70 C with passives high, and hit rose to the rail while the supply current was read.
 Fix: `idle` tunes vth on the nominal die as `disp` does, reads the margin of vthr above out, and
