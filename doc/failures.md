@@ -134,6 +134,17 @@ when its bit is low, so its drains move only by the 50 mV between vth and vthr. 
 now settles to a tenth of a step within 0.43, 0.52 and 0.34 us after any code change (tt,
 slow_cold, fast_hot, schematic).
 
+**The drawn discriminator was too slow.** On the first layout every device stood in one row of
+246.6 um with a metal3 rail a net above it, and the extracted o1 carried 11 fF of wiring against
+the 0.5 fF estimate. The rail from XMhs across the main pair to XM4 was 40 um long, and the rise
+of every device under it to a higher rail crossed it. delay_large was 24.6 to 27.0 ns against 20
+ns (`signoff run signoff/disc.toml`), and the channel's time walk was 67 ns. Fix: two rows
+facing one rail channel, with the second stage right under the main pair, one strapped rise out
+of M2a and M2b, well-net pads tied to their tap strips instead of the rails, vss below the lower
+row and the first pair next to the main pair. On the extracted layout o1 carries 6.6 fF and
+delay_large is 16.6 to 17.5 ns, but the time walk is still 53 to 57 ns, so the channel keeps the
+schematic discriminator.
+
 ## Bias and injection
 
 **Wake lasted 1.3 us instead of 200 ns.** iref alone took about 1 us to charge the mirror gate
