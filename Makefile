@@ -3,6 +3,7 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+JOBS ?= 8
 CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 MAGIC ?= magic
@@ -62,14 +63,14 @@ signoff: setup layout
 
 # Run the short benches at the crossings of the ranges, outside CI, into doc/crossings.md
 crossings:
-	$(SYSTEM_PYTHON) -m jorum_spark.crossings
+	$(SYSTEM_PYTHON) -m jorum_spark.crossings $(JOBS)
 
 # Run dispersion on a second draw of mismatch samples, outside CI, into doc/second_draw.md
 second-draw:
 	@mkdir -p build; rm -f build/second_draw.log; \
 	for corner in tt slow_cold fast_hot; do \
-	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2" >> build/second_draw.log; \
-	  $(SIGNOFF) sim $(CONFIG) disp --corner $$corner --seed 2 >> build/second_draw.log 2>&1 || true; \
+	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS)" >> build/second_draw.log; \
+	  $(SIGNOFF) sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS) >> build/second_draw.log 2>&1 || true; \
 	done; \
 	{ echo "# Dispersion on a second draw of samples"; echo; \
 	  echo "Written by \`make second-draw\` from the transistor schematic, 30 samples a corner drawn with seed 2."; echo; \
