@@ -8,11 +8,11 @@ XMb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * Tail of the first pair, IB1 = 70 nA
 XMt1 t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, the first pair only has to set the boost onset
 
-* Tail of the main pair, IB2 = 770 nA
+* Tail of the main pair, IB2 = 1.54 uA
 * Tails are repeated units because w scaling of the pfet drifts with its narrow-width threshold shift.
 * Near the threshold the boost is still off and this static current alone drives o1, so it takes
-* most of the idle budget.
-XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eleven units for the time walk
+* most of the idle budget. On the extracted layout eleven units left the time walk at 53 to 57 ns.
+XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 22 units, the time walk on the extracted layout
 XMt2b t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2c t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2d t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
@@ -23,6 +23,17 @@ XMt2h t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMt2i t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2j t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2k t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2l t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2m t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2n t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2o t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2p t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2q t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2r t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2s t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2t t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2u t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMt2v t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 
 * First pair
 * Both pairs are low-Vt with their bulks on their tails. With the standard pfet (|Vth| near 1.05 V
@@ -86,7 +97,12 @@ XMhs o1 hit_n nhys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * Second stage
 XM5 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on o1, l=0.5 trips 0.15 V lower than l=0.15
-XM6 o2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 35 nA pull-up so M5 trips early, draws only while M5 is on
+* Pull o2 back up at the end of a hit
+* o2 carries some 11 fF on the extracted layout, and a 35 nA pull-up took 250 ns to lift it to the
+* fire inverter's threshold, so a 20 ke- hit lasted 1.05 us. Two 70 nA units bring that back to about
+* 100 ns, and M5 only needs a few mV more on o1 to sink them.
+XM6a o2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the ib2 diode, 70 nA, draws only while M5 is on
+XM6b o2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 
 * Input inverters
 XPf fire o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 cuts off-leakage about tenfold at fast_hot

@@ -105,7 +105,7 @@ set lvt sky130_fd_pr__pfet_01v8_lvt
 set run_gap 4.0
 
 # Lower row gap that puts the second stage under M2a and M2b
-set o1_gap 39.8
+set o1_gap 78.5
 
 set runs {}
 
@@ -119,9 +119,9 @@ foreach unit {a b 9 c d e} {
     }
 }
 lappend devices XMc2 $p 0.42 0.15 1 n9 vdd en
-foreach unit {a b c d e} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
+foreach unit {a b c d e f g h i j k} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
 lappend devices XMb2 $p 1 2 1 ib2 vdd ib2
-foreach unit {f g h i j k} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
+foreach unit {l m n o p q r s t u v} {lappend devices XMt2$unit $p 1 2 1 t2 vdd ib2}
 lappend devices XMh1 $p 1 4 1 vdd nhys ib2
 lappend runs [list 1 0.0 p vdd $devices]
 
@@ -187,7 +187,8 @@ lappend runs [list 0 $run_gap n vss $devices]
 set devices [list \
     XMc5 $p 0.42 0.15 1 o2 vdd en \
     XPf $p 0.42 0.35 1 fire vdd o2 \
-    XM6 $p 1 4 1 o2 vdd ib2 \
+    XM6a $p 1 2 1 o2 vdd ib2 \
+    XM6b $p 1 2 1 o2 vdd ib2 \
     XPg1 $p 0.42 0.35 1 hit_n vdd fire \
     XPh2 $p 0.42 1 1 hold_p vdd fire \
     XPh1 $p 0.42 1 1 hold_p vdd hold \
