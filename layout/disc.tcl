@@ -434,6 +434,22 @@ foreach net $priority {
 }
 set tracks [concat [fill_tracks $lower] [lreverse [fill_tracks $upper]]]
 
+# Leave the tracks beside o1 and inp empty
+# Both nets are charged by small currents near the threshold, o1 by the main pair and inp by the
+# CSA output, and a neighbouring rail at 0.37 um added about a femtofarad to each for every 4 um.
+set quiet {o1 inp}
+foreach net $quiet {
+    for {set index 0} {$index < [llength $tracks]} {incr index} {
+        if {$net in [lindex $tracks $index]} break
+    }
+    if {$index + 1 < [llength $tracks] && [llength [lindex $tracks [expr {$index + 1}]]]} {
+        set tracks [linsert $tracks [expr {$index + 1}] {}]
+    }
+    if {$index > 0 && [llength [lindex $tracks [expr {$index - 1}]]]} {
+        set tracks [linsert $tracks $index {}]
+    }
+}
+
 # Nets right of the upper row take any track with room, or new ones above the others
 set channel_tracks [llength $tracks]
 foreach net $beyond {
