@@ -47,7 +47,7 @@ drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), sl
 | Threshold dispersion before trim (printed) | none | 172 to 340 e- over the corners | | schematic, extracted DAC | `disp` |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 35.0, 35.1 and 38.1 ns | fast_hot | schematic disc; the drawn disc gives 67 ns | `timewalk` |
 | Wake-up to the first 3000 e- hit | at most 20 us | 8.54, 9.55 and 10.58 us | fast_hot | schematic | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.14 uA | tt | schematic | `idle` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | tt | schematic | `idle` |
 | Power-down current | at most 100 nA | 10.9 nA | fast_hot | schematic | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 68.8 deg | fast_hot, 400 fF | schematic | `csa_loop` |
 | Trim DAC settling after a code change | at most 1 us | 0.53, 0.64 and 0.44 us | slow_cold | extracted | `signoff run signoff/trimdac.toml` |

@@ -43,7 +43,7 @@ with its gate held.
 | ibf | sink | 40 nA | csa, tail of the reset pair, scaled to If = 8 nA |
 | ibl | sink | 20 nA | csa, leakage servo amplifier in its slow mode |
 | ib1 | sink | 70 nA | disc, tail of the first pair, IB1 = 70 nA (one unit) |
-| ib2 | sink | 70 nA | disc, tail of the main pair, mirrored to IB2 = 770 nA (eleven units) |
+| ib2 | sink | 70 nA | disc, tail of the main pair, mirrored to IB2 = 1.54 uA (22 units) |
 | ilsb | source | 40 nA | trimdac, one unit sink (I_lsb) |
 
 ## Wake-up timing

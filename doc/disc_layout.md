@@ -14,7 +14,7 @@ make layout-plot                    # redraws doc/disc_layout.png and doc/trimda
 
 ## Floorplan
 
-The cell is 168.5 um by 17.6 um. The devices stand in two rows with one metal3 rail channel
+The cell is 208.7 um by 19.8 um. The devices stand in two rows with one metal3 rail channel
 between them. The upper row is drawn upside down, so both rows turn their gates and pads towards
 the channel and every rise is a short metal2 line. The main pair stands in the upper row and the
 second stage directly below it, so o1 runs from M2a and M2b straight down to XM4, XM5, XMc4 and
@@ -22,14 +22,14 @@ XMhs. The runs are, from the left:
 
 | Row | Run | Well | Devices |
 |---|---|---|---|
-| Upper | Main tail | nwell on vdd | XM10a XM10b XM9 XM10c XM10d XM10e, XMc2, XMt2a to XMt2e, XMb2, XMt2f to XMt2k, XMh1 |
+| Upper | Main tail | nwell on vdd | XM10a XM10b XM9 XM10c XM10d XM10e, XMc2, XMt2a to XMt2k, XMb2, XMt2l to XMt2v, XMh1 |
 | Upper | First tail | nwell on vdd | XMb1, XMt1 |
 | Upper | First pair | nwell on t1 | dummy, XM11, XM12, dummy |
 | Upper | Main pair | nwell on t2 | dummy, XM1a, XM2a, XM2b, XM1b, dummy |
 | Lower | Ratio and K mirrors | substrate | XMc6, 16 units of M15 and M14 (M14 at positions 3, 7, 10 and 14), XMc1, XM8a XM8b XM13 XM8c XM8d |
 | Lower | Hysteresis switch | nwell on vdd | XMhs |
 | Lower | Second stage | substrate | XMc4, XM5, XM4, XM3, XMc3, XNf |
-| Lower | Pull-up and pmos logic | nwell on vdd | XMc5, XPf, XM6, XPg1, XPh2, XPh1, XPh3, XPh4, XPg2, XPg3, XPo, XPen |
+| Lower | Pull-up and pmos logic | nwell on vdd | XMc5, XPf, XM6a, XM6b, XPg1, XPh2, XPh1, XPh3, XPh4, XPg2, XPg3, XPo, XPen |
 | Lower | Nmos logic | substrate | XNg1, XNh3, XNh2, XNg2, XNg3, XNh1, XNh4, XNo, XNen |
 
 The main pair is ordered A B B A, so a linear gradient along the row cancels between M1 and M2.
@@ -51,30 +51,41 @@ Each net has one rail from its first to its last pin. The rails are 0.38 um wide
 pitch, and nets whose spans leave room share a track. The script assigns the tracks itself: the
 fast nets choose first, nets of the upper row only fill the tracks from the top, and a net takes
 a track only where its rises cannot meet those of the other row. Nets to the right of the upper
-row (the logic) use any free track. The script prints the assignment, which today reads from the
-bottom:
+row (the logic) use any free track. The tracks on either side of o1 and of inp are then left
+empty over the rails' spans, because both nodes are charged by small currents near the threshold
+and a neighbouring rail 0.37 um away adds about 0.08 fF per um. The script prints the assignment,
+which today reads from the bottom:
 
 | Track | Nets |
 |---|---|
 | 0 | o1, fire, n13, g2 |
-| 1 | hit_n, n14 |
-| 2 | n3, n9, h1, hold_p |
-| 3 | o2, nhys, g1 |
-| 4 | en |
-| 5 | en_n |
-| 6 | ib2, hold_n |
-| 7 | vdd, hold |
-| 8 | t1, hit |
-| 9 | inn, blank |
-| 10 | inp, ib1 |
-| 11 | t2 |
+| 1 | h1, hold_p (right of the upper row only) |
+| 2 | hit_n, n14 |
+| 3 | n3, n9, g1 |
+| 4 | o2, nhys, hold_n |
+| 5 | en |
+| 6 | en_n |
+| 7 | ib2, hold |
+| 8 | vdd, hit |
+| 9 | t1, blank |
+| 10 | inn |
+| 11 | empty |
+| 12 | inp, ib1 |
+| 13 | empty |
+| 14 | t2 |
 
 Every port is labelled on its rail in metal3, vss on a metal3 patch at the left end of its rail.
 
-## Netlist change
+## Netlist changes
 
 The estimated wire loads (the `Cw` lines) are removed from `cells/disc.spice`, because the
-extracted netlist carries the real ones and LVS refuses ideal elements. No device was changed.
+extracted netlist carries the real ones and LVS refuses ideal elements.
+
+Two changes were made for the extracted block in the channel. The static main tail has 22 units
+instead of 11 (IB2 = 1.54 uA), and the o2 pull-up is two 70 nA units (XM6a and XM6b, each a copy
+of the ib2 diode) instead of one 35 nA device at L=4. The first buys time walk, the second ends a
+20 ke- hit within 1 us. Both are described in the design failures, under the discriminator and
+trim DAC.
 
 ## Results
 
@@ -84,65 +95,60 @@ From `signoff run signoff/disc.toml -j 2` on the extracted layout (Magic, capaci
 |---|---|
 | DRC (Magic full rules and the kit's KLayout deck) | no violation |
 | LVS | circuits match uniquely, shorted dummies dropped |
-| Wiring capacitance | 314.7 fF |
-| Area | 2966 um2 |
-| Delay on the large pulse, at most 20 ns | 17.06 ns at tt, 17.53 ns at slow_cold, 16.62 ns at fast_hot |
-| Idle current (printed, no row) | 0.978 uA at tt, 0.974 uA at slow_cold, 0.988 uA at fast_hot |
+| Wiring capacitance | 373.8 fF |
+| Area | 4143 um2 |
+| Delay on the large pulse, at most 20 ns | 13.37 ns at tt, 13.77 ns at slow_cold, 12.74 ns at fast_hot |
+| Idle current (printed, no row) | 1.746 uA at tt, 1.737 uA at slow_cold, 1.759 uA at fast_hot |
+| Static trip, nominal die (printed, no row) | -0.61 mV at tt, 0.13 mV at slow_cold, -6.03 mV at fast_hot |
 
 The wiring on the fast nodes, summed over the coupling capacitors of the extracted netlist of
-the same run, against the single-row layout that came before:
+the timewalk run, against the earlier layouts (single row, then two rows with 11 tail units and no
+empty tracks):
 
-| Net | Single row (fF) | Two rows (fF) |
-|---|---|---|
-| o1 | 11.0 | 6.6 |
-| n3 | 13.1 | 12.2 |
-| o2 | 16.3 | 8.6 |
-| fire | 27.3 | 10.4 |
-| hit_n | 41.3 | 17.5 |
-| t2 | 70.1 | 47.4 |
-| inp | 33.8 | 13.2 |
-| n13 | 35.4 | 22.1 |
-| n9 | 23.3 | 19.4 |
+| Net | Single row (fF) | Two rows (fF) | 22 tail units, empty tracks (fF) |
+|---|---|---|---|
+| o1 | 11.0 | 6.6 | 6.5 |
+| n3 | 13.1 | 12.2 | 12.6 |
+| o2 | 16.3 | 8.6 | 10.5 |
+| fire | 27.3 | 10.4 | 9.5 |
+| hit_n | 41.3 | 17.5 | 16.7 |
+| t2 | 70.1 | 47.4 | 55.9 |
+| inp | 33.8 | 13.2 | 11.0 |
+| n13 | 35.4 | 22.1 | 23.3 |
+| n9 | 23.3 | 19.4 | 20.0 |
 
 The 16 mV overdrive pulse of `disc_tb` is still missed on the extracted block at all three
 corners, and it fires only on the large pulse.
 
-## Time walk in the channel
+## The block in the channel
 
 These runs put the drawn discriminator into the channel, with a `[[cell]]` entry for disc and
-its layout added to `signoff/channel.toml`, and were made with
-`signoff sim signoff/channel.toml timewalk --corner C`:
+its layout added to `signoff/channel.toml`. The time walk comes from
+`signoff sim signoff/channel.toml timewalk --corner C` and the hit errors from
+`signoff sim signoff/channel.toml chain --corner C`, both on the extracted discriminator:
 
-| Corner | Extracted disc | Schematic disc |
-|---|---|---|
-| tt | walk 53.2 ns, threshold 1917 e- | walk 35.0 ns, threshold 1593 e- |
-| slow_cold | walk 53.9 ns, threshold 2244 e- | not run here |
-| fast_hot | walk 56.8 ns, threshold 1601 e- | not run here |
+| Corner | Time walk, at most 50 ns | Threshold at code 8 | Chain errors | Longest hit (20 ke-) |
+|---|---|---|---|---|
+| tt | 44.4 ns | 1676 e- | 0 | 0.85 us |
+| slow_cold | 43.4 ns | 1969 e- | 0 | 0.94 us |
+| fast_hot | 50.8 ns | 1289 e- | 0 | 0.84 us |
 
-With the same entry, `signoff sim signoff/channel.toml chain --corner tt` counted 2 errors
-(no missed and no false hit, but one hit longer than 1 us in each of the two leakage runs), and
-`signoff sim signoff/channel.toml disc_tb --corner tt` gave a delay_large of 17.06 ns. The chain
-and disc_tb were not run at the other corners.
+With the same entry, the channel idles at 7.91 uA at tt (`signoff sim signoff/channel.toml idle
+--corner tt`, 7.14 uA with 11 units), and the static trip of `disc_tb` spreads by 4.88 mV sigma over
+30 mismatch samples at tt (`signoff sim signoff/channel.toml disc_tb --corner tt --samples 30`).
+The schematic discriminator gives the same idle current. `wakeup`, `pd`, `enc`, `csa_loop` and
+`booster_loop` were run at tt only, and all met their rows.
 
-The limit is 50 ns, so the time walk still fails on the extracted discriminator, and the entry
-is not committed: the channel simulates the schematic discriminator.
+The same layout with 11 tail units and a 35 nA o2 pull-up walked 53.2, 53.9 and 56.8 ns and
+had 2 long hits in `chain` at tt. The schematic discriminator walked 35.0 ns at tt.
 
-The remaining walk was traced on an earlier cut of this layout, which had the first pair at the
-left end of the upper row and gave 58.3 ns at tt. The timewalk deck of that tt run was rerun in
-ngspice with the extracted capacitors of some nets set to zero:
+The walk still misses at fast_hot, so the entry is not committed and the channel simulates the
+schematic discriminator. You can add the entry by hand to repeat these runs.
 
-| Wiring set to zero | Walk at tt (ns) |
-|---|---|
-| none | 58.3 |
-| every net | 35.1 |
-| o1 | 47.7 |
-| inp and inn | 46.4 |
-| o2 | 54.7 |
-| t2 | 55.2 |
-| n3 | 55.2 |
-| fire and hit_n | 56.1 |
-| n13, n14 and n9 | 57.8 |
-
-Moving the first pair next to the main pair then halved the wiring on inp and inn and brought the
-walk to 53.2 ns. What remains is spread over o1 and several other nets, so a further cut in the
-layout alone is unlikely to reach 50 ns with margin, and the main stage needs more drive into o1.
+The remaining walk at fast_hot was traced in ngspice on the fast_hot timewalk deck of the
+layout with 11 tail units, with the 22 units and the new pull-up added to its extracted netlist
+(51.3 ns as it stood). With every extracted capacitor of the discriminator removed the walk was
+35.2 ns, with the wiring of o1 halved 47.6 ns, and with that of inp halved 48.7 ns. A further cut must
+therefore come from o1 and inp, on the devices or the wiring. More static current does not help
+at fast_hot, because it lowers the threshold at code 8 about as fast as it speeds o1, and at 30
+units (same deck) the threshold fell to 947 e-, under the 1000 e- pulse of `chain`.

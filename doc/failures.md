@@ -145,6 +145,26 @@ row and the first pair next to the main pair. On the extracted layout o1 carries
 delay_large is 16.6 to 17.5 ns, but the time walk is still 53 to 57 ns, so the channel keeps the
 schematic discriminator.
 
+**A 20 ke- hit lasted longer than 1 us on the extracted discriminator.** In `chain` at tt each
+leakage run gave one hit of 1.05 us (20 ke-), against 0.84 us with the schematic. The CSA output
+fell back through vthr at the same time in both, but o2 then took some 250 ns to rise to the
+fire inverter's threshold. The 35 nA pull-up (XM6 at L=4) charged about 11 fF on the extracted
+o2, against some 3 fF on the schematic. Fix: the pull-up is two copies of the ib2 diode, 140 nA,
+which draws only while M5 is on. The 20 ke- hit now lasts 0.85 us at tt (extracted,
+`signoff sim signoff/channel.toml chain --corner tt`), and the time walk did not change.
+
+**The time walk was 53 to 57 ns on the extracted discriminator.** Near the threshold the boost is
+still off, so the 770 nA static tail alone charged o1, which carries 6.6 fF of wiring, and the
+13 fF of wiring on inp slowed the CSA output. With every extracted capacitor removed the walk
+at fast_hot was 35.2 ns. Fix: 22 static tail units (1.54 uA) and empty tracks on either side of
+the o1 and inp rails. The walk is now 44.4 ns at tt, 43.4 ns at slow_cold and 50.8 ns at fast_hot
+(extracted, `signoff sim signoff/channel.toml timewalk`), so fast_hot still misses. More static
+current does not help at fast_hot, because it also lowers the threshold at code 8 (1601 e- with
+11 units, 1289 e- with 22, 947 e- with 30). n3 rises with the tail current while M5 trips at a
+fixed o1, so M4 leaves saturation before the crossing and the stage trips below vthr (a static
+trip of -6 mV at fast_hot in `disc_tb`). For the same reason a low-Vt M5 gave a walk of 48.4 ns at
+fast_hot but a threshold of 1131 e-, and `chain` at fast_hot fired on the 1000 e- pulse.
+
 ## Bias and injection
 
 **Wake lasted 1.3 us instead of 200 ns.** iref alone took about 1 us to charge the mirror gate
