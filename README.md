@@ -45,7 +45,7 @@ drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), sl
 | Function at every corner | 0 wrong decisions | 0 | all three | schematic, extracted DAC | `chain` |
 | Threshold dispersion after trim | at most 80 e- | 66.1 at tt, 67.9 at slow_cold, 309 at fast_hot, missed | fast_hot | schematic, extracted DAC | `disp`, 30 samples a corner |
 | Threshold dispersion before trim (printed) | none | 172 to 340 e- over the corners | | schematic, extracted DAC | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 35.0, 35.1 and 38.1 ns | fast_hot | schematic disc; the drawn disc gives 67 ns | `timewalk` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 29.9 ns at tt, other corners not rerun since the main tail was doubled | tt | schematic disc; the drawn disc gives 44.4, 43.4 and 50.8 ns | `timewalk` |
 | Wake-up to the first 3000 e- hit | at most 20 us | 8.54, 9.55 and 10.58 us | fast_hot | schematic | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | tt | schematic | `idle` |
 | Power-down current | at most 100 nA | 10.9 nA | fast_hot | schematic | `pd` |

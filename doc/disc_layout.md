@@ -140,7 +140,8 @@ The schematic discriminator gives the same idle current. `wakeup`, `pd`, `enc`, 
 `booster_loop` were run at tt only, and all met their rows.
 
 The same layout with 11 tail units and a 35 nA o2 pull-up walked 53.2, 53.9 and 56.8 ns and
-had 2 long hits in `chain` at tt. The schematic discriminator walked 35.0 ns at tt.
+had 2 long hits in `chain` at tt. The schematic discriminator, sized as now, walks 29.9 ns at tt
+(35.0 ns with 11 units) and gives no chain error at tt, with the entry left out.
 
 The walk still misses at fast_hot, so the entry is not committed and the channel simulates the
 schematic discriminator. You can add the entry by hand to repeat these runs.
