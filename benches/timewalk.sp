@@ -3,6 +3,7 @@ timewalk: delay at threshold + 600 e- against delay at 20 ke-
 .include levels.spice
 .include ../cells/channel.spice
 .param qin=3000
+.param vth_tw={vth_v}
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -11,7 +12,7 @@ Vddp vddp 0 {vdd}
 Rhalf1 vddd half 1meg
 Rhalf2 half 0 1meg
 Vvbl vbl 0 {vbl_v}
-Vvth vth 0 {vth_v}
+Vvth vth 0 {vth_tw}
 Vvcal vcal 0 0
 Xen vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 Xinj 0 0 0 vddd vddd inj sky130_fd_sc_hd__buf_2
@@ -31,6 +32,27 @@ Iq in 0 pulse(0 {qin*qe/5n} 2u 10p 10p 4.99n 1)
 
 .save v(hit) v(vdd) v(half) v(xch.out)
 .control
+* Set vth so that code 8 fires at half the 2000 e- pulses, as the trim procedure leaves the
+* channel. A fixed vth put the threshold anywhere from 1300 to 2000 e- over the corners, and the
+* walk near threshold depends on the pulse's own slope.
+alterparam qin = 2000
+set vlow = 0.45
+set vhigh = 0.85
+repeat 12
+  let vmiddle = ($vlow + $vhigh)/2
+  set vmiddle = "$&vmiddle"
+  alterparam vth_tw = $vmiddle
+  reset
+  tran 0.5n 2.6u 0 5n
+  meas tran top max v(hit) from=1.99u to=2.6u
+  if top > 0.85
+    set vlow = "$vmiddle"
+  else
+    set vhigh = "$vmiddle"
+  end
+end
+alterparam vth_tw = $vhigh
+
 * Bisect the threshold charge between 300 e- and 8000 e-
 set low = 300
 set high = 8000
@@ -73,6 +95,7 @@ meas tran far_s when v(hit)=v(half) rise=1 from=1.99u
 let delay_far_ns = (far_s - 2e-6)*1e9
 let delay_near_ns = $delay_near
 let thr_e = $high
+let vth_mv = $vhigh*1000
 let walk_ns = delay_near_ns - delay_far_ns
-print thr_e delay_near_ns delay_far_ns walk_ns
+print vth_mv thr_e delay_near_ns delay_far_ns walk_ns
 .endc

@@ -142,8 +142,7 @@ ns (`signoff run signoff/disc.toml`), and the channel's time walk was 67 ns. Fix
 facing one rail channel, with the second stage right under the main pair, one strapped rise out
 of M2a and M2b, well-net pads tied to their tap strips instead of the rails, vss below the lower
 row and the first pair next to the main pair. On the extracted layout o1 carries 6.6 fF and
-delay_large is 16.6 to 17.5 ns, but the time walk is still 53 to 57 ns, so the channel keeps the
-schematic discriminator.
+delay_large is 16.6 to 17.5 ns, but the time walk was still 53 to 57 ns.
 
 **A 20 ke- hit lasted longer than 1 us on the extracted discriminator.** In `chain` at tt each
 leakage run gave one hit of 1.05 us (20 ke-), against 0.84 us with the schematic. The CSA output
@@ -164,6 +163,36 @@ current does not help at fast_hot, because it also lowers the threshold at code 
 fixed o1, so M4 leaves saturation before the crossing and the stage trips below vthr (a static
 trip of -6 mV at fast_hot in `disc_tb`). For the same reason a low-Vt M5 gave a walk of 48.4 ns at
 fast_hot but a threshold of 1131 e-, and `chain` at fast_hot fired on the 1000 e- pulse.
+
+**The time walk at fast_hot still misses on the extracted discriminator.** The timewalk bench
+held vth fixed, so its threshold at code 8 lay anywhere from 1289 e- (fast_hot) to 1969 e-
+(slow_cold). It now sets vth by bisection so that code 8 fires at half the 2000 e- pulses, as the
+trim procedure leaves the channel, and then measures the walk. At 2000 e- the walk is 44.5 ns at
+tt, 43.4 ns at slow_cold and 52.1 ns at fast_hot (extracted, `signoff sim signoff/channel.toml
+timewalk --corner C`). At fast_hot the 2600 e- pulse crosses vthr 41.5 ns after the charge and
+peaks at 85 ns, o1 takes until 70 ns to reach the trip of M5 near 0.7 V, and the boost never
+starts, because the pulse goes only 18 mV past vthr while the onset is some 40 mV past it. So two
+thirds of the walk is the CSA's own rise to the threshold and one third the main stage's slew.
+The third attempt was a sensitivity study on the extracted fast_hot netlist, with vth set again
+at each point. It found no change that meets the row without costing another one:
+
+| Change on the extracted netlist | Walk at fast_hot |
+|---|---|
+| as drawn | 52.1 ns |
+| low-Vt M5 | 50.5 ns |
+| M5 three times wider, or at l=0.15 | 53.0 and 51.0 ns |
+| ratio mirror 2:1 or 5:4 instead of 3:1 | 52.1 ns (the boost still does not start) |
+| 11 or 33 static tail units instead of 22 | 55.6 and 54.4 ns |
+| main pair at 75% or 50% of its area | 49.1 and 46.4 ns |
+| low-Vt M5 and the pair at 75% | 47.6 ns |
+| o1 wiring removed, or only its 2.0 fF to vss and 1.3 fF to inn | 45.9 and 49.5 ns |
+| inp wiring removed | 47.1 ns |
+| every extracted capacitor removed | 35.2 ns |
+
+A smaller main pair widens the spread before trim, and at fast_hot the 15 steps already cover
+only about 3 sigma of it, so the pair was kept. The row stays open with 52.1 ns. What is left is
+a layout of o1 and inp with less wiring, or a second stage that trips closer to the balance
+level of o1.
 
 ## Bias and injection
 
