@@ -148,10 +148,11 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - vcal was fixed, so the trim target was not 2000 e- at the extreme corners.
      - Misstates dispersion
      - ``disp`` calibrates vcal on the nominal die at each corner against 2000 e- of detector
-       charge.
-     - ``disp``: vcal 64.1 mV at tt, 51.4 mV at slow_cold. The trimmed 50% points centre near
-       2050 e- at tt and slow_cold, but at fast_hot they lie 640 to 1840 e- high, so that corner
-       is still open.
+       charge. The gain and injection pulses are read with vth lifted by 0.2 V, because a hit on
+       the calibration pulse coupled the boost into the CSA output and read the gain 25% high.
+     - ``disp``, 30 samples a corner (``signoff sim signoff/channel.toml disp --corner C``):
+       trimmed 50% points from 1959 to 2186 e- at every corner, sigma 44.2, 53.8 and 39.9 e-
+       (tt, slow_cold, fast_hot), schematic discriminator.
    * - D4
      - An ideal source stood between the CSA output and the discriminator in the dispersion bench.
      - Breaks the rule on ideal elements
@@ -167,10 +168,12 @@ Figures are from the transistor schematic and name the bench that printed them. 
    * - D6
      - Time walk was 45.5 ns at slow_cold before any layout.
      - Degrades timewalk
-     - The main tail idles at 770 nA and the first pair at 70 nA, with a low-Vt second stage.
-     - ``timewalk`` on the schematic: 36.1, 36.4 and 39.2 ns. The drawn discriminator gives
-       67 ns, because o1 carries 11 fF, so the channel keeps the schematic until the stage is
-       strengthened.
+     - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, and the drawn
+       discriminator has two rows around one rail channel with the second stage under the main
+       pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
+     - ``timewalk`` on the extracted discriminator: 44.5, 43.4 and 52.1 ns (tt, slow_cold,
+       fast_hot). fast_hot is still missed after three attempts and stays pending, with its
+       sensitivity study in the failure notes.
    * - D7
      - ``make test`` failed on a fresh machine without pytest.
      - Blocks CI on a new machine

@@ -34,7 +34,10 @@ def record(results, path):
     text = ["# Channel at the crossings of the ranges", "",
             "This file is written by `make crossings` (`python3 -m jorum_spark.crossings`). Every figure is",
             "from the transistor schematic, or from the extracted layout of a block whose layout key the",
-            "channel configuration sets. Failures are kept as they were printed.", ""]
+            "channel configuration sets. Failures are kept as they were printed.", "",
+            "The rows are judged as at the three corners of the specification, although the",
+            "specification states idle and the stretch goal enc_typ at typical only. Open failures",
+            "are listed in the pending list with their causes.", ""]
     for corner, (command, status, lines) in results.items():
         rows, figures = summarise(lines, corner)
         text += [f"## {corner} ({DESCRIPTIONS[corner]})", "", f"Command: `{command}` (exit status {status})", ""]
