@@ -73,7 +73,7 @@ second-draw:
 	  $(SIGNOFF) sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS) >> build/second_draw.log 2>&1 || true; \
 	done; \
 	{ echo "# Dispersion on a second draw of samples"; echo; \
-	  echo "Written by \`make second-draw\` from the transistor schematic, 30 samples a corner drawn with seed 2."; echo; \
+	  echo "Written by \`make second-draw\` from the channel configuration, with the trim DAC and the discriminator extracted and the other blocks on their schematics, 30 samples a corner drawn with seed 2."; echo; \
 	  echo '```'; grep -E '^(signoff sim|disp .* mismatch|row dispersion)' build/second_draw.log; echo '```'; } > doc/second_draw.md; \
 	cat doc/second_draw.md
 

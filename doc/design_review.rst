@@ -6,7 +6,8 @@ cases was worked through the plan later, also without simulation. Each case belo
 checked with the shortest simulation that shows it. Cases R1 to R7 are from the first review,
 S1 to S3 from the second, I1 to I4 were found while the blocks were wired into the channel, and
 D1 to D9 come from a review of the first cut that measured it.
-Figures are from the transistor schematic and name the bench that printed them. Where a row says
+Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
+where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
 
 .. list-table::
@@ -43,7 +44,8 @@ Figures are from the transistor schematic and name the bench that printed them. 
        corner on the nominal die.
      - ``trimdac_tb``: step 3.30, 3.65 and 2.92 mV (tt, slow_cold, fast_hot). ``disp`` prints
        lsb_e and whether the code ended at 0 or 15 for each sample: 2, 2 and 3 of 30 samples end
-       there (CI run). Dispersion is not yet met: 119, 102 and 165 e-.
+       there (CI run of the first cut, when dispersion was 119, 102 and 165 e-). After D1 to D5
+       no sample ends at code 0 or 15, and dispersion is 42.5, 47.7 and 45.8 e- (CI run).
    * - R4
      - If = 20 nA gives a reset time constant close to the rise, and the discriminator gates
        were left out of the load, so the gain falls to about 0.54 q/Cf.
@@ -136,8 +138,10 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - Blocks dispersion
      - The servo pair is 32 um2 behind a pseudo-resistor filter, and the main pair 16 um2 a side.
      - ``disp``, 30 samples a corner, per-sample shares: baseline 2.4, 2.3 and 2.6 mV, trip 4.9,
-       4.8 and 4.8 mV sigma (tt, slow_cold, fast_hot); no sample at code 0 or 15 at tt and
-       slow_cold, 1 at fast_hot.
+       4.8 and 4.8 mV sigma (tt, slow_cold, fast_hot, schematic discriminator). CI run on the
+       extracted discriminator: spread before trim 254, 298 and 244 e-, no sample at code 0 or
+       15, dispersion after trim 42.5, 47.7 and 45.8 e-. Second draw (seed 2): 41.6, 48.4 and
+       40.9 e-.
    * - D2
      - The DAC was read before it settled, because a cut group kicked the unit gate line.
      - Blocks dispersion
@@ -150,9 +154,8 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - ``disp`` calibrates vcal on the nominal die at each corner against 2000 e- of detector
        charge. The gain and injection pulses are read with vth lifted by 0.2 V, because a hit on
        the calibration pulse coupled the boost into the CSA output and read the gain 25% high.
-     - ``disp``, 30 samples a corner (``signoff sim signoff/channel.toml disp --corner C``):
-       trimmed 50% points from 1959 to 2186 e- at every corner, sigma 44.2, 53.8 and 39.9 e-
-       (tt, slow_cold, fast_hot), schematic discriminator.
+     - ``disp``, CI run, 30 samples a corner: trimmed 50% points from 1978 to 2212 e- at every
+       corner. At fast_hot the dispersion went from 309 e- to 45.8 e-.
    * - D4
      - An ideal source stood between the CSA output and the discriminator in the dispersion bench.
      - Breaks the rule on ideal elements
@@ -171,8 +174,8 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, and the drawn
        discriminator has two rows around one rail channel with the second stage under the main
        pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
-     - ``timewalk`` on the extracted discriminator: 44.5, 43.4 and 52.1 ns (tt, slow_cold,
-       fast_hot). fast_hot is still missed after three attempts and stays pending, with its
+     - ``timewalk`` on the extracted discriminator, CI run: 44.5, 43.4 and 52.1 ns (tt,
+       slow_cold, fast_hot). fast_hot is still missed after three attempts and stays pending, with its
        sensitivity study in the failure notes.
    * - D7
      - ``make test`` failed on a fresh machine without pytest.
@@ -189,4 +192,5 @@ Figures are from the transistor schematic and name the bench that printed them. 
      - Degrades wake-up
      - blank is released only once the comparator output is low.
      - ``disc_tb``, 30 samples at tt: hit stays under 0.2 mV while fire is high at the release.
-       ``wakeup`` prints settle_us, 17 to 21 us, which stays open in the failure notes.
+       ``wakeup`` prints settle_us, 17.5, 22.5 and 19.5 us in the CI run, which stays open in
+       the failure notes.

@@ -34,33 +34,44 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The channel figures below come from `make test` on a clean clone of this tree, which ran
-`signoff run signoff/channel.toml` and ended in SIGNOFF OPEN. The trim DAC is simulated from its extracted layout in every channel
-bench. The discriminator is drawn but the channel still simulates its schematic, because the
-drawn one misses its own delay row (see below). Corners are tt (1.8 V, 25 C), slow_cold (ss,
-1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+The channel figures below come from `make test` on a clean clone of this tree (commit f4e0a7a),
+which ran `signoff run signoff/channel.toml` and ended in SIGNOFF OPEN. Every channel bench
+simulates the trim DAC and the discriminator from their extracted layouts (Magic, capacitance
+only) and the CSA, inject and bias blocks from their schematics. signoff prints "on the
+schematic" for every such run, because not all blocks are drawn. Corners are tt (1.8 V, 25 C),
+slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 
-| Row | Limit | Figure | Worst corner | View | Run |
-|---|---|---|---|---|---|
-| Function at every corner | 0 wrong decisions | 0 | all three | schematic, extracted DAC | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 66.1 at tt, 67.9 at slow_cold, 309 at fast_hot, missed | fast_hot | schematic, extracted DAC | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 172 to 340 e- over the corners | | schematic, extracted DAC | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 29.9 ns at tt, other corners not rerun since the main tail was doubled | tt | schematic disc; the drawn disc gives 44.4, 43.4 and 50.8 ns | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 8.54, 9.55 and 10.58 us | fast_hot | schematic | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | tt | schematic | `idle` |
-| Power-down current | at most 100 nA | 10.9 nA | fast_hot | schematic | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 68.8 deg | fast_hot, 400 fF | schematic | `csa_loop` |
-| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64 and 0.44 us | slow_cold | extracted | `signoff run signoff/trimdac.toml` |
-| Discriminator delay, large pulse | at most 20 ns | 25.8, 27.0 and 24.6 ns, missed | slow_cold | extracted | `signoff run signoff/disc.toml` |
+| Row | Limit | Figure (tt, slow_cold, fast_hot) | Worst corner | Run |
+|---|---|---|---|---|
+| Function at every corner | 0 wrong decisions | 0, 0, 0 | all three | `chain` |
+| Threshold dispersion after trim | at most 80 e- | 42.5, 47.7, 45.8 e- | slow_cold | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 254, 298, 244 e- | | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 44.5, 43.4, 52.1 ns, missed at fast_hot | fast_hot | `timewalk` |
+| Wake-up to the first 3000 e- hit | at most 20 us | 8.55, 9.56, 11.6 us | fast_hot | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | tt | `idle` |
+| Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | fast_hot | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.3, 75.4, 58.6 deg at 400 fF | fast_hot, 400 fF | `csa_loop` |
+| Booster loop phase margin | at least 45 deg | 72.4, 83.0, 68.9 deg | fast_hot | `booster_loop` |
+| Leakage loop phase margin | at least 45 deg | 55.1, 57.2, 53.9 deg worst | fast_hot | `leak_loop` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 186.3, 181.9, 200.8 e- | fast_hot | `enc` |
+| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.44 us | slow_cold | `signoff run signoff/trimdac.toml` (extracted) |
+| Discriminator delay, large pulse | at most 20 ns | 13.4, 13.8, 12.7 ns | slow_cold | `signoff run signoff/disc.toml` (extracted) |
 
-The servo, loop and noise figures of the CSA after its offset was cut (csa_tb baseline sigma 1.9,
-1.8 and 2.0 mV; leak_loop 53.9 deg worst) are from the block runs recorded in `doc/failures.md`. ENC in the CI
-run is 191.9, 184.5 and 193.2 e- (tt, slow_cold, fast_hot), which also meets the 200 e- stretch
-row at tt. The dispersion at fast_hot is missed: there the trimmed 50%
-points sit well above the target, so the nominal die's tune fails at that corner, and the cause
-is not found yet. The model, the trim controller and the datasheet are not built yet. Every open
-item stands in `signoff/pending`, which `make test` prints. The crossings (`make crossings`) and
-the second draw of samples (`make second-draw`) were not run.
+Both drawn blocks pass DRC, LVS and extraction in their own configurations and end in SIGNOFF
+PASS in the same CI run. The planted layout fault (a missing via on the trim DAC's gate line) is
+caught by LVS. No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between
+1978 and 2212 e-.
+
+Two records are made outside CI on the same design. A second draw of mismatch samples (seed 2,
+`make second-draw`, doc/second_draw.md) trims to 41.6, 48.4 and 40.9 e-. The crossings of the
+ranges (`make crossings`, doc/crossings.md) meet every row at ss, 1.9 V, -10 C and at ss with
+passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires once on 1000 e- at
+1.7 V with passives low under its fixed vth, and `idle` fires at code 15 at 1.9 V with passives
+high.
+
+Still open: the time walk at fast_hot and at the two ff crossings, the two crossing faults above,
+and the model, the trim controller and the datasheet, which are not built yet. Every open item
+stands in `signoff/pending`, which `make test` prints.
 
 ## Getting started
 
@@ -71,7 +82,7 @@ The project needs these tools on the PATH:
 | `signoff` | the sign-off command, which runs the benches over corners and mismatch and judges every row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice | every simulation |
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
-| magic | draws the trim DAC from `layout/trimdac.tcl` (`make layout`) |
+| magic | draws the trim DAC and the discriminator from `layout/trimdac.tcl` and `layout/disc.tcl` (`make layout`) |
 | klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-up:
@@ -81,8 +92,13 @@ make          # the whole channel at typical: prints its hits and writes build/c
 make test     # what CI runs: the unit tests, then signoff run on every configuration
 ```
 
-Both build `build/layout/trimdac.gds` first with `make layout`, because the sign-off
-configurations read the layout from there.
+Both build `build/layout/trimdac.gds` and `build/layout/disc.gds` first with `make layout`,
+because the sign-off configurations read the layouts from there. Two longer runs stay outside CI:
+
+```
+make crossings     # the short benches at the crossings of the ranges, into doc/crossings.md
+make second-draw   # dispersion on a second draw of mismatch samples, into doc/second_draw.md
+```
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/channel.toml BENCH --corner tt`. Its run folder is
@@ -94,8 +110,8 @@ To run one bench at one corner while you design, use
 |---|---|---|
 | `chain` | two channels, at 10 nA and at 0 nA leakage, through power-down, wake-up, four detector charges and one injection; the post-processor counts missed, false and stuck hits | errors |
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
-| `disp` | per mismatch sample: vth tuned on the nominal die, charge gains from a transient, vthr at every code, the discriminator trip from a slow ramp, and the controller's search replayed | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
-| `timewalk` | bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
+| `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
+| `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
 | `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
@@ -113,6 +129,6 @@ own supply.
 | `benches/` | ngspice decks and their shared fixtures and levels |
 | `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the plot) |
 | `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
-| `layout/` | the Magic script that draws the trim DAC, and the KLayout script for its picture |
+| `layout/` | the Magic scripts that draw the trim DAC and the discriminator, and the KLayout script for their pictures |
 | `signoff/` | the locked limits, the configurations and the pending list |
-| `doc/` | blocks and ports, the trim DAC layout, the design review table and the failure notes |
+| `doc/` | blocks and ports, the two layouts, the design review table, the failure notes, and the records of the crossings and of the second draw |

@@ -122,34 +122,33 @@ corners, and it fires only on the large pulse.
 
 ## The block in the channel
 
-These runs put the drawn discriminator into the channel, with a `[[cell]]` entry for disc and
-its layout added to `signoff/channel.toml`. The time walk comes from
-`signoff sim signoff/channel.toml timewalk --corner C` and the hit errors from
+The channel simulates the extracted discriminator, through its `[[cell]]` entry in
+`signoff/channel.toml`. The time walk comes from
+`signoff sim signoff/channel.toml timewalk --corner C`, which first sets vth so that code 8 fires
+at half the 2000 e- pulses, and the hit errors from
 `signoff sim signoff/channel.toml chain --corner C`, both on the extracted discriminator:
 
-| Corner | Time walk, at most 50 ns | Threshold at code 8 | Chain errors | Longest hit (20 ke-) |
-|---|---|---|---|---|
-| tt | 44.4 ns | 1676 e- | 0 | 0.85 us |
-| slow_cold | 43.4 ns | 1969 e- | 0 | 0.94 us |
-| fast_hot | 50.8 ns | 1289 e- | 0 | 0.84 us |
+| Corner | Time walk, at most 50 ns | vth for 2000 e- at code 8 | Chain errors |
+|---|---|---|---|
+| tt | 44.5 ns | 624.6 mV | 0 |
+| slow_cold | 43.4 ns | 617.7 mV | 0 |
+| fast_hot | 52.1 ns, missed | 633.7 mV | 0 |
+
+Before the bench set vth, it held vth at 617 mV, which put the threshold at code 8 at 1676,
+1969 and 1289 e-, and the walk was 44.4, 43.4 and 50.8 ns. The longest hit in `chain`, on 20 ke-,
+lasts 0.85, 0.94 and 0.84 us.
 
 With the same entry, the channel idles at 7.91 uA at tt (`signoff sim signoff/channel.toml idle
 --corner tt`, 7.14 uA with 11 units), and the static trip of `disc_tb` spreads by 4.88 mV sigma over
 30 mismatch samples at tt (`signoff sim signoff/channel.toml disc_tb --corner tt --samples 30`).
-The schematic discriminator gives the same idle current. `wakeup`, `pd`, `enc`, `csa_loop` and
-`booster_loop` were run at tt only, and all met their rows.
 
-The same layout with 11 tail units and a 35 nA o2 pull-up walked 53.2, 53.9 and 56.8 ns and
-had 2 long hits in `chain` at tt. The schematic discriminator, sized as now, walks 29.9 ns at tt
-(35.0 ns with 11 units) and gives no chain error at tt, with the entry left out.
+The same layout with 11 tail units and a 35 nA o2 pull-up walked 53.2, 53.9 and 56.8 ns (fixed
+vth) and had 2 long hits in `chain` at tt.
 
-The walk still misses at fast_hot, so the entry is not committed and the channel simulates the
-schematic discriminator. You can add the entry by hand to repeat these runs.
-
-The remaining walk at fast_hot was traced in ngspice on the fast_hot timewalk deck of the
-layout with 11 tail units, with the 22 units and the new pull-up added to its extracted netlist
-(51.3 ns as it stood). With every extracted capacitor of the discriminator removed the walk was
-35.2 ns, with the wiring of o1 halved 47.6 ns, and with that of inp halved 48.7 ns. A further cut must
-therefore come from o1 and inp, on the devices or the wiring. More static current does not help
-at fast_hot, because it lowers the threshold at code 8 about as fast as it speeds o1, and at 30
-units (same deck) the threshold fell to 947 e-, under the 1000 e- pulse of `chain`.
+At fast_hot with vth set for 2000 e-, a study on the extracted netlist (the failure notes,
+Discriminator and trim DAC) shows that about two thirds of the walk is the CSA's own rise to the
+threshold. With every extracted capacitor of the discriminator removed the walk is 35.2 ns, with
+the wiring of o1 removed 45.9 ns and with that of inp removed 47.1 ns. A further cut must
+therefore come from o1 and inp, on the devices or the wiring. At a fixed vth more static current
+also lowered the threshold at code 8 (947 e- at 30 units, under the 1000 e- pulse of `chain`),
+and with vth set for 2000 e- both 11 and 33 units walk longer than 22.

@@ -270,11 +270,33 @@ to be signed off. Fix: `make layout` removes the GDS first and fails if none com
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
-`wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17 to 21 us after
-enable (`settle_us`; 18.5, 22.5 and 6.5 us at tt, slow_cold and fast_hot before the servo was
+`wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17.5 to 22.5 us
+after enable (`settle_us` in the clean-clone CI run with the extracted discriminator, 17 to 21 us
+on the schematic, and 18.5, 22.5 and 6.5 us at tt, slow_cold and fast_hot before the servo was
 changed), and at fast_hot the first hit comes at 11.6 us instead of 7.6 us. At fast_hot fast mode
 ends while a pulse is on out, so the filtered gate keeps the pulse's level. The pseudo-resistor
 conducts well only when one of its ends falls towards vbl, so the gate then stays 50 to 80 mV high
 for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes over 10 us to return.
 At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
 by 10 to 14 mV. The wake-up row is met at every corner.
+
+**The channel misses three rows at the crossings of the ranges.** `make crossings` ran every
+short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
+record). At ss, 1.9 V, -10 C and at ss with passives low every row is met. At ff and 70 C:
+- The time walk is 53.3 ns at 1.7 V with passives low and 51.3 ns at 1.9 V with passives high,
+  for the reason given above for fast_hot.
+- At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The bench holds vth at
+  617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of low passives
+  makes less than 1000 e-, and the discriminator trips 6 mV below vthr there. The channel has
+  not yet been run there with vth set for 2000 e-.
+- At 1.9 V with passives high, the nominal die fires at code 15 in `idle`. The charge gain is
+  20.9 uV/e-, so with vth set for 2000 e- at code 8 the 15 steps span 403 to 3832 e-, and code 15
+  leaves vthr only 15.8 mV above out.
+`disc_tb` gives a static trip of -6.0 mV at ff, 1.9 V, 70 C with passives high, from the
+mechanism described above for the static tail. The DAC step is held in volts, so its span in
+electrons follows the feedback capacitor's corner. These rows stay open in the pending list.
+
+**The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
+with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
+55 deg, where the schematic discriminator with 11 units gave 68.8 deg. The row is met, but the
+margin is small. Which of the two changes moved it was not run apart.
