@@ -53,6 +53,15 @@ repeat 12
 end
 alterparam vth_tw = $vhigh
 
+* Refuse a vth at either end of its range: the threshold would then not be at 2000 e-
+let vth_end = $vhigh
+if vth_end < 0.451
+  echo "walk_ns = failed"
+end
+if vth_end > 0.849
+  echo "walk_ns = failed"
+end
+
 * Bisect the threshold charge between 300 e- and 8000 e-
 set low = 300
 set high = 8000
@@ -73,6 +82,9 @@ end
 * Refuse a threshold at either end of the bisection: a dead channel or one that fires on
 * anything would otherwise still print a walk
 let thr_e = $high
+if abs(thr_e - 2000) > 200
+  echo "walk_ns = failed"
+end
 if thr_e < 310
   echo "walk_ns = failed"
 end

@@ -11,8 +11,9 @@ XMt1 t1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * Tail of the main pair, IB2 = 1.54 uA
 * Tails are repeated units because w scaling of the pfet drifts with its narrow-width threshold shift.
 * Near the threshold the boost is still off and this static current alone drives o1, so it takes
-* most of the idle budget. On the extracted layout eleven units left the time walk at 53 to 57 ns.
-XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 22 units, the time walk on the extracted layout
+* most of the idle budget. On the extracted layout, with vth set for 2000 e-, 22 units walk
+* 52.1 ns at fast_hot, against 55.6 ns with 11 and 54.4 ns with 33.
+XMt2a t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 22 units, the shortest walk of 11, 22 and 33 on the extracted layout
 XMt2b t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2c t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMt2d t2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy

@@ -114,7 +114,9 @@ def static_control():
     lines = [".control", f"tran 2n {STOP:.9g} 0 10n",
              "meas tran base_q find v(xch.out) at=1.99u", "meas tran top_q max v(xch.out) from=2u to=2.6u",
              "meas tran base_i find v(xch.out) at=3.99u", "meas tran top_i max v(xch.out) from=4u to=4.6u",
-             'echo "result gain_q $&top_q $&base_q"', 'echo "result gain_i $&top_i $&base_i"']
+             f"meas tran gain_hit max v(hit) from=1.9u to={GAIN_END:.9g}",
+             'echo "result gain_q $&top_q $&base_q"', 'echo "result gain_i $&top_i $&base_i"',
+             'echo "result gain_hit $&gain_hit"']
     for code in CODES:
         end = STAIR_START + (16 - code) * STAIR_STEP - 20e-9
         lines += [f"meas tran vthr{code} find v(xch.vthr) at={end:.9g}",
@@ -207,19 +209,21 @@ def parse_static(log, vdd):
         elif name in ("gain_q", "gain_i"):
             top, base = numbers(line, values, 2)
             gains[name] = top - base
-        elif name == "before":
-            found["before"] = numbers(line, values, 1)[0]
+        elif name in ("before", "gain_hit"):
+            found[name] = numbers(line, values, 1)[0]
         elif name == "trip":
             found["trip"] = numbers(line, values, 3)
         elif name == "vbl":
             found["vbl"] = numbers(line, values, 1)[0]
     missing = [f"vthr at code {code}" for code in CODES if code not in vthr]
     missing += [name for name in ("gain_q", "gain_i") if name not in gains]
-    missing += [name for name in ("before", "trip", "vbl") if name not in found]
+    missing += [name for name in ("before", "gain_hit", "trip", "vbl") if name not in found]
     if missing:
         raise SimulationError(f"not measured: {', '.join(missing)}")
     if gains["gain_q"] <= 0 or gains["gain_i"] <= 0:
         raise SimulationError(f"the CSA gave no positive pulse (gain_q {gains['gain_q']:.3g} V, gain_i {gains['gain_i']:.3g} V)")
+    if found["gain_hit"] > vdd / 2:
+        raise SimulationError("hit rose on a gain pulse under the lifted threshold, so the gains are not clean")
     if found["before"] > vdd / 2:
         raise SimulationError("hit was already high at the start of the vth ramp")
     when, vthr_trip, out_ramp = found["trip"]

@@ -38,10 +38,10 @@ def test_search_needs_sixteen_codes():
 
 
 def static_log(trip_time=None, vthr=None, gains=("0.61 0.55", "0.615 0.55"), before="4e-09",
-               vthr_trip=0.560, out_ramp=0.552, drift=0.0001):
+               vthr_trip=0.560, out_ramp=0.552, drift=0.0001, gain_hit="5e-09"):
     trip_time = disp.RAMP_START + 0.4 * disp.RAMP_LENGTH if trip_time is None else trip_time
     vthr = vthr or [0.64 - 0.0033 * code for code in range(16)]
-    lines = ["noise line", f"result gain_q {gains[0]}", f"result gain_i {gains[1]}"]
+    lines = ["noise line", f"result gain_q {gains[0]}", f"result gain_i {gains[1]}", f"result gain_hit {gain_hit}"]
     lines += [f"result vthr {code} {value} {value + drift}" for code, value in enumerate(vthr)]
     lines += [f"result before {before}", "result vbl 0.55", f"result trip {trip_time} {vthr_trip} {out_ramp}"]
     return "\n".join(lines)
@@ -69,6 +69,13 @@ def test_static_run_fails_on_missing_or_garbled_results():
         disp.parse_static("\n".join(static_log().splitlines()[:-1]), VDD)
     with pytest.raises(disp.SimulationError):
         disp.parse_static(static_log(gains=("0.50 0.55", "0.6 0.55")), VDD)
+
+
+def test_static_run_refuses_a_hit_on_the_gain_pulses():
+    with pytest.raises(disp.SimulationError, match="gain pulse"):
+        disp.parse_static(static_log(gain_hit="1.8"), VDD)
+    with pytest.raises(disp.SimulationError, match="gain_hit"):
+        disp.parse_static(static_log().replace("result gain_hit 5e-09\n", ""), VDD)
 
 
 def test_static_run_refuses_a_hit_before_the_ramp_and_a_trip_outside_it():
