@@ -34,7 +34,7 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The channel figures below come from `make test` on a clean clone of this tree (commit f4e0a7a),
+The channel figures below come from `make test` on a clean clone of this tree (commit 381da12),
 which ran `signoff run signoff/channel.toml` and ended in SIGNOFF OPEN. Every channel bench
 simulates the trim DAC and the discriminator from their extracted layouts (Magic, capacitance
 only) and the CSA, inject and bias blocks from their schematics. signoff prints "on the
