@@ -27,6 +27,8 @@ module trim_ctrl #(
   logic [4:0]  timer;
   logic [5:0]  shot;
   logic [6:0]  count;
+  logic [6:0]  count_below;
+  logic [6:0]  count_above;
   logic [1:0]  bit_index;
   logic        zero_check;
   logic        catch_clear;
@@ -39,6 +41,9 @@ module trim_ctrl #(
   logic        seen;
   logic        half;
   logic [3:0]  decided;
+  logic [6:0]  below;
+  logic [6:0]  above;
+  logic        nearer_above;
 
   // Catch a hit of any width
   // The catcher is clocked by hit itself and cleared from a register, so the clear has no glitch.
@@ -75,6 +80,14 @@ module trim_ctrl #(
     if (half) decided[bit_index] = 1'b0;
   end
 
+  // Choose the code above the result when its count lies nearer 32
+  // The last test that kept its bit was at the result and the last that cleared one was at the
+  // code above it, so their counts straddle 32. Without this step, noise on a threshold just
+  // above the target ends the search one code lower, more than one LSB above the target.
+  assign below = half ? count_below : count;
+  assign above = half ? count : count_above;
+  assign nearer_above = 8'(below) + 8'(above) < 8'd64;
+
   // Search from the MSB
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -82,6 +95,8 @@ module trim_ctrl #(
       timer       <= '0;
       shot        <= '0;
       count       <= '0;
+      count_below <= '0;
+      count_above <= '0;
       bit_index   <= 2'd3;
       zero_check  <= 1'b0;
       catch_clear <= 1'b1;
@@ -95,15 +110,17 @@ module trim_ctrl #(
         IDLE: begin
           catch_clear <= 1'b1;
           if (start_edge) begin
-            state      <= SETTLE;
-            timer      <= '0;
-            count      <= '0;
-            bit_index  <= 2'd3;
-            zero_check <= 1'b0;
-            trim       <= 4'b1000;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            underrange <= 1'b0;
+            state       <= SETTLE;
+            timer       <= '0;
+            count       <= '0;
+            count_below <= '0;
+            count_above <= '0;
+            bit_index   <= 2'd3;
+            zero_check  <= 1'b0;
+            trim        <= 4'b1000;
+            busy        <= 1'b1;
+            done        <= 1'b0;
+            underrange  <= 1'b0;
           end
         end
 
@@ -145,17 +162,21 @@ module trim_ctrl #(
         DECIDE: begin
           count <= '0;
           timer <= '0;
+          if (half) count_above <= count;
+          else count_below <= count;
           if (zero_check) begin
             underrange <= half;
+            if (!half && nearer_above) trim <= 4'b0001;
             busy       <= 1'b0;
             done       <= 1'b1;
             state      <= IDLE;
           end else if (bit_index == 2'd0) begin
-            trim <= decided;
             if (decided == 4'b0000) begin
+              trim       <= decided;
               zero_check <= 1'b1;
               state      <= SETTLE;
             end else begin
+              trim  <= (decided != 4'b1111 && nearer_above) ? decided + 1'b1 : decided;
               busy  <= 1'b0;
               done  <= 1'b1;
               state <= IDLE;

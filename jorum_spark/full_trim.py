@@ -1,0 +1,93 @@
+"""A whole trim of one transistor channel by the controller, through d_cosim"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import ctrl, disp
+from .hits import ELECTRON
+
+# Charge noise of each injection: the simulated ENC at tt
+ENC_E = 186.0
+NOISE_SEED = 4021
+
+
+def trim_deck(header, netlist, root, vth, vcal, vdd, library, noise_e):
+    """The sample's channel, trimmed by one controller, with seeded charge noise on every injection."""
+    plan = ctrl.schedule()
+    stop = ctrl.stop_time()
+    bits = [f"bit{bit}" for bit in (3, 2, 1, 0)]
+    sources = [f"Vvth vth 0 dc {vth:.6f}", ctrl.vcal_source("vcal", "vcal", vcal, noise_e, plan.rises),
+               *ctrl.digital_sources(vdd), *ctrl.controller(0, library, "hit", "inj_drive", bits),
+               ".save v(inj_drive) v(bit3) v(bit2) v(bit1) v(bit0) v(busy0) v(done0) v(under0) v(hit)"]
+    control = [".control", f"tran 5n {stop:.9g} 0 50n", *ctrl.measures(0, bits, "inj_drive", stop, vdd),
+               ".endc"]
+    return disp.deck(header, netlist, root, False, sources, control, "trim by the controller")
+
+
+def main():
+    root = Path.cwd()
+    began = time.monotonic()
+    try:
+        header, netlist, folder, vdd = disp.environment()
+        seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+        library = ctrl.instance_libraries(ctrl.build_library(root, Path(folder) / "controller"), 1)[0]
+        tuning = disp.tune(header, netlist, root, folder, vdd)
+
+        # Read the sample's static thresholds, its steps and the code that they predict
+        log = disp.simulate("sample_static", disp.static_deck(header, netlist, root, False, tuning.vth, tuning.vcal,
+                                                              vdd), folder)
+        sample = disp.parse_static(log, vdd)
+        vcal_mid, note_mid = disp.half_point(header, netlist, root, folder, vdd, tuning, disp.MID_CODE,
+                                             "sample_bisection_mid")
+        if note_mid:
+            raise disp.SimulationError(f"sample at code {disp.MID_CODE}: {note_mid}")
+        mid = sample.injection * vcal_mid / tuning.vcal
+        points = disp.predict(tuning.response, sample.thresholds, disp.MID_CODE, mid)
+        predicted = disp.search(points, sample.injection)
+        per_electron = sample.gain * ctrl.TARGET_E / sample.injection
+        lsb = (points[0] - points[15]) / 15 / sample.gain
+        print(f"sample: untrimmed 50% point {ctrl.TARGET_E * vcal_mid / tuning.vcal / per_electron:.1f} e- "
+              f"at code {disp.MID_CODE}, LSB {lsb:.1f} e-, the static search predicts code {predicted}")
+
+        # Let the controller trim the channel
+        noise_e = ctrl.charge_noise(NOISE_SEED + seed, len(ctrl.schedule().rises), ENC_E)
+        trim_started = time.monotonic()
+        log = ctrl.simulate("trim", trim_deck(header, netlist, root, tuning.vth, tuning.vcal, vdd, library, noise_e),
+                            folder)
+        trim_seconds = time.monotonic() - trim_started
+        result = ctrl.parse_trims(log, 1, vdd)[0]
+        problem = result.schedule_error(ctrl.schedule())
+        print(f"controller: code {result.code}, underrange {int(result.underrange)}, "
+              f"done at {(result.done or 0) * 1e6:.2f} us, the trim run took {trim_seconds:.0f} s")
+
+        # Bisect the injected charge at the reported code
+        if problem:
+            trimmed, note = float("nan"), ""
+        else:
+            vcal_50, note = disp.half_point(header, netlist, root, folder, vdd, tuning, result.code,
+                                            "sample_bisection_trim")
+            trimmed = ctrl.TARGET_E * vcal_50 / tuning.vcal / per_electron
+    except (disp.SimulationError, ctrl.CosimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    if note:
+        print(f"note: at code {result.code} {note}")
+    passed, verdict = (False, problem) if problem else ctrl.judge(result, trimmed, lsb)
+    print(f"sample: trimmed 50% point {trimmed:.1f} e- at code {result.code}: "
+          + ("pass" if passed else "fail") + f", {verdict}")
+    print(f"trim_code = {result.code}")
+    print(f"predicted_code = {predicted}")
+    print(f"underrange = {int(result.underrange)}")
+    print(f"thr_trim_e = {trimmed:.2f}")
+    print(f"lsb_e = {lsb:.2f}")
+    print(f"trim_failed = {int(not passed)}")
+    print(f"trim_run_s = {trim_seconds:.1f}")
+    print(f"total_run_s = {time.monotonic() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,3 +95,61 @@ each chosen so that wake-up starts close to the working point:
 
 A first enable after power-up starts the held nodes from undefined levels, so it can take
 longer than the wake-up time, which is specified after a power-down.
+
+## Trim controller
+
+The trim controller (`rtl/trim_ctrl.sv`) finds the trim code of one channel. It sets the bits
+of the code from b3 down, and for each bit fires 64 injections of the target charge and counts
+the hits. If 32 or more fire, the threshold is at or below the target and the bit is cleared
+again. The search therefore keeps the largest code that fires on fewer than half of the
+injections, and the trimmed 50% point lies between the target and one LSB above it. Before a
+trim, vcal must be calibrated so that one injection equals 2000 e- of detector charge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 10 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | a rising edge starts a trim; it passes a two-flop synchroniser |
+| hit | in | the discriminator output, asynchronous to clk |
+| inj | out | injection strobe to the channel's inj pin |
+| trim[3:0] | out | trim code to b3 to b0 |
+| busy | out | high during a trim |
+| done | out | high once a trim has ended, until the next start or reset |
+| underrange | out | with done, the channel fired on 32 or more of 64 injections even at code 0 |
+
+In reset every output is low. The start synchroniser and its edge flop reset high, so a start
+held high through a reset does not begin a trim, and a start edge during a trim is ignored.
+
+A hit near the threshold can last only a few nanoseconds, so a flop clocked by hit catches it.
+The controller clears that flop from a register for the clock before each rising edge of inj,
+and reads it through a two-flop synchroniser on the clock on which inj falls. A hit that is
+still high when the clear is released makes no new edge, so the hit level, through its own
+synchroniser, is counted as well.
+
+The sequence of one trim is as follows:
+
+1. On a start edge, the code is cleared, b3 is set, and busy rises.
+2. The controller waits 20 clocks (2 us) for the DAC and vthr to settle.
+3. It fires 64 injections, each 10 clocks high and 10 clocks low, and counts the hits.
+4. With 32 or more hits the bit under test is cleared. The next bit is set and the controller
+   returns to step 2, until b0 has been decided.
+5. If the code is then 0, one more settle and 64 injections are run at code 0, and underrange
+   is set if 32 or more fire.
+6. busy falls and done rises. trim holds the result.
+
+| Timing (clock cycles of 100 ns) | Value |
+|---|---|
+| start high and low, each at least | 2 cycles |
+| start rising to busy rising | on the third clock edge |
+| busy to the first rising edge of inj | 20 cycles |
+| inj high, inj period | 10, 20 cycles |
+| one bit: settle, 64 injections, decision | 1301 cycles |
+| busy rising to done rising | 5204 cycles (520.4 us), or 6505 cycles (650.5 us) with the code-0 check |
+
+Start must be raised at least 10 us after en, because blank holds hit low for about 8.4 us after
+enable. vcal can be changed while inj is high without injecting charge, because the bottom plate
+of Cinj then sits on vss.
+
+A channel that ends at code 15 fired on fewer than half of the injections at code 15, so its
+threshold can still lie more than one LSB above the target. A channel that ends at code 0 with
+underrange high fired on half or more even at code 0, so its threshold lies below the target.
