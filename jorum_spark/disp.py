@@ -54,10 +54,12 @@ class StaticRun:
 
 
 def search(trips, target):
-    """The controller's search: set each bit from the top, clear it where the channel fires.
+    """The controller's search: set each bit from the top, clear it where the channel fires, then
+    take the code above where its threshold lies nearer the target.
 
     trips[code] is the threshold at that code, target the test charge, both in one unit.
-    The channel fires where its threshold is below the target.
+    The channel fires where its threshold is below the target. The controller compares the hit
+    counts of the two codes, which with the channel's noise rank them as their distances do.
     """
     if len(trips) != 16:
         raise ValueError("the search needs a threshold for each of the 16 codes")
@@ -66,6 +68,8 @@ def search(trips, target):
         code |= 1 << bit
         if trips[code] < target:
             code &= ~(1 << bit)
+    if code < 15 and target - trips[code + 1] < trips[code] - target:
+        code += 1
     return code
 
 

@@ -11,12 +11,16 @@ def ladder(top, step):
     return [top - step * code for code in range(16)]
 
 
-def test_search_lands_just_above_the_target():
+def test_search_lands_on_the_nearest_threshold():
     print("searching a clean ladder of thresholds")
     trips = ladder(100.0, 3.0)
     # Thresholds 100, 97, ... ; the largest code still at or above 70 is 10
     assert disp.search(trips, 70.0) == 10
-    assert disp.search(trips, 71.0) == 9
+    # 71.5 lies between codes 9 (73) and 10 (70), nearer code 10 below it
+    assert disp.search(trips, 71.0) == 10
+    assert disp.search(trips, 72.0) == 9
+    # A tie keeps the code above the target
+    assert disp.search(trips, 71.5) == 9
 
 
 def test_search_ends_at_the_limits():
@@ -28,8 +32,9 @@ def test_search_ends_at_the_limits():
 def test_search_direction_follows_the_ladder():
     # A swapped sign would pick the mirror code
     trips = ladder(100.0, 3.0)
-    assert disp.search(trips, 97.5) == 0
+    assert disp.search(trips, 99.0) == 0
     assert disp.search(trips, 96.5) == 1
+    assert disp.search(trips, 95.0) == 2
 
 
 def test_search_needs_sixteen_codes():

@@ -101,9 +101,11 @@ longer than the wake-up time, which is specified after a power-down.
 The trim controller (`rtl/trim_ctrl.sv`) finds the trim code of one channel. It sets the bits
 of the code from b3 down, and for each bit fires 64 injections of the target charge and counts
 the hits. If 32 or more fire, the threshold is at or below the target and the bit is cleared
-again. The search therefore keeps the largest code that fires on fewer than half of the
-injections, and the trimmed 50% point lies between the target and one LSB above it. Before a
-trim, vcal must be calibrated so that one injection equals 2000 e- of detector charge.
+again. The search ends on two neighbouring codes, the largest code that fires on fewer than 32
+injections and the code above it, which fired on 32 or more. The controller keeps the one whose
+count lies nearer 32, or the lower code on a tie, so the trimmed 50% point lies within about
+half an LSB of the target. Before a trim, vcal must be calibrated so that one injection equals
+2000 e- of detector charge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -135,7 +137,9 @@ The sequence of one trim is as follows:
    returns to step 2, until b0 has been decided.
 5. If the code is then 0, one more settle and 64 injections are run at code 0, and underrange
    is set if 32 or more fire.
-6. busy falls and done rises. trim holds the result.
+6. Unless the code is 15 or underrange is set, the code is raised by one if the count at the
+   code above lies nearer 32. The sum of the two counts is compared with 64.
+7. busy falls and done rises. trim holds the result.
 
 | Timing (clock cycles of 100 ns) | Value |
 |---|---|
