@@ -252,6 +252,30 @@ def parse_trims(log, count, vdd):
     return [found[index] for index in range(count)]
 
 
+def judge(trim, threshold_e, lsb_e):
+    """(passed, verdict) for one trim, from the noiseless 50% point in electrons at the code it reports.
+
+    A pixel whose threshold lies more than one LSB from the target passes only at the end of the
+    range that it lies beyond: at code 15 above the target, or at code 0 below it with underrange.
+    """
+    if trim.done is None:
+        return False, "done never rose"
+    error = threshold_e - TARGET_E
+    if trim.underrange and trim.code != 0:
+        return False, f"underrange at code {trim.code}"
+    if trim.code == 0 and trim.underrange and error > lsb_e:
+        return False, f"underrange, but the code-0 threshold is {error:+.1f} e- from the target"
+    if trim.code == 0 and not trim.underrange and error < 0:
+        return False, f"no underrange, but the code-0 threshold is {error:+.1f} e- from the target"
+    if abs(error) <= lsb_e:
+        return True, f"{error:+.1f} e- from the target"
+    if trim.code == 15 and error > 0:
+        return True, f"beyond code 15, {error:+.1f} e- from the target at the range end"
+    if trim.code == 0 and trim.underrange and error < 0:
+        return True, f"beyond code 0 and flagged, {error:+.1f} e- from the target"
+    return False, f"{error:+.1f} e- from the target, more than one LSB ({lsb_e:.1f} e-)"
+
+
 def simulate(name, text, folder):
     """Run one deck in batch and return its log; a d_cosim library that failed to load fails the run."""
     path = Path(folder) / f"{name}.sp"
