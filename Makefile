@@ -6,13 +6,16 @@ SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
+TRIM_SAMPLES ?= 4
+TRIM_JOBS ?= 2
+TRIM_RUNS := build/signoff/channel.sim.full_trim/spec/full_trim
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw clean
+.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw full-trim clean
 
 all: main
 
@@ -76,6 +79,23 @@ second-draw:
 	  echo "Written by \`make second-draw\` from the channel configuration, with the trim DAC and the discriminator extracted and the other blocks on their schematics, 30 samples a corner drawn with seed 2."; echo; \
 	  echo '```'; grep -E '^(signoff sim|disp .* mismatch|row dispersion)' build/second_draw.log; echo '```'; } > doc/second_draw.md; \
 	cat doc/second_draw.md
+
+# Trim transistor mismatch samples at tt with the controller, outside CI, into doc/full_trim.md
+# Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.
+full-trim: setup layout
+	@mkdir -p build; \
+	command="$(SIGNOFF) sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)"; \
+	echo "$$command"; $$command > build/full_trim.log 2>&1; status=$$?; \
+	{ echo "# Full trim on transistors"; echo; \
+	  echo "Written by \`make full-trim\`, which ran \`signoff sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)\`. Each mismatch sample is the channel at tt with the trim DAC and the discriminator extracted and the other blocks on their schematics, trimmed by the controller through d_cosim (Verilator) in one transient, with 186 e- rms of seeded charge noise on every injection. The trimmed 50% point is then bisected with single noiseless injections at the code that the controller reported. A sample fails when that point lies more than one LSB from 2000 e-, with the LSB from its own static run."; echo; \
+	  echo '```'; grep -E '^full_trim|^row|SIGNOFF|error' build/full_trim.log; echo '```'; \
+	  for folder in $(TRIM_RUNS)/tt_sample_*; do \
+	    echo; echo "## $$(basename $$folder)"; echo; echo '```'; \
+	    grep -E '^(sample|controller|trim|note|error):' $$folder/command.log; \
+	    grep -E '^(trim_code|predicted_code|underrange|train_fraction|train_shift_e|thr_trim_e|lsb_e|trim_failed|trim_run_s|total_run_s) =' $$folder/command.log; \
+	    echo '```'; \
+	  done; } > doc/full_trim.md; \
+	cat doc/full_trim.md; exit $$status
 
 clean:
 	rm -rf build

@@ -267,6 +267,26 @@ plates in the netlist and the layout.
 **Magic exits with 0 when its script fails.** A failed layout script would have left the old GDS
 to be signed off. Fix: `make layout` removes the GDS first and fails if none comes back.
 
+## Trim controller
+
+**Noise on the injections ended the search one code too low.** The first controller kept the
+largest code that fired on fewer than half of the 64 injections. With the 186 e- charge noise of
+`ctrl_bench`, a pixel whose threshold at its right code lay less than about 60 e- above the target
+still fired on 32 or more there about as often as not, and the search then ended one code lower,
+more than one LSB above the target. Three of the 24 drawn pixels of the model bench ended 190 to
+214 e- above 2000 e- against an LSB of 180 e-. Fix: the last test that kept its bit and the last
+that cleared one are at the result and at the code above it, so the controller keeps both counts
+and moves to the code above when the sum of the two is less than 64. Every pixel of the same run
+then ended within 91 e- of the target (`signoff sim signoff/channel.toml ctrl_bench --corner tt`,
+model).
+
+**Two controllers that shared one d_cosim library corrupted each other.** The shim that vlnggen
+links keeps the last value of each output in a static array, so with two instances loaded from
+one file the second instance's outputs were compared with the first one's, and output changes
+were lost (a 2-pixel digital deck returned code 4 instead of 7 for one of them). A second
+d_cosim instance with the default irreversible=1 also made ngspice crash. Fix: each controller
+loads its own copy of the library, and each d_cosim model has its own irreversible number.
+
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
