@@ -70,8 +70,33 @@ passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires on
 high.
 
 Still open: the time walk at fast_hot and at the two ff crossings, the two crossing faults above,
-and the model, the trim controller and the datasheet, which are not built yet. Every open item
-stands in `signoff/pending`, which `make test` prints.
+the model, the controller's OpenROAD flow and the datasheet. Every open item stands in
+`signoff/pending`, which `make test` prints.
+
+## Trim controller
+
+The controller (`rtl/trim_ctrl.sv`, described in [doc/blocks.md](doc/blocks.md)) has a reset test
+in Icarus and a self-checking bench in ngspice, where each controller is a Verilator library
+loaded by d_cosim and trims one Verilog-A channel model. The figures below come from single runs
+on this tree, not from a clean-clone CI run.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Controller outputs unknown after reset | 0 bits | 0 bits (Icarus, 9164 checks) | `signoff sim signoff/channel.toml ctrl_reset --corner tt` |
+| Controller against the model | 0 pixels | 0 of 35 pixels fail (model) | `signoff sim signoff/channel.toml ctrl_bench --corner tt` |
+
+The model bench calibrates vcal and vth on the nominal pixel, then trims 24 pixels whose offsets
+are drawn from the spread before trim (254 e- rms), five pixels placed by bisection on the two
+ends of the trim range and beyond them, and six pixels with an ideal comparator that fires from a
+fixed code up, which check the bit order. Every injection carries seeded charge noise of the
+simulated ENC (186 e- rms). A pixel passes when its noiseless 50% point at the code that the
+controller reports lies within one LSB of 2000 e-. A pixel beyond code 15 passes only at code 15,
+and one beyond code 0 only at code 0 with underrange. The 24 drawn pixels ended 64 e- below to
+91 e- above the target, against an LSB of 180 e- on the model. The planted fault
+(`tests/faults/ctrl_half_at_64.patch`, the half-count decision on bit 6 of the count alone) made
+25 of the 35 pixels fail in a patched copy of the tree (same command).
+
+The bench needs the compiled model in `build/model/channel.osdi` (`make model`).
 
 ## Getting started
 
@@ -84,6 +109,8 @@ The project needs these tools on the PATH:
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
 | magic | draws the trim DAC and the discriminator from `layout/trimdac.tcl` and `layout/disc.tcl` (`make layout`) |
 | klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
+| iverilog, vvp | the controller's reset test |
+| verilator, g++ | the controller's d_cosim library, built by ngspice's `vlnggen` script in each run folder |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-up:
 
@@ -93,12 +120,16 @@ make test     # what CI runs: the unit tests, then signoff run on every configur
 ```
 
 Both build `build/layout/trimdac.gds` and `build/layout/disc.gds` first with `make layout`,
-because the sign-off configurations read the layouts from there. Two longer runs stay outside CI:
+because the sign-off configurations read the layouts from there. Three longer runs stay outside CI:
 
 ```
 make crossings     # the short benches at the crossings of the ranges, into doc/crossings.md
 make second-draw   # dispersion on a second draw of mismatch samples, into doc/second_draw.md
+make full-trim     # four mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
 ```
+
+`make full-trim` takes about 40 minutes on two cores (`TRIM_SAMPLES` and `TRIM_JOBS` change the
+sample count and the cores).
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/channel.toml BENCH --corner tt`. Its run folder is
@@ -115,6 +146,9 @@ To run one bench at one corner while you design, use
 | `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
+| `ctrl_reset` | the controller in Icarus from an unknown state: reset with every input unknown, release with start low and with start high, a whole trim with hit toggling | unknown_outputs, reset_value_errors, false_starts |
+| `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
+| `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is
@@ -126,8 +160,9 @@ own supply.
 | Path | Contents |
 |---|---|
 | `cells/` | csa, disc, trimdac, inject, bias, and the `channel` wiring |
-| `benches/` | ngspice decks and their shared fixtures and levels |
-| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the plot) |
+| `rtl/` | the trim controller |
+| `benches/` | ngspice decks and their shared fixtures and levels, the controller's d_cosim wrapper and its Icarus reset testbench |
+| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the controller benches, the plot) |
 | `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
 | `layout/` | the Magic scripts that draw the trim DAC and the discriminator, and the KLayout script for their pictures |
 | `signoff/` | the locked limits, the configurations and the pending list |
