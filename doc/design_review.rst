@@ -5,7 +5,8 @@ The channel plan was reviewed before design by reading and hand calculation, and
 cases was worked through the plan later, also without simulation. Each case below was then
 checked with the shortest simulation that shows it. Cases R1 to R7 are from the first review,
 S1 to S3 from the second, I1 to I4 were found while the blocks were wired into the channel, and
-D1 to D9 come from a review of the first cut that measured it.
+D1 to D9 come from a review of the first cut that measured it. C1 and C2 were found by the trim
+controller's benches, and the change that C1 led to has not been through a review yet.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -194,3 +195,22 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``disc_tb``, 30 samples at tt: hit stays under 0.2 mV while fire is high at the release.
        ``wakeup`` prints settle_us, 17.5, 22.5 and 19.5 us in the CI run, which stays open in
        the failure notes.
+   * - C1
+     - With 186 e- of charge noise on each injection, a threshold less than about 60 e- above the
+       target at the right code still fired on 32 or more of 64 about as often as not, and the
+       search ended one code lower, more than one LSB above the target.
+     - Fails ``ctrl_bench`` (3 of 24 drawn pixels, model)
+     - The controller keeps the counts of the last test that kept its bit and of the last that
+       cleared one, which are the result and the code above it, and takes the code above when
+       their sum is less than 64. ``disp`` replays the same step on its noiseless points.
+     - ``ctrl_bench``: every pixel within 91 e- of 2000 e- (LSB 180 e-, model). The planted
+       half-count fault makes 25 of 35 pixels fail.
+   * - C2
+     - The controller's own train of injections, 2 us apart, lifts the CSA baseline by 2 to
+       3 mV. The negative excursion at the falling edge of inj returns more slowly than the
+       positive one, which is the likely cause. The channel is trimmed against a threshold that
+       sits lower than the one that a single hit meets.
+     - Degrades the trimmed threshold by about 75 to 100 e- at tt
+     - None yet. A longer injection period should reduce the shift, and has not been run.
+     - ``full_trim`` (``make full-trim``, transistors at tt): out rises by 72.8 and 102.9 e- over
+       the first 64 injections of samples 1 and 2.
