@@ -15,7 +15,7 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw full-trim clean
+.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw full-trim full-trim-record clean
 
 all: main
 
@@ -84,18 +84,34 @@ second-draw:
 # Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.
 full-trim: setup layout
 	@mkdir -p build; \
-	command="$(SIGNOFF) sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)"; \
-	echo "$$command"; $$command > build/full_trim.log 2>&1; status=$$?; \
+	echo "signoff sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \
+	$(SIGNOFF) sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) >> build/full_trim.log 2>&1; \
+	status=$$?; $(MAKE) --no-print-directory full-trim-record || status=1; exit $$status
+
+# Write the record of the last full trim from its run folders
+full-trim-record:
+	@test -s build/full_trim.log || { echo "no full trim has run; use make full-trim"; exit 1; }
+	@failed=$$(grep -l '^trim_failed = 1' $(TRIM_RUNS)/tt_sample_*/command.log 2>/dev/null | wc -l); \
+	runs=$$(ls -d $(TRIM_RUNS)/tt_sample_* | wc -l); \
 	{ echo "# Full trim on transistors"; echo; \
-	  echo "Written by \`make full-trim\`, which ran \`signoff sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)\`. Each mismatch sample is the channel at tt with the trim DAC and the discriminator extracted and the other blocks on their schematics, trimmed by the controller through d_cosim (Verilator) in one transient, with 186 e- rms of seeded charge noise on every injection. The trimmed 50% point is then bisected with single noiseless injections at the code that the controller reported. A sample fails when that point lies more than one LSB from 2000 e-, with the LSB from its own static run."; echo; \
-	  echo '```'; grep -E '^full_trim|^row|SIGNOFF|error' build/full_trim.log; echo '```'; \
+	  echo "Written by \`make full-trim\`, which ran \`$$(head -1 build/full_trim.log)\`."; \
+	  echo "Each mismatch sample is the channel at tt with the trim DAC and the discriminator extracted and"; \
+	  echo "the other blocks on their schematics. The controller trims it through d_cosim (Verilator) in one"; \
+	  echo "transient, with 186 e- rms of seeded charge noise on every injection. The trimmed 50% point is"; \
+	  echo "then bisected with single noiseless injections at the code that the controller reported, and a"; \
+	  echo "sample fails when that point lies more than one LSB from 2000 e-, with the LSB from its own"; \
+	  echo "static run. Each sample also prints the hits at every code that the trim tested, the hit"; \
+	  echo "fraction at its final code during the trim (train_fraction), and how far the CSA output rose"; \
+	  echo "over the first 64 injections (train_shift_e)."; echo; \
+	  echo "$$failed of $$runs samples failed."; echo; \
+	  echo '```'; grep -E '^full_trim|^row|^Not a sign-off|error' build/full_trim.log; echo '```'; \
 	  for folder in $(TRIM_RUNS)/tt_sample_*; do \
 	    echo; echo "## $$(basename $$folder)"; echo; echo '```'; \
 	    grep -E '^(sample|controller|trim|note|error):' $$folder/command.log; \
 	    grep -E '^(trim_code|predicted_code|underrange|train_fraction|train_shift_e|thr_trim_e|lsb_e|trim_failed|trim_run_s|total_run_s) =' $$folder/command.log; \
 	    echo '```'; \
 	  done; } > doc/full_trim.md; \
-	cat doc/full_trim.md; exit $$status
+	cat doc/full_trim.md
 
 clean:
 	rm -rf build

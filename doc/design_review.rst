@@ -210,7 +210,7 @@ where a row says so, and name the bench that printed them. Where a row says
        3 mV. The negative excursion at the falling edge of inj returns more slowly than the
        positive one, which is the likely cause. The channel is trimmed against a threshold that
        sits lower than the one that a single hit meets.
-     - Degrades the trimmed threshold by about 75 to 100 e- at tt
+     - Fails one of four transistor trims at tt
      - None yet. A longer injection period should reduce the shift, and has not been run.
-     - ``full_trim`` (``make full-trim``, transistors at tt): out rises by 72.8 and 102.9 e- over
-       the first 64 injections of samples 1 and 2.
+     - ``make full-trim`` (transistors at tt, four samples): out rises by 73 to 103 e- over the
+       first 64 injections, and sample 3 ends 168 e- above the target (1.3 LSB), so it fails.

@@ -98,6 +98,13 @@ and one beyond code 0 only at code 0 with underrange. The 24 drawn pixels ended 
 
 The bench needs the compiled model in `build/model/channel.osdi` (`make model`).
 
+`make full-trim` trims four transistor mismatch samples at tt with the controller through
+d_cosim, each in one 655 us transient that takes 14 to 16 minutes on one core, and bisects the
+50% point at the code reported (doc/full_trim.md). Three samples ended 32 to 126 e- above
+2000 e-, within one LSB. Sample 3 ended 168 e- above it, 1.3 LSB, and fails. The controller's own
+injection train lifts the CSA baseline by 73 to 103 e- during the trim, so it trims against a
+lower threshold than a single hit meets. This is open in the failure notes.
+
 ## Getting started
 
 The project needs these tools on the PATH:
