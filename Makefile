@@ -12,7 +12,7 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw clean
+.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw datasheet clean
 
 all: main
 
@@ -76,6 +76,14 @@ second-draw:
 	  echo "Written by \`make second-draw\` from the channel configuration, with the trim DAC and the discriminator extracted and the other blocks on their schematics, 30 samples a corner drawn with seed 2."; echo; \
 	  echo '```'; grep -E '^(signoff sim|disp .* mismatch|row dispersion)' build/second_draw.log; echo '```'; } > doc/second_draw.md; \
 	cat doc/second_draw.md
+
+# Redraw the datasheet curves from the CI's dispersion and wake-up runs and an ENC sweep
+# Run make test first, because the dispersion samples take half an hour.
+DISP_RUN ?= build/signoff/channel/spec/disp
+WAKE_RUN ?= build/signoff/channel/spec/wakeup/fast_hot
+datasheet: setup layout
+	$(SIGNOFF) sim $(CONFIG) enc --corner tt --at cdet=100f,200f,300f,400f -j $(JOBS) --out build/sheet/enc
+	$(PYTHON) -m jorum_spark.sheet $(DISP_RUN) build/sheet/enc/spec/values.csv $(WAKE_RUN) doc
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ enc: equivalent noise charge with a 200 fF detector and 10 nA leakage
 .include levels.spice
 .include ../cells/channel.spice
 .options sparse
+.param cdet=200f
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -23,13 +24,13 @@ Xb2 0 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 Xb3 vddd 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 
 * Channel with the leakage's shot noise
-Xdet in 0 detector cdet=200f ileak={ileak_a}
+Xdet in 0 detector cdet={cdet} ileak={ileak_a}
 Xch in hit vth vbl vcal inj b0 b1 b2 b3 en iref vdd 0 channel
 Xref iref vddp periphery_iref iref={iref_a}
 Xload hit 0 0 vddd vddd hit_b sky130_fd_sc_hd__inv_1
 
 * The same channel without the shot-noise element
-Xdetq inq 0 detector_quiet cdet=200f ileak={ileak_a}
+Xdetq inq 0 detector_quiet cdet={cdet} ileak={ileak_a}
 Xchq inq hitq vth vbl vcal inj b0 b1 b2 b3 en irefq vdd 0 channel
 Xrefq irefq vddp periphery_iref iref={iref_a}
 Xloadq hitq 0 0 vddd vddd hitq_b sky130_fd_sc_hd__inv_1

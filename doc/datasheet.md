@@ -1,0 +1,143 @@
+# jorum-spark pixel channel
+
+jorum-spark is one front-end channel of a hybrid pixel detector for a wearable radiation
+dosimeter, in SKY130 at 1.8 V. It takes the charge of a 200 fF silicon pixel and gives a
+digital hit when the charge passes a threshold near 2000 e-. A charge-sensitive amplifier
+(CSA) integrates the charge and returns to its baseline through a constant current, while a
+servo supplies the detector leakage. A discriminator compares the CSA output with a local
+threshold. Its first input pair mirrors its arm current by a factor K into the tail of its
+main pair, so the main stage draws extra current only while the signal is near or past the
+threshold. A 4-bit current DAC trims the threshold of each channel, and an injection
+capacitor gives a known test charge so that the on-chip trim controller can find each
+channel's code. One pin powers the whole channel down between wear periods.
+
+```
+            vcal  inj                  vth (global)      b[3:0]
+              |    |                        |               |
+           +--v----v--+                +----v-----+    +----v----+
+           |  inject  |                | R_t      |<---| trimdac |
+           +----+-----+                +----+-----+idac+----+----+
+                | Cinj                 vthr |               |
+  detector      v                           v               |
+  (200 fF,  in +-----+  out (vbl + Q/Cf) +------+           |
+  0-10 nA) --->| csa |------------------>| disc |------------------------> hit
+               +--+--+                   +--+---+           |
+                  | vbl, wake, fast        | blank          |
+           +------+------------------------+----------------+-----+
+           |  bias: iref in, one gated mirror branch per block,   |<-- iref, en
+           |  gates parked in power-down, wake timing after en    |
+           +------------------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | near 0.5 V | detector input (electrons flow in, so `in` falls) |
+| hit | output | 0 to vdd | high while the CSA output is above the threshold; drives one sky130_fd_sc_hd input |
+| vth | input | 0.61 to 0.64 V | global threshold voltage, shared by all channels |
+| vbl | input | 0.55 V | CSA baseline |
+| vcal | input | 50 to 85 mV for 2000 e- | injection amplitude, Q = Cinj * vcal |
+| inj | input | 0 to vdd | a rising edge injects Q as electrons; the falling edge injects the opposite charge, which never fires |
+| b0 to b3 | input | 0 to vdd | trim code; a larger code lowers the threshold |
+| en | input | 0 to vdd | high enables the channel, low powers it down |
+| iref | input | 100 nA sourced into the pin | bias reference |
+| vdd, vss | supply | 1.7 to 1.9 V, 0 V | one supply |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max |
+|---|---|---|---|
+| Supply vdd | 1.7 V | 1.8 V | 1.9 V |
+| Temperature | -10 C | 25 C | 70 C |
+| Detector capacitance | 100 fF | 200 fF | 400 fF |
+| Detector leakage | 0 nA | | 10 nA |
+| Reference current iref | | 100 nA | |
+| Input charge, linear | | | 10 ke- (20 ke- may clip and returns within 1 us) |
+
+## Characteristics
+
+The figures come from the clean-clone CI run of `signoff run signoff/channel.toml` (through
+`make test`) on commit 381da12, unless the run column names another. Corners are tt (1.8 V,
+25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives
+low). "Extracted" means that the trim DAC and the discriminator are simulated from their
+extracted layouts (capacitance only) and the CSA, inject and bias blocks from their
+schematics; "schematic" means every block from its schematic.
+
+| Characteristic | Limit | tt | slow_cold | fast_hot | View | Run |
+|---|---|---|---|---|---|---|
+| Threshold dispersion after trim, 30 samples | at most 80 e- | 42.5 e- | 47.7 e- | 45.8 e- | extracted | `disp` |
+| Threshold dispersion before trim, code 8 | printed | 254 e- | 298 e- | 244 e- | extracted | `disp` |
+| Mean trimmed threshold | | 2053 e- | 2068 e- | 2104 e- | extracted | `disp` |
+| Trim step (mean of 30 samples) | | 144 e- | 178 e- | 123 e- | extracted | `disp` |
+| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 186 e- | 182 e- | 201 e- | schematic | `enc` (.noise estimate) |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 44.5 ns | 43.4 ns | 52.1 ns (missed) | extracted | `timewalk` |
+| Discriminator delay, large overdrive | at most 20 ns | 13.4 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
+| Wake-up, enable to the first 3000 e- hit | at most 20 us | 8.55 us | 9.56 us | 11.6 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
+| Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
+| Power-down current, leakage excluded | at most 100 nA | 0.31 nA | 0.21 nA | 10.9 nA | extracted | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.3 deg | 75.4 deg | 58.6 deg | schematic | `csa_loop` (worst at 400 fF) |
+| Booster loop phase margin | at least 45 deg | 72.4 deg | 83.0 deg | 68.9 deg | schematic | `booster_loop` |
+| Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | schematic | `leak_loop` |
+| Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.44 us | extracted | `signoff run signoff/trimdac.toml` |
+| Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
+
+The time walk at fast_hot misses its limit by 2.1 ns. About two thirds of it is the CSA's own
+rise to the threshold, and the rest is the discriminator's wiring on o1 and inp. Use the tt and
+slow_cold figures for a time-critical coincidence only after checking your worst corner.
+
+![Threshold of 30 mismatch samples before and after trim at each corner](sheet_threshold.png)
+
+![Equivalent noise charge against detector capacitance at tt](sheet_enc.png)
+
+The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
+on the schematic (100 fF 160 e-, 200 fF 186 e-, 300 fF 214 e-, 400 fF 241 e-).
+
+## Power-down and wake-up
+
+When en falls, every bias branch is cut and every gate is parked at a rail, and the CSA input
+is held at vbl. When en rises, the bias block ties the CSA output to its input for about
+200 ns, keeps the leakage servo in its fast mode for about 6.4 us, and holds hit low (blank)
+for about 8.4 us. After a power-down of at least 50 us with 10 nA of leakage, the first
+3000 e- hit is detected at most 11.6 us after en at the three corners. The threshold above
+the baseline reaches one LSB of its final value within 17.5 to 22.5 us under a 1 MHz train of
+3000 e- pulses, so wait at least 25 us after en before you trim.
+
+![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
+
+## Trim procedure
+
+The trim sets each channel's code so that the channel fires on half of the injections of
+2000 e-. Perform these steps at the supply and temperature of use.
+
+1. Calibrate vcal. The injection capacitor (5 fF nominal) follows the MIM capacitor corner,
+   while the detector charge does not, so set vcal so that Cinj * vcal equals 2000 e-
+   (0.32 fC) for your die. On the simulated nominal die this is 64.2 mV at tt, 51.2 mV at
+   slow_cold and 83.5 mV at fast_hot.
+2. Set the global vth so that a typical channel at code 8 fires at 2000 e-. On the simulated
+   nominal die this is 0.623 V at tt, 0.615 V at slow_cold and 0.636 V at fast_hot.
+3. Enable the channels and wait at least 25 us.
+4. For each channel, raise the controller's start for at least two clocks. busy rises within
+   three clocks. The controller sets each bit from b3 down to b0, waits 2 us for the DAC and
+   the threshold node, fires 64 injections 2 us apart and keeps the bit if fewer than 32 fire.
+   A trim takes 520 us (650 us for a channel that ends at code 0).
+5. When done rises, read trim[3:0] and underrange.
+
+The result is the largest code at which the channel fires on fewer than half of the
+injections, so the trimmed threshold lies between 2000 e- and one step above it.
+
+A channel that ends at code 15 fired on fewer than half of the injections even at code 15, so
+its threshold can lie more than one step above 2000 e-. A channel that ends at code 0 with
+underrange high fires on half or more even at code 0, so its threshold lies below 2000 e- and
+it will count noise. If many channels end at one end of the range, move vth by a few millivolts
+towards them and trim again. Otherwise mask such a channel's hits.
+
+## Layout
+
+The discriminator and the trim DAC are drawn in Magic from the kit's device generators and
+pass DRC and LVS in their own configurations. The CSA, inject and bias blocks are not drawn.
+
+![Discriminator layout, 208.7 x 19.8 um](disc_layout.png)
+
+![Trim DAC layout, 97.6 x 68.3 um](trimdac_layout.png)
