@@ -52,6 +52,8 @@ test: setup unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
+	@echo "== trim controller sequence cases missed"; \
+	test -s build/trim_ctrl_sequence_misses.txt && cat build/trim_ctrl_sequence_misses.txt || echo "none"
 
 signoff: setup layout
 	@status=0; for config in signoff/*.toml; do \

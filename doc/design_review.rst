@@ -194,3 +194,54 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``disc_tb``, 30 samples at tt: hit stays under 0.2 mV while fire is high at the release.
        ``wakeup`` prints settle_us, 17.5, 22.5 and 19.5 us in the CI run, which stays open in
        the failure notes.
+   * - C1
+     - A pixel whose right code is 0 is never tested at code 0, so a result of 0 cannot tell a
+       trimmed pixel from one whose threshold is below the target even at code 0.
+     - Blocks function for those pixels
+     - A result of 0 gets one more settle and 64 injections at code 0, and ``underrange`` is
+       set when 32 or more fire.
+     - Sequence testbench (``tests/test_trim_ctrl.py``): 31 hits at code 0 ends at code 0 with
+       underrange low, 32, 63 and 64 hits at code 0 end with it high, in 6506 cycles.
+   * - C2
+     - A start pulse during a trim restarted the search but left the count, the timers and inj
+       where they were, so the next bit was decided on a mixed count.
+     - Blocks function
+     - Only the idle state reacts to a start edge.
+     - Sequence testbench: two start pulses during a trim leave its code unchanged.
+   * - C3
+     - With start held high through a reset, synchroniser flops that reset to 0 see a rising
+       edge after release and begin a trim that nobody asked for.
+     - Blocks the abort
+     - The start synchroniser and its edge flop reset to 1.
+     - Sequence testbench: start held high through a reset begins no trim.
+   * - C4
+     - A hit still high when the catcher's clear is released makes no new edge, so a pixel with
+       hit stuck high counts no hits and ends at code 15.
+     - Blocks function where hit stays high
+     - Each injection counts the catcher's output or the hit level, each through its own two
+       flops, sampled once.
+     - Sequence testbench: hits 1.95 us wide and hit stuck high are counted once an injection,
+       and a stuck hit ends at code 0 with underrange high.
+   * - C5
+     - The plan sampled the count at 800 ns, but the synchroniser makes the real cut-off 600 ns.
+     - Degrades margin
+     - The count is sampled on the edge where inj falls (1 us), so a hit up to about 800 ns
+       after inj is counted.
+     - Sequence testbench: hits 550 ns after inj are counted.
+   * - C6
+     - A trim started with en would inject while blank holds hit low and the baseline settles.
+     - Degrades margin by one step
+     - The datasheet's procedure waits at least 25 us after en before the start.
+     - The wake-up figures in ``wakeup`` (settle_us up to 22.5 us in the CI run).
+   * - C7
+     - For a few clocks after start, done still shows the last trim, and a start pulse shorter
+       than a clock can be lost.
+     - Cosmetic
+     - The datasheet asks for start high and low for at least two clocks, and to wait for busy.
+     - Sequence testbench: three-clock start pulses.
+   * - C8
+     - The search keeps the largest code that fires on fewer than half, so the trimmed
+       threshold sits half a step above the target on average.
+     - Cosmetic, an offset that vth can absorb
+     - Stated in the datasheet's trim procedure.
+     - ``disp``: mean trimmed threshold 2053, 2068 and 2104 e- (CI run).
