@@ -12,7 +12,7 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw clean
+.PHONY: all main setup layout layout-plot flow flow-plot test unit signoff crossings second-draw clean
 
 all: main
 
@@ -46,6 +46,15 @@ build/layout/%.gds: layout/%.tcl
 layout-plot: build/layout/trimdac.gds build/layout/disc.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/trimdac.gds -rd png=doc/trimdac_layout.png
 	klayout -zz -r layout/plot.py -rd gds=build/layout/disc.gds -rd png=doc/disc_layout.png
+
+# Take the trim controller through the stock flow into build/flow
+flow:
+	$(SYSTEM_PYTHON) -m jorum_spark.flow
+
+# Shrink the flow's routing picture into doc
+flow-plot: setup
+	$(PYTHON) -c "import sys; from PIL import Image; Image.open(sys.argv[1]).convert('RGB').resize((480, 480), Image.LANCZOS).quantize(64).save(sys.argv[2], optimize=True)" \
+	  build/flow/reports/sky130hd/trim_ctrl/base/final_routing.webp.png doc/trim_ctrl_routed.png
 
 # Run what CI runs
 test: setup unit signoff
