@@ -69,9 +69,16 @@ passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires on
 1.7 V with passives low under its fixed vth, and `idle` fires at code 15 at 1.9 V with passives
 high.
 
+The trim controller (`rtl/trim_ctrl.sv`) is taken through the stock OpenROAD flow by the
+`ctrl_flow` bench, which `make flow` also runs. In `signoff sim signoff/channel.toml ctrl_flow
+--corner tt` the routed block had a worst setup slack of 77.37 ns, a worst hold slack of 0.158 ns
+and no route violation, over the slow and fast Liberty corners with a 5% derate. That bench has not
+yet run in a clean-clone CI run. Its settings and cell count are given in Blocks and ports,
+section Trim controller flow.
+
 Still open: the time walk at fast_hot and at the two ff crossings, the two crossing faults above,
-and the model, the trim controller and the datasheet, which are not built yet. Every open item
-stands in `signoff/pending`, which `make test` prints.
+and the model, the trim controller's bench, reset test and planted fault, and the datasheet, which
+are not built yet. Every open item stands in `signoff/pending`, which `make test` prints.
 
 ## Getting started
 
@@ -84,6 +91,7 @@ The project needs these tools on the PATH:
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
 | magic | draws the trim DAC and the discriminator from `layout/trimdac.tcl` and `layout/disc.tcl` (`make layout`) |
 | klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
+| OpenROAD-flow-scripts | the trim controller's flow, from `$FLOW_HOME` with its yosys and openroad (`make flow`) |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-up:
 
@@ -100,6 +108,8 @@ make crossings     # the short benches at the crossings of the ranges, into doc/
 make second-draw   # dispersion on a second draw of mismatch samples, into doc/second_draw.md
 ```
 
+`make flow` runs the trim controller's flow alone, as the `ctrl_flow` bench does, into build/flow.
+
 To run one bench at one corner while you design, use
 `signoff sim signoff/channel.toml BENCH --corner tt`. Its run folder is
 `build/signoff/channel.sim.BENCH/spec/BENCH/CORNER/`, with the deck, its log and any waveform file.
@@ -115,6 +125,7 @@ To run one bench at one corner while you design, use
 | `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
+| `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is
@@ -127,6 +138,8 @@ own supply.
 |---|---|
 | `cells/` | csa, disc, trimdac, inject, bias, and the `channel` wiring |
 | `benches/` | ngspice decks and their shared fixtures and levels |
+| `rtl/` | the trim controller in SystemVerilog |
+| `flow/` | the controller's flow configuration, its constraints and the timing script read after routing |
 | `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the plot) |
 | `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
 | `layout/` | the Magic scripts that draw the trim DAC and the discriminator, and the KLayout script for their pictures |

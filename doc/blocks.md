@@ -95,3 +95,78 @@ each chosen so that wake-up starts close to the working point:
 
 A first enable after power-up starts the held nodes from undefined levels, so it can take
 longer than the wake-up time, which is specified after a power-down.
+
+## Trim controller flow
+
+The trim controller (`rtl/trim_ctrl.sv`) is taken from SystemVerilog to GDS by the stock
+OpenROAD-flow-scripts on sky130hd, with the configuration `flow/config.mk` and the constraints
+`flow/constraint.sdc`. You run it with `make flow`, and CI runs it as the `ctrl_flow` bench. Both
+call `python3 -m jorum_spark.flow`, which empties build/flow, runs the flow to the final GDS and
+the platform's KLayout DRC, and then times the routed block (the final ODB with the flow's SPEF)
+in one openroad session for each corner, with the Liberty of that corner and the SDC above. The
+script exits non-zero if the flow stops or any figure is missing from its report.
+
+| Setting | Value |
+|---|---|
+| Frontend | Yosys read_slang (SYNTH_HDL_FRONTEND slang), SYNTH_ARGS -flatten |
+| Corners | CORNERS slow fast |
+| Slow Liberty | sky130_fd_sc_hd__ss_n40C_1v60 |
+| Fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Repair margins | HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.5 ns |
+| Floorplan | CORE_UTILIZATION 40%, PLACE_DENSITY 0.60 |
+| Cores | NUM_CORES 2, KLayout DRC on one thread |
+
+No library of the kit is characterised at 1.7 V or 1.9 V, so both corners lie outside the supply
+range of the channel. The cold slow library was chosen because it is the slower one at 1.60 V.
+On an earlier run, repaired with ss_100C_1v60 as its slow corner, the same timing script gave a
+setup slack of 77.42 ns with ss_n40C_1v60 against 77.63 ns with ss_100C_1v60.
+
+| Constraint | Value |
+|---|---|
+| clk | 100 ns (10 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| hit | a clock of its own on the port, asynchronous to clk |
+| Derate | 0.95 early and 1.05 late on every cell and net |
+| start | input delay 1 ns minimum and 20 ns maximum against clk |
+| Outputs | output delay 0 ns minimum and 20 ns maximum against clk, 20 fF load |
+| Input drive | sky130_fd_sc_hd__buf_2 |
+| rst_n | not timed |
+
+The hit catcher is clocked by hit itself, and both the caught flag and the hit level reach clk
+through two-flop synchronisers, so the two clocks are cut from each other. The reset is not timed
+and must be released while start is low.
+
+### Results
+
+The figures below come from `signoff sim signoff/channel.toml ctrl_flow --corner tt`, which ran
+the flow and the timing script once and took 2 min 8 s on two cores.
+
+| Figure | Slow | Fast | Reported | Limit |
+|---|---|---|---|---|
+| Setup slack | 77.37 ns | 79.01 ns | setup_slack_ns = 77.3728 | at least 0 |
+| Hold slack | 0.572 ns | 0.158 ns | hold_slack_ns = 0.1582 | at least 0 |
+| Route violations | | | route_violations = 0 | at most 0 |
+
+The route violations are the sum of the detailed router's remaining DRC violations, the antenna
+nets found by check_antennas on the final layout, the max slew, capacitance and fanout violations
+at the worse of the two corners, and the markers of the KLayout DRC. Each was 0. The worst setup
+path runs from the trim[1] register to its port, so it is set by the 20 ns output budget. The
+worst hold path is the catcher's synchroniser (caught_sync[0] to caught_sync[1]) at the fast
+corner. The flow's own final report, which loads both corners in one session, gave a hold slack
+of 0.156 ns.
+
+| Item | Cells | Area |
+|---|---|---|
+| Synthesised netlist | 202, of which 42 flip-flops | 2044 um2 |
+| Routed logic, with clock and repair buffers | 221 | 2382 um2 |
+| Tap cells | 67 | 84 um2 |
+| Die | 73.49 um by 73.49 um | 5401 um2 |
+
+The routed logic holds 12 clock buffers and 14 repair buffers, and the routed cells, taps
+included, fill 51% of the core.
+Synthesis encodes the four states one-hot, so the state register has four flip-flops.
+
+![Routed trim controller](trim_ctrl_routed.png)
+
+`make flow-plot` redraws the picture from the flow's routing image. Note that both corners are
+timed with the one SPEF that the flow extracts at nominal RC. The flow's `make lvs` was not run,
+because it fails as installed, and no simulation of the routed netlist was run.

@@ -267,6 +267,18 @@ plates in the netlist and the layout.
 **Magic exits with 0 when its script fails.** A failed layout script would have left the old GDS
 to be signed off. Fix: `make layout` removes the GDS first and fails if none comes back.
 
+## Trim controller flow
+
+**The timing script stopped at its first corner option.** This OpenROAD names its corners scenes,
+and report_worst_slack takes no corner option, so a script that loaded both corners in one
+session and asked for each one failed with STA-0562. Fix: each corner is timed in an openroad
+session of its own with only its own Liberty loaded.
+
+**openroad crashed while counting fanout violations.** Called straight after the slack reports,
+`sta::max_fanout_violation_count` stopped openroad with signal 11 in sta::CheckFanouts::check on
+every try. Fix: the script runs report_check_types for max slew, capacitance and fanout first, as
+the flow's own metrics report does, and the three counts then return.
+
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
