@@ -171,12 +171,14 @@ where a row says so, and name the bench that printed them. Where a row says
    * - D6
      - Time walk was 45.5 ns at slow_cold before any layout.
      - Degrades timewalk
-     - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, and the drawn
-       discriminator has two rows around one rail channel with the second stage under the main
-       pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
+     - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, the main pair is
+       12 um2 a side, and the drawn discriminator has two rows around one rail channel with the
+       second stage under the main pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
      - ``timewalk`` on the extracted discriminator, CI run: 44.5, 43.4 and 52.1 ns (tt,
-       slow_cold, fast_hot). fast_hot is still missed after three attempts and stays pending, with its
-       sensitivity study in the failure notes.
+       slow_cold, fast_hot) with the main pair at 16 um2 a side, missed at fast_hot after three
+       attempts. The fourth attempt took the pair to 12 um2 a side: 41.8, 41.0 and 48.4 ns
+       (``signoff sim ... timewalk``), and 49.5 and 47.7 ns at the two ff crossings, with the
+       spread before trim at fast_hot at 258 e- and no sample at code 0 or 15.
    * - D7
      - ``make test`` failed on a fresh machine without pytest.
      - Blocks CI on a new machine

@@ -141,12 +141,12 @@ lappend runs [list 1 $run_gap p t1 $devices]
 
 # Main pair in the order ABBA between dummies
 set devices [list \
-    XDt2a $lvt 2.7 1.5 2 t2 t2 t2 \
-    XM1a $lvt 2.7 1.5 2 n3 t2 inp \
-    XM2a $lvt 2.7 1.5 2 o1 t2 inn \
-    XM2b $lvt 2.7 1.5 2 o1 t2 inn \
-    XM1b $lvt 2.7 1.5 2 n3 t2 inp \
-    XDt2b $lvt 2.7 1.5 2 t2 t2 t2]
+    XDt2a $lvt 2.0 1.5 2 t2 t2 t2 \
+    XM1a $lvt 2.0 1.5 2 n3 t2 inp \
+    XM2a $lvt 2.0 1.5 2 o1 t2 inn \
+    XM2b $lvt 2.0 1.5 2 o1 t2 inn \
+    XM1b $lvt 2.0 1.5 2 n3 t2 inp \
+    XDt2b $lvt 2.0 1.5 2 t2 t2 t2]
 lappend runs [list 1 $run_gap p t2 $devices o1]
 
 # Lower row: ratio mirror with the M14 units spread through it, then the K mirror

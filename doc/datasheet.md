@@ -138,6 +138,6 @@ towards them and trim again. Otherwise mask such a channel's hits.
 The discriminator and the trim DAC are drawn in Magic from the kit's device generators and
 pass DRC and LVS in their own configurations. The CSA, inject and bias blocks are not drawn.
 
-![Discriminator layout, 208.7 x 19.8 um](disc_layout.png)
+![Discriminator layout, 208.7 x 19.1 um](disc_layout.png)
 
 ![Trim DAC layout, 97.6 x 68.3 um](trimdac_layout.png)

@@ -14,7 +14,7 @@ make layout-plot                    # redraws doc/disc_layout.png and doc/trimda
 
 ## Floorplan
 
-The cell is 208.7 um by 19.8 um. The devices stand in two rows with one metal3 rail channel
+The cell is 208.7 um by 19.1 um. The devices stand in two rows with one metal3 rail channel
 between them. The upper row is drawn upside down, so both rows turn their gates and pads towards
 the channel and every rise is a short metal2 line. The main pair stands in the upper row and the
 second stage directly below it, so o1 runs from M2a and M2b straight down to XM4, XM5, XMc4 and
@@ -95,9 +95,9 @@ From `signoff run signoff/disc.toml -j 2` on the extracted layout (Magic, capaci
 |---|---|
 | DRC (Magic full rules and the kit's KLayout deck) | no violation |
 | LVS | circuits match uniquely, shorted dummies dropped |
-| Wiring capacitance | 373.8 fF |
-| Area | 4143 um2 |
-| Delay on the large pulse, at most 20 ns | 13.37 ns at tt, 13.77 ns at slow_cold, 12.74 ns at fast_hot |
+| Wiring capacitance | 369.4 fF |
+| Area | 3997 um2 |
+| Delay on the large pulse, at most 20 ns | 13.28 ns at tt, 13.76 ns at slow_cold, 12.69 ns at fast_hot |
 | Idle current (printed, no row) | 1.746 uA at tt, 1.737 uA at slow_cold, 1.759 uA at fast_hot |
 | Static trip, nominal die (printed, no row) | -0.61 mV at tt, 0.13 mV at slow_cold, -6.03 mV at fast_hot |
 
@@ -130,9 +130,15 @@ at half the 2000 e- pulses, and the hit errors from
 
 | Corner | Time walk, at most 50 ns | vth for 2000 e- at code 8 | Chain errors |
 |---|---|---|---|
-| tt | 44.5 ns | 624.6 mV | 0 |
-| slow_cold | 43.4 ns | 617.7 mV | 0 |
-| fast_hot | 52.1 ns, missed | 633.7 mV | 0 |
+| tt | 41.8 ns | 626.1 mV | 0 |
+| slow_cold | 41.0 ns | 618.9 mV | 0 |
+| fast_hot | 48.4 ns | 636.0 mV | 0 |
+
+These figures are for the main pair at 12 um2 a side (w=4, l=1.5 in two fingers a device). The
+pair was 16 um2 a side until the fourth attempt on the time walk, which the failure notes record.
+With it the walk was 44.5, 43.4 and 52.1 ns. The wiring table, the idle current, the static trip
+and the chain errors in this section were measured on the 16 um2 pair and were not rerun here
+(the CI run gives the channel's chain errors and idle current on the current layout).
 
 Before the bench set vth, it held vth at 617 mV, which put the threshold at code 8 at 1676,
 1969 and 1289 e-, and the walk was 44.4, 43.4 and 50.8 ns. The longest hit in `chain`, on 20 ke-,

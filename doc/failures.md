@@ -189,10 +189,17 @@ at each point. It found no change that meets the row without costing another one
 | inp wiring removed | 47.1 ns |
 | every extracted capacitor removed | 35.2 ns |
 
-A smaller main pair widens the spread before trim, and at fast_hot the 15 steps already cover
-only about 3 sigma of it, so the pair was kept. The row stays open with 52.1 ns. What is left is
-a layout of o1 and inp with less wiring, or a second stage that trips closer to the balance
-level of o1.
+A smaller main pair widens the spread before trim, and at fast_hot the 15 steps cover only
+about 3.8 sigma of it, so the pair was first kept. The fourth attempt took it to 12 um2 a side
+(w=4 where it was 5.4, redrawn in the same ABBA run) and measured what that costs. The walk on
+the extracted discriminator is 41.8, 41.0 and 48.4 ns (tt, slow_cold, fast_hot), and 49.5 and
+47.7 ns at ff and 70 C with 1.7 V and passives low and with 1.9 V and passives high
+(`signoff sim ... timewalk`). The shorter o1 and inp wiring of the narrower run gives more than
+the study's 75% point. At fast_hot the discriminator's share of the spread before trim went
+from 4.8 to 5.1 mV sigma and the spread from 244 to 258 e-. The 30 samples picked codes 3 to 11,
+none at an end, and trimmed to 34.8 e- (`signoff sim signoff/channel.toml disp --corner
+fast_hot`). `signoff run signoff/disc.toml` passes DRC and LVS, with the large-pulse delay at
+13.3, 13.8 and 12.7 ns.
 
 ## Bias and injection
 
