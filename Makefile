@@ -12,7 +12,7 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw clean
+.PHONY: all main setup layout layout-plot model test unit signoff crossings second-draw clean
 
 all: main
 
@@ -47,13 +47,20 @@ layout-plot: build/layout/trimdac.gds build/layout/disc.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/trimdac.gds -rd png=doc/trimdac_layout.png
 	klayout -zz -r layout/plot.py -rd gds=build/layout/disc.gds -rd png=doc/disc_layout.png
 
+# Compile the Verilog-A channel model
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Run what CI runs
-test: setup unit signoff
+test: setup model unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
