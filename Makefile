@@ -17,7 +17,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 all: main
 
 # Run the whole channel at typical, print its hits and plot its waveforms
-main: setup layout
+main: setup layout model
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt || status=$$?; \
 	cat $(CHAIN_RUN)/post.log || status=1; \
@@ -69,11 +69,11 @@ signoff: setup layout model
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run the short benches at the crossings of the ranges, outside CI, into doc/crossings.md
-crossings:
+crossings: layout model
 	$(SYSTEM_PYTHON) -m jorum_spark.crossings $(JOBS)
 
 # Run dispersion on a second draw of mismatch samples, outside CI, into doc/second_draw.md
-second-draw:
+second-draw: layout model
 	@mkdir -p build; rm -f build/second_draw.log; \
 	for corner in tt slow_cold fast_hot; do \
 	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS)" >> build/second_draw.log; \

@@ -75,6 +75,8 @@ TAU_LEAKAGE = 1e-3
 R_THRESHOLD = 80e3
 C_THRESHOLD = 2e-12
 WIDTH_SWITCH = 0.003
+# The boost is read every 18 mV along the fast ramp, so a narrower onset is not resolved
+WIDTH_BOOST_LEAST = 5e-3
 WIDTH_HIT = 0.02
 
 
@@ -732,7 +734,7 @@ def fit_boost(samples, idle, base, vthr):
         return Boost(hit, point[0] * 1e-6, point[1] * 1e-2, point[2] * 1e-2, point[3] * 1e-6)
 
     def cost(point):
-        if point[0] < 0 or point[2] <= 0.05 or point[3] <= 0.01:
+        if point[0] < 0 or point[2] < WIDTH_BOOST_LEAST * 1e2 or point[3] <= 0.01:
             return 1e9
         model = boost_replica(build(point), rest, base, vthr)
         return sum((left - right) ** 2 for left, right in zip(model, measured)) / 1e-14

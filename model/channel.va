@@ -9,54 +9,54 @@ module channel_model(in, hit, vth, vbl, vcal, inj, b0, b1, b2, b3, en, iref, vdd
     // State nodes, each a voltage whose time derivative is set below
     electrical held_charge, input_lag, csa_signal, leakage, threshold, first_stage, second_stage, boost;
 
-    // Defaults are the typical corner as fitted by the model bench
-    // (signoff sim signoff/channel.toml model --corner tt, run folder model/tt).
+    // Defaults are the typical corner as the model bench fits them
+    // (signoff sim signoff/channel.toml model --corner tt, command.log of model/tt)
 
     // Input and leakage servo
-    parameter real v_input = 0.5507 from (0:inf);            // V, level at which in is held
-    parameter real r_input = 1e3 from (0:inf);               // ohm, impedance that the detector sees
-    parameter real tau_leakage = 1e-3 from (0:inf);          // s, servo time constant on the DC input current
+    parameter real v_input = 0.5507 from (0:inf);           // V, level at which in is held
+    parameter real r_input = 1e3 from (0:inf);              // ohm, impedance that the detector sees
+    parameter real tau_leakage = 1e-3 from (0:inf);         // s, servo time constant on the DC input current
 
     // Charge-sensitive amplifier
-    parameter real cf = 4.967e-15 from (0:inf);              // F, feedback capacitance, charge gain 1/cf
-    parameter real tau_input = 3.95e-9 from (0:inf);         // s, input node lag
-    parameter real tau_rise = 25.5e-9 from (0:inf);          // s, output rise time constant
-    parameter real i_reset = 5.07e-9 from (0:inf);           // A, constant reset current
-    parameter real v_reset_smooth = 0.115 from (0:inf);      // V, out swing over which the reset current turns on
-    parameter real v_baseline = 1.7e-3;                      // V, out above vbl at rest
+    parameter real cf = 4.759e-15 from (0:inf);             // F, feedback capacitance, charge gain 1/cf
+    parameter real tau_input = 2.241e-9 from (0:inf);       // s, input node lag
+    parameter real tau_rise = 28.39e-9 from (0:inf);        // s, output rise time constant
+    parameter real i_reset = 4.653e-9 from (0:inf);         // A, constant reset current
+    parameter real v_reset_smooth = 0.1051 from (0:inf);    // V, out swing over which the reset current turns on
+    parameter real v_baseline = 1.723e-3;                   // V, out above vbl at rest
 
     // Injection
-    parameter real c_inject = 5.0e-15 from [0:inf);          // F, injection capacitor
+    parameter real c_inject = 4.898e-15 from [0:inf);       // F, injection capacitor
 
     // Threshold and trim DAC
-    parameter real r_threshold = 80e3 from (0:inf);          // ohm, R_t from vth to vthr
-    parameter real i_lsb = 41.5e-9 from [0:inf);             // A, unit sink current
-    parameter real tau_threshold = 160e-9 from (0:inf);      // s, R_t times the vthr filter
+    parameter real r_threshold = 80e3 from (0:inf);         // ohm, R_t from vth to vthr
+    parameter real i_lsb = 41.35e-9 from [0:inf);           // A, unit sink current
+    parameter real tau_threshold = 160e-9 from (0:inf);     // s, R_t times the vthr filter
 
     // Discriminator trip
-    parameter real v_trip = -2.1e-3;                         // V, trip offset of the pair referred to out, set on the 50% point
-    parameter real v_hysteresis = 8e-3 from [0:inf);         // V, threshold drop while hit is high
-    (* type="instance" *) parameter real voffset = 0;        // V, pixel offset referred to out, positive raises the threshold
+    parameter real v_trip = -2.127e-3;                      // V, trip offset referred to out, set on the 50% point
+    parameter real v_hysteresis = 6.229e-3 from [0:inf);    // V, threshold drop while hit is high
+    (* type="instance" *) parameter real voffset = 0;       // V, pixel offset referred to out, positive raises the threshold
 
     // Discriminator delay
-    parameter real v_pair = 0.146 from (0:inf);              // V, overdrive that steers 76% of the tail
-    parameter real slew_first = 5.55e7 from (0:inf);         // 1/s, first stage rate in half swings per second
-    parameter real knee_first = 0.818 from (0:inf);          // first stage output knee, in half swings
-    parameter real level_trip = -0.065 from (-1:1);          // first stage level at which the second stage switches
-    parameter real t_second = 2.9e-9 from (0:inf);           // s, second stage and output delay
+    parameter real v_pair = 0.1196 from (0:inf);            // V, overdrive that steers tanh(1) of the tail's difference
+    parameter real slew_first = 46.72e6 from (0:inf);       // 1/s, first stage rate in half swings
+    parameter real knee_first = 0.8368 from (0:inf);        // first stage output knee, in half swings
+    parameter real level_trip = -0.09086 from (-1:1);       // first stage level at which the second stage switches
+    parameter real t_second = 1.821e-9 from (0:inf);        // s, second stage and output delay
 
     // Supply currents
-    parameter real i_disc_static = 1.746e-6 from [0:inf);    // A, discriminator at rest, from vdisc
-    parameter real i_boost = 1.4e-6 from [0:inf);            // A, K-mirror boost when fully steered
-    parameter real v_boost_onset = 40e-3;                    // V, out above vthr at half the boost
-    parameter real v_boost_width = 20e-3 from (0:inf);       // V, width of the boost onset
-    parameter real tau_boost = 1e-6 from (0:inf);            // s, lag of the K mirror
-    parameter real i_disc_hit = 0.17e-6 from [0:inf);        // A, second stage pull-up and hysteresis while hit is high
-    parameter real i_channel = 6.1e-6 from [0:inf);          // A, CSA, bias and injection from vdd
-    parameter real r_reference = 6e6 from (0:inf);           // ohm, iref pin load
+    parameter real i_disc_static = 1.746e-6 from [0:inf);   // A, discriminator at rest, from vdisc
+    parameter real i_boost = 2.086e-6 from [0:inf);         // A, K-mirror boost when fully steered
+    parameter real v_boost_onset = 82.63e-3;                // V, out above vthr at half the boost
+    parameter real v_boost_width = 22.92e-3 from (0:inf);   // V, width of the boost onset
+    parameter real tau_boost = 786.6e-9 from (0:inf);       // s, lag of the K mirror
+    parameter real i_disc_hit = 174.9e-9 from [0:inf);      // A, second stage pull-up and hysteresis while hit is high
+    parameter real i_channel = 5.549e-6 from [0:inf);       // A, CSA, bias and injection from vdd
+    parameter real r_reference = 6e6 from (0:inf);          // ohm, iref pin load
 
     // Logic inputs
-    parameter real v_logic = 0.05 from (0:inf);              // V, width of the logic thresholds around vdd/2
+    parameter real v_logic = 0.05 from (0:inf);             // V, width of the logic thresholds around vdd/2
 
     // Scales of the state nodes, which set their currents only
     localparam real g_state = 1e-3;
