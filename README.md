@@ -69,9 +69,21 @@ passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires on
 1.7 V with passives low under its fixed vth, and `idle` fires at code 15 at 1.9 V with passives
 high.
 
+The channel model (`model/channel.va`, described in [doc/blocks.md](doc/blocks.md)) is fitted to
+block runs at tt by the `model` bench and compared with the transistors there
+(`signoff sim signoff/channel.toml model --corner tt`, not yet in a clean-clone CI run):
+
+| Row | Limit | Figure (tt) | Run |
+|---|---|---|---|
+| Model delay against charge, largest error versus transistors | at most 3 ns | 0.70 ns, at 2600 e- | `model` |
+| Average discriminator current at 10 kHz (stretch, model) | at most 1 uA | 1.746 uA, missed | `model` |
+
+Its planted circuit fault (one unit of the bias block's ib2 branch left out) raises the delay
+error to 3.88 ns, and the model_delay row catches it.
+
 Still open: the time walk at fast_hot and at the two ff crossings, the two crossing faults above,
-and the model, the trim controller and the datasheet, which are not built yet. Every open item
-stands in `signoff/pending`, which `make test` prints.
+and the trim controller and the datasheet, which are not built yet. Every open item stands in
+`signoff/pending`, which `make test` prints.
 
 ## Getting started
 
@@ -81,6 +93,7 @@ The project needs these tools on the PATH:
 |---|---|
 | `signoff` | the sign-off command, which runs the benches over corners and mismatch and judges every row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice | every simulation |
+| openvaf | compiles the Verilog-A channel model into `build/model/channel.osdi` (`make model`) |
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
 | magic | draws the trim DAC and the discriminator from `layout/trimdac.tcl` and `layout/disc.tcl` (`make layout`) |
 | klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
@@ -112,6 +125,7 @@ To run one bench at one corner while you design, use
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
 | `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
+| `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
 | `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
@@ -127,7 +141,8 @@ own supply.
 |---|---|
 | `cells/` | csa, disc, trimdac, inject, bias, and the `channel` wiring |
 | `benches/` | ngspice decks and their shared fixtures and levels |
-| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the plot) |
+| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the model fit, the plot) |
+| `model/` | the Verilog-A channel model |
 | `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
 | `layout/` | the Magic scripts that draw the trim DAC and the discriminator, and the KLayout script for their pictures |
 | `signoff/` | the locked limits, the configurations and the pending list |

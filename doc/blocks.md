@@ -95,3 +95,162 @@ each chosen so that wake-up starts close to the working point:
 
 A first enable after power-up starts the held nodes from undefined levels, so it can take
 longer than the wake-up time, which is specified after a power-down.
+
+## Channel model
+
+`model/channel.va` describes one channel in Verilog-A, with smooth `ddt` and `tanh` forms only,
+so that OpenVAF compiles it correctly. `make model` writes `build/model/channel.osdi`, which the
+channel configuration loads through `[spice] osdi`. In a deck of your own, load it with
+`pre_osdi build/model/channel.osdi` in the `.control` section and instantiate it as an N device:
+
+```
+Nch in hit vth vbl vcal inj b0 b1 b2 b3 en iref vdd 0 out vthr vdisc_pin chmodel voffset=2m
+.model chmodel channel_model
+Vdisc vdd vdisc_pin 0
+```
+
+The defaults of every parameter are the typical corner, so a card with no parameters gives a
+typical channel. `voffset` is an instance parameter, set per pixel. Run the model with a maximum
+time step of 0.2 ns. At 1 ns the hit crossings move by up to 0.5 ns.
+
+| Port | Direction | Use |
+|---|---|---|
+| in | input | detector current, held at v_input through r_input |
+| hit | output | 0 to vdd, low while en is low |
+| vth | input | global threshold, draws 15 i_lsb while en is high |
+| vbl, vcal | input | baseline and injection levels, no current |
+| inj, b0 to b3, en | input | logic, read at vdd/2 |
+| iref | input | loaded by r_reference while en is high |
+| vdd, vss | supply | vdd carries i_channel |
+| out, vthr | output | CSA output and threshold node, for observation |
+| vdisc | supply | discriminator current, tie it to vdd through a 0 V source |
+
+### Equations
+
+The electron current is what flows out of `in`, less its slow average. The injection follows
+the bottom plate of the injection capacitor, which sits at vcal while inj is low and at vss
+while it is high, so a change of vcal while inj is high injects nothing. en gates the injection,
+out, hit and the supply currents.
+
+| Quantity | Equation |
+|---|---|
+| input current | i_in = (V(in) - v_input) / r_input |
+| leakage servo | tau_leakage d(i_dc)/dt = i_in - i_dc |
+| electrons | i_e = -(i_in - i_dc) |
+| injection | i_inj = -en c_inject d/dt[(1 - inj) vcal] |
+| charge on cf | cf dq/dt = i_e + i_inj - i_reset tanh(s / v_reset_smooth) |
+| input lag | tau_input dl/dt = q - l |
+| output rise | tau_rise ds/dt = l - s |
+| CSA output | out = en (vbl + v_baseline + s) |
+| threshold | tau_threshold d(vthr)/dt = vth - r_threshold i_lsb en code - vthr |
+| overdrive | d = out - vthr - v_trip - voffset + v_hysteresis h |
+| first stage | dx/dt = slew_first [(1 + tanh(d / v_pair)) / 2 tanh((1 - x) / knee_first) - (1 - tanh(d / v_pair)) / 2 tanh((1 + x) / knee_first)] |
+| second stage | (t_second / ln 2) dy/dt = (1 + tanh((x - level_trip) / 0.003)) / 2 - y |
+| hit | h = (1 + tanh((y - 0.5) / 0.02)) / 2, hit = en vdd h |
+| boost | tau_boost db/dt = (1 + tanh((out - vthr - v_boost_onset) / v_boost_width)) / 2 - b |
+| currents | I(vdisc) = en (i_disc_static + i_boost b + i_disc_hit h), I(vdd) = en i_channel, I(vth) = en 15 i_lsb |
+
+The code is 8 b3 + 4 b2 + 2 b1 + b0, each bit read as (1 + tanh((V - vdd/2) / v_logic)) / 2.
+The reset current is set by out, as the reset pair senses out against vbl. The first stage x is
+the discriminator's o1 node in half swings between its two rails. Its rate follows the pair's
+current difference and stops at either rail through the knee, so a small overdrive integrates
+slowly and a large one slews. The second stage is a lag that reaches half its step t_second
+after x passes level_trip.
+
+### Parameters at typical
+
+`signoff sim signoff/channel.toml model --corner tt` fits the parameters to block runs on the
+transistors (the CSA, injection and bias schematics, the extracted discriminator and trim DAC)
+and writes them, as a `.model` card, to `model_card.spice` in its run folder.
+
+| Parameter | Value | Unit | Taken from |
+|---|---|---|---|
+| v_input | 0.5507 | V | `in` at rest in the channel |
+| r_input | 1 | kohm | chosen, low against the 200 fF detector |
+| tau_leakage | 1 | ms | chosen, long enough to remove only DC |
+| cf | 4.759 | fF | CSA fit |
+| tau_input | 2.24 | ns | CSA fit |
+| tau_rise | 28.39 | ns | CSA fit |
+| i_reset | 4.653 | nA | return slope of 20 ke- times cf |
+| v_reset_smooth | 105.1 | mV | CSA fit |
+| v_baseline | 1.723 | mV | out above vbl at rest, 10 nA leakage |
+| c_inject | 4.898 | fF | injection of 32 mV against the CSA fit |
+| r_threshold | 80 | kohm | design value of R_t |
+| i_lsb | 41.35 | nA | vthr at codes 0 and 15 in the channel, over 15 r_threshold |
+| tau_threshold | 160 | ns | R_t times the 2 pF filter |
+| v_trip | -2.127 | mV | set so that the model fires at 2000 e- where the transistors do |
+| v_hysteresis | 6.229 | mV | trip less release on a slow ramp |
+| v_pair | 119.6 | mV | discriminator fit |
+| slew_first | 46.72 | 1/us | discriminator fit |
+| knee_first | 0.8368 | | discriminator fit |
+| level_trip | -0.0909 | | discriminator fit |
+| t_second | 1.821 | ns | discriminator fit |
+| i_disc_static | 1.746 | uA | discriminator at rest |
+| i_disc_hit | 174.9 | nA | discriminator above the trip on the slow ramp |
+| i_boost | 2.086 | uA | boost fit |
+| v_boost_onset | 82.6 | mV | boost fit |
+| v_boost_width | 22.9 | mV | boost fit |
+| tau_boost | 0.787 | us | boost fit |
+| i_channel | 5.549 | uA | channel from vdd at rest, less i_disc_static |
+
+The bench runs these steps at its corner, all on the transistors except the last two:
+
+1. It bisects vth, 12 steps from 0.45 to 0.85 V, so that code 8 fires at 2000 e-, as the
+   `timewalk` bench does, and measures the delay from the start of the charge pulse to hit at
+   2600 (the threshold plus 600 e-), 3000, 4000, 6000, 10000 and 20000 e-.
+2. It runs the channel at that vth with codes 0, 15 and 8, pulses of 1000 to 20000 e- and an
+   injection. The CSA fit uses the whole of the pulses that do not fire and the rise of those that
+   do, up to 5 ns before hit, because the discriminator kicks out as it switches.
+3. It drives the discriminator alone, at its design bias of 70 nA units, with the fitted CSA's
+   pulses of 2100 to 20000 e-, a slow ramp through vthr, a fast ramp to 200 mV and a step. The
+   first stage and second stage parameters are fitted to the nine delays, the boost to the
+   supply current on the fast ramp and the step.
+4. It moves v_trip until the fitted model fires at 2000 e-. The slow ramp trip does not predict the
+   50% point of a pulse (see the failure notes), so the model is set on the pulse.
+5. It runs the model in ngspice at the same vth, in the same testbench as the transistors, for the
+   same charges, and bisects its threshold charge.
+6. It runs the model with 3000 e- pulses every 100 us over five periods and averages the current
+   into vdisc.
+
+### Figures at typical
+
+From `signoff sim signoff/channel.toml model --corner tt` (vth 0.62461 V). The transistor
+delays are from the channel with the extracted discriminator and trim DAC and the other blocks
+on their schematics. The model delays are from the model with the parameters above.
+
+| Charge (e-) | Transistors (ns) | Model (ns) | Difference (ns) |
+|---|---|---|---|
+| 2600 | 67.41 | 66.71 | -0.70 |
+| 3000 | 58.28 | 58.09 | -0.19 |
+| 4000 | 46.60 | 46.60 | 0.00 |
+| 6000 | 36.75 | 36.57 | -0.18 |
+| 10000 | 29.11 | 28.88 | -0.23 |
+| 20000 | 22.73 | 23.01 | 0.28 |
+
+The largest difference, `delay_err_ns`, is 0.70 ns against the specification's 3 ns. The model's
+own threshold is 2009 e-. The average discriminator current at a 10 kHz hit rate,
+`idisc_avg_ua`, is 1.746 uA on the model, which misses the stretch limit of 1 uA. Almost all of
+it is the static current, because the 22 static tail units that the time walk needs draw
+1.54 uA on their own. A 3000 e- hit adds about 0.03 pC on the model, since its overdrive stays
+below the boost onset.
+
+### What the model leaves out
+
+- out jumps by some 30 mV after a hit near threshold, as the discriminator switches (2600 e- in a
+  one-off run of the channel at tt). The model's out does not, so the hit width is only
+  approximate.
+- The transistor CSA's gain depends on the discriminator's state. In one-off runs of the channel
+  at tt, a 2000 e- pulse gave 25.3 uV/e- at the working vth and 29.2 uV/e- with vth 0.2 V higher.
+  The model is fitted at the working level only.
+- The model's trip on a slow ramp is -7.0 mV against -0.4 mV on the transistors, because v_trip is
+  set on the 50% point of a pulse.
+- The boost turns on some 0.6 us after a large step on the transistors. The model's first-order
+  lag starts at once.
+- In power-down the model only forces out and hit low and cuts its currents. The CSA state, the
+  wake-up and the baseline drift after large pulses are not modelled, and nor is noise.
+
+A slip in the bias block shows what the comparison catches (`tests/faults/bias_ib2_unit_missing.patch`).
+With one of the seven ib2 units left out, the discriminator in the channel runs on 60 nA units.
+The model, fitted to the discriminator at its design bias, stays at 65.84 ns for 2600 e- while
+the transistors take 69.72 ns, so `delay_err_ns` rises from 0.70 to 3.88 ns and the model_delay
+row fails (`signoff sim signoff/channel.toml model --corner tt` on a patched copy).

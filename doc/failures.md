@@ -267,6 +267,42 @@ plates in the netlist and the layout.
 **Magic exits with 0 when its script fails.** A failed layout script would have left the old GDS
 to be signed off. Fix: `make layout` removes the GDS first and fails if none comes back.
 
+## Channel model
+
+Figures in this section are from `signoff sim signoff/channel.toml model --corner tt`, or from
+the model bench's own fit replayed on the logs of such a run, as each entry says.
+
+**The model's operating point failed with a singular matrix.** The second stage was first a
+saturating integrator whose rate was a product of tanh clamps. At the initial guess both factors
+saturated, its row had no derivative, and gmin and source stepping both failed. Fix: the second
+stage is a first-order lag of a switched level, whose row always has its own conductance.
+
+**The CSA's gain read 15% high with the threshold out of the way.** A 2000 e- pulse gave
+29.2 uV/e- with vth 0.2 V above its working level and 25.3 uV/e- at it (one-off channel runs at
+tt). The discriminator's main pair loads out, and its input admittance at 20 to 60 MHz depends on
+how far vthr sits above out. An AC sweep of the extracted block gave 33 fF at 1 MHz and -1.8 uS
+at 60 MHz at the working level, and 14 fF and -3.4 uS with vthr 0.77 V above out. Fix: the CSA is
+fitted in the channel at the working vth, on the whole of the pulses that do not fire and on the
+rise of those that do.
+
+**A reset driven by the held charge fitted the pulses poorly.** The fit misfit was 1.5% of the
+peak, and the 20 ke- pulse came out 29 mV high at 20 ns. Fix: the reset current follows out, as
+the reset pair does. The misfit is now 1.25%.
+
+**The leakage servo took 1% of a pulse's charge within 200 ns.** With a 20 us time constant the
+high-pass that removes the DC leakage also drained each pulse at Q/tau, which steepened the
+return by 3% at 20 ke-. Fix: 1 ms, which still removes the DC leakage of any bench, because the
+operating point sets the servo.
+
+**The model fired some 80 e- late with the slow-ramp trip.** With v_trip at the trip of the slow
+ramp (-0.4 mV), the model's threshold was 2079 e- in the fit's replica and the delay at 2600 e-
+came out 2.1 ns long. The transistor discriminator driven with the fitted CSA's pulses also fired
+only between 2000 and 2100 e-, so the cause is the CSA fit, which runs 2 to 4% low near the peak
+of pulses that pass vthr. A coupling of the first stage into out, which the discriminator does show, was
+tried in the replica and did not fit: it needed some 30 mV a half swing to bring the threshold to
+2000 e-, which put a 12 ke- pulse 12 mV high before its hit. Fix: v_trip is moved until the fitted
+model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
+
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
@@ -300,3 +336,9 @@ electrons follows the feedback capacitor's corner. These rows stay open in the p
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
 55 deg, where the schematic discriminator with 11 units gave 68.8 deg. The row is met, but the
 margin is small. Which of the two changes moved it was not run apart.
+
+**The average discriminator current at a 10 kHz hit rate misses its stretch limit.** It is
+1.746 uA on the model against 1 uA (`signoff sim signoff/channel.toml model --corner tt`).
+Nearly all of it is the static current of the discriminator at rest, 1.746 uA in the model
+bench's block run, because the 22 static tail units that the time walk needs draw 1.54 uA. The
+dynamic bias adds only some 0.03 pC a hit. The row is a stretch goal and gates nothing.
