@@ -355,7 +355,7 @@ def parse_tune(log, vdd):
 
 
 def delay_control(charges, vdd, max_step):
-    lines = [".control"]
+    lines = []
     for charge in charges:
         lines += [f"alterparam qin = {charge}", "reset", f"tran 0.1n {PULSE_STOP:.9g} 0 {max_step}",
                   f"meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
@@ -363,13 +363,13 @@ def delay_control(charges, vdd, max_step):
                   f"  meas tran crossing when v(hit)=v(half) rise=1 from={PULSE_AT:.9g}",
                   f'  echo "result delay {charge} $&crossing"',
                   "else", f'  echo "result delay {charge} none"', "end"]
-    return lines + [".endc"]
+    return lines
 
 
 def delays_deck(header, netlist, root, vdd, vth):
     sources = [".param qin=2000", f"Vvth vth 0 dc {vth:.6f}", "Vvcal vcal 0 0", "Vinj inj_drive 0 0",
                *disp.bit_sources(vdd, MID_CODE), f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)"]
-    control = [".save v(hit) v(half)", *delay_control(CHECK_CHARGES, vdd, "1n")]
+    control = [".save v(hit) v(half)", ".control", *delay_control(CHECK_CHARGES, vdd, "1n"), ".endc"]
     return transistor_deck(header, netlist, root, "delay against charge", sources, control)
 
 
@@ -770,7 +770,7 @@ def model_deck(header, netlist, root, vdd, vth, card, sources, control, title):
 def model_delays_deck(header, netlist, root, vdd, vth, card):
     sources = [".param qin=2000", f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)",
                ".save v(hit) v(half)"]
-    control = delay_control(CHECK_CHARGES, vdd, "0.2n")[1:-1]
+    control = delay_control(CHECK_CHARGES, vdd, "0.2n")
     control += [f"set low = {CHARGE_LOW}", f"set high = {CHARGE_HIGH}", f"repeat {CHARGE_STEPS}",
                 "  let middle = ($low + $high)/2", '  set middle = "$&middle"', "  alterparam qin = $middle", "  reset",
                 f"  tran 0.5n {PULSE_STOP:.9g} 0 1n", f"  meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
