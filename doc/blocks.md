@@ -111,7 +111,7 @@ Vdisc vdd vdisc_pin 0
 
 The defaults of every parameter are the typical corner, so a card with no parameters gives a
 typical channel. `voffset` is an instance parameter, set per pixel. Run the model with a maximum
-time step of 0.2 ns. At 1 ns the hit crossings move by up to 0.5 ns.
+time step of 0.2 ns. At 1 ns the hit crossings move by up to 0.6 ns, and at 0.05 ns by under 0.02 ns.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -193,7 +193,8 @@ and writes them, as a `.model` card, to `model_card.spice` in its run folder.
 | tau_boost | 0.787 | us | boost fit |
 | i_channel | 5.549 | uA | channel from vdd at rest, less i_disc_static |
 
-The bench runs these steps at its corner, all on the transistors except the last two:
+The bench runs these steps at its corner. Steps 1 to 3 run on the transistors, step 4 on the
+bench's own replica of the model equations, and steps 5 and 6 on the model in ngspice.
 
 1. It bisects vth, 12 steps from 0.45 to 0.85 V, so that code 8 fires at 2000 e-, as the
    `timewalk` bench does, and measures the delay from the start of the charge pulse to hit at
