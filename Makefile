@@ -12,12 +12,12 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot flow flow-plot test unit signoff crossings second-draw datasheet clean
+.PHONY: all main setup layout layout-plot model flow flow-plot test unit signoff crossings second-draw datasheet clean
 
 all: main
 
 # Run the whole channel at typical, print its hits and plot its waveforms
-main: setup layout
+main: setup layout model
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt || status=$$?; \
 	cat $(CHAIN_RUN)/post.log || status=1; \
@@ -55,16 +55,22 @@ flow:
 flow-plot: setup
 	$(PYTHON) -c "import sys; from PIL import Image; Image.open(sys.argv[1]).convert('RGB').resize((480, 480), Image.LANCZOS).quantize(64).save(sys.argv[2], optimize=True)" \
 	  build/flow/reports/sky130hd/trim_ctrl/base/final_routing.webp.png doc/trim_ctrl_routed.png
+# Compile the Verilog-A channel model
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Run what CI runs
-test: setup unit signoff
+test: setup model unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 	@echo "== trim controller sequence cases missed"; \
 	test -s build/trim_ctrl_sequence_misses.txt && cat build/trim_ctrl_sequence_misses.txt || echo "none"
 
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -73,11 +79,11 @@ signoff: setup layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run the short benches at the crossings of the ranges, outside CI, into doc/crossings.md
-crossings:
+crossings: layout model
 	$(SYSTEM_PYTHON) -m jorum_spark.crossings $(JOBS)
 
 # Run dispersion on a second draw of mismatch samples, outside CI, into doc/second_draw.md
-second-draw:
+second-draw: layout model
 	@mkdir -p build; rm -f build/second_draw.log; \
 	for corner in tt slow_cold fast_hot; do \
 	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS)" >> build/second_draw.log; \
