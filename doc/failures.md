@@ -334,21 +334,18 @@ for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes ove
 At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
 by 10 to 14 mV. The wake-up row is met at every corner.
 
-**The channel misses three rows at the crossings of the ranges.** `make crossings` ran every
+**The channel fires once at ff, 1.7 V, 70 C with passives low.** `make crossings` ran every
 short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
-record). At ss, 1.9 V, -10 C and at ss with passives low every row is met. At ff and 70 C:
-- The time walk is 53.3 ns at 1.7 V with passives low and 51.3 ns at 1.9 V with passives high,
-  for the reason given above for fast_hot.
-- At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The bench holds vth at
-  617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of low passives
-  makes less than 1000 e-, and the discriminator trips 6 mV below vthr there. The channel has
-  not yet been run there with vth set for 2000 e-.
-- At 1.9 V with passives high, the nominal die fires at code 15 in `idle`. The charge gain is
-  20.9 uV/e-, so with vth set for 2000 e- at code 8 the 15 steps span 403 to 3832 e-, and code 15
-  leaves vthr only 15.8 mV above out.
-`disc_tb` gives a static trip of -6.0 mV at ff, 1.9 V, 70 C with passives high, from the
-mechanism described above for the static tail. The DAC step is held in volts, so its span in
-electrons follows the feedback capacitor's corner. These rows stay open in the pending list.
+record). With the main pair at 16 um2 a side it missed three rows there: the time walk (53.3 and
+51.3 ns at the two ff crossings), `idle` at ff, 1.9 V with passives high (the nominal die fired
+at code 15, whose threshold sat at 403 e-), and the case below. With the pair at 12 um2 the same
+run meets the walk (49.5 and 47.7 ns) and idle (8.16 uA, vthr 17.4 mV above out at code 15), and
+only this case is left. At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The
+bench holds vth at 617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of
+low passives makes less than 1000 e-, and the discriminator trips 6 to 7 mV below vthr at ff and
+70 C (`disc_tb` gives -7.3 mV at 1.9 V with passives high). The channel has not yet been run there
+with vth set for 2000 e-. The DAC step is held in volts, so its span in electrons follows the
+feedback capacitor's corner. The case stays open in the pending list.
 
 **The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
