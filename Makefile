@@ -15,12 +15,12 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot test unit signoff crossings second-draw full-trim full-trim-record clean
+.PHONY: all main setup layout layout-plot model flow flow-plot test unit signoff crossings second-draw datasheet full-trim full-trim-record clean
 
 all: main
 
 # Run the whole channel at typical, print its hits and plot its waveforms
-main: setup layout
+main: setup layout model
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt || status=$$?; \
 	cat $(CHAIN_RUN)/post.log || status=1; \
@@ -50,13 +50,30 @@ layout-plot: build/layout/trimdac.gds build/layout/disc.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/trimdac.gds -rd png=doc/trimdac_layout.png
 	klayout -zz -r layout/plot.py -rd gds=build/layout/disc.gds -rd png=doc/disc_layout.png
 
+# Take the trim controller through the stock flow into build/flow
+flow:
+	$(SYSTEM_PYTHON) -m jorum_spark.flow
+
+# Shrink the flow's routing picture into doc
+flow-plot: setup
+	$(PYTHON) -c "import sys; from PIL import Image; Image.open(sys.argv[1]).convert('RGB').resize((480, 480), Image.LANCZOS).quantize(64).save(sys.argv[2], optimize=True)" \
+	  build/flow/reports/sky130hd/trim_ctrl/base/final_routing.webp.png doc/trim_ctrl_routed.png
+# Compile the Verilog-A channel model
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Run what CI runs
-test: setup unit signoff
+test: setup model unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
+	@echo "== trim controller sequence cases missed"; \
+	test -s build/trim_ctrl_sequence_misses.txt && cat build/trim_ctrl_sequence_misses.txt || echo "none"
 
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -65,11 +82,11 @@ signoff: setup layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run the short benches at the crossings of the ranges, outside CI, into doc/crossings.md
-crossings:
+crossings: layout model
 	$(SYSTEM_PYTHON) -m jorum_spark.crossings $(JOBS)
 
 # Run dispersion on a second draw of mismatch samples, outside CI, into doc/second_draw.md
-second-draw:
+second-draw: layout model
 	@mkdir -p build; rm -f build/second_draw.log; \
 	for corner in tt slow_cold fast_hot; do \
 	  echo "signoff sim $(CONFIG) disp --corner $$corner --seed 2 -j $(JOBS)" >> build/second_draw.log; \
@@ -79,6 +96,14 @@ second-draw:
 	  echo "Written by \`make second-draw\` from the channel configuration, with the trim DAC and the discriminator extracted and the other blocks on their schematics, 30 samples a corner drawn with seed 2."; echo; \
 	  echo '```'; grep -E '^(signoff sim|disp .* mismatch|row dispersion)' build/second_draw.log; echo '```'; } > doc/second_draw.md; \
 	cat doc/second_draw.md
+
+# Redraw the datasheet curves from the CI's dispersion and wake-up runs and an ENC sweep
+# Run make test first, because the dispersion samples take half an hour.
+DISP_RUN ?= build/signoff/channel/spec/disp
+WAKE_RUN ?= build/signoff/channel/spec/wakeup/fast_hot
+datasheet: setup layout
+	$(SIGNOFF) sim $(CONFIG) enc --corner tt --at cdet=100f,200f,300f,400f -j $(JOBS) --out build/sheet/enc
+	$(PYTHON) -m jorum_spark.sheet $(DISP_RUN) build/sheet/enc/spec/values.csv $(WAKE_RUN) doc
 
 # Trim transistor mismatch samples at tt with the controller, outside CI, into doc/full_trim.md
 # Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.

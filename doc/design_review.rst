@@ -5,8 +5,8 @@ The channel plan was reviewed before design by reading and hand calculation, and
 cases was worked through the plan later, also without simulation. Each case below was then
 checked with the shortest simulation that shows it. Cases R1 to R7 are from the first review,
 S1 to S3 from the second, I1 to I4 were found while the blocks were wired into the channel, and
-D1 to D9 come from a review of the first cut that measured it. C1 and C2 were found by the trim
-controller's benches, and the change that C1 led to has not been through a review yet.
+D1 to D9 come from a review of the first cut that measured it. C9 and C10 were found by the trim
+controller's benches, and the change that C9 led to has not been through a review yet.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -89,10 +89,10 @@ where a row says so, and name the bench that printed them. Where a row says
      - The controller bench has no noise, so every injection hits or every one misses, and a
        controller that decides at 1 hit or at 64 instead of 32 picks the same codes.
      - Hides a logic fault
-     - The controller is not built yet. Its bench must add fixed-seed Gaussian charge noise,
-       with the simulated ENC as sigma, to every injection, check each code against the
-       pixel's own 50% point, and carry a planted wrong-count fault.
-     - Not built yet; the rule stands in the pending list under trim_ctrl.
+     - ``ctrl_bench`` adds fixed-seed Gaussian charge noise, with the simulated ENC (186 e-) as
+       sigma, to every injection, and judges each code by the pixel's own noiseless 50% point.
+       A planted fault decides at 64 hits.
+     - ``ctrl_bench`` (model): 0 of 35 pixels fail, and 25 fail with the planted fault.
    * - S3
      - Power-down leaves the iref branch undefined. If the periphery keeps sourcing iref and
        the channel carries it to vss, the power-down limit is lost while a vdd-only figure
@@ -172,12 +172,14 @@ where a row says so, and name the bench that printed them. Where a row says
    * - D6
      - Time walk was 45.5 ns at slow_cold before any layout.
      - Degrades timewalk
-     - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, and the drawn
-       discriminator has two rows around one rail channel with the second stage under the main
-       pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
+     - The main tail idles at 1.54 uA (22 units) and the first pair at 70 nA, the main pair is
+       12 um2 a side, and the drawn discriminator has two rows around one rail channel with the
+       second stage under the main pair. The bench now sets vth so that code 8 fires at 2000 e- before it measures.
      - ``timewalk`` on the extracted discriminator, CI run: 44.5, 43.4 and 52.1 ns (tt,
-       slow_cold, fast_hot). fast_hot is still missed after three attempts and stays pending, with its
-       sensitivity study in the failure notes.
+       slow_cold, fast_hot) with the main pair at 16 um2 a side, missed at fast_hot after three
+       attempts. The fourth attempt took the pair to 12 um2 a side: 41.8, 41.0 and 48.4 ns
+       (``signoff sim ... timewalk``), and 49.5 and 47.7 ns at the two ff crossings, with the
+       spread before trim at fast_hot at 258 e- and no sample at code 0 or 15.
    * - D7
      - ``make test`` failed on a fresh machine without pytest.
      - Blocks CI on a new machine
@@ -196,6 +198,58 @@ where a row says so, and name the bench that printed them. Where a row says
        ``wakeup`` prints settle_us, 17.5, 22.5 and 19.5 us in the CI run, which stays open in
        the failure notes.
    * - C1
+     - A pixel whose right code is 0 is never tested at code 0, so a result of 0 cannot tell a
+       trimmed pixel from one whose threshold is below the target even at code 0.
+     - Blocks function for those pixels
+     - A result of 0 gets one more settle and 64 injections at code 0, and ``underrange`` is
+       set when 32 or more fire.
+     - Sequence testbench (``tests/test_trim_ctrl.py``): 31 hits at code 0 ends at code 0 with
+       underrange low, 32, 63 and 64 hits at code 0 end with it high, in 6506 cycles.
+   * - C2
+     - A start pulse during a trim restarted the search but left the count, the timers and inj
+       where they were, so the next bit was decided on a mixed count.
+     - Blocks function
+     - Only the idle state reacts to a start edge.
+     - Sequence testbench: two start pulses during a trim leave its code unchanged.
+   * - C3
+     - With start held high through a reset, synchroniser flops that reset to 0 see a rising
+       edge after release and begin a trim that nobody asked for.
+     - Blocks the abort
+     - The start synchroniser and its edge flop reset to 1.
+     - Sequence testbench: start held high through a reset begins no trim.
+   * - C4
+     - A hit still high when the catcher's clear is released makes no new edge, so a pixel with
+       hit stuck high counts no hits and ends at code 15.
+     - Blocks function where hit stays high
+     - Each injection counts the catcher's output or the hit level, each through its own two
+       flops, sampled once.
+     - Sequence testbench: hits 1.95 us wide and hit stuck high are counted once an injection,
+       and a stuck hit ends at code 0 with underrange high.
+   * - C5
+     - The plan sampled the count at 800 ns, but the synchroniser makes the real cut-off 600 ns.
+     - Degrades margin
+     - The count is sampled on the edge where inj falls (1 us), so a hit up to about 800 ns
+       after inj is counted.
+     - Sequence testbench: hits 550 ns after inj are counted.
+   * - C6
+     - A trim started with en would inject while blank holds hit low and the baseline settles.
+     - Degrades margin by one step
+     - The datasheet's procedure waits at least 25 us after en before the start.
+     - The wake-up figures in ``wakeup`` (settle_us up to 22.5 us in the CI run).
+   * - C7
+     - For a few clocks after start, done still shows the last trim, and a start pulse shorter
+       than a clock can be lost.
+     - Cosmetic
+     - The datasheet asks for start high and low for at least two clocks, and to wait for busy.
+     - Sequence testbench: three-clock start pulses.
+   * - C8
+     - The search keeps the largest code that fires on fewer than half, so the trimmed
+       threshold sits half a step above the target on average.
+     - Cosmetic, an offset that vth can absorb
+     - Stated in the datasheet's trim procedure. Since C9 the search ends on the nearer of the
+       two codes on either side of the 50% point, which removes the offset.
+     - ``disp``: mean trimmed threshold 2053, 2068 and 2104 e- (CI run, before C9).
+   * - C9
      - With 186 e- of charge noise on each injection, a threshold less than about 60 e- above the
        target at the right code still fired on 32 or more of 64 about as often as not, and the
        search ended one code lower, more than one LSB above the target.
@@ -205,7 +259,7 @@ where a row says so, and name the bench that printed them. Where a row says
        their sum is less than 64. ``disp`` replays the same step on its noiseless points.
      - ``ctrl_bench``: every pixel within 91 e- of 2000 e- (LSB 180 e-, model). The planted
        half-count fault makes 25 of 35 pixels fail.
-   * - C2
+   * - C10
      - The controller's own train of injections, 2 us apart, lifts the CSA baseline by 2 to
        3 mV. The negative excursion at the falling edge of inj returns more slowly than the
        positive one, which is the likely cause. The channel is trimmed against a threshold that

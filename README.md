@@ -69,9 +69,24 @@ passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires on
 1.7 V with passives low under its fixed vth, and `idle` fires at code 15 at 1.9 V with passives
 high.
 
-Still open: the time walk at fast_hot and at the two ff crossings, the two crossing faults above,
-the model, the controller's OpenROAD flow and the datasheet. Every open item stands in
-`signoff/pending`, which `make test` prints.
+The trim controller (`rtl/trim_ctrl.sv`) is taken through the stock OpenROAD flow by the
+`ctrl_flow` bench, which `make flow` also runs. In `signoff sim signoff/channel.toml ctrl_flow
+--corner tt` the routed block had a worst setup slack of 77.37 ns, a worst hold slack of 0.158 ns
+and no route violation, over the slow and fast Liberty corners with a 5% derate. That bench has not
+yet run in a clean-clone CI run. Its settings and cell count are given in Blocks and ports,
+section Trim controller flow.
+
+The channel model (`model/channel.va`, described in [doc/blocks.md](doc/blocks.md)) is fitted to
+block runs at tt by the `model` bench and compared with the transistors there
+(`signoff sim signoff/channel.toml model --corner tt`, not yet in a clean-clone CI run):
+
+| Row | Limit | Figure (tt) | Run |
+|---|---|---|---|
+| Model delay against charge, largest error versus transistors | at most 3 ns | 0.70 ns, at 2600 e- | `model` |
+| Average discriminator current at 10 kHz (stretch, model) | at most 1 uA | 1.746 uA, missed | `model` |
+
+Its planted circuit fault (one unit of the bias block's ib2 branch left out) raises the delay
+error to 3.88 ns, and the model_delay row catches it.
 
 ## Trim controller
 
@@ -105,6 +120,9 @@ d_cosim, each in one 655 us transient that takes 14 to 16 minutes on one core, a
 injection train lifts the CSA baseline by 73 to 103 e- during the trim, so it trims against a
 lower threshold than a single hit meets. This is open in the failure notes.
 
+Still open: the false hit of `chain` at ff, 1.7 V and 70 C with passives low, and the
+datasheet. Every open item stands in `signoff/pending`, which `make test` prints.
+
 ## Getting started
 
 The project needs these tools on the PATH:
@@ -113,11 +131,13 @@ The project needs these tools on the PATH:
 |---|---|
 | `signoff` | the sign-off command, which runs the benches over corners and mismatch and judges every row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice | every simulation |
+| openvaf | compiles the Verilog-A channel model into `build/model/channel.osdi` (`make model`) |
 | python3 | measurement code, tests and plots (it installs pytest and matplotlib from PyPI) |
 | magic | draws the trim DAC and the discriminator from `layout/trimdac.tcl` and `layout/disc.tcl` (`make layout`) |
 | klayout | the layout picture (`make layout-plot`); signoff also runs the PDK's KLayout DRC deck |
 | iverilog, vvp | the controller's reset test |
 | verilator, g++ | the controller's d_cosim library, built by ngspice's `vlnggen` script in each run folder |
+| OpenROAD-flow-scripts | the trim controller's flow, from `$FLOW_HOME` with its yosys and openroad (`make flow`) |
 
 The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Two commands do all the set-up:
 
@@ -138,6 +158,8 @@ make full-trim     # four mismatch samples trimmed by the controller on transist
 `make full-trim` takes about 40 minutes on two cores (`TRIM_SAMPLES` and `TRIM_JOBS` change the
 sample count and the cores).
 
+`make flow` runs the trim controller's flow alone, as the `ctrl_flow` bench does, into build/flow.
+
 To run one bench at one corner while you design, use
 `signoff sim signoff/channel.toml BENCH --corner tt`. Its run folder is
 `build/signoff/channel.sim.BENCH/spec/BENCH/CORNER/`, with the deck, its log and any waveform file.
@@ -150,12 +172,14 @@ To run one bench at one corner while you design, use
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
 | `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
+| `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
 | `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
 | `ctrl_reset` | the controller in Icarus from an unknown state: reset with every input unknown, release with start low and with start high, a whole trim with hit toggling | unknown_outputs, reset_value_errors, false_starts |
 | `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
 | `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
+| `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is
@@ -167,9 +191,11 @@ own supply.
 | Path | Contents |
 |---|---|
 | `cells/` | csa, disc, trimdac, inject, bias, and the `channel` wiring |
-| `rtl/` | the trim controller |
-| `benches/` | ngspice decks and their shared fixtures and levels, the controller's d_cosim wrapper and its Icarus reset testbench |
-| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the controller benches, the plot) |
+| `benches/` | ngspice decks and their shared fixtures and levels, the controller's d_cosim wrapper and its Icarus testbenches |
+| `rtl/` | the trim controller in SystemVerilog |
+| `flow/` | the controller's flow configuration, its constraints and the timing script read after routing |
+| `jorum_spark/` | measurement code run by the benches (hit scoring, phase margin, the trim search, the model fit, the controller benches, the plot) |
+| `model/` | the Verilog-A channel model |
 | `tests/` | unit tests of that code; `tests/faults/` holds the planted faults |
 | `layout/` | the Magic scripts that draw the trim DAC and the discriminator, and the KLayout script for their pictures |
 | `signoff/` | the locked limits, the configurations and the pending list |

@@ -189,10 +189,17 @@ at each point. It found no change that meets the row without costing another one
 | inp wiring removed | 47.1 ns |
 | every extracted capacitor removed | 35.2 ns |
 
-A smaller main pair widens the spread before trim, and at fast_hot the 15 steps already cover
-only about 3 sigma of it, so the pair was kept. The row stays open with 52.1 ns. What is left is
-a layout of o1 and inp with less wiring, or a second stage that trips closer to the balance
-level of o1.
+A smaller main pair widens the spread before trim, and at fast_hot the 15 steps cover only
+about 3.8 sigma of it, so the pair was first kept. The fourth attempt took it to 12 um2 a side
+(w=4 where it was 5.4, redrawn in the same ABBA run) and measured what that costs. The walk on
+the extracted discriminator is 41.8, 41.0 and 48.4 ns (tt, slow_cold, fast_hot), and 49.5 and
+47.7 ns at ff and 70 C with 1.7 V and passives low and with 1.9 V and passives high
+(`signoff sim ... timewalk`). The shorter o1 and inp wiring of the narrower run gives more than
+the study's 75% point. At fast_hot the discriminator's share of the spread before trim went
+from 4.8 to 5.1 mV sigma and the spread from 244 to 258 e-. The 30 samples picked codes 3 to 11,
+none at an end, and trimmed to 34.8 e- (`signoff sim signoff/channel.toml disp --corner
+fast_hot`). `signoff run signoff/disc.toml` passes DRC and LVS, with the large-pulse delay at
+13.3, 13.8 and 12.7 ns.
 
 ## Bias and injection
 
@@ -287,6 +294,54 @@ were lost (a 2-pixel digital deck returned code 4 instead of 7 for one of them).
 d_cosim instance with the default irreversible=1 also made ngspice crash. Fix: each controller
 loads its own copy of the library, and each d_cosim model has its own irreversible number.
 
+## Trim controller flow
+
+**The timing script stopped at its first corner option.** This OpenROAD names its corners scenes,
+and report_worst_slack takes no corner option, so a script that loaded both corners in one
+session and asked for each one failed with STA-0562. Fix: each corner is timed in an openroad
+session of its own with only its own Liberty loaded.
+
+**openroad crashed while counting fanout violations.** Called straight after the slack reports,
+`sta::max_fanout_violation_count` stopped openroad with signal 11 in sta::CheckFanouts::check on
+every try. Fix: the script runs report_check_types for max slew, capacitance and fanout first, as
+the flow's own metrics report does, and the three counts then return.
+
+## Channel model
+
+Figures in this section are from `signoff sim signoff/channel.toml model --corner tt`, or from
+the model bench's own fit replayed on the logs of such a run, as each entry says.
+
+**The model's operating point failed with a singular matrix.** The second stage was first a
+saturating integrator whose rate was a product of tanh clamps. At the initial guess both factors
+saturated, its row had no derivative, and gmin and source stepping both failed. Fix: the second
+stage is a first-order lag of a switched level, whose row always has its own conductance.
+
+**The CSA's gain read 15% high with the threshold out of the way.** A 2000 e- pulse gave
+29.2 uV/e- with vth 0.2 V above its working level and 25.3 uV/e- at it (one-off channel runs at
+tt). The discriminator's main pair loads out, and its input admittance at 20 to 60 MHz depends on
+how far vthr sits above out. An AC sweep of the extracted block gave 33 fF at 1 MHz and -1.8 uS
+at 60 MHz at the working level, and 14 fF and -3.4 uS with vthr 0.77 V above out. Fix: the CSA is
+fitted in the channel at the working vth, on the whole of the pulses that do not fire and on the
+rise of those that do.
+
+**A reset driven by the held charge fitted the pulses poorly.** The fit misfit was 1.5% of the
+peak, and the 20 ke- pulse came out 29 mV high at 20 ns. Fix: the reset current follows out, as
+the reset pair does. The misfit is now 1.25%.
+
+**The leakage servo took 1% of a pulse's charge within 200 ns.** With a 20 us time constant the
+high-pass that removes the DC leakage also drained each pulse at Q/tau, which steepened the
+return by 3% at 20 ke-. Fix: 1 ms, which still removes the DC leakage of any bench, because the
+operating point sets the servo.
+
+**The model fired some 80 e- late with the slow-ramp trip.** With v_trip at the trip of the slow
+ramp (-0.4 mV), the model's threshold was 2079 e- in the fit's replica and the delay at 2600 e-
+came out 2.1 ns long. The transistor discriminator driven with the fitted CSA's pulses also fired
+only between 2000 and 2100 e-, so the cause is the CSA fit, which runs 2 to 4% low near the peak
+of pulses that pass vthr. A coupling of the first stage into out, which the discriminator does show, was
+tried in the replica and did not fit: it needed some 30 mV a half swing to bring the threshold to
+2000 e-, which put a 12 ke- pulse 12 mV high before its hit. Fix: v_trip is moved until the fitted
+model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
+
 ## Open
 
 **The controller's injection train lifts the baseline.** In `make full-trim` (the full trim record,
@@ -316,23 +371,26 @@ for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes ove
 At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
 by 10 to 14 mV. The wake-up row is met at every corner.
 
-**The channel misses three rows at the crossings of the ranges.** `make crossings` ran every
+**The channel fires once at ff, 1.7 V, 70 C with passives low.** `make crossings` ran every
 short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
-record). At ss, 1.9 V, -10 C and at ss with passives low every row is met. At ff and 70 C:
-- The time walk is 53.3 ns at 1.7 V with passives low and 51.3 ns at 1.9 V with passives high,
-  for the reason given above for fast_hot.
-- At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The bench holds vth at
-  617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of low passives
-  makes less than 1000 e-, and the discriminator trips 6 mV below vthr there. The channel has
-  not yet been run there with vth set for 2000 e-.
-- At 1.9 V with passives high, the nominal die fires at code 15 in `idle`. The charge gain is
-  20.9 uV/e-, so with vth set for 2000 e- at code 8 the 15 steps span 403 to 3832 e-, and code 15
-  leaves vthr only 15.8 mV above out.
-`disc_tb` gives a static trip of -6.0 mV at ff, 1.9 V, 70 C with passives high, from the
-mechanism described above for the static tail. The DAC step is held in volts, so its span in
-electrons follows the feedback capacitor's corner. These rows stay open in the pending list.
+record). With the main pair at 16 um2 a side it missed three rows there: the time walk (53.3 and
+51.3 ns at the two ff crossings), `idle` at ff, 1.9 V with passives high (the nominal die fired
+at code 15, whose threshold sat at 403 e-), and the case below. With the pair at 12 um2 the same
+run meets the walk (49.5 and 47.7 ns) and idle (8.16 uA, vthr 17.4 mV above out at code 15), and
+only this case is left. At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The
+bench holds vth at 617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of
+low passives makes less than 1000 e-, and the discriminator trips 6 to 7 mV below vthr at ff and
+70 C (`disc_tb` gives -7.3 mV at 1.9 V with passives high). The channel has not yet been run there
+with vth set for 2000 e-. The DAC step is held in volts, so its span in electrons follows the
+feedback capacitor's corner. The case stays open in the pending list.
 
 **The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
 55 deg, where the schematic discriminator with 11 units gave 68.8 deg. The row is met, but the
 margin is small. Which of the two changes moved it was not run apart.
+
+**The average discriminator current at a 10 kHz hit rate misses its stretch limit.** It is
+1.746 uA on the model against 1 uA (`signoff sim signoff/channel.toml model --corner tt`).
+Nearly all of it is the static current of the discriminator at rest, 1.746 uA in the model
+bench's block run, because the 22 static tail units that the time walk needs draw 1.54 uA. The
+dynamic bias adds only some 0.03 pC a hit. The row is a stretch goal and gates nothing.
