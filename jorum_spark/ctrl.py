@@ -202,7 +202,9 @@ class Trim:
         """Why the injections did not follow the plan, or an empty string."""
         if self.done is None:
             return "done never rose"
-        zero_check = self.code == 0
+
+        # A search that ends at code 0 runs the code-0 check, which can still move it to code 1
+        zero_check = self.code == 0 or (self.code == 1 and abs(self.last - plan.rises[-1]) <= SCHEDULE_TOLERANCE)
         rises = plan.injections(zero_check)
         expected_done = plan.done_zero if zero_check else plan.done
         for name, found, wanted in (("first injection", self.first, rises[0]), ("last injection", self.last, rises[-1]),

@@ -221,12 +221,16 @@ def place(osdi, folder, vdd, calibration, ends):
 
 
 def pixel_set(osdi, folder, vdd, calibration):
-    """The drawn offsets, then pixels placed on the ends of the trim range and beyond them."""
+    """The drawn offsets, then pixels placed on the ends of the trim range and beyond them.
+
+    The code-0 pixel sits a quarter LSB above the target, so that code 1 lies clearly further from
+    it and the search must end at code 0 with underrange low.
+    """
     draw = random.Random(PIXEL_SEED)
     pixels = [Pixel(f"drawn {index}", draw.gauss(0.0, SIGMA_RAW_E)) for index in range(DRAWN)]
     target, lsb = ctrl.TARGET_E, calibration.lsb
     ends = [("code 15 exactly", 15, target + lsb / 2), ("beyond code 15", 15, target + 2.5 * lsb),
-            ("code 0 exactly", 0, target + lsb / 2), ("code 0, just below", 0, target - lsb / 2),
+            ("code 0 exactly", 0, target + lsb / 4), ("code 0, just below", 0, target - lsb / 2),
             ("beyond code 0", 0, target - 2.5 * lsb)]
     offsets = place(osdi, folder, vdd, calibration, [(code, level) for _, code, level in ends])
     pixels += [Pixel(name, offset) for (name, _, _), offset in zip(ends, offsets)]

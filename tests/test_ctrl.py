@@ -65,6 +65,17 @@ def test_late_injections_are_reported():
     assert "last injection" in trim.schedule_error(PLAN)
 
 
+def test_code_one_may_follow_the_zero_check():
+    # The code-0 check can end at code 1 when code 1's count lies nearer 32
+    (checked,) = ctrl.parse_trims(trim_line(0, code=1, done=PLAN.done_zero, last=PLAN.rises[-1]), 1, VDD)
+    assert checked.schedule_error(PLAN) == ""
+    (plain,) = ctrl.parse_trims(trim_line(0, code=1), 1, VDD)
+    assert plain.schedule_error(PLAN) == ""
+    # Any other code never runs the check
+    (wrong,) = ctrl.parse_trims(trim_line(0, code=2, done=PLAN.done_zero, last=PLAN.rises[-1]), 1, VDD)
+    assert "last injection" in wrong.schedule_error(PLAN)
+
+
 def test_garbled_and_missing_lines_fail():
     with pytest.raises(ctrl.CosimError):
         ctrl.parse_trims("trim 0 1.8 0 0", 1, VDD)
