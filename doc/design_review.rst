@@ -92,7 +92,7 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``ctrl_bench`` adds fixed-seed Gaussian charge noise, with the simulated ENC (186 e-) as
        sigma, to every injection, and judges each code by the pixel's own noiseless 50% point.
        A planted fault decides at 64 hits.
-     - ``ctrl_bench`` (model): 0 of 35 pixels fail, and 25 fail with the planted fault.
+     - ``ctrl_bench`` (model): 0 of 35 pixels fail, and 27 fail with the planted fault.
    * - S3
      - Power-down leaves the iref branch undefined. If the periphery keeps sourcing iref and
        the channel carries it to vss, the power-down limit is lost while a vdd-only figure
@@ -257,8 +257,8 @@ where a row says so, and name the bench that printed them. Where a row says
      - The controller keeps the counts of the last test that kept its bit and of the last that
        cleared one, which are the result and the code above it, and takes the code above when
        their sum is less than 64. ``disp`` replays the same step on its noiseless points.
-     - ``ctrl_bench``: every pixel within 91 e- of 2000 e- (LSB 180 e-, model). The planted
-       half-count fault makes 25 of 35 pixels fail.
+     - ``ctrl_bench``: the drawn pixels end 88 e- below to 120 e- above 2000 e- (LSB 154 e-,
+       model). The planted half-count fault makes 27 of 35 pixels fail.
    * - C10
      - The controller's own train of injections, 2 us apart, lifts the CSA baseline by 2 to
        3 mV. The negative excursion at the falling edge of inj returns more slowly than the

@@ -106,12 +106,16 @@ ends of the trim range and beyond them, and six pixels with an ideal comparator 
 fixed code up, which check the bit order. Every injection carries seeded charge noise of the
 simulated ENC (186 e- rms). A pixel passes when its noiseless 50% point at the code that the
 controller reports lies within one LSB of 2000 e-. A pixel beyond code 15 passes only at code 15,
-and one beyond code 0 only at code 0 with underrange. The 24 drawn pixels ended 64 e- below to
-91 e- above the target, against an LSB of 180 e- on the model. The planted fault
+and one beyond code 0 only at code 0 with underrange. The 24 drawn pixels ended 88 e- below to
+120 e- above the target, against an LSB of 154 e- on the model. The planted fault
 (`tests/faults/ctrl_half_at_64.patch`, the half-count decision on bit 6 of the count alone) made
-25 of the 35 pixels fail in a patched copy of the tree (same command).
+27 of the 35 pixels fail in a patched copy of the tree (same command). The bench takes about
+2 minutes on one core.
 
-The bench needs the compiled model in `build/model/channel.osdi` (`make model`).
+The bench needs the compiled model in `build/model/channel.osdi` (`make model`). The trim
+transient runs with a 20 ns step limit and the bisections with 1 ns. On the nominal pixel the
+50% points at codes 0, 8 and 15 moved by 4 to 6 e- with the 20 ns limit and by under 0.5 e- with
+1 ns, against a 0.2 ns limit (one-off bisections of the bench's own decks).
 
 `make full-trim` trims four transistor mismatch samples at tt with the controller through
 d_cosim, each in one 655 us transient that takes 14 to 16 minutes on one core, and bisects the

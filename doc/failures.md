@@ -280,12 +280,13 @@ to be signed off. Fix: `make layout` removes the GDS first and fails if none com
 largest code that fired on fewer than half of the 64 injections. With the 186 e- charge noise of
 `ctrl_bench`, a pixel whose threshold at its right code lay less than about 60 e- above the target
 still fired on 32 or more there about as often as not, and the search then ended one code lower,
-more than one LSB above the target. Three of the 24 drawn pixels of the model bench ended 190 to
-214 e- above 2000 e- against an LSB of 180 e-. Fix: the last test that kept its bit and the last
-that cleared one are at the result and at the code above it, so the controller keeps both counts
-and moves to the code above when the sum of the two is less than 64. Every pixel of the same run
-then ended within 91 e- of the target (`signoff sim signoff/channel.toml ctrl_bench --corner tt`,
-model).
+more than one LSB above the target. On an early version of the channel model, three of the 24
+drawn pixels of the model bench ended 190 to 214 e- above 2000 e- against an LSB of 180 e-. Fix:
+the last test that kept its bit and the last that cleared one are at the result and at the code
+above it, so the controller keeps both counts and moves to the code above when the sum of the two
+is less than 64. Every pixel of the same run then ended within 91 e- of the target, and on the
+merged model the drawn pixels end 88 e- below to 120 e- above it against an LSB of 154 e-
+(`signoff sim signoff/channel.toml ctrl_bench --corner tt`, model).
 
 **Two controllers that shared one d_cosim library corrupted each other.** The shim that vlnggen
 links keeps the last value of each output in a static array, so with two instances loaded from
