@@ -110,16 +110,17 @@ datasheet: setup layout
 full-trim: setup layout
 	@mkdir -p build; \
 	echo "signoff sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \
+	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > build/full_trim.commit; \
 	$(SIGNOFF) sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) >> build/full_trim.log 2>&1; \
 	status=$$?; $(MAKE) --no-print-directory full-trim-record || status=1; exit $$status
 
 # Write the record of the last full trim from its run folders
 full-trim-record:
-	@test -s build/full_trim.log || { echo "no full trim has run; use make full-trim"; exit 1; }
+	@test -s build/full_trim.log -a -s build/full_trim.commit || { echo "no full trim has run; use make full-trim"; exit 1; }
 	@failed=$$(grep -l '^trim_failed = 1' $(TRIM_RUNS)/tt_sample_*/command.log 2>/dev/null | wc -l); \
 	runs=$$(ls -d $(TRIM_RUNS)/tt_sample_* | wc -l); \
 	{ echo "# Full trim on transistors"; echo; \
-	  echo "Written by \`make full-trim\`, which ran \`$$(head -1 build/full_trim.log)\`."; \
+	  echo "Written by \`make full-trim\`, which ran \`$$(head -1 build/full_trim.log)\` on commit $$(tr '\n' ' ' < build/full_trim.commit | sed 's/ $$//')."; \
 	  echo "Each mismatch sample is the channel at tt with the trim DAC and the discriminator extracted and"; \
 	  echo "the other blocks on their schematics. The controller trims it through d_cosim (Verilator) in one"; \
 	  echo "transient, with 186 e- rms of seeded charge noise on every injection. The trimmed 50% point is"; \
