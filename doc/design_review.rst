@@ -5,8 +5,10 @@ The channel plan was reviewed before design by reading and hand calculation, and
 cases was worked through the plan later, also without simulation. Each case below was then
 checked with the shortest simulation that shows it. Cases R1 to R7 are from the first review,
 S1 to S3 from the second, I1 to I4 were found while the blocks were wired into the channel, and
-D1 to D9 come from a review of the first cut that measured it. C9 and C10 were found by the trim
-controller's benches, and the change that C9 led to has not been through a review yet.
+D1 to D9 come from a review of the first cut that measured it. C1 to C8 come from a review of the
+trim controller's plan, worked through cycle by cycle before the controller was written. C9 and
+C10 were found by the controller's benches, and the change that C9 led to was reviewed again in
+the same way (C11).
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -268,3 +270,15 @@ where a row says so, and name the bench that printed them. Where a row says
      - None yet. A longer injection period should reduce the shift, and has not been run.
      - ``make full-trim`` (transistors at tt, four samples): out rises by 73 to 103 e- over the
        first 64 injections, and sample 3 ends 168 e- above the target (1.3 LSB), so it fails.
+   * - C11
+     - Since C9 a channel can end at code 15 by the nearer-code step from 14 (0 hits at 14 and 40
+       at 15), which reads the same as a channel whose threshold is still above the target at
+       15. The documents said that code 15 always meant the latter. The step itself was worked
+       through every result from 0 to 15, ties, stale counts, a reset in the middle and the
+       code-0 check, in a testbench of 144 cases, and was found sound.
+     - Degrades margin (the over-range reading is lost)
+     - The datasheet and the block notes say that code 15 alone is ambiguous, and the datasheet
+       tells you to count 64 injections at code 15 to tell the cases apart. A flag like
+       underrange was not added.
+     - Reading of the datasheet and the block notes; ``ctrl_bench`` judges pixels beyond code 15
+       only at code 15.

@@ -77,6 +77,23 @@ def enc_sweep(values_csv):
     return sorted(points)
 
 
+def walk_curve(model_log):
+    """(charge in e-, transistor delay, model delay) in ns from a model bench log, sorted by charge."""
+    values = figures(model_log)
+    points = []
+    for name, value in values.items():
+        match = re.fullmatch(r"delay_transistor_(\d+)_ns", name)
+        if not match:
+            continue
+        model = f"delay_model_{match.group(1)}_ns"
+        if model not in values:
+            raise SheetError(f"{model_log}: {name} has no {model}")
+        points.append((float(match.group(1)), value, values[model]))
+    if len(points) < 2:
+        raise SheetError(f"{model_log}: fewer than two delays against charge")
+    return sorted(points)
+
+
 def sigma(values):
     mean = sum(values) / len(values)
     return (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
@@ -126,6 +143,20 @@ def plot_enc(points, target):
     plt.close(figure)
 
 
+def plot_walk(points, target):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
+    charges = [point[0] for point in points]
+    axis.semilogx(charges, [point[1] for point in points], "o-", label="transistors, extracted disc and DAC")
+    axis.semilogx(charges, [point[2] for point in points], "x--", label="model")
+    axis.set_xlabel("charge (e-)")
+    axis.set_ylabel("delay after the charge (ns)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def plot_wakeup(folder, target, enable_at, window):
     plt = pyplot()
     time, traces = read_traces(folder / "wakeup.txt", WAKE_NAMES)
@@ -155,10 +186,11 @@ def plot_wakeup(folder, target, enable_at, window):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python -m jorum_spark.sheet DISP_FOLDER ENC_VALUES_CSV WAKEUP_FOLDER OUT_FOLDER", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: python -m jorum_spark.sheet DISP_FOLDER ENC_VALUES_CSV WAKEUP_FOLDER MODEL_LOG OUT_FOLDER",
+              file=sys.stderr)
         return 2
-    disp_folder, enc_csv, wake_folder, out = (Path(arg) for arg in argv)
+    disp_folder, enc_csv, wake_folder, model_log, out = (Path(arg) for arg in argv)
     try:
         print(f"reading the dispersion samples in {disp_folder}")
         samples = thresholds(disp_folder)
@@ -174,10 +206,14 @@ def main(argv):
         plot_enc(points, out / "sheet_enc.png")
         print(f"reading the wake-up waveforms in {wake_folder}")
         plot_wakeup(wake_folder, out / "sheet_wakeup.png", 62e-6, 16e-6)
+        print(f"reading the delays against charge in {model_log}")
+        walk = walk_curve(model_log)
+        print("delay: " + ", ".join(f"{q:.0f} e- {t:.1f} ns (model {m:.1f})" for q, t, m in walk))
+        plot_walk(walk, out / "sheet_walk.png")
     except (SheetError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote sheet_threshold.png, sheet_enc.png and sheet_wakeup.png in {out}")
+    print(f"wrote sheet_threshold.png, sheet_enc.png, sheet_wakeup.png and sheet_walk.png in {out}")
     return 0
 
 

@@ -55,3 +55,19 @@ def test_an_enc_table_without_capacitance_fails(tmp_path):
     table.write_text("row,where,value,unit,netlist\nenc,tt,186.3,e-,schematic\nenc,fast_hot,200.8,e-,schematic\n")
     with pytest.raises(sheet.SheetError, match="capacitance"):
         sheet.enc_sweep(table)
+
+
+def test_walk_pairs_each_charge_with_its_model_delay(tmp_path):
+    print("reading a model log written out of order")
+    log = tmp_path / "command.log"
+    log.write_text("delay_transistor_20000_ns = 21.78\ndelay_model_20000_ns = 22.14\n"
+                   "delay_transistor_2600_ns = 63.81\ndelay_model_2600_ns = 63.00\ndelay_err_ns = 0.81\n")
+    assert sheet.walk_curve(log) == [(2600.0, 63.81, 63.0), (20000.0, 21.78, 22.14)]
+
+
+def test_a_walk_without_its_model_delay_fails(tmp_path):
+    print("reading a model log that lost a model delay")
+    log = tmp_path / "command.log"
+    log.write_text("delay_transistor_2600_ns = 63.81\ndelay_transistor_20000_ns = 21.78\ndelay_model_20000_ns = 22.1\n")
+    with pytest.raises(sheet.SheetError, match="delay_model_2600_ns"):
+        sheet.walk_curve(log)

@@ -154,8 +154,9 @@ Start must be raised at least 10 us after en, because blank holds hit low for ab
 enable. vcal can be changed while inj is high without injecting charge, because the bottom plate
 of Cinj then sits on vss.
 
-A channel that ends at code 15 fired on fewer than half of the injections at code 15, so its
-threshold can still lie more than one LSB above the target. A channel that ends at code 0 with
+A channel that ends at code 15 either fired on fewer than half of the injections at code 15, so
+that its threshold can still lie more than one LSB above the target, or was stepped up from 14
+because its count at 15 lay nearer 32. The controller has no flag that tells these apart. A channel that ends at code 0 with
 underrange high fired on half or more even at code 0, so its threshold lies below the target.
 
 ## Trim controller flow

@@ -94,6 +94,25 @@ slow_cold figures for a time-critical coincidence only after checking your worst
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
 on the schematic (100 fF 160 e-, 200 fF 186 e-, 300 fF 214 e-, 400 fF 241 e-).
 
+![Delay from the charge to hit against charge at tt, transistors and model](sheet_walk.png)
+
+The delay curve is the `model` bench at tt, which measures the channel on transistors (trim DAC
+and discriminator extracted) with vth set so that code 8 fires at 2000 e-, and then the
+Verilog-A model fitted to block runs at the same corner. The largest difference between the two
+from 2600 e- to 20 ke- is 0.81 ns.
+
+## Behavioural model
+
+`model/channel.va` is a Verilog-A model of one channel for simulating a whole matrix. Compile it
+with `make model` (OpenVAF) and load `build/model/channel.osdi` in ngspice with `pre_osdi`. Its
+ports are the channel's pins followed by `out` and `vthr` (observation outputs) and `vdisc`, the
+discriminator's own supply pin. It models the charge gain and the constant-current return, the
+injection, the threshold with its trim code and hysteresis, the delay against overdrive and the
+discriminator's static and boosted supply current. Its parameter defaults are the typical fit,
+and `voffset` shifts the threshold of one instance. The model leaves out noise, wake-up and
+baseline drift. At a 10 kHz rate of 3000 e- hits the model's discriminator averages 1.75 uA,
+above the 1 uA stretch goal, because its static current is 1.75 uA.
+
 ## Power-down and wake-up
 
 When en falls, every bias branch is cut and every gate is parked at a rail, and the CSA input
@@ -121,18 +140,21 @@ The trim sets each channel's code so that the channel fires on half of the injec
 4. For each channel, raise the controller's start for at least two clocks. busy rises within
    three clocks. The controller sets each bit from b3 down to b0, waits 2 us for the DAC and
    the threshold node, fires 64 injections 2 us apart and keeps the bit if fewer than 32 fire.
-   A trim takes 520 us (650 us for a channel that ends at code 0).
+   A trim takes 520 us, or 650 us when the search reaches code 0 and tests it once more.
 5. When done rises, read trim[3:0] and underrange.
 
 The search ends on two neighbouring codes, the largest code at which the channel fires on
 fewer than half of the injections and the code above it. The controller keeps the one whose hit
-count lies nearer 32, so the trimmed threshold lies within about half a step of 2000 e-.
+count lies nearer 32, or the lower code on a tie, so the trimmed threshold lies within about
+half a step of 2000 e-.
 Note that the controller's own train of injections lifts the CSA baseline by about 3 mV at tt,
 so a transistor channel is trimmed against a threshold some 100 e- below the one that a single
 hit meets (the failure notes, Open).
 
-A channel that ends at code 15 fired on fewer than half of the injections even at code 15, so
-its threshold can lie more than one step above 2000 e-. A channel that ends at code 0 with
+A code of 15 alone does not tell a trimmed channel from one out of range. The channel either
+fired on fewer than half of the injections even at code 15, so that its threshold can lie more
+than one step above 2000 e-, or fired on nearer half at 15 than at 14. To tell them apart, fire
+64 injections at code 15 yourself and count the hits. A channel that ends at code 0 with
 underrange high fires on half or more even at code 0, so its threshold lies below 2000 e- and
 it will count noise. If many channels end at one end of the range, move vth by a few millivolts
 towards them and trim again. Otherwise mask such a channel's hits.
