@@ -264,7 +264,8 @@ where a row says so, and name the bench that printed them. Where a row says
        3 mV. The negative excursion at the falling edge of inj returns more slowly than the
        positive one, which is the likely cause. The channel is trimmed against a threshold that
        sits lower than the one that a single hit meets.
-     - Fails one of four transistor trims at tt
+     - Degrades the trimmed threshold by about 100 e- at tt
      - None yet. A longer injection period should reduce the shift, and has not been run.
-     - ``make full-trim`` (transistors at tt, four samples): out rises by 73 to 103 e- over the
-       first 64 injections, and sample 3 ends 168 e- above the target (1.3 LSB), so it fails.
+     - ``make full-trim`` (transistors at tt, four samples): out rises by 74 to 102 e- over the
+       first 64 injections, and the samples end 78 to 120 e- above the target, within one LSB.
+       Before the narrower main pair, one sample ended 1.3 LSB high and failed.

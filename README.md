@@ -118,11 +118,12 @@ transient runs with a 20 ns step limit and the bisections with 1 ns. On the nomi
 1 ns, against a 0.2 ns limit (one-off bisections of the bench's own decks).
 
 `make full-trim` trims four transistor mismatch samples at tt with the controller through
-d_cosim, each in one 655 us transient that takes 14 to 16 minutes on one core, and bisects the
-50% point at the code reported (doc/full_trim.md). Three samples ended 32 to 126 e- above
-2000 e-, within one LSB. Sample 3 ended 168 e- above it, 1.3 LSB, and fails. The controller's own
-injection train lifts the CSA baseline by 73 to 103 e- during the trim, so it trims against a
-lower threshold than a single hit meets. This is open in the failure notes.
+d_cosim, each in one 655 us transient that takes 13 to 15 minutes on one core, and bisects the
+50% point at the code reported (doc/full_trim.md). All four samples passed, ending 78 to 120 e-
+above 2000 e- against LSBs of 127 to 178 e-. The controller's own injection train lifts the CSA
+baseline by 74 to 102 e- during the trim, so it trims against a lower threshold than a single hit
+meets. This is open in the failure notes. On the tree before the discriminator's narrower main
+pair was merged, one of the four samples ended 1.3 LSB high and failed.
 
 Still open: the false hit of `chain` at ff, 1.7 V and 70 C with passives low, and the
 datasheet. Every open item stands in `signoff/pending`, which `make test` prints.

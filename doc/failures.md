@@ -347,18 +347,19 @@ model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is 
 
 **The controller's injection train lifts the baseline.** In `make full-trim` (the full trim record,
 transistors at tt with the trim DAC and discriminator extracted) the CSA output rose by
-73 to 103 e- (2.2 to 3.1 mV) over the first 64 injections of each of the four samples, and stayed
+74 to 102 e- (2.2 to 3.1 mV) over the first 64 injections of each of the four samples, and stayed
 up for the rest of the trim, whether the channel fired or not. Each injection puts 2000 e- on
 the input at the rising edge of inj and the same charge of the other sign at its falling edge
-1 us later. In a trim of the nominal die (`signoff sim signoff/channel.toml full_trim --corner tt`,
-with out written to a file) the negative excursion was still 4.9 mV below the baseline 300 ns
+1 us later. In a trim of the nominal die on that earlier tree (`signoff sim
+signoff/channel.toml full_trim --corner tt`, with out written to a file) the negative excursion was still 4.9 mV below the baseline 300 ns
 after the falling edge, where the positive one had come back to 3.1 mV above it, which is the
 likely cause. The controller therefore counts hits against a threshold that is about 100 e-
 lower than the one that a single hit meets, and the single-injection 50% points after the trim
-sit that much high. Sample 3 fired on 20 of 64 at code 11 and 44 of 64 at code 12, so the
-controller kept code 11 on the tie, whose single-injection 50% point is 2168 e-, 1.3 LSB above
-the target. The other three samples ended within one LSB (+32 to +126 e-). No fix is in place. A
-longer injection period should reduce the shift and has not been run. The dispersion bench does
+sit that much high. All four samples ended within one LSB, but 78 to 120 e- above the target
+(LSB 127 to 178 e-). On the tree before the discriminator's narrower main pair was merged, sample
+3 fired on 20 of 64 at code 11 and 44 of 64 at code 12, so the controller kept code 11 on the tie,
+whose single-injection 50% point was 2168 e-, 1.3 LSB above the target, and it failed. No fix is
+in place. A longer injection period should reduce the shift and has not been run. The dispersion bench does
 not show the effect, because it replays the search on single-injection 50% points.
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
