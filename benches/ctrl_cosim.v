@@ -1,4 +1,5 @@
 // Trim controller for d_cosim
+
 // vlnggen reorders separate ports, so the controller's pins travel as one vector each way.
 module ctrl_cosim (
     input  logic [3:0] pins_in,
