@@ -102,9 +102,10 @@ second-draw: layout model
 DISP_RUN ?= build/signoff/channel/spec/disp
 WAKE_RUN ?= build/signoff/channel/spec/wakeup/fast_hot
 MODEL_RUN ?= build/signoff/channel/spec/model/tt/command.log
-datasheet: setup layout
+datasheet: setup layout model
 	$(SIGNOFF) sim $(CONFIG) enc --corner tt --at cdet=100f,200f,300f,400f -j $(JOBS) --out build/sheet/enc
 	$(PYTHON) -m jorum_spark.sheet $(DISP_RUN) build/sheet/enc/spec/values.csv $(WAKE_RUN) $(MODEL_RUN) doc
+	$(PYTHON) -m jorum_spark.scurve doc/sheet_scurve.png
 
 # Trim transistor mismatch samples at tt with the controller, outside CI, into doc/full_trim.md
 # Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.

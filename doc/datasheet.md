@@ -94,6 +94,14 @@ slow_cold figures for a time-critical coincidence only after checking your worst
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
 on the schematic (100 fF 160 e-, 200 fF 186 e-, 300 fF 214 e-, 400 fF 241 e-).
 
+![S-curve of the nominal channel at code 8 on the model at tt](sheet_scurve.png)
+
+The S-curve is `python3 -m jorum_spark.scurve` on the model at tt, with vcal and vth
+calibrated on the nominal model pixel as the controller bench does. Each point is 64
+injections, each with seeded Gaussian charge noise of 186 e- rms, the simulated ENC at tt. The
+curve crosses one half near 2000 e-, and its width follows the noise that the model is given,
+because the model itself is silent.
+
 ![Delay from the charge to hit against charge at tt, transistors and model](sheet_walk.png)
 
 The delay curve is the `model` bench at tt, which measures the channel on transistors (trim DAC
