@@ -48,7 +48,8 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``trimdac_tb``: step 3.30, 3.65 and 2.92 mV (tt, slow_cold, fast_hot). ``disp`` prints
        lsb_e and whether the code ended at 0 or 15 for each sample: 2, 2 and 3 of 30 samples end
        there (CI run of the first cut, when dispersion was 119, 102 and 165 e-). After D1 to D5
-       no sample ends at code 0 or 15, and dispersion is 42.5, 47.7 and 45.8 e- (CI run).
+       no sample ends at code 0 or 15, and dispersion is 43.0, 56.5 and 38.1 e- (CI run on
+       15248be).
    * - R4
      - If = 20 nA gives a reset time constant close to the rise, and the discriminator gates
        were left out of the load, so the gain falls to about 0.54 q/Cf.
@@ -139,12 +140,15 @@ where a row says so, and name the bench that printed them. Where a row says
      - The spread before trim (CSA baseline 9.6 mV and discriminator trip 9.1 mV sigma) was wider
        than the 15 trim steps, so samples ended at code 0 or 15.
      - Blocks dispersion
-     - The servo pair is 32 um2 behind a pseudo-resistor filter, and the main pair 16 um2 a side.
+     - The servo pair is 32 um2 behind a pseudo-resistor filter, and the main pair 16 um2 a side
+       (12 um2 since the fourth attempt on the time walk, D6).
      - ``disp``, 30 samples a corner, per-sample shares: baseline 2.4, 2.3 and 2.6 mV, trip 4.9,
        4.8 and 4.8 mV sigma (tt, slow_cold, fast_hot, schematic discriminator). CI run on the
        extracted discriminator: spread before trim 254, 298 and 244 e-, no sample at code 0 or
        15, dispersion after trim 42.5, 47.7 and 45.8 e-. Second draw (seed 2): 41.6, 48.4 and
-       40.9 e-.
+       40.9 e-. CI run on 15248be, with the 12 um2 pair and the nearer-code search: spread
+       before trim 268, 317 and 258 e-, no sample at code 0 or 15, dispersion after trim 43.0,
+       56.5 and 38.1 e-.
    * - D2
      - The DAC was read before it settled, because a cut group kicked the unit gate line.
      - Blocks dispersion
@@ -158,7 +162,8 @@ where a row says so, and name the bench that printed them. Where a row says
        charge. The gain and injection pulses are read with vth lifted by 0.2 V, because a hit on
        the calibration pulse coupled the boost into the CSA output and read the gain 25% high.
      - ``disp``, CI run, 30 samples a corner: trimmed 50% points from 1978 to 2212 e- at every
-       corner. At fast_hot the dispersion went from 309 e- to 45.8 e-.
+       corner. At fast_hot the dispersion went from 309 e- to 45.8 e-. CI run on 15248be: 50%
+       points from 1894 to 2102 e-, mean 1987, 1987 and 2021 e-.
    * - D4
      - An ideal source stood between the CSA output and the discriminator in the dispersion bench.
      - Breaks the rule on ideal elements
@@ -180,8 +185,9 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``timewalk`` on the extracted discriminator, CI run: 44.5, 43.4 and 52.1 ns (tt,
        slow_cold, fast_hot) with the main pair at 16 um2 a side, missed at fast_hot after three
        attempts. The fourth attempt took the pair to 12 um2 a side: 41.8, 41.0 and 48.4 ns
-       (``signoff sim ... timewalk``), and 49.5 and 47.7 ns at the two ff crossings, with the
-       spread before trim at fast_hot at 258 e- and no sample at code 0 or 15.
+       (``signoff sim ... timewalk``, and the same in the CI run on 15248be), and 49.5 and
+       47.7 ns at the two ff crossings, with the spread before trim at fast_hot at 258 e- and no
+       sample at code 0 or 15.
    * - D7
      - ``make test`` failed on a fresh machine without pytest.
      - Blocks CI on a new machine
@@ -250,7 +256,8 @@ where a row says so, and name the bench that printed them. Where a row says
      - Cosmetic, an offset that vth can absorb
      - Stated in the datasheet's trim procedure. Since C9 the search ends on the nearer of the
        two codes on either side of the 50% point, which removes the offset.
-     - ``disp``: mean trimmed threshold 2053, 2068 and 2104 e- (CI run, before C9).
+     - ``disp``: mean trimmed threshold 2053, 2068 and 2104 e- (CI run, before C9), and 1987,
+       1987 and 2021 e- after it (CI run on 15248be).
    * - C9
      - With 186 e- of charge noise on each injection, a threshold less than about 60 e- above the
        target at the right code still fired on 32 or more of 64 about as often as not, and the

@@ -34,99 +34,68 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The channel figures below come from `make test` on a clean clone of this tree (commit 381da12),
-which ran `signoff run signoff/channel.toml` and ended in SIGNOFF OPEN. Every channel bench
-simulates the trim DAC and the discriminator from their extracted layouts (Magic, capacitance
-only) and the CSA, inject and bias blocks from their schematics. signoff prints "on the
-schematic" for every such run, because not all blocks are drawn. Corners are tt (1.8 V, 25 C),
-slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of this tree at
+commit 15248be, with an empty HOME. It ran 128 unit tests and `signoff run` on the three
+configurations, and took 38.3 minutes on 8 cores. `signoff run signoff/channel.toml` ended in
+SIGNOFF PASS, with every row of the specification met at every corner and its three planted
+faults caught. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
+capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
+"on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
+25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 
-| Row | Limit | Figure (tt, slow_cold, fast_hot) | Worst corner | Run |
+| Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
-| Function at every corner | 0 wrong decisions | 0, 0, 0 | all three | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 42.5, 47.7, 45.8 e- | slow_cold | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 254, 298, 244 e- | | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 44.5, 43.4, 52.1 ns, missed at fast_hot | fast_hot | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 8.55, 9.56, 11.6 us | fast_hot | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | tt | `idle` |
-| Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | fast_hot | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.3, 75.4, 58.6 deg at 400 fF | fast_hot, 400 fF | `csa_loop` |
-| Booster loop phase margin | at least 45 deg | 72.4, 83.0, 68.9 deg | fast_hot | `booster_loop` |
-| Leakage loop phase margin | at least 45 deg | 55.1, 57.2, 53.9 deg worst | fast_hot | `leak_loop` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 186.3, 181.9, 200.8 e- | fast_hot | `enc` |
-| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.44 us | slow_cold | `signoff run signoff/trimdac.toml` (extracted) |
-| Discriminator delay, large pulse | at most 20 ns | 13.4, 13.8, 12.7 ns | slow_cold | `signoff run signoff/disc.toml` (extracted) |
+| Function at every corner | 0 wrong decisions | 0, 0, 0 | extracted | `chain` |
+| Threshold dispersion after trim | at most 80 e- | 43.0, 56.5, 38.1 e- | extracted | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 268, 317, 258 e- | extracted | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8, 41.0, 48.4 ns | extracted | `timewalk` |
+| Wake-up to the first 3000 e- hit | at most 20 us | 8.55, 9.56, 10.6 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
+| Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | extracted | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9, 76.4, 61.5 deg at 400 fF | extracted | `csa_loop` |
+| Booster loop phase margin | at least 45 deg | 72.4, 83.0, 68.9 deg | extracted | `booster_loop` |
+| Leakage loop phase margin | at least 45 deg | 55.1, 57.2, 53.9 deg worst | extracted | `leak_loop` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 190.3, 185.4, 201.0 e- | extracted | `enc` (.noise estimate) |
+| ENC at typical (stretch) | at most 200 e- | 190.3 e- | extracted | `enc` |
+| Model delay against charge, largest error | at most 3 ns | 0.81 ns (tt) | model against extracted | `model` |
+| Average discriminator current at 10 kHz (stretch) | at most 1 uA | 1.75 uA, missed (tt) | model | `model` |
+| Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
+| Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
+| Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
+| Controller route violations | 0 | 0 | routed | `ctrl_flow` |
+| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
+| Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-Both drawn blocks pass DRC, LVS and extraction in their own configurations and end in SIGNOFF
-PASS in the same CI run. The planted layout fault (a missing via on the trim DAC's gate line) is
-caught by LVS. No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between
-1978 and 2212 e-.
+No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1894 and
+2102 e-. The planted faults are a bias reference switch left closed (caught by the power-down
+row), one unit of the bias block's ib2 branch left out (the model, fitted to the discriminator
+at its design bias, no longer follows the channel, and model_delay fails), the controller's
+half-count decision taken on one bit of the count (ctrl_bench fails), and a missing via on the
+trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The average discriminator
+current is a stretch row and misses because the 22 static tail units that the time walk needs
+draw 1.54 uA.
 
-Two records are made outside CI on the same design. A second draw of mismatch samples (seed 2,
-`make second-draw`, doc/second_draw.md) trims to 41.6, 48.4 and 40.9 e-. The crossings of the
-ranges (`make crossings`, doc/crossings.md) meet every row at ss, 1.9 V, -10 C and at ss with
-passives low. At ff and 70 C the time walk is 53.3 and 51.3 ns, `chain` fires once on 1000 e- at
-1.7 V with passives low under its fixed vth, and `idle` fires at code 15 at 1.9 V with passives
-high.
+The controller bench trims 24 pixels drawn from the spread before trim (254 e- rms, from the
+CI run on commit 381da12), five pixels placed on and beyond the ends of the trim range, and six
+pixels with an ideal comparator that check the bit order, with 186 e- rms of seeded charge
+noise on every injection (the ENC of the same run). The controller's planted fault makes 27 of
+the 35 pixels fail.
 
-The trim controller (`rtl/trim_ctrl.sv`) is taken through the stock OpenROAD flow by the
-`ctrl_flow` bench, which `make flow` also runs. In `signoff sim signoff/channel.toml ctrl_flow
---corner tt` the routed block had a worst setup slack of 77.37 ns, a worst hold slack of 0.158 ns
-and no route violation, over the slow and fast Liberty corners with a 5% derate. That bench has not
-yet run in a clean-clone CI run. Its settings and cell count are given in Blocks and ports,
-section Trim controller flow.
+Records made outside CI, each with the command that wrote it:
 
-The channel model (`model/channel.va`, described in [doc/blocks.md](doc/blocks.md)) is fitted to
-block runs at tt by the `model` bench and compared with the transistors there
-(`signoff sim signoff/channel.toml model --corner tt`, not yet in a clean-clone CI run):
+| Record | Command | Result |
+|---|---|---|
+| [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
+| [doc/crossings.md](doc/crossings.md) | `make crossings` | every row met at the four crossings except one false hit of `chain` at ff, 1.7 V, 70 C with passives low |
+| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at tt through d_cosim, all within one LSB (78 to 120 e- above 2000 e-) |
+| [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-| Row | Limit | Figure (tt) | Run |
-|---|---|---|---|
-| Model delay against charge, largest error versus transistors | at most 3 ns | 0.70 ns, at 2600 e- | `model` |
-| Average discriminator current at 10 kHz (stretch, model) | at most 1 uA | 1.746 uA, missed | `model` |
-
-Its planted circuit fault (one unit of the bias block's ib2 branch left out) raises the delay
-error to 3.88 ns, and the model_delay row catches it.
-
-## Trim controller
-
-The controller (`rtl/trim_ctrl.sv`, described in [doc/blocks.md](doc/blocks.md)) has a reset test
-in Icarus and a self-checking bench in ngspice, where each controller is a Verilator library
-loaded by d_cosim and trims one Verilog-A channel model. The figures below come from single runs
-on this tree, not from a clean-clone CI run.
-
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Controller outputs unknown after reset | 0 bits | 0 bits (Icarus, 9164 checks) | `signoff sim signoff/channel.toml ctrl_reset --corner tt` |
-| Controller against the model | 0 pixels | 0 of 35 pixels fail (model) | `signoff sim signoff/channel.toml ctrl_bench --corner tt` |
-
-The model bench calibrates vcal and vth on the nominal pixel, then trims 24 pixels whose offsets
-are drawn from the spread before trim (254 e- rms), five pixels placed by bisection on the two
-ends of the trim range and beyond them, and six pixels with an ideal comparator that fires from a
-fixed code up, which check the bit order. Every injection carries seeded charge noise of the
-simulated ENC (186 e- rms). A pixel passes when its noiseless 50% point at the code that the
-controller reports lies within one LSB of 2000 e-. A pixel beyond code 15 passes only at code 15,
-and one beyond code 0 only at code 0 with underrange. The 24 drawn pixels ended 88 e- below to
-120 e- above the target, against an LSB of 154 e- on the model. The planted fault
-(`tests/faults/ctrl_half_at_64.patch`, the half-count decision on bit 6 of the count alone) made
-27 of the 35 pixels fail in a patched copy of the tree (same command). The bench takes about
-2 minutes on one core.
-
-The bench needs the compiled model in `build/model/channel.osdi` (`make model`). The trim
-transient runs with a 20 ns step limit and the bisections with 1 ns. On the nominal pixel the
-50% points at codes 0, 8 and 15 moved by 4 to 6 e- with the 20 ns limit and by under 0.5 e- with
-1 ns, against a 0.2 ns limit (one-off bisections of the bench's own decks).
-
-`make full-trim` trims four transistor mismatch samples at tt with the controller through
-d_cosim, each in one 655 us transient that takes 13 to 15 minutes on one core, and bisects the
-50% point at the code reported (doc/full_trim.md). All four samples passed, ending 78 to 120 e-
-above 2000 e- against LSBs of 127 to 178 e-. The controller's own injection train lifts the CSA
-baseline by 74 to 102 e- during the trim, so it trims against a lower threshold than a single hit
-meets. This is open in the failure notes. On the tree before the discriminator's narrower main
-pair was merged, one of the four samples ended 1.3 LSB high and failed.
-
-Still open: the false hit of `chain` at ff, 1.7 V and 70 C with passives low, and the
-datasheet. Every open item stands in `signoff/pending`, which `make test` prints.
+Still open, in `signoff/pending`, which `make test` prints: the false hit at ff, 1.7 V, 70 C with
+passives low, where the bench's fixed vth puts the threshold under 1000 e-. The controller's
+own injection train lifts the CSA baseline by about 100 e- during a trim, which the failure
+notes keep open. The later commits after 15248be change only documents and the datasheet's
+pictures.
 
 ## Getting started
 

@@ -58,41 +58,43 @@ channel's code. One pin powers the whole channel down between wear periods.
 ## Characteristics
 
 The figures come from the clean-clone CI run of `signoff run signoff/channel.toml` (through
-`make test`) on commit 381da12, unless the run column names another. Corners are tt (1.8 V,
+`make test`) on commit 15248be, unless the run column names another. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives
-low). "Extracted" means that the trim DAC and the discriminator are simulated from their
-extracted layouts (capacitance only) and the CSA, inject and bias blocks from their
-schematics; "schematic" means every block from its schematic.
+low). "Extracted" means that the trim DAC and the discriminator, wherever a bench holds them,
+are simulated from their extracted layouts (capacitance only), and the CSA, inject and bias
+blocks from their schematics. "Model" means the Verilog-A model.
 
 | Characteristic | Limit | tt | slow_cold | fast_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Threshold dispersion after trim, 30 samples | at most 80 e- | 42.5 e- | 47.7 e- | 45.8 e- | extracted | `disp` |
-| Threshold dispersion before trim, code 8 | printed | 254 e- | 298 e- | 244 e- | extracted | `disp` |
-| Mean trimmed threshold | | 2053 e- | 2068 e- | 2104 e- | extracted | `disp` |
-| Trim step (mean of 30 samples) | | 144 e- | 178 e- | 123 e- | extracted | `disp` |
-| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 186 e- | 182 e- | 201 e- | schematic | `enc` (.noise estimate) |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 44.5 ns | 43.4 ns | 52.1 ns (missed) | extracted | `timewalk` |
-| Discriminator delay, large overdrive | at most 20 ns | 13.4 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
-| Wake-up, enable to the first 3000 e- hit | at most 20 us | 8.55 us | 9.56 us | 11.6 us | extracted | `wakeup` |
+| Threshold dispersion after trim, 30 samples | at most 80 e- | 43.0 e- | 56.5 e- | 38.1 e- | extracted | `disp` |
+| Threshold dispersion before trim, code 8 | printed | 268 e- | 317 e- | 258 e- | extracted | `disp` |
+| Mean trimmed threshold | | 1987 e- | 1987 e- | 2021 e- | extracted | `disp` |
+| Trim step (mean of 30 samples) | | 142 e- | 176 e- | 120 e- | extracted | `disp` |
+| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 190 e- | 185 e- | 201 e- | extracted | `enc` (.noise estimate) |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8 ns | 41.0 ns | 48.4 ns | extracted | `timewalk` |
+| Discriminator delay, large overdrive | at most 20 ns | 13.3 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
+| Wake-up, enable to the first 3000 e- hit | at most 20 us | 8.55 us | 9.56 us | 10.6 us | extracted | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
 | Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
+| Average discriminator current, 10 kHz of 3000 e- | at most 1 uA (stretch) | 1.75 uA (missed) | | | model | `model` |
 | Power-down current, leakage excluded | at most 100 nA | 0.31 nA | 0.21 nA | 10.9 nA | extracted | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.3 deg | 75.4 deg | 58.6 deg | schematic | `csa_loop` (worst at 400 fF) |
-| Booster loop phase margin | at least 45 deg | 72.4 deg | 83.0 deg | 68.9 deg | schematic | `booster_loop` |
-| Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | schematic | `leak_loop` |
-| Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.44 us | extracted | `signoff run signoff/trimdac.toml` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9 deg | 76.4 deg | 61.5 deg | extracted | `csa_loop` (worst at 400 fF) |
+| Booster loop phase margin | at least 45 deg | 72.4 deg | 83.0 deg | 68.9 deg | extracted | `booster_loop` |
+| Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | extracted | `leak_loop` |
+| Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
+| Model delay against charge, largest error | at most 3 ns | 0.81 ns | | | model and extracted | `model` |
 
-The time walk at fast_hot misses its limit by 2.1 ns. About two thirds of it is the CSA's own
-rise to the threshold, and the rest is the discriminator's wiring on o1 and inp. Use the tt and
-slow_cold figures for a time-critical coincidence only after checking your worst corner.
+No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1894 and
+2102 e-.
 
 ![Threshold of 30 mismatch samples before and after trim at each corner](sheet_threshold.png)
 
 ![Equivalent noise charge against detector capacitance at tt](sheet_enc.png)
 
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
-on the schematic (100 fF 160 e-, 200 fF 186 e-, 300 fF 214 e-, 400 fF 241 e-).
+on the channel with the discriminator and trim DAC extracted (100 fF 163 e-, 200 fF 190 e-,
+300 fF 218 e-, 400 fF 246 e-).
 
 ![S-curve of the nominal channel at code 8 on the model at tt](sheet_scurve.png)
 
@@ -127,7 +129,7 @@ When en falls, every bias branch is cut and every gate is parked at a rail, and 
 is held at vbl. When en rises, the bias block ties the CSA output to its input for about
 200 ns, keeps the leakage servo in its fast mode for about 6.4 us, and holds hit low (blank)
 for about 8.4 us. After a power-down of at least 50 us with 10 nA of leakage, the first
-3000 e- hit is detected at most 11.6 us after en at the three corners. The threshold above
+3000 e- hit is detected at most 10.6 us after en at the three corners. The threshold above
 the baseline reaches one LSB of its final value within 17.5 to 22.5 us under a 1 MHz train of
 3000 e- pulses, so wait at least 25 us after en before you trim.
 
@@ -140,10 +142,10 @@ The trim sets each channel's code so that the channel fires on half of the injec
 
 1. Calibrate vcal. The injection capacitor (5 fF nominal) follows the MIM capacitor corner,
    while the detector charge does not, so set vcal so that Cinj * vcal equals 2000 e-
-   (0.32 fC) for your die. On the simulated nominal die this is 64.2 mV at tt, 51.2 mV at
-   slow_cold and 83.5 mV at fast_hot.
+   (0.32 fC) for your die. On the simulated nominal die this is 64.0 mV at tt, 51.1 mV at
+   slow_cold and 83.2 mV at fast_hot.
 2. Set the global vth so that a typical channel at code 8 fires at 2000 e-. On the simulated
-   nominal die this is 0.623 V at tt, 0.615 V at slow_cold and 0.636 V at fast_hot.
+   nominal die this is 0.625 V at tt, 0.616 V at slow_cold and 0.638 V at fast_hot.
 3. Enable the channels and wait at least 25 us.
 4. For each channel, raise the controller's start for at least two clocks. busy rises within
    three clocks. The controller sets each bit from b3 down to b0, waits 2 us for the DAC and

@@ -389,7 +389,8 @@ feedback capacitor's corner. The case stays open in the pending list.
 **The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
 55 deg, where the schematic discriminator with 11 units gave 68.8 deg. The row is met, but the
-margin is small. Which of the two changes moved it was not run apart.
+margin is small. Which of the two changes moved it was not run apart. With the main pair at
+12 um2 the CI run on 15248be gives 61.5 deg there.
 
 **The average discriminator current at a 10 kHz hit rate misses its stretch limit.** It is
 1.746 uA on the model against 1 uA (`signoff sim signoff/channel.toml model --corner tt`).
