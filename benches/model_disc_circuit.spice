@@ -13,8 +13,8 @@ Ib1 ib1 0 70n
 Ib2 ib2 0 70n
 
 * Threshold node behind R_t and its filter
-Rthr vthr_source inn 80k
-Cthr inn 0 2p
+Rthr vthr_source inn 80k $ R_t of the trim DAC
+Cthr inn 0 2p $ the DAC's four filter plates
 
 * CSA output impedance
 Rcsa inp_source inp 10k

@@ -82,7 +82,7 @@ XM10e t2 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * Main pair and mirror load
 * Each side is two equal units for a common-centroid layout. The pair's own mismatch sets most of
 * the trip spread, and its gate area loads the CSA output, so the area is a trade with the time walk.
-XM1a n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ 6 um2 unit, 12 um2 a side; 16 um2 walked 52.1 ns at fast_hot on the extracted layout and 12 um2 48.4 ns, two fingers share the drain on o1 and n3
+XM1a n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ 6 um2 unit, 12 um2 a side; 16 um2 walked 52.1 ns at fast_hot on the extracted layout and 12 um2 48.4 ns, for a trip spread of 5.1 mV sigma against 4.8, two fingers share the drain on o1 and n3
 XM1b n3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ unit
 XM2a o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ matches M1
 XM2b o1 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 $ unit
