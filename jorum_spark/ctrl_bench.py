@@ -11,10 +11,11 @@ from .hits import ELECTRON
 
 MODEL = "build/model/channel.osdi"
 
-# Spread before trim and ENC at tt, from the clean-clone CI run of signoff run
-# signoff/channel.toml on commit 381da12 (rows dispersion_raw and enc, transistors)
-SIGMA_RAW_E = 254.0
-ENC_E = 186.0
+# Worst spread before trim and worst ENC over the three corners, rounded up, from the
+# clean-clone CI run of signoff run signoff/channel.toml on commit 15248be (rows
+# dispersion_raw, 317 e- at slow_cold, and enc, 201.0 e- at fast_hot, transistors)
+SIGMA_RAW_E = 320.0
+ENC_E = 210.0
 
 DRAWN = 24
 PIXEL_SEED = 1301

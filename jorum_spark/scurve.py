@@ -15,6 +15,9 @@ FIRST = 1e-6
 NOISE_SEED = 7100
 CODE = 8
 
+# ENC at tt that the datasheet's curve was drawn with, from the CI run on commit 381da12
+ENC_E = 186.0
+
 
 def schedule():
     """Rising edges of inj, one train of 64 at each charge."""
@@ -23,7 +26,7 @@ def schedule():
 
 def deck(osdi, calibration, vdd):
     rises = schedule()
-    noise = ctrl.charge_noise(NOISE_SEED, len(rises), ctrl_bench.ENC_E)
+    noise = ctrl.charge_noise(NOISE_SEED, len(rises), ENC_E)
     charges = [CHARGES_E[index // INJECTIONS] + noise[index] for index in range(len(rises))]
 
     # Hold each injection's charge from the rise before it, while the plate sits on vss
@@ -94,7 +97,7 @@ def main(argv):
         print("calibrating vcal and vth on the nominal model pixel at tt")
         calibration = ctrl_bench.calibrate(osdi, folder, vdd)
         print(f"firing {INJECTIONS} injections at each of {len(CHARGES_E)} charges, with "
-              f"{ctrl_bench.ENC_E:.0f} e- rms of seeded charge noise")
+              f"{ENC_E:.0f} e- rms of seeded charge noise")
         ctrl.simulate("scurve", deck(osdi, calibration, vdd), folder)
         time, inj, hit = rising(read_columns(folder / "scurve.txt", 4))
         shares = fractions(time, inj, hit, vdd)
