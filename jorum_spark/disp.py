@@ -1,7 +1,9 @@
 """Threshold before and after trim for one mismatch sample"""
 
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -18,23 +20,38 @@ MID_CODE = 8
 # Schedule of the static run, in seconds
 CHARGE_AT = 2e-6
 INJECT_AT = 4e-6
-STAIR_START = 6e-6
-STAIR_STEP = 1.2e-6
-SETTLE_CHECK = 0.4e-6
-RAMP_START = STAIR_START + 16 * STAIR_STEP + 0.8e-6
-RAMP_LENGTH = 12e-6
-RAMP_LIFT = 0.06
 GAIN_LIFT = 0.2
 GAIN_END = INJECT_AT + 0.8e-6
+STAIR_START = GAIN_END + 0.1e-6
+STAIR_STEP = 0.8e-6
+# Code 15 is held longer, because it settles from code 8 and from the lifted vth together
+STAIR_LEAD = 1.1e-6
+STAIR_END = STAIR_START + STAIR_LEAD + 16 * STAIR_STEP
+SETTLE_CHECK = 0.2e-6
+UNSETTLED_MAX = 0.3e-3
+RAMP_START = STAIR_END + 0.8e-6
+RAMP_LENGTH = 12e-6
+RAMP_LIFT = 0.06
 RAMP_SPAN = 0.18
 STOP = RAMP_START + RAMP_LENGTH + 0.2e-6
 
 # Bisection of the injected charge, in fractions of the calibrated vcal
-BISECT_INJECT_AT = 0.3e-6
-BISECT_STOP = 0.9e-6
+BISECT_INJECT_AT = 0.1e-6
+BISECT_STOP = 0.5e-6
 BISECT_LOW = 0.2
 BISECT_HIGH = 3.0
 BISECT_STEPS = 10
+
+# Brackets of the 50% point, in volts on the CSA output
+FIRST_OVERDRIVE = (0.0, 0.04)
+SECANT_SPREAD = 0.5
+RESPONSE_SLOPE = (0.9, 1.8)
+BRACKET_PAD = 4e-3
+SAMPLE_MID_SPREAD = 10e-3
+SAMPLE_TRIM_SPREAD = 5e-3
+
+# Pins that the decks drive themselves, left out of the nodesets
+DRIVEN = {"vdd", "vddd", "vddp", "vbl", "vth", "vcal", "inj_drive", "bit0", "bit1", "bit2", "bit3"}
 
 
 class SimulationError(Exception):
@@ -49,6 +66,7 @@ class StaticRun:
     injection: float     # peak of the injection at the run's vcal, V
     thresholds: list     # static threshold above the baseline at each code, V
     unsettled: float     # largest change of vthr over the last SETTLE_CHECK of a code, V
+    unsettled_code: int  # the code where it was largest
     baseline: float      # CSA output above vbl before the ramp, V
     trip: float          # CSA output above vthr where the ramp tripped the discriminator, V
 
@@ -79,15 +97,21 @@ def code_at(time):
     The staircase ends on the highest threshold, so a hit that a low threshold set is released
     before the ramp.
     """
-    step = int((time - STAIR_START) // STAIR_STEP)
-    return 15 - step if 0 <= step < 16 else MID_CODE
+    if not STAIR_START <= time < STAIR_END:
+        return MID_CODE
+    return 15 - max(0, int((time - STAIR_START - STAIR_LEAD) // STAIR_STEP))
+
+
+def code_end(code):
+    """The time at which the staircase leaves a code."""
+    return STAIR_START + STAIR_LEAD + (16 - code) * STAIR_STEP
 
 
 def bit_sources(vdd, code=None):
     """Sources for the four bits: the staircase schedule, or one fixed code."""
     if code is not None:
         return [f"Vbit{bit} bit{bit} 0 dc {vdd * (code >> bit & 1):.4f}" for bit in range(4)]
-    edges = [0.0] + [STAIR_START + step * STAIR_STEP for step in range(17)]
+    edges = [0.0, STAIR_START] + [code_end(code) for code in reversed(CODES)]
     lines = []
     for bit in range(4):
         points = []
@@ -115,14 +139,14 @@ def vth_source(vth):
 
 
 def static_control():
-    lines = [".control", f"tran 2n {STOP:.9g} 0 10n",
+    lines = [".save v(xch.out) v(xch.vthr) v(hit) v(half) v(vbl)", ".control", f"tran 2n {STOP:.9g} 0 10n",
              "meas tran base_q find v(xch.out) at=1.99u", "meas tran top_q max v(xch.out) from=2u to=2.6u",
              "meas tran base_i find v(xch.out) at=3.99u", "meas tran top_i max v(xch.out) from=4u to=4.6u",
              f"meas tran gain_hit max v(hit) from=1.9u to={GAIN_END:.9g}",
              'echo "result gain_q $&top_q $&base_q"', 'echo "result gain_i $&top_i $&base_i"',
              'echo "result gain_hit $&gain_hit"']
     for code in CODES:
-        end = STAIR_START + (16 - code) * STAIR_STEP - 20e-9
+        end = code_end(code) - 20e-9
         lines += [f"meas tran vthr{code} find v(xch.vthr) at={end:.9g}",
                   f"meas tran early{code} find v(xch.vthr) at={end - SETTLE_CHECK:.9g}",
                   f'echo "result vthr {code} $&vthr{code} $&early{code}"']
@@ -131,28 +155,56 @@ def static_control():
               "meas tran vthr_trip find v(xch.vthr) at=trip",
               f"meas tran out_ramp avg v(xch.out) from={RAMP_START - 0.3e-6:.9g} to={RAMP_START:.9g}",
               "meas tran vbl_level find v(vbl) at=1u",
-              'echo "result before $&before"', 'echo "result vbl $&vbl_level"', 'echo "result trip $&trip $&vthr_trip $&out_ramp"', ".endc"]
+              'echo "result before $&before"', 'echo "result vbl $&vbl_level"', 'echo "result trip $&trip $&vthr_trip $&out_ramp"',
+              "rusage totiter", ".endc"]
     return lines
 
 
 def bisect_range(vcal):
-    """The vcal range of the bisection, rounded as the deck writes it."""
+    """The vcal range of the full bisection, rounded as the deck writes it."""
     return float(f"{BISECT_LOW * vcal:.6g}"), float(f"{BISECT_HIGH * vcal:.6g}")
 
 
-def bisect_control(vcal, half):
-    """Bisect vcal at a fixed code; each step is echoed so that the script replays it."""
+def bisect_plan(vcal, bracket=None):
+    """(low, high, steps) in volts of vcal: the full range, or a bracket inside it with enough steps to
+    end at least as finely as the full range does.
+
+    A bracket comes from what the run already knows, and parse_bisection fails when the 50% point
+    is not inside it.
+    """
+    full_low, full_high = bisect_range(vcal)
+    if bracket is None:
+        return full_low, full_high, BISECT_STEPS
+    low = float(f"{max(bracket[0], full_low):.6g}")
+    high = float(f"{min(bracket[1], full_high):.6g}")
+    if not low < high:
+        raise SimulationError(f"the bracket {bracket[0]:.6g} to {bracket[1]:.6g} V of vcal lies outside "
+                              f"the range {full_low:.6g} to {full_high:.6g} V")
+    resolution = (full_high - full_low) / 2 ** BISECT_STEPS
+    steps = 1
+    while (high - low) / 2 ** steps > resolution:
+        steps += 1
+    return low, high, steps
+
+
+def bisect_control(vcal, half, bracket=None):
+    """Bisect vcal at a fixed code; each step is echoed so that the script replays it.
+
+    Every step alters the vcal source and takes a fresh operating point, which the nodesets speed up.
+    A step stops once hit has risen, because the rest of it can't change the outcome.
+    """
+    low, high, steps = bisect_plan(vcal, bracket)
     return [".control",
-            f"set low = {bisect_range(vcal)[0]!r}", f"set high = {bisect_range(vcal)[1]!r}",
-            f"repeat {BISECT_STEPS}",
+            f"set low = {low!r}", f"set high = {high!r}", f"stop when v(hit) > {half:.4f}",
+            f"repeat {steps}",
             "  let middle = ($low + $high)/2", '  set middle = "$&middle"',
-            "  alterparam vcal_v = $middle", "  reset",
+            "  alter vvcal dc = $middle",
             f"  tran 1n {BISECT_STOP:.9g} 0 5n",
-            f"  meas tran before max v(hit) from={BISECT_INJECT_AT - 0.3e-6:.9g} to={BISECT_INJECT_AT:.9g}",
+            f"  meas tran before max v(hit) from=0 to={BISECT_INJECT_AT:.9g}",
             f"  meas tran top max v(hit) from={BISECT_INJECT_AT:.9g} to={BISECT_STOP:.9g}",
             '  echo "result step $middle $&top $&before"',
             f"  if top > {half:.4f}", '    set high = "$middle"', "  else", '    set low = "$middle"', "  end",
-            "end", ".endc"]
+            "end", "rusage totiter", ".endc"]
 
 
 def header_text(header, nominal):
@@ -179,11 +231,40 @@ def static_deck(header, netlist, root, nominal, vth, vcal, vdd):
     return deck(header, netlist, root, nominal, sources, static_control(), "static")
 
 
-def bisect_deck(header, netlist, root, nominal, vth, vcal, vdd, code):
-    sources = [f"Vvth vth 0 dc {vth:.6f}", f".param vcal_v={vcal:.6f}", "Vvcal vcal 0 dc {vcal_v}",
+def bisect_deck(header, netlist, root, nominal, vth, vcal, vdd, code, bracket=None, start=()):
+    """A bisection at one code; start is an operating point of the same die, written as nodesets."""
+    sources = [f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {bisect_plan(vcal, bracket)[0]!r}",
                f"Vinj inj_drive 0 pwl(0 0 {BISECT_INJECT_AT:.9g} 0 {BISECT_INJECT_AT + 2e-9:.9g} {vdd})",
-               *bit_sources(vdd, code)]
-    return deck(header, netlist, root, nominal, sources, bisect_control(vcal, vdd / 2), f"bisection at code {code}")
+               *bit_sources(vdd, code), ".save v(hit)", *(f".nodeset v({node})={level!r}" for node, level in start)]
+    return deck(header, netlist, root, nominal, sources, bisect_control(vcal, vdd / 2, bracket),
+                f"bisection at code {code}")
+
+
+def operating_point(log):
+    """(node, V) pairs of the initial transient solution that ngspice printed, without the driven pins."""
+    lines = log.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        table = next(index for index in range(start, len(lines)) if lines[index].split() == ["Node", "Voltage"])
+    except StopIteration:
+        raise SimulationError("the run printed no initial transient solution") from None
+    points = []
+    for line in lines[table + 2:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise SimulationError(f"garbled line in the initial transient solution: {line.strip()!r}")
+        node, value = words
+        if "#" in node or node in DRIVEN:
+            continue
+        try:
+            points.append((node, float(value)))
+        except ValueError:
+            raise SimulationError(f"garbled line in the initial transient solution: {line.strip()!r}") from None
+    if not {"hit", "xch.out"} <= {node for node, _ in points}:
+        raise SimulationError("the initial transient solution lacks hit or xch.out")
+    return points
 
 
 def result_lines(log):
@@ -236,19 +317,23 @@ def parse_static(log, vdd):
 
     # A pulse fires once out rises past vthr by the difference that the ramp tripped at
     thresholds = [vthr[code][0] - vthr_trip for code in CODES]
-    unsettled = max(abs(vthr[code][0] - vthr[code][1]) for code in CODES)
-    return StaticRun(gains["gain_q"] / TARGET_E, gains["gain_i"], thresholds, unsettled,
+    unsettled, worst = max((abs(vthr[code][0] - vthr[code][1]), code) for code in CODES)
+    if unsettled > UNSETTLED_MAX:
+        raise SimulationError(f"vthr still moved {unsettled * 1e3:.3f} mV over the last {SETTLE_CHECK * 1e6:.1f} us "
+                              f"of code {worst}, more than {UNSETTLED_MAX * 1e3:.2f} mV, so the staircase is too fast")
+    return StaticRun(gains["gain_q"] / TARGET_E, gains["gain_i"], thresholds, unsettled, worst,
                      out_ramp - found["vbl"], out_ramp - vthr_trip)
 
 
-def parse_bisection(log, vcal, vdd):
+def parse_bisection(log, vcal, vdd, bracket=None):
     """The vcal at which the channel fires half the time, from the echoed bisection steps.
 
-    Returns (vcal_50, note): vcal_50 is 0 when hit was high before the first injection, and the
-    upper end of the range when no step fired.
+    Returns (vcal_50, note). Over the full range, vcal_50 is 0 when hit was high before the first
+    injection, and the upper end of the range when no step fired. In a bracket, both of these and a
+    step that fired at every step are failures.
     """
-    low, high = bisect_range(vcal)
-    top_of_range = high
+    low, high, expected = bisect_plan(vcal, bracket)
+    bottom_of_range, top_of_range = low, high
     steps = 0
     for line, name, values in result_lines(log):
         if name != "step":
@@ -257,25 +342,40 @@ def parse_bisection(log, vcal, vdd):
         if abs(middle - (low + high) / 2) > 1e-4 * top_of_range:
             raise SimulationError(f"bisection step at {middle:.6g} V does not follow the range {low:.6g} to {high:.6g} V")
         if before > vdd / 2:
+            if bracket is not None:
+                raise SimulationError("hit was high before the injection, so the threshold lies below the baseline")
             return 0.0, "hit was high before the injection, so the threshold lies below the baseline"
         if top > vdd / 2:
             high = middle
         else:
             low = middle
         steps += 1
-    if steps != BISECT_STEPS:
-        raise SimulationError(f"the bisection ran {steps} steps, {BISECT_STEPS} expected")
+    if steps != expected:
+        raise SimulationError(f"the bisection ran {steps} steps, {expected} expected")
+    if bracket is not None and (high == top_of_range or low == bottom_of_range):
+        side = "never fired" if high == top_of_range else "fired at every step"
+        raise SimulationError(f"the channel {side} between {bottom_of_range * 1e3:.3f} and {top_of_range * 1e3:.3f} mV "
+                              f"of vcal, so its 50% point lies outside the bracket")
     if high == top_of_range:
         return top_of_range, "the channel never fired, so the threshold lies above the range"
     return (low + high) / 2, ""
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(name, text, folder):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     print(f"running {name}", flush=True)
+    before = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
+    iterations = re.findall(r"^Total iterations = (\d+)", log, re.MULTILINE)
+    print(f"{name} took {cpu_seconds() - before:.1f} s of CPU and {iterations[-1] if iterations else 'no count of'} "
+          "Newton iterations", flush=True)
     (Path(folder) / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
     if done.returncode or errors:
@@ -328,13 +428,15 @@ def tune(header, netlist, root, folder, vdd):
     vcal_start = TARGET_E * ELECTRON / CINJ
     log = simulate("nominal_static", static_deck(header, netlist, root, True, VTH_START, vcal_start, vdd), folder)
     nominal = parse_static(log, vdd)
+    start = operating_point(log)
     vcal = vcal_start * nominal.gain * TARGET_E / nominal.injection
     peak = nominal.gain * TARGET_E
     print(f"nominal: gain {nominal.gain * 1e6:.2f} uV/e-, vcal {vcal * 1e3:.2f} mV for {TARGET_E} e-")
 
-    def half_point(name, vth, code):
-        log = simulate(name, bisect_deck(header, netlist, root, True, vth, vcal, vdd, code), folder)
-        vcal_50, note = parse_bisection(log, vcal, vdd)
+    def half_point(name, vth, code, expected):
+        bracket = tuple(vcal * level / peak for level in sorted(expected))
+        log = simulate(name, bisect_deck(header, netlist, root, True, vth, vcal, vdd, code, bracket, start), folder)
+        vcal_50, note = parse_bisection(log, vcal, vdd, bracket)
         if note:
             raise SimulationError(f"nominal die at code {code}: {note}")
         static = nominal.thresholds[code] + vth - VTH_START
@@ -344,9 +446,12 @@ def tune(header, netlist, root, folder, vdd):
         return static, dynamic
 
     # Tune vth by the secant so that code 8 fires at half the injections of 2000 e-
-    first = half_point("nominal_bisection_1", VTH_START, MID_CODE)
+    static_mid = nominal.thresholds[MID_CODE]
+    first = half_point("nominal_bisection_1", VTH_START, MID_CODE,
+                       [static_mid + overdrive for overdrive in FIRST_OVERDRIVE])
     vth_second = VTH_START + peak - first[1]
-    second = half_point("nominal_bisection_2", vth_second, MID_CODE)
+    spread = SECANT_SPREAD * abs(peak - first[1]) + BRACKET_PAD
+    second = half_point("nominal_bisection_2", vth_second, MID_CODE, [peak - spread, peak + spread])
     slope = (second[1] - first[1]) / (vth_second - VTH_START)
     if not 0.3 < slope < 3:
         raise SimulationError(f"the 50% point moved {slope:.2f} times as far as vth on the nominal die")
@@ -354,14 +459,25 @@ def tune(header, netlist, root, folder, vdd):
     print(f"nominal: vth tuned to {vth:.4f} V")
 
     # Map the pulse response at both ends of the code range
-    ends = [half_point(f"nominal_bisection_code{code}", vth, code) for code in (0, 15)]
+    ends = []
+    for code in (0, 15):
+        shift = nominal.thresholds[code] - static_mid
+        expected = sorted(peak + slope * shift for slope in RESPONSE_SLOPE)
+        ends.append(half_point(f"nominal_bisection_code{code}", vth, code,
+                               [expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD]))
     return Tuning(vcal, vth, [first, second, *ends])
 
 
-def half_point(header, netlist, root, folder, vdd, tuning, code, name):
-    """The sample's 50% point at a code as (injection-equivalent volts on the CSA output, vcal, note)."""
-    log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code), folder)
-    return parse_bisection(log, tuning.vcal, vdd)
+def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=None, start=()):
+    """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal."""
+    log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code, bracket, start),
+                   folder)
+    return parse_bisection(log, tuning.vcal, vdd, bracket)
+
+
+def sample_bracket(tuning, sample, level, spread):
+    """The vcal bracket of a 50% point expected at level +- spread on the sample's CSA output."""
+    return tuple(tuning.vcal * (level + sign * spread) / sample.injection for sign in (-1, 1))
 
 
 def main():
@@ -373,9 +489,10 @@ def main():
         # Read the sample's static thresholds and steps, and its 50% point at code 8
         log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd), folder)
         sample = parse_static(log, vdd)
-        vcal_mid, note_mid = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid")
-        if note_mid:
-            raise SimulationError(f"sample at code {MID_CODE}: {note_mid}")
+        start = operating_point(log)
+        guess = interpolate(tuning.response, sample.thresholds[MID_CODE])
+        vcal_mid, _ = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid",
+                                 sample_bracket(tuning, sample, guess, SAMPLE_MID_SPREAD), start)
 
         # Run the controller's search on the predicted 50% points
         mid = sample.injection * vcal_mid / tuning.vcal
@@ -384,14 +501,13 @@ def main():
 
         # Find the trimmed threshold by bisecting the injected charge at that code
         if code == MID_CODE:
-            vcal_50, note = vcal_mid, ""
+            vcal_50 = vcal_mid
         else:
-            vcal_50, note = half_point(header, netlist, root, folder, vdd, tuning, code, "sample_bisection_trim")
+            vcal_50, _ = half_point(header, netlist, root, folder, vdd, tuning, code, "sample_bisection_trim",
+                                    sample_bracket(tuning, sample, points[code], SAMPLE_TRIM_SPREAD), start)
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if note:
-        print(f"note: at code {code} {note}")
 
     # Express charges in detector electrons through the sample's own injection
     per_electron = sample.gain * TARGET_E / sample.injection
@@ -401,7 +517,9 @@ def main():
     print(f"sample: gain {sample.gain * 1e6:.2f} uV/e-, injection {sample.injection / sample.gain:.1f} e-, trim code {code}, "
           f"predicted {predicted:.1f} e- there and found {trimmed:.1f} e-")
     print(f"static steps from {min(static_steps):.1f} to {max(static_steps):.1f} e-, "
-          f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code")
+          f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code "
+          f"(code {sample.unsettled_code})")
+    print(f"sample: the simulations took {cpu_seconds():.1f} s of CPU in all")
     print(f"baseline_mv = {sample.baseline * 1e3:.3f}")
     print(f"disc_trip_mv = {sample.trip * 1e3:.3f}")
     print(f"thr_raw_e = {TARGET_E * vcal_mid / tuning.vcal / per_electron:.2f}")

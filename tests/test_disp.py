@@ -43,11 +43,12 @@ def test_search_needs_sixteen_codes():
 
 
 def static_log(trip_time=None, vthr=None, gains=("0.61 0.55", "0.615 0.55"), before="4e-09",
-               vthr_trip=0.560, out_ramp=0.552, drift=0.0001, gain_hit="5e-09"):
+               vthr_trip=0.560, out_ramp=0.552, drift=0.0001, gain_hit="5e-09", drifts=None):
     trip_time = disp.RAMP_START + 0.4 * disp.RAMP_LENGTH if trip_time is None else trip_time
     vthr = vthr or [0.64 - 0.0033 * code for code in range(16)]
+    drifts = drifts or [drift] * 16
     lines = ["noise line", f"result gain_q {gains[0]}", f"result gain_i {gains[1]}", f"result gain_hit {gain_hit}"]
-    lines += [f"result vthr {code} {value} {value + drift}" for code, value in enumerate(vthr)]
+    lines += [f"result vthr {code} {value} {value + shift}" for code, (value, shift) in enumerate(zip(vthr, drifts))]
     lines += [f"result before {before}", "result vbl 0.55", f"result trip {trip_time} {vthr_trip} {out_ramp}"]
     return "\n".join(lines)
 
@@ -90,11 +91,25 @@ def test_static_run_refuses_a_hit_before_the_ramp_and_a_trip_outside_it():
         disp.parse_static(static_log(trip_time=disp.RAMP_START + 1.5 * disp.RAMP_LENGTH), VDD)
 
 
-def bisection_log(vcal, threshold, before=0.0):
+def test_static_run_fails_when_a_code_has_not_settled():
+    print("checking the settling gate of the staircase")
+    over = disp.UNSETTLED_MAX * 1.5
+    for slow in (3, 12):
+        drifts = [0.0001] * 16
+        drifts[slow] = -over
+        with pytest.raises(disp.SimulationError, match=f"code {slow}"):
+            disp.parse_static(static_log(drifts=drifts), VDD)
+    drifts = [0.0001] * 16
+    drifts[5], drifts[11] = 0.0002, -0.00025
+    run = disp.parse_static(static_log(drifts=drifts), VDD)
+    assert run.unsettled == pytest.approx(0.00025) and run.unsettled_code == 11
+
+
+def bisection_log(vcal, threshold, before=0.0, bracket=None):
     """Steps of a bisection against a channel that fires above threshold (in volts of vcal)."""
-    low, high = disp.bisect_range(vcal)
+    low, high, steps = disp.bisect_plan(vcal, bracket)
     lines = []
-    for _ in range(disp.BISECT_STEPS):
+    for _ in range(steps):
         middle = (low + high) / 2
         fired = middle > threshold
         lines.append(f"result step {middle:.9g} {VDD if fired else 0.01} {before}")
@@ -133,6 +148,90 @@ def test_bisection_fails_when_steps_are_missing_or_off_course():
         disp.parse_bisection(lines[0].replace(f"{VDD}", "high"), vcal, VDD)
 
 
+def test_bracket_ends_at_least_as_finely_as_the_full_range():
+    print("planning bisections inside brackets")
+    vcal = 0.064
+    full_low, full_high, full_steps = disp.bisect_plan(vcal)
+    assert (full_low, full_high, full_steps) == (*disp.bisect_range(vcal), disp.BISECT_STEPS)
+    resolution = (full_high - full_low) / 2 ** full_steps
+    for width in (0.3 * vcal, 0.05 * vcal, 1.1 * vcal):
+        low, high, steps = disp.bisect_plan(vcal, (vcal, vcal + width))
+        assert (high - low) / 2 ** steps <= resolution < (high - low) / 2 ** (steps - 1)
+    # A bracket just inside an eighth of the range takes 3 steps fewer
+    assert disp.bisect_plan(vcal, (vcal, vcal + 0.99 * (full_high - full_low) / 8))[2] == full_steps - 3
+
+
+def test_bracket_is_held_inside_the_full_range():
+    vcal = 0.064
+    low, high, _ = disp.bisect_plan(vcal, (-0.01, 0.1))
+    assert low == pytest.approx(disp.BISECT_LOW * vcal) and high == pytest.approx(0.1)
+    with pytest.raises(disp.SimulationError, match="outside"):
+        disp.bisect_plan(vcal, (4 * vcal, 5 * vcal))
+    with pytest.raises(disp.SimulationError):
+        disp.bisect_plan(vcal, (0.07, 0.06))
+
+
+def test_bisection_in_a_bracket_finds_the_half_point():
+    vcal = 0.064
+    bracket = (0.066, 0.078)
+    _, _, steps = disp.bisect_plan(vcal, bracket)
+    assert steps < disp.BISECT_STEPS
+    found, note = disp.parse_bisection(bisection_log(vcal, 0.0712, bracket=bracket), vcal, VDD, bracket)
+    assert note == ""
+    assert found == pytest.approx(0.0712, abs=(disp.BISECT_HIGH - disp.BISECT_LOW) * vcal / 2 ** disp.BISECT_STEPS)
+
+
+def test_bisection_fails_when_the_half_point_misses_its_bracket():
+    print("replaying bisections whose answer lies outside the bracket")
+    vcal = 0.064
+    bracket = (0.066, 0.078)
+    with pytest.raises(disp.SimulationError, match="never fired"):
+        disp.parse_bisection(bisection_log(vcal, 0.090, bracket=bracket), vcal, VDD, bracket)
+    with pytest.raises(disp.SimulationError, match="every step"):
+        disp.parse_bisection(bisection_log(vcal, 0.050, bracket=bracket), vcal, VDD, bracket)
+    with pytest.raises(disp.SimulationError, match="below the baseline"):
+        disp.parse_bisection(bisection_log(vcal, 0.0712, before=VDD, bracket=bracket), vcal, VDD, bracket)
+    # The same steps replayed against the full range do not follow it
+    with pytest.raises(disp.SimulationError):
+        disp.parse_bisection(bisection_log(vcal, 0.0712, bracket=bracket), vcal, VDD)
+
+
+def solution_log(rows):
+    lines = ["Circuit: * disp", "", "Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage", "----                                   -------"]
+    lines += [f"{node:38s} {value}" for node, value in rows]
+    return "\n".join(lines + ["", "", "No. of Data Rows : 4758", "result before 4e-09"])
+
+
+def test_operating_point_keeps_the_nodes_that_the_deck_does_not_drive():
+    print("reading an initial transient solution")
+    rows = [("vdd", "1.8"), ("vth", "0.83"), ("bit3", "1.8"), ("xch.out", "0.551728"), ("hit", "4.6e-09"),
+            ("xch.xcsa.n1", "0.390346"), ("vvth#branch", "-6.2e-07")]
+    found = disp.operating_point(solution_log(rows))
+    assert found == [("xch.out", 0.551728), ("hit", 4.6e-09), ("xch.xcsa.n1", 0.390346)]
+
+
+def test_operating_point_fails_when_missing_or_garbled():
+    with pytest.raises(disp.SimulationError, match="no initial"):
+        disp.operating_point("result before 4e-09")
+    with pytest.raises(disp.SimulationError, match="garbled"):
+        disp.operating_point(solution_log([("xch.out", "0.55"), ("hit", "low")]))
+    with pytest.raises(disp.SimulationError, match="lacks"):
+        disp.operating_point(solution_log([("xch.out", "0.55")]))
+
+
+def test_bisection_deck_alters_vcal_from_the_bracket_with_nodesets(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    bracket = (0.066, 0.078)
+    text = disp.bisect_deck(header, "cells.spice", tmp_path, False, 0.63, 0.064, VDD, 5, bracket,
+                            [("xch.out", 0.5517), ("hit", 4.6e-09)])
+    assert "Vvcal vcal 0 dc 0.066" in text and "alter vvcal dc = $middle" in text
+    assert "reset" not in text and "alterparam" not in text
+    assert ".nodeset v(xch.out)=0.5517" in text and ".nodeset v(hit)=4.6e-09" in text
+    assert f"repeat {disp.bisect_plan(0.064, bracket)[2]}" in text
+
+
 def test_nominal_deck_turns_mismatch_off(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=1\n.include x_mm\n.param vdd=1.8\n")
@@ -144,10 +243,16 @@ def test_nominal_deck_turns_mismatch_off(tmp_path):
 
 def test_staircase_walks_down_and_returns_to_the_mid_code():
     print("checking the code schedule of the bit sources")
-    inside = [disp.code_at(disp.STAIR_START + (step + 0.5) * disp.STAIR_STEP) for step in range(16)]
+    inside = [disp.code_at(disp.code_end(code) - 0.5 * disp.STAIR_STEP) for code in range(15, -1, -1)]
     assert inside == list(range(15, -1, -1))
+    assert [disp.code_at(disp.code_end(code) + 1e-9) for code in range(15, 0, -1)] == list(range(14, -1, -1))
+    assert disp.code_at(disp.STAIR_START + 1e-9) == 15
+    assert disp.code_end(15) - disp.STAIR_START == pytest.approx(disp.STAIR_LEAD + disp.STAIR_STEP)
     assert disp.code_at(0.0) == disp.MID_CODE
+    assert disp.code_at(disp.STAIR_START - 1e-9) == disp.MID_CODE
+    assert disp.code_at(disp.STAIR_END + 1e-9) == disp.MID_CODE
     assert disp.code_at(disp.RAMP_START) == disp.MID_CODE
+    assert disp.GAIN_END < disp.STAIR_START and disp.STAIR_END < disp.RAMP_START - 0.6e-6
 
 
 def test_bit_sources_follow_the_schedule_or_hold_a_code():
@@ -157,9 +262,9 @@ def test_bit_sources_follow_the_schedule_or_hold_a_code():
     points = lines[0][lines[0].index("(") + 1:-1].split()
     pairs = list(zip(points[::2], points[1::2]))
     level = {float(time): float(value) for time, value in pairs}
-    first = disp.STAIR_START + 2e-9
+    first = float(f"{disp.STAIR_START + 2e-9:.9g}")
     assert level[first] == pytest.approx(VDD)
-    assert level[first + disp.STAIR_STEP] == pytest.approx(0.0)
+    assert level[float(f"{disp.code_end(15) + 2e-9:.9g}")] == pytest.approx(0.0)
     # Code 9 is bits 3 and 0
     fixed = [float(line.split()[-1]) for line in disp.bit_sources(VDD, 9)]
     assert fixed == [VDD, 0.0, 0.0, VDD]
@@ -182,5 +287,6 @@ def test_vth_ramp_falls_through_the_trip_window():
     level = dict(zip(points[::2], points[1::2]))
     assert level[0.0] == pytest.approx(0.62 + disp.GAIN_LIFT)
     assert level[float(f"{disp.RAMP_START - 0.6e-6:.9g}")] == pytest.approx(0.62)
-    assert level[disp.RAMP_START] == pytest.approx(0.62 + disp.RAMP_LIFT)
-    assert level[disp.RAMP_START + disp.RAMP_LENGTH] == pytest.approx(0.62 + disp.RAMP_LIFT - disp.RAMP_SPAN)
+    assert level[float(f"{disp.RAMP_START:.9g}")] == pytest.approx(0.62 + disp.RAMP_LIFT)
+    end = float(f"{disp.RAMP_START + disp.RAMP_LENGTH:.9g}")
+    assert level[end] == pytest.approx(0.62 + disp.RAMP_LIFT - disp.RAMP_SPAN)
