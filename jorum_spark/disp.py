@@ -374,8 +374,8 @@ def simulate(name, text, folder):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     iterations = re.findall(r"^Total iterations = (\d+)", log, re.MULTILINE)
-    print(f"{name} took {cpu_seconds() - before:.1f} s of CPU and {iterations[-1] if iterations else 'no count of'} "
-          "Newton iterations", flush=True)
+    count = f" and {iterations[-1]} Newton iterations" if iterations else ""
+    print(f"{name} took {cpu_seconds() - before:.1f} s of CPU{count}", flush=True)
     (Path(folder) / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
     if done.returncode or errors:

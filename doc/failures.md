@@ -239,6 +239,17 @@ a charge. Fix: vth is lifted by 0.2 V while the gain and injection pulses are re
 fire. Six samples at fast_hot then trimmed to 32 e- sigma (`signoff sim signoff/channel.toml disp
 --corner fast_hot --samples 6`).
 
+**The dispersion bench took about 3 CPU-minutes a sample.** With 90 samples it filled more than
+30 minutes of CI on 8 cores by itself. Five sixths of the Newton iterations were in the charge
+bisections, where every step reloaded the netlist, found its operating point by dynamic gmin
+stepping (about 1300 iterations, since plain Newton does not converge on the channel from its
+default start), and ran on for 0.6 us after hit had risen. Fix: the bisections start Newton
+from the same die's static run through nodesets, alter vcal in place, stop a step once hit
+rises, and search a bracket from what the run already knows at the same resolution, failing when
+the answer lies outside it. The staircase holds a code for 0.8 us and fails when vthr has not
+settled. A sample now takes 3.4 times fewer Newton iterations (the Run time of the dispersion
+bench record).
+
 **The idle bench fired at fast corners.** With a fixed vth, code 15 put vthr on the baseline at
 ff, 1.9 V, 70 C with passives high, and hit rose to the rail while the supply current was read.
 Fix: `idle` tunes vth on the nominal die as `disp` does, reads the margin of vthr above out, and

@@ -1,0 +1,143 @@
+# Run time of the dispersion bench
+
+The `disp` bench runs once for every mismatch sample at every corner, 90 runs in CI. Each run
+tunes vcal and vth on the nominal die (one static run and four bisections of the injected
+charge), then reads the sample (one static run, a bisection at code 8, the controller's search,
+and a bisection at the code it picks). Every one of these steps is still made for every sample.
+This page gives what the bench costs, what was changed to make it cheaper, and a sample-by-sample
+comparison with the bench before the change.
+
+The trim DAC and the discriminator are simulated from their extracted layouts, and the CSA,
+the inject block and the bias from their schematics, as in every `disp` run of the channel
+configuration.
+
+## Where the time went
+
+Sample 2 at tt was run again deck by deck from the run folders of both benches, each deck with
+`ngspice -b` under `/usr/bin/time`, the old bench's on one core and the new bench's on another
+at the same time. The Newton iterations come from ngspice's `rusage totiter`, and do not depend
+on the load of the machine.
+
+| Deck | Newton iterations, old | Newton iterations, new | CPU s, old | CPU s, new |
+|---|---:|---:|---:|---:|
+| nominal static run | 13975 | 12257 | 23.2 | 17.3 |
+| four nominal bisections | 93869 | 17549 | 107.1 | 34.2 |
+| sample static run | 14332 | 12538 | 18.6 | 17.8 |
+| two sample bisections | 48302 | 7349 | 58.8 | 12.2 |
+| whole sample | 170478 | 49693 | 207.7 | 81.5 |
+
+On the old bench the bisections took five sixths of the work. Each step reloaded the netlist
+(`alterparam` and `reset`), which cost 0.5 to 0.9 s, and then found its operating point by
+dynamic gmin stepping in about 1300 Newton iterations, because plain Newton does not converge on
+this channel from its default start. The 0.9 us transient that followed took about 1100 more,
+and ran on for 0.6 us after hit had already risen. On the new bench the two static runs take
+over two fifths of the time, and are the next place to look.
+
+## What was changed
+
+| Change | Why it keeps the result |
+|---|---|
+| Each bisection deck holds the initial transient solution of the same die's static run as `.nodeset` lines, leaving out the pins that the deck drives. The operating point then takes about 13 Newton iterations in place of 1300. | A nodeset only starts Newton. The solution is the circuit's own, and the check that hit is low before the injection stays. |
+| A step alters the vcal source in place of `alterparam` and `reset`. | The circuit and its mismatch draw are the same; every step still takes a fresh operating point. |
+| A step stops once hit rises past vdd/2 (`stop when`). | The step's outcome is known then, and is judged on the same level. |
+| The injection comes at 50 ns (was 300 ns) and a step ends at 400 ns (was 900 ns). | The operating point is steady (out moved by less than 1 uV over the first 290 ns). Near threshold, hit rose 110 to 116 ns after the injection at tt and at most 142 ns after it at slow_cold, against a window of 350 ns. |
+| Each bisection starts from a bracket of what the run already knows, and takes as many steps as make its last interval no wider than the full range's (2.8 vcal over 10 steps). A bisection that never fires, fires at every step, or finds hit high before the injection fails. | The resolution is the same or finer, and an answer outside its bracket is a failure, never a value. The brackets are listed below. |
+| The staircase holds each code for 0.8 us (was 1.2 us), and code 15 for 1.9 us, because it settles from code 8 and from the 0.2 V drop of vth at the same time. A static run fails when vthr moves by more than 0.4 mV over the last 0.2 us of any code. | The figure was 0.10 to 0.15 mV on the 30 samples at tt (always at code 8), and 0.19 to 0.23 mV at slow_cold and 0.08 mV at fast_hot on two samples each. With the DAC's time constant of about 0.2 us, what is left at the read is about 0.6 times that figure, and nearly the same at every code. |
+| The vth ramp starts 30 mV above vth (was 60 mV) and lasts 10 us (was 12 us), at the same 15 mV/us. | The slope sets the static trip and is unchanged. The trip came 4.1 to 5.9 us into the new ramp on the 30 samples at tt. A trip outside the ramp still fails. |
+| The static runs save five vectors and the bisections one. | Only what the measures read is saved. |
+
+The brackets, in volts on the CSA output:
+
+| Bisection | Bracket | Steps at tt |
+|---|---|---:|
+| nominal, code 8 at the starting vth | static threshold plus 0 to 40 mV | 8 |
+| nominal, code 8 after the first secant step | the target peak, plus or minus half the first miss and 4 mV | 7 |
+| nominal, codes 0 and 15 at the tuned vth | the target peak plus 0.9 to 1.8 times the static step from code 8, and 4 mV either side | 8 |
+| sample, code 8 | the nominal pulse response at the sample's static threshold, plus or minus 10 mV | 7 |
+| sample, the picked code | the predicted 50% point, plus or minus 5 mV | 6 |
+
+On the old bench at tt the sample's 50% point at code 8 lay within 2.0 mV of the nominal
+response, and the trimmed one within 0.93 mV of the prediction (first eight samples).
+
+Two more changes were tried and left out. A 10 ns maximum step in the bisection cut its Newton
+iterations by 11%, but changed the outcome of a step near threshold (0.069156 V of vcal fired with
+10 ns and did not with 5 ns), so the 5 ns step stays. Stopping the static run once the ramp
+has tripped saved 8% of it, but ngspice then printed "Too many iterations without convergence"
+for the pause, which reads as a failure in the log.
+
+## Sample by sample at tt
+
+Both benches were run on the CI seed, 30 samples, with three workers on three cores while other
+work loaded the machine:
+
+    taskset -c 5-7 signoff sim signoff/channel.toml disp --corner tt -j 3 --out build/old_tt
+    taskset -c 5-7 signoff sim signoff/channel.toml disp --corner tt -j 3 --out build/new_tt
+
+The first ran in a clone at commit 27013a9, the second on commit bf45258. The commits after it
+change only a line of the log and the documents.
+
+| Sample | Code, old | Code, new | thr_raw_e, old | thr_raw_e, new | thr_trim_e, old | thr_trim_e, new | Wall s, old | CPU s, new | Newton iterations, new |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1 | 8 | 8 | 1971.8 | 1967.9 | 1971.8 | 1967.9 | 155 | 104.5 | 45603 |
+| 2 | 6 | 6 | 1680.1 | 1677.6 | 1946.9 | 1945.3 | 178 | 106.6 | 49693 |
+| 3 | 11 | 11 | 2360.6 | 2355.3 | 1974.1 | 1972.0 | 177 | 109.6 | 50860 |
+| 4 | 7 | 7 | 1763.7 | 1763.5 | 1947.2 | 1949.1 | 215 | 92.2 | 48913 |
+| 5 | 10 | 10 | 2273.6 | 2267.2 | 1971.3 | 1971.1 | 257 | 92.0 | 49634 |
+| 6 | 8 | 8 | 1981.5 | 1981.1 | 1981.5 | 1981.1 | 177 | 99.7 | 45956 |
+| 7 | 9 | 9 | 2198.0 | 2199.0 | 2056.0 | 2053.6 | 208 | 92.0 | 49390 |
+| 8 | 6 | 6 | 1647.0 | 1640.7 | 1923.6 | 1919.8 | 203 | 99.0 | 49104 |
+| 9 | 7 | 7 | 1798.6 | 1799.9 | 1950.9 | 1948.3 | 193 | 88.9 | 49770 |
+| 10 | 8 | 8 | 1945.7 | 1944.0 | 1945.7 | 1944.0 | 211 | 83.4 | 46065 |
+| 11 | 4 | 4 | 1310.1 | 1309.9 | 1982.5 | 1981.7 | 220 | 79.7 | 49750 |
+| 12 | 11 | 11 | 2301.9 | 2298.4 | 1963.4 | 1960.1 | 233 | 84.8 | 49559 |
+| 13 | 8 | 8 | 1980.2 | 1977.9 | 1980.2 | 1977.9 | 315 | 77.3 | 46128 |
+| 14 | 11 | 11 | 2459.8 | 2459.8 | 2052.3 | 2048.6 | 315 | 90.4 | 50720 |
+| 15 | 10 | 10 | 2241.0 | 2237.7 | 1958.6 | 1957.5 | 300 | 100.2 | 49462 |
+| 16 | 10 | 10 | 2216.6 | 2217.6 | 1993.7 | 1992.0 | 183 | 83.3 | 49171 |
+| 17 | 5 | 5 | 1515.2 | 1511.7 | 2017.3 | 2015.2 | 204 | 89.5 | 49533 |
+| 18 | 9 | 9 | 2124.7 | 2121.6 | 2015.7 | 2015.9 | 187 | 88.8 | 49915 |
+| 19 | 11 | 12 | 2446.8 | 2447.0 | 2048.7 | 1911.2 | 185 | 86.9 | 49554 |
+| 20 | 10 | 10 | 2329.0 | 2329.2 | 2045.8 | 2042.4 | 223 | 81.6 | 49646 |
+| 21 | 8 | 7 | 1915.8 | 1915.0 | 1915.8 | 2065.8 | 178 | 100.6 | 49127 |
+| 22 | 10 | 10 | 2213.5 | 2213.8 | 1964.3 | 1964.8 | 306 | 108.3 | 60261 |
+| 23 | 8 | 8 | 2001.4 | 2000.2 | 2001.4 | 2000.2 | 279 | 75.8 | 46312 |
+| 24 | 9 | 9 | 2095.3 | 2094.1 | 1965.0 | 1963.5 | 307 | 73.0 | 49564 |
+| 25 | 9 | 9 | 2054.8 | 2055.0 | 1919.2 | 1917.1 | 270 | 81.2 | 49795 |
+| 26 | 9 | 9 | 2126.6 | 2123.4 | 1984.7 | 1979.7 | 260 | 88.1 | 49123 |
+| 27 | 7 | 7 | 1865.0 | 1863.9 | 1995.3 | 1992.2 | 242 | 80.6 | 49263 |
+| 28 | 8 | 8 | 2019.0 | 2015.6 | 2019.0 | 2015.6 | 190 | 83.1 | 46330 |
+| 29 | 8 | 8 | 2072.5 | 2073.9 | 2072.5 | 2073.9 | 192 | 71.0 | 45444 |
+| 30 | 8 | 8 | 2050.6 | 2044.9 | 2050.6 | 2044.9 | 179 | 73.7 | 46113 |
+
+The old bench prints no CPU time, so its column is each run's wall time with three runs on three
+cores. The CPU time reported by each new run (from `getrusage` of its ngspice calls) depends on
+the load of the machine, which was not the same for the two runs. The Newton iterations do not.
+
+The trim code is the same on 28 of the 30 samples. On those, thr_trim_e moved by -5.7 to
++1.9 e- (mean -2.0 e-), and thr_raw_e on all 30 by -6.4 to +1.4 e- (mean -1.8 e-), against a
+bisection resolution of 5.5 e-. On samples 19 and 21 the target lay almost halfway between two
+codes. Replayed from the run folders (with vth as the logs print it, to 0.1 mV), the two codes
+lay 67.4 and 69.1 e- from the target on sample 19 and 81.1 and 82.3 e- on sample 21 in the old
+run, and 68.1 and 67.5 e-, and 81.9 and 83.1 e-, in the new one. A difference this far below the
+bisection's resolution can turn the nearer-code step either way, and thr_trim_e then moves by
+one step of the DAC. Over
+the 30 samples:
+
+| Figure | Old | New |
+|---|---:|---:|
+| thr_trim_e, sigma | 43.05 e- | 44.09 e- |
+| thr_raw_e, sigma | 268.48 e- | 268.59 e- |
+| trim codes | 4 to 11 | 4 to 12 |
+| wall time of the run | 37 min 46 s | 15 min 47 s |
+| CPU time of the run (user and system) | 93.0 min | 44.6 min |
+| Newton iterations a sample | 170478 (sample 2) | 45444 to 60261, mean 48992 |
+
+The CPU time of the whole runs falls by 2.1 times, the paired run of sample 2 by 2.5 times, and
+the Newton iterations by 3.4 times. The runs were made at different loads, so the paired run is
+the fairer figure for CPU time. At the paired 81.5 s a sample, the 90 runs of CI take about 122
+CPU-minutes, against about 310 at the old bench's 207.7 s measured beside it.
+
+In one of the 172 bisections of the new run (the trim bisection of sample 22, at code 10) the
+nodesets did not bring Newton to convergence, and every step fell back to dynamic gmin stepping.
+Its result is still the circuit's own, at about the old cost (13434 Newton iterations for 7
+steps).
