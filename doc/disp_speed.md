@@ -141,3 +141,28 @@ In one of the 172 bisections of the new run (the trim bisection of sample 22, at
 nodesets did not bring Newton to convergence, and every step fell back to dynamic gmin stepping.
 Its result is still the circuit's own, at about the old cost (13434 Newton iterations for 7
 steps).
+
+## At the other corners
+
+The new bench was also run on the CI seed at the two other corners, 30 samples each, on commit
+8a07e13 (the same bench as bf45258):
+
+    taskset -c 5-7 signoff sim signoff/channel.toml disp --corner slow_cold,fast_hot -j 3 --out build/new_corners
+
+Every sample ran through. The old bench was not run again at these corners, so its column comes
+from the clean-clone CI run on 15248be in the project's README, an earlier commit with the same
+channel.
+
+| Figure | slow_cold | fast_hot |
+|---|---:|---:|
+| thr_trim_e, sigma | 60.6 e- (CI on 15248be: 56.5 e-) | 38.1 e- (38.1 e-) |
+| thr_raw_e, sigma | 316.7 e- (317 e-) | 258.0 e- (258 e-) |
+| trim codes | 4 to 11 | 4 to 12 |
+| vthr moved over the last 0.2 us of a code, at most | 0.157 to 0.248 mV | 0.063 to 0.090 mV |
+| trip, into the 10 us ramp | 3.6 to 5.9 us | 4.2 to 5.9 us |
+| Newton iterations a sample, mean | 50873 | 48965 |
+| CPU s a sample, mean, three runs on three cores | 92.4 | 84.4 |
+
+Over the 90 samples of the three corners, every bisection's answer lay between 0.29 and 0.74 of
+the way up its bracket, so no bracket came near being missed.
+
