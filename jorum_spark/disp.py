@@ -1,6 +1,5 @@
 """Threshold before and after trim for one mismatch sample"""
 
-import math
 import os
 import re
 import resource
@@ -330,7 +329,7 @@ def parse_bisection(log, vcal, vdd, bracket=None):
 
     Returns (vcal_50, note). Over the full range, vcal_50 is 0 when hit was high before the first
     injection, and the upper end of the range when no step fired. In a bracket, both of these and a
-    step that fired at every step are failures.
+    bisection that fired at every step are failures.
     """
     low, high, expected = bisect_plan(vcal, bracket)
     bottom_of_range, top_of_range = low, high
