@@ -17,8 +17,9 @@ CODES = range(16)
 MID_CODE = 8
 
 # Schedule of the static run, in seconds
-CHARGE_AT = 2e-6
-INJECT_AT = 4e-6
+CHARGE_AT = 0.1e-6
+INJECT_AT = CHARGE_AT + 2e-6
+PULSE_WINDOW = 0.6e-6
 GAIN_LIFT = 0.2
 GAIN_END = INJECT_AT + 0.8e-6
 STAIR_START = GAIN_END + 0.1e-6
@@ -32,7 +33,10 @@ RAMP_START = STAIR_END + 0.8e-6
 RAMP_LENGTH = 10e-6
 RAMP_LIFT = 0.03
 RAMP_SPAN = 0.15
-STOP = RAMP_START + RAMP_LENGTH + 0.2e-6
+RAMP_SLOPE = RAMP_SPAN / RAMP_LENGTH
+RAMP_TAIL = 0.2e-6
+# The sample's ramp ends this far below the nominal die's trip
+SAMPLE_RAMP_MARGIN = 0.045
 
 # Bisection of the injected charge, in fractions of the calibrated vcal
 BISECT_INJECT_AT = 0.05e-6
@@ -68,6 +72,7 @@ class StaticRun:
     unsettled_code: int  # the code where it was largest
     baseline: float      # CSA output above vbl before the ramp, V
     trip: float          # CSA output above vthr where the ramp tripped the discriminator, V
+    trip_vth: float      # vth at the trip, V
 
 
 def search(trips, target):
@@ -123,25 +128,59 @@ def bit_sources(vdd, code=None):
     return lines
 
 
-def vth_source(vth):
-    """vth lifted by GAIN_LIFT over the gain pulses, held for the staircase, then lifted by RAMP_LIFT
-    and ramped down by RAMP_SPAN to find the trip at MID_CODE.
+@dataclass
+class Ramp:
+    """The vth ramp that finds the trip at MID_CODE, falling at RAMP_SLOPE from top."""
+
+    top: float
+    length: float
+
+    @property
+    def stop(self):
+        return RAMP_START + self.length + RAMP_TAIL
+
+    def vth_at(self, time):
+        return self.top - RAMP_SLOPE * (time - RAMP_START)
+
+
+def full_ramp(vth):
+    """The ramp of a die whose trip is not known yet: from RAMP_LIFT above vth down by RAMP_SPAN."""
+    return Ramp(round(vth + RAMP_LIFT, 6), RAMP_LENGTH)
+
+
+def ramp_past(vth, trip_vth):
+    """The full ramp cut short SAMPLE_RAMP_MARGIN below a trip that is already known.
+
+    The ramp starts where the full one does, so the run is the same as the full ramp's up to
+    its end.
+    """
+    top = round(vth + RAMP_LIFT, 6)
+    bottom = max(round(trip_vth - SAMPLE_RAMP_MARGIN, 6), round(top - RAMP_SPAN, 6))
+    if not bottom < top:
+        raise SimulationError(f"the nominal trip at vth {trip_vth:.4f} V lies above the ramp's start at {top:.4f} V")
+    return Ramp(top, (top - bottom) / RAMP_SLOPE)
+
+
+def vth_source(vth, ramp):
+    """vth lifted by GAIN_LIFT over the gain pulses, held for the staircase, then lifted to the ramp's
+    top and ramped down at RAMP_SLOPE to find the trip at MID_CODE.
 
     A hit on a gain pulse would couple the boost into the CSA output and add to its peak, so the
     gain pulses are read with the threshold far above them.
     """
-    top = vth + RAMP_LIFT
+    top = ramp.top
     lifted = vth + GAIN_LIFT
     return (f"Vvth vth 0 pwl(0 {lifted:.6f} {GAIN_END:.9g} {lifted:.6f} {GAIN_END + 0.1e-6:.9g} {vth:.6f} "
             f"{RAMP_START - 0.6e-6:.9g} {vth:.6f} {RAMP_START - 0.5e-6:.9g} {top:.6f} "
-            f"{RAMP_START:.9g} {top:.6f} {RAMP_START + RAMP_LENGTH:.9g} {top - RAMP_SPAN:.6f})")
+            f"{RAMP_START:.9g} {top:.6f} {RAMP_START + ramp.length:.9g} {ramp.vth_at(RAMP_START + ramp.length):.6f})")
 
 
-def static_control():
-    lines = [".save v(xch.out) v(xch.vthr) v(hit) v(half) v(vbl)", ".control", f"tran 2n {STOP:.9g} 0 10n",
-             "meas tran base_q find v(xch.out) at=1.99u", "meas tran top_q max v(xch.out) from=2u to=2.6u",
-             "meas tran base_i find v(xch.out) at=3.99u", "meas tran top_i max v(xch.out) from=4u to=4.6u",
-             f"meas tran gain_hit max v(hit) from=1.9u to={GAIN_END:.9g}",
+def static_control(ramp):
+    lines = [".save v(xch.out) v(xch.vthr) v(hit) v(half) v(vbl)", ".control", f"tran 2n {ramp.stop:.9g} 0 10n"]
+    for name, start in (("q", CHARGE_AT), ("i", INJECT_AT)):
+        lines += [f"meas tran base_{name} find v(xch.out) at={start - 10e-9:.9g}",
+                  f"meas tran top_{name} max v(xch.out) from={start:.9g} to={start + PULSE_WINDOW:.9g}"]
+    lines += [f"meas tran gain_hit max v(hit) from={CHARGE_AT - 0.1e-6:.9g} to={GAIN_END:.9g}",
              'echo "result gain_q $&top_q $&base_q"', 'echo "result gain_i $&top_i $&base_i"',
              'echo "result gain_hit $&gain_hit"']
     for code in CODES:
@@ -153,7 +192,7 @@ def static_control():
               f"meas tran trip when v(hit)=v(half) rise=1 from={RAMP_START:.9g}",
               "meas tran vthr_trip find v(xch.vthr) at=trip",
               f"meas tran out_ramp avg v(xch.out) from={RAMP_START - 0.3e-6:.9g} to={RAMP_START:.9g}",
-              "meas tran vbl_level find v(vbl) at=1u",
+              f"meas tran vbl_level find v(vbl) at={CHARGE_AT / 2:.9g}",
               'echo "result before $&before"', 'echo "result vbl $&vbl_level"', 'echo "result trip $&trip $&vthr_trip $&out_ramp"',
               "rusage totiter", ".endc"]
     return lines
@@ -222,19 +261,24 @@ def deck(header, netlist, root, nominal, sources, control, title):
                       f'.include "{root}/benches/disp_circuit.spice"', *sources, *control, ".end", ""])
 
 
-def static_deck(header, netlist, root, nominal, vth, vcal, vdd):
-    sources = [vth_source(vth), f"Vvcal vcal 0 dc {vcal:.6f}",
+def static_deck(header, netlist, root, nominal, vth, vcal, vdd, ramp, start=()):
+    """A static run; start is an operating point of the nominal die, written as nodesets."""
+    sources = [vth_source(vth, ramp), f"Vvcal vcal 0 dc {vcal:.6f}",
                f"Vinj inj_drive 0 pwl(0 0 {INJECT_AT:.9g} 0 {INJECT_AT + 2e-9:.9g} {vdd})",
                f"Iq in 0 pulse(0 {TARGET_E * ELECTRON / 5e-9:.6g} {CHARGE_AT:.9g} 10p 10p 4.99n 1)",
-               *bit_sources(vdd)]
-    return deck(header, netlist, root, nominal, sources, static_control(), "static")
+               *bit_sources(vdd), *nodesets(start)]
+    return deck(header, netlist, root, nominal, sources, static_control(ramp), "static")
+
+
+def nodesets(start):
+    return [f".nodeset v({node})={level!r}" for node, level in start]
 
 
 def bisect_deck(header, netlist, root, nominal, vth, vcal, vdd, code, bracket=None, start=()):
     """A bisection at one code; start is an operating point of the same die, written as nodesets."""
     sources = [f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {bisect_plan(vcal, bracket)[0]!r}",
                f"Vinj inj_drive 0 pwl(0 0 {BISECT_INJECT_AT:.9g} 0 {BISECT_INJECT_AT + 2e-9:.9g} {vdd})",
-               *bit_sources(vdd, code), ".save v(hit)", *(f".nodeset v({node})={level!r}" for node, level in start)]
+               *bit_sources(vdd, code), ".save v(hit)", *nodesets(start)]
     return deck(header, netlist, root, nominal, sources, bisect_control(vcal, vdd / 2, bracket),
                 f"bisection at code {code}")
 
@@ -283,7 +327,7 @@ def numbers(line, values, count):
     return found
 
 
-def parse_static(log, vdd):
+def parse_static(log, vdd, ramp):
     """Gain, injection and the static threshold at each code from a static run."""
     gains, vthr, found = {}, {}, {}
     for line, name, values in result_lines(log):
@@ -311,7 +355,7 @@ def parse_static(log, vdd):
     if found["before"] > vdd / 2:
         raise SimulationError("hit was already high at the start of the vth ramp")
     when, vthr_trip, out_ramp = found["trip"]
-    if not RAMP_START < when < RAMP_START + RAMP_LENGTH:
+    if not RAMP_START < when < RAMP_START + ramp.length:
         raise SimulationError(f"the trip at {when:.4g} s lies outside the vth ramp")
 
     # A pulse fires once out rises past vthr by the difference that the ramp tripped at
@@ -321,7 +365,7 @@ def parse_static(log, vdd):
         raise SimulationError(f"vthr still moved {unsettled * 1e3:.3f} mV over the last {SETTLE_CHECK * 1e6:.1f} us "
                               f"of code {worst}, more than {UNSETTLED_MAX * 1e3:.2f} mV, so the staircase is too fast")
     return StaticRun(gains["gain_q"] / TARGET_E, gains["gain_i"], thresholds, unsettled, worst,
-                     out_ramp - found["vbl"], out_ramp - vthr_trip)
+                     out_ramp - found["vbl"], out_ramp - vthr_trip, ramp.vth_at(when))
 
 
 def parse_bisection(log, vcal, vdd, bracket=None):
@@ -389,6 +433,8 @@ class Tuning:
     vcal: float          # injection level for 2000 e- of detector charge, V
     vth: float           # global threshold that puts code 8 at 2000 e-, V
     response: list       # (static threshold, 50% point of a pulse) pairs on the CSA output, V
+    trip_vth: float      # vth at which the static ramp tripped the nominal die, V
+    start: list          # the nominal die's operating point, (node, V) pairs
 
 
 def interpolate(points, value):
@@ -425,8 +471,9 @@ def environment():
 def tune(header, netlist, root, folder, vdd):
     """Calibrate vcal and tune vth on the nominal die, as the user does before a trim."""
     vcal_start = TARGET_E * ELECTRON / CINJ
-    log = simulate("nominal_static", static_deck(header, netlist, root, True, VTH_START, vcal_start, vdd), folder)
-    nominal = parse_static(log, vdd)
+    ramp = full_ramp(VTH_START)
+    log = simulate("nominal_static", static_deck(header, netlist, root, True, VTH_START, vcal_start, vdd, ramp), folder)
+    nominal = parse_static(log, vdd, ramp)
     start = operating_point(log)
     vcal = vcal_start * nominal.gain * TARGET_E / nominal.injection
     peak = nominal.gain * TARGET_E
@@ -455,7 +502,7 @@ def tune(header, netlist, root, folder, vdd):
     if not 0.3 < slope < 3:
         raise SimulationError(f"the 50% point moved {slope:.2f} times as far as vth on the nominal die")
     vth = vth_second + (peak - second[1]) / slope
-    print(f"nominal: vth tuned to {vth:.4f} V")
+    print(f"nominal: vth tuned to {vth:.4f} V, and the ramp tripped at vth {nominal.trip_vth:.4f} V")
 
     # Map the pulse response at both ends of the code range
     ends = []
@@ -464,7 +511,7 @@ def tune(header, netlist, root, folder, vdd):
         expected = sorted(peak + slope * shift for slope in RESPONSE_SLOPE)
         ends.append(half_point(f"nominal_bisection_code{code}", vth, code,
                                [expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD]))
-    return Tuning(vcal, vth, [first, second, *ends])
+    return Tuning(vcal, vth, [first, second, *ends], nominal.trip_vth, start)
 
 
 def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=None, start=()):
@@ -486,8 +533,10 @@ def main():
         tuning = tune(header, netlist, root, folder, vdd)
 
         # Read the sample's static thresholds and steps, and its 50% point at code 8
-        log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd), folder)
-        sample = parse_static(log, vdd)
+        ramp = ramp_past(tuning.vth, tuning.trip_vth)
+        log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, ramp,
+                                                    tuning.start), folder)
+        sample = parse_static(log, vdd, ramp)
         start = operating_point(log)
         guess = interpolate(tuning.response, sample.thresholds[MID_CODE])
         vcal_mid, _ = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid",
@@ -518,6 +567,8 @@ def main():
     print(f"static steps from {min(static_steps):.1f} to {max(static_steps):.1f} e-, "
           f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code "
           f"(code {sample.unsettled_code})")
+    print(f"sample: the ramp tripped at vth {sample.trip_vth:.4f} V, {(sample.trip_vth - tuning.trip_vth) * 1e3:+.2f} mV "
+          f"from the nominal die and {(sample.trip_vth - ramp.vth_at(RAMP_START + ramp.length)) * 1e3:.2f} mV above the ramp's end")
     print(f"sample: the simulations took {cpu_seconds():.1f} s of CPU in all")
     print(f"baseline_mv = {sample.baseline * 1e3:.3f}")
     print(f"disc_trip_mv = {sample.trip * 1e3:.3f}")
