@@ -5,6 +5,7 @@ import pytest
 from jorum_spark import disp
 
 VDD = 1.8
+FULL = disp.full_ramp(0.62)
 
 
 def ladder(top, step):
@@ -55,7 +56,7 @@ def static_log(trip_time=None, vthr=None, gains=("0.61 0.55", "0.615 0.55"), bef
 
 def test_static_run_gives_thresholds_above_the_trip():
     print("parsing a synthetic static run")
-    run = disp.parse_static(static_log(), VDD)
+    run = disp.parse_static(static_log(), VDD, FULL)
     assert run.gain == pytest.approx(0.06 / 2000)
     assert run.injection == pytest.approx(0.065)
     # Code 8 sits at 0.64 - 8 * 3.3 mV, 53.6 mV above the vthr that tripped
@@ -70,25 +71,25 @@ def test_static_run_gives_thresholds_above_the_trip():
 
 def test_static_run_fails_on_missing_or_garbled_results():
     with pytest.raises(disp.SimulationError):
-        disp.parse_static(static_log().replace("result vthr 3 ", "result vthr x "), VDD)
+        disp.parse_static(static_log().replace("result vthr 3 ", "result vthr x "), VDD, FULL)
     with pytest.raises(disp.SimulationError):
-        disp.parse_static("\n".join(static_log().splitlines()[:-1]), VDD)
+        disp.parse_static("\n".join(static_log().splitlines()[:-1]), VDD, FULL)
     with pytest.raises(disp.SimulationError):
-        disp.parse_static(static_log(gains=("0.50 0.55", "0.6 0.55")), VDD)
+        disp.parse_static(static_log(gains=("0.50 0.55", "0.6 0.55")), VDD, FULL)
 
 
 def test_static_run_refuses_a_hit_on_the_gain_pulses():
     with pytest.raises(disp.SimulationError, match="gain pulse"):
-        disp.parse_static(static_log(gain_hit="1.8"), VDD)
+        disp.parse_static(static_log(gain_hit="1.8"), VDD, FULL)
     with pytest.raises(disp.SimulationError, match="gain_hit"):
-        disp.parse_static(static_log().replace("result gain_hit 5e-09\n", ""), VDD)
+        disp.parse_static(static_log().replace("result gain_hit 5e-09\n", ""), VDD, FULL)
 
 
 def test_static_run_refuses_a_hit_before_the_ramp_and_a_trip_outside_it():
     with pytest.raises(disp.SimulationError):
-        disp.parse_static(static_log(before="1.8"), VDD)
+        disp.parse_static(static_log(before="1.8"), VDD, FULL)
     with pytest.raises(disp.SimulationError):
-        disp.parse_static(static_log(trip_time=disp.RAMP_START + 1.5 * disp.RAMP_LENGTH), VDD)
+        disp.parse_static(static_log(trip_time=disp.RAMP_START + 1.5 * disp.RAMP_LENGTH), VDD, FULL)
 
 
 def test_static_run_fails_when_a_code_has_not_settled():
@@ -98,10 +99,10 @@ def test_static_run_fails_when_a_code_has_not_settled():
         drifts = [0.0001] * 16
         drifts[slow] = -over
         with pytest.raises(disp.SimulationError, match=f"code {slow}"):
-            disp.parse_static(static_log(drifts=drifts), VDD)
+            disp.parse_static(static_log(drifts=drifts), VDD, FULL)
     drifts = [0.0001] * 16
     drifts[5], drifts[11] = 0.0002, -0.00025
-    run = disp.parse_static(static_log(drifts=drifts), VDD)
+    run = disp.parse_static(static_log(drifts=drifts), VDD, FULL)
     assert run.unsettled == pytest.approx(0.00025) and run.unsettled_code == 11
 
 
@@ -235,7 +236,7 @@ def test_bisection_deck_alters_vcal_from_the_bracket_with_nodesets(tmp_path):
 def test_nominal_deck_turns_mismatch_off(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=1\n.include x_mm\n.param vdd=1.8\n")
-    text = disp.static_deck(header, "cells.spice", tmp_path, True, 0.63, 0.064, VDD)
+    text = disp.static_deck(header, "cells.spice", tmp_path, True, 0.63, 0.064, VDD, disp.full_ramp(0.63))
     assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
     sample = disp.bisect_deck(header, "cells.spice", tmp_path, False, 0.63, 0.064, VDD, 8)
     assert "MC_MM_SWITCH=1" in sample
@@ -271,18 +272,18 @@ def test_bit_sources_follow_the_schedule_or_hold_a_code():
 
 
 def test_gain_pulses_are_read_under_a_lifted_threshold():
-    source = disp.vth_source(0.62)
+    source = disp.vth_source(0.62, FULL)
     points = [float(word) for word in source[source.index("(") + 1:-1].split()]
     times = points[::2]
     assert times == sorted(times)
     level = dict(zip(times, points[1::2]))
-    assert level[disp.GAIN_END] == pytest.approx(0.62 + disp.GAIN_LIFT)
+    assert level[float(f"{disp.GAIN_END:.9g}")] == pytest.approx(0.62 + disp.GAIN_LIFT)
     assert disp.CHARGE_AT < disp.INJECT_AT < disp.GAIN_END < disp.STAIR_START
-    assert level[disp.GAIN_END + 0.1e-6] == pytest.approx(0.62)
+    assert level[float(f"{disp.GAIN_END + 0.1e-6:.9g}")] == pytest.approx(0.62)
 
 
 def test_vth_ramp_falls_through_the_trip_window():
-    source = disp.vth_source(0.62)
+    source = disp.vth_source(0.62, FULL)
     points = [float(word) for word in source[source.index("(") + 1:-1].split()]
     level = dict(zip(points[::2], points[1::2]))
     assert level[0.0] == pytest.approx(0.62 + disp.GAIN_LIFT)
@@ -290,3 +291,60 @@ def test_vth_ramp_falls_through_the_trip_window():
     assert level[float(f"{disp.RAMP_START:.9g}")] == pytest.approx(0.62 + disp.RAMP_LIFT)
     end = float(f"{disp.RAMP_START + disp.RAMP_LENGTH:.9g}")
     assert level[end] == pytest.approx(0.62 + disp.RAMP_LIFT - disp.RAMP_SPAN)
+
+
+def test_static_run_gives_the_vth_of_the_trip():
+    print("reading the vth at which the ramp tripped")
+    time = disp.RAMP_START + 4e-6
+    run = disp.parse_static(static_log(trip_time=time), VDD, FULL)
+    # 4 us at 15 mV/us below the top, 30 mV above 0.62 V
+    assert run.trip_vth == pytest.approx(0.62 + 0.03 - 0.06)
+    late = disp.Ramp(0.70, disp.RAMP_LENGTH)
+    assert disp.parse_static(static_log(trip_time=time), VDD, late).trip_vth == pytest.approx(0.64)
+
+
+def test_sample_ramp_ends_past_the_nominal_trip():
+    print("cutting the sample's ramp short below the nominal trip")
+    ramp = disp.ramp_past(0.62, 0.58)
+    assert ramp.top == pytest.approx(FULL.top)
+    end = ramp.vth_at(disp.RAMP_START + ramp.length)
+    assert end == pytest.approx(0.58 - disp.SAMPLE_RAMP_MARGIN)
+    # The same slope as the full ramp, so the two runs agree up to the shorter one's end
+    assert ramp.length == pytest.approx(FULL.length * (FULL.top - end) / disp.RAMP_SPAN)
+    assert ramp.length < FULL.length and ramp.stop < FULL.stop
+    source = disp.vth_source(0.62, ramp)
+    points = [float(word) for word in source[source.index("(") + 1:-1].split()]
+    assert points[-2] == pytest.approx(disp.RAMP_START + ramp.length) and points[-1] == pytest.approx(end, abs=1e-6)
+    control = disp.static_control(ramp)
+    assert f"tran 2n {ramp.stop:.9g} 0 10n" in control
+
+
+def test_sample_ramp_never_runs_past_the_full_one_and_fails_above_its_start():
+    low = disp.ramp_past(0.62, 0.40)
+    assert low.length == pytest.approx(disp.RAMP_LENGTH)
+    with pytest.raises(disp.SimulationError, match="above the ramp"):
+        disp.ramp_past(0.62, 0.62 + disp.RAMP_LIFT + disp.SAMPLE_RAMP_MARGIN)
+    # A sample that trips below the shortened ramp fails as a trip outside it
+    ramp = disp.ramp_past(0.62, 0.58)
+    with pytest.raises(disp.SimulationError, match="outside"):
+        disp.parse_static(static_log(trip_time=disp.RAMP_START + ramp.length + 0.1e-6), VDD, ramp)
+
+
+def test_static_deck_starts_from_nodesets_only_when_given(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    start = [("xch.out", 0.5517), ("xch.servo", 0.787248)]
+    text = disp.static_deck(header, "cells.spice", tmp_path, False, 0.63, 0.064, VDD, disp.ramp_past(0.63, 0.58), start)
+    assert ".nodeset v(xch.out)=0.5517" in text and ".nodeset v(xch.servo)=0.787248" in text
+    plain = disp.static_deck(header, "cells.spice", tmp_path, True, 0.63, 0.064, VDD, disp.full_ramp(0.63))
+    assert ".nodeset" not in plain
+
+
+def test_gain_pulses_are_measured_where_they_come():
+    print("checking the windows of the gain measures")
+    control = "\n".join(disp.static_control(FULL))
+    for start in (disp.CHARGE_AT, disp.INJECT_AT):
+        assert f"at={start - 10e-9:.9g}" in control
+        assert f"from={start:.9g} to={start + disp.PULSE_WINDOW:.9g}" in control
+    assert disp.INJECT_AT + disp.PULSE_WINDOW < disp.GAIN_END
+    assert disp.CHARGE_AT + disp.PULSE_WINDOW < disp.INJECT_AT
