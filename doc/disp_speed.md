@@ -31,7 +31,7 @@ On the old bench the bisections took five sixths of the work. Each step reloaded
 dynamic gmin stepping in about 1300 Newton iterations, because plain Newton does not converge on
 this channel from its default start. The 0.9 us transient that followed took about 1100 more,
 and ran on for 0.6 us after hit had already risen. On the new bench the two static runs take
-over two fifths of the time, and are the next place to look.
+over two fifths of the time. What was done about them is in the section on the static runs below.
 
 ## What was changed
 
@@ -165,4 +165,135 @@ channel.
 
 Over the 90 samples of the three corners, every bisection's answer lay between 0.29 and 0.74 of
 the way up its bracket, so no bracket came near being missed.
+
+
+## The static runs
+
+After the bisections were made cheaper, the two static runs (the nominal die's and the
+sample's) took over two fifths of a sample. Their time goes as follows, from this bench's static
+deck of the nominal die at tt, run with `ngspice -b` under the run folder's own start-up file,
+with `rusage all` and its time points written out:
+
+| Part | Time points | Newton iterations |
+|---|---:|---:|
+| loading the netlist | | 1.4 s of CPU, no iterations |
+| operating point, by dynamic gmin stepping | | 1340 |
+| gain pulses and the time around them (3.0 us) | 404 | |
+| staircase and the hold before the ramp (14.7 us) | 2263 | |
+| ramp and its tail (10.2 us) | 1059 | |
+| whole run | 4031 (304 of them rejected) | 11878 |
+
+The 10 ns maximum step sets the pace everywhere except just after the edges of the bits and the
+pulses. The gain pulses rise and fall within about 50 ns, so their sampled peaks depend on the
+step. With a 5 ns maximum step the charge peak fell by 0.9% and the injection peak by 1.25%,
+and with 20 ns the ratio of the two (which sets vcal and every charge in electrons) moved by
+0.75%. The trip moved by only 0.01 mV either way, but the step is left at 10 ns because the
+gain readings would move.
+
+### What was changed
+
+| Change | Why it keeps the result |
+|---|---|
+| The charge pulse comes at 0.1 us (was 2 us), and the whole schedule after it moves 1.9 us earlier. | Nothing drives the circuit away from its operating point before the charge comes. On sample 1 every figure of both static runs came out the same as before to the printed digit. |
+| The sample's static run starts Newton from the nominal die's operating point, as `.nodeset` lines, in place of gmin stepping. | The nodeset only starts Newton. No node of a sample's operating point lay more than 40 mV from the nominal die's (14 to 40 mV at the worst node over the 30 samples). It saves about 1300 Newton iterations. |
+| The sample's ramp starts where it did and ends 45 mV of vth below where the nominal die tripped (never later than the full ramp). A trip after its end still fails. | The run is the same as with the full ramp up to the new end. At tt the samples tripped between 12.2 mV below and 15.9 mV above the nominal die, and at least 32.8 mV above the end of their ramp. |
+
+The staircase, the settling gate (0.4 mV over the last 0.2 us of a code) and the nominal die's
+ramp are as before. The nominal die's operating point can't be started from anything known
+inside the run, so it still takes gmin stepping.
+
+The nodeset can move the sample's operating point within Newton's tolerance. On sample 11 the
+bias nodes moved by up to 65 uV, the sampled charge peak rose by 0.28%, and every charge in
+electrons of that sample fell by the same fraction (thr_trim_e by 5.5 e-, one step of the
+bisection's resolution). The change is of the size of the step dependence of the peaks described
+above, and the circuit is the same.
+
+### Sample by sample at tt
+
+The bench was run on the CI seed, 30 samples, three workers on three cores while other work
+loaded the machine, on commit 5589192 (the commit after it changes only the tests):
+
+    taskset -c 5-7 signoff sim signoff/channel.toml disp --corner tt -j 3 --out build/static_tt
+
+The columns "before" are the column "new" of the table above (commit bf45258, the same bench
+as c0e83e1), and were not run again.
+
+| Sample | Code, before | Code, after | thr_raw_e, before | thr_raw_e, after | thr_trim_e, before | thr_trim_e, after | Newton iterations, nominal static | Newton iterations, sample static | Newton iterations, before | Newton iterations, after | CPU s, after |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1 | 8 | 8 | 1967.9 | 1967.9 | 1967.9 | 1967.9 | 11878 | 10238 | 45603 | 43359 | 71.3 |
+| 2 | 6 | 6 | 1677.6 | 1677.6 | 1945.3 | 1945.3 | 11878 | 10248 | 49693 | 46988 | 74.0 |
+| 3 | 11 | 11 | 2355.3 | 2355.4 | 1972.0 | 1972.0 | 11878 | 10371 | 50860 | 48251 | 83.0 |
+| 4 | 7 | 7 | 1763.5 | 1763.6 | 1949.1 | 1949.2 | 11878 | 10174 | 48913 | 46784 | 77.1 |
+| 5 | 10 | 10 | 2267.2 | 2267.2 | 1971.1 | 1971.1 | 11878 | 10097 | 49634 | 46947 | 76.2 |
+| 6 | 8 | 8 | 1981.1 | 1981.1 | 1981.1 | 1981.1 | 11878 | 10164 | 45956 | 43302 | 71.9 |
+| 7 | 9 | 9 | 2199.0 | 2199.0 | 2053.6 | 2053.6 | 11878 | 10104 | 49390 | 46565 | 83.3 |
+| 8 | 6 | 6 | 1640.7 | 1640.8 | 1919.8 | 1919.8 | 11878 | 10355 | 49104 | 46666 | 80.5 |
+| 9 | 7 | 7 | 1799.9 | 1800.1 | 1948.3 | 1948.5 | 11878 | 10394 | 49770 | 47094 | 80.4 |
+| 10 | 8 | 8 | 1944.0 | 1944.2 | 1944.0 | 1944.2 | 11878 | 10248 | 46065 | 43625 | 85.9 |
+| 11 | 4 | 4 | 1309.9 | 1306.2 | 1981.7 | 1976.2 | 11878 | 10556 | 49750 | 47213 | 92.8 |
+| 12 | 11 | 11 | 2298.4 | 2298.6 | 1960.1 | 1960.3 | 11878 | 10456 | 49559 | 46850 | 89.1 |
+| 13 | 8 | 8 | 1977.9 | 1977.9 | 1977.9 | 1977.9 | 11878 | 10159 | 46128 | 43238 | 77.0 |
+| 14 | 11 | 11 | 2459.8 | 2459.6 | 2048.6 | 2048.5 | 11878 | 10405 | 50720 | 48217 | 85.0 |
+| 15 | 10 | 10 | 2237.7 | 2237.7 | 1957.5 | 1957.5 | 11878 | 10059 | 49462 | 46853 | 82.0 |
+| 16 | 10 | 10 | 2217.6 | 2217.5 | 1992.0 | 1991.9 | 11878 | 10151 | 49171 | 46768 | 74.1 |
+| 17 | 5 | 5 | 1511.7 | 1511.7 | 2015.2 | 2015.2 | 11878 | 10265 | 49533 | 46913 | 72.6 |
+| 18 | 9 | 9 | 2121.6 | 2121.6 | 2015.9 | 2016.0 | 11878 | 10082 | 49915 | 47288 | 74.7 |
+| 19 | 12 | 12 | 2447.0 | 2446.5 | 1911.2 | 1910.8 | 11878 | 10246 | 49554 | 47065 | 75.9 |
+| 20 | 10 | 10 | 2329.2 | 2329.2 | 2042.4 | 2042.4 | 11878 | 10123 | 49646 | 46943 | 75.6 |
+| 21 | 7 | 7 | 1915.0 | 1915.0 | 2065.8 | 2065.8 | 11878 | 10251 | 49127 | 46823 | 73.1 |
+| 22 | 10 | 10 | 2213.8 | 2213.8 | 1964.8 | 1964.8 | 11878 | 10345 | 60261 | 57726 | 75.8 |
+| 23 | 8 | 8 | 2000.2 | 2000.2 | 2000.2 | 2000.2 | 11878 | 10206 | 46312 | 44214 | 61.2 |
+| 24 | 9 | 9 | 2094.1 | 2094.5 | 1963.5 | 1964.0 | 11878 | 10170 | 49564 | 46864 | 63.4 |
+| 25 | 9 | 9 | 2055.0 | 2055.0 | 1917.1 | 1917.1 | 11878 | 10427 | 49795 | 47272 | 74.9 |
+| 26 | 9 | 9 | 2123.4 | 2123.4 | 1979.7 | 1979.8 | 11878 | 10229 | 49123 | 46723 | 72.7 |
+| 27 | 7 | 7 | 1863.9 | 1863.8 | 1992.2 | 1992.2 | 11878 | 10133 | 49263 | 46600 | 75.7 |
+| 28 | 8 | 8 | 2015.6 | 2015.6 | 2015.6 | 2015.6 | 11878 | 10285 | 46330 | 43833 | 74.9 |
+| 29 | 8 | 8 | 2073.9 | 2073.9 | 2073.9 | 2073.9 | 11878 | 10272 | 45444 | 43566 | 82.1 |
+| 30 | 8 | 8 | 2044.9 | 2045.5 | 2044.9 | 2045.5 | 11878 | 10291 | 46113 | 43641 | 85.5 |
+
+All 30 samples kept their trim code. thr_trim_e is the same to 0.1 e- on 18 samples, within
+0.6 e- on 11 more, and 5.5 e- lower on sample 11 (the nodeset case above). thr_raw_e moved by
+-3.7 to +0.6 e-. The vthr movement over the last 0.2 us of a code was 0.102 to 0.151 mV, as
+before.
+
+| Figure | Before | After |
+|---|---:|---:|
+| thr_trim_e, sigma | 44.10 e- | 44.15 e- |
+| thr_raw_e, sigma | 268.59 e- | 268.90 e- |
+| Newton iterations, nominal static run | 12257 | 11878 |
+| Newton iterations, sample static run | 12103 and 12538 (samples 1 and 2, see below) | 10059 to 10556, mean 10250 |
+| Newton iterations a sample, mean | 48992 | 46473 |
+| CPU s a sample, mean, three runs on three cores | 88.9 | 77.4 |
+
+The sample static runs of samples 1 and 2 before the change come from
+`taskset -c 5-6 signoff sim signoff/channel.toml disp --corner tt --samples 2 -j 2 --out build/prof1`
+on c0e83e1, which also gave the same codes and thresholds as the table above.
+
+The Newton iterations of a sample fall by 1878 to 2890, 5.1% on the mean. The bisections of
+every sample took the same iterations as before except where the sample's own results moved.
+The two runs were made at different loads, so the CPU figures are not a fair pair. At the
+iteration ratio, the paired 81.5 s a sample becomes about 77 s, and the 90 runs of CI take
+about 116 CPU-minutes in place of 122.
+
+The nominal die's tuning (one static run and four bisections, 29427 Newton iterations) is now
+the same for every sample of a corner and takes 63% of a sample's iterations and 64% of its CPU
+time. Every sample still runs it, because signoff runs each sample as its own command.
+
+The bench was not run again at slow_cold or fast_hot after this change. The margin of the
+sample's ramp (45 mV below the nominal die's trip) was chosen from the spread of the trips at
+tt and from the span of the trips at the other corners in the runs above (3.6 to 5.9 us into
+the ramp, 34.5 mV), and a sample that trips past it fails.
+
+### Tried and left out
+
+A 20 ns maximum step cut the Newton iterations of the nominal die's static run by 22%, but moved
+the ratio of the gain readings by 0.75%. A 40 ns step with forced time points every 5 ns over the
+gain pulses was tried only with ngspice's default compatibility mode (not the mode that the run
+folders set), and there it moved the trip by 0.9 mV. A ramp centred on the nominal die's trip (45 mV either side, 6 us in
+place of 10 us) moved the sample's baseline by 0.22 mV and its trip by 0.25 mV, because the
+ramp's start sets the level that the baseline is read at, so the ramp keeps its start.
+
+Each ngspice call also spends about 1.4 s of CPU loading the netlist, about 11 s a sample. The
+bisections at codes 0 and 15 of the nominal die run at the same vth and differ only in the bits,
+so one deck could hold both and save one load a sample. This was not tried.
 
