@@ -279,10 +279,28 @@ The nominal die's tuning (one static run and four bisections, 29427 Newton itera
 the same for every sample of a corner and takes 63% of a sample's iterations and 64% of its CPU
 time. Every sample still runs it, because signoff runs each sample as its own command.
 
-The bench was not run again at slow_cold or fast_hot after this change. The margin of the
-sample's ramp (45 mV below the nominal die's trip) was chosen from the spread of the trips at
-tt and from the span of the trips at the other corners in the runs above (3.6 to 5.9 us into
-the ramp, 34.5 mV), and a sample that trips past it fails.
+The margin of the sample's ramp (45 mV below the nominal die's trip) was chosen from the spread
+of the trips at tt and from the span of the trips at the other corners in the runs above (3.6 to
+5.9 us into the ramp, 34.5 mV). A sample that trips past it fails.
+
+At the other two corners the bench was run on the first 10 samples of the CI seed only, on
+commit 0ab8d36 (the same bench as 5589192):
+
+    taskset -c 5-7 signoff sim signoff/channel.toml disp --corner slow_cold,fast_hot --samples 10 -j 3 --out build/static_corners
+
+Every sample ran through. The per-sample figures of the earlier runs at these corners were not
+recorded, so they can't be compared sample by sample, and the 30-sample runs were not made.
+
+| Figure | slow_cold | fast_hot |
+|---|---:|---:|
+| trip, from the nominal die's | -6.65 to +6.52 mV | -5.58 to +8.37 mV |
+| trip, above the end of the sample's ramp | 38.4 to 51.5 mV | 39.4 to 53.4 mV |
+| vthr moved over the last 0.2 us of a code, at most | 0.179 to 0.243 mV | 0.069 to 0.090 mV |
+| thr_trim_e, sigma of 10 samples | 45.5 e- | 37.3 e- |
+| trim codes | 6 to 11 | 5 to 11 |
+| Newton iterations, nominal static run | 12386 | 11972 |
+| Newton iterations, sample static run | 10343 to 10604 | 9718 to 10239 |
+| Newton iterations a sample, mean | 48080 (30 samples before: 50873) | 46179 (48965) |
 
 ### Tried and left out
 
