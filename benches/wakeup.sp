@@ -1,18 +1,23 @@
-wakeup: first 3000 e- hit after power-down with 10 nA flowing
+wakeup: first 3000 e- hit after a long power-down, at 10 nA and at 0 nA of leakage
 .include fixtures.spice
 .include levels.spice
 .include ../cells/channel.spice
+.param vth_wk={vth_v}
+.param qtune=0
+.param ton=1
 
-* Supplies
-Vdd vdd 0 {vdd}
+* Supplies: each channel, digital drivers and periphery apart
+Vdd10 vdd10 0 {vdd}
+Vdd0 vdd0 0 {vdd}
 Vddd vddd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vvbl vbl 0 {vbl_v}
-Vvth vth 0 {vth_v}
+Vvth vth 0 {vth_wk}
 Vvcal vcal 0 0
 
-* Run from the operating point, power down for 60 us, then enable
-Ven en_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 62u 0 62.002u {vdd})
+* Start in power-down, so that the operating point is the one after hours of it, then enable
+* The threshold search runs the channel enabled from its own operating point instead.
+Ven en_drive 0 pwl(0 {vdd*ton} 2u {vdd*ton} 2.002u {vdd})
 Xen en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 Xinj 0 0 0 vddd vddd inj sky130_fd_sc_hd__buf_2
 
@@ -22,47 +27,88 @@ Xb1 0 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 Xb2 0 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 Xb3 vddd 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 
-* Channel, detector and reference
-Xdet in 0 detector cdet=200f ileak=10n
-Xch in hit vth vbl vcal inj b0 b1 b2 b3 en iref vdd 0 channel
-Xref iref vddp periphery_iref iref={iref_a}
-Xload hit 0 0 vddd vddd hit_b sky130_fd_sc_hd__inv_1
+* Channel with 10 nA of leakage
+Xdet10 in10 0 detector cdet=200f ileak=10n
+Xch10 in10 hit10 vth vbl vcal inj b0 b1 b2 b3 en iref10 vdd10 0 channel
+Xref10 iref10 vddp periphery_iref iref={iref_a}
+Xload10 hit10 0 0 vddd vddd hit10_b sky130_fd_sc_hd__inv_1
 
-* 3000 e- every 1 us from enable, through a probe for the post-processor
-* The train runs to the end, so the settled baseline is read with the pulses present.
-Vq in q 0
-Iq q 0 pulse(0 {3000*qe/5n} 62.5u 10p 10p 4.99n 1u 60)
+* Channel with no leakage
+Xdet0 in0 0 detector cdet=200f ileak=1e-15
+Xch0 in0 hit0 vth vbl vcal inj b0 b1 b2 b3 en iref0 vdd0 0 channel
+Xref0 iref0 vddp periphery_iref iref={iref_a}
+Xload0 hit0 0 0 vddd vddd hit0_b sky130_fd_sc_hd__inv_1
 
-.save v(en) v(hit) i(vq) v(in) v(xch.out) v(xch.vthr) v(xch.blank) v(xch.fast) v(xch.wake) v(xch.servo) v(xch.ilsb)
-.tran 5n 122u 0 50n
+* Charge from the detector, through a probe for the post-processor
+* A 3000 e- train every 1 us from enable runs to the end, so the settled baseline is read with the
+* pulses present. Between its pulses, 13 and 14 us after enable, come one pulse that must not fire
+* and one that must, a few us after blank falls.
+Vq10 in10 q10 0
+Vq0 in0 q0 0
+Iq10 q10 0 pulse(0 {(1-ton)*3000*qe/5n} 2.5u 10p 10p 4.99n 1u 60)
+Iq10_low q10 0 pulse(0 {1450*qe/5n} 15u 10p 10p 4.99n 1)
+Iq10_high q10 0 pulse(0 {2550*qe/5n} 16u 10p 10p 4.99n 1)
+Iq0 q0 0 pulse(0 {(1-ton)*3000*qe/5n} 2.5u 10p 10p 4.99n 1u 60)
+Iq0_low q0 0 pulse(0 {1450*qe/5n} 15u 10p 10p 4.99n 1)
+Iq0_high q0 0 pulse(0 {2550*qe/5n} 16u 10p 10p 4.99n 1)
+Iqt q10 0 pulse(0 {qtune*qe/5n} 2.2u 10p 10p 4.99n 1)
+
+.save v(en) v(hit10) v(hit0) i(vq10) i(vq0) v(in10) v(in0)
+.save v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr)
+.save v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)
+.save v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
 
 .control
-run
-meas tran vin_en find v(in) at=62u
-let vin_at_en_mv = vin_en*1000
-print vin_at_en_mv
-
-* Time the baseline's settling
-* Sample the threshold overdrive just before each pulse, and take the last sample as final.
-let overdrive = v(xch.vthr) - v(xch.out)
-meas tran final_v find overdrive at=121.45u
-let settle_s = 0.45u
-let k = 0
-while k < 60
-  let sample_t = 62.45u + k * 1u
-  meas tran sample_v find overdrive at=$&sample_t
-  if abs(sample_v - final_v) > 3.3m
-    let settle_s = sample_t + 1u - 62u
+* Set vth so that code 8 fires at half the 2000 e- pulses on the 10 nA channel, as the trim
+* procedure leaves the channel, on short runs from the enabled operating point
+alterparam ton = 1
+alterparam qtune = 2000
+set vlow = 0.45
+set vhigh = 0.85
+repeat 12
+  let vmiddle = ($vlow + $vhigh)/2
+  set vmiddle = "$&vmiddle"
+  alterparam vth_wk = $vmiddle
+  reset
+  tran 0.5n 2.8u 0 5n
+  meas tran top max v(hit10) from=2.19u to=2.8u
+  if top > 0.85
+    set vlow = "$vmiddle"
+  else
+    set vhigh = "$vmiddle"
   end
-  let k = k + 1
 end
-let settle_us = settle_s * 1e6
-print settle_us
+alterparam vth_wk = $vhigh
 
-* Show how far the baseline still moves over the last 10 us, since the last sample is taken as final
-meas tran early_v find overdrive at=111.45u
-let end_drift_mv = abs(final_v - early_v) * 1000
-print end_drift_mv
-wrdata wakeup.txt v(en) i(vq) v(hit)
-wrdata wakeup_more.txt v(in) v(xch.out) v(xch.vthr) v(xch.blank) v(xch.fast) v(xch.wake) v(xch.servo) v(xch.ilsb)
+* Print the held nodes' working levels, from the enabled operating point of the last search run
+meas tran run_nsg find v(xch10.xcsa.nsg) at=0
+meas tran run_pl find v(xch10.xcsa.pl) at=0
+meas tran run_servo10 find v(xch10.servo) at=0
+meas tran run_servo0 find v(xch0.servo) at=0
+
+* Refuse a vth at either end of its range, and stop before any waveform is written
+let vth_mv = $vhigh*1000
+print vth_mv
+if vth_mv < 451
+  echo "vth at the low end of its range, so no threshold of 2000 e-"
+  quit 1
+end
+if vth_mv > 849
+  echo "vth at the high end of its range, so no threshold of 2000 e-"
+  quit 1
+end
+
+* Wake-up from the power-down operating point
+alterparam ton = 0
+alterparam qtune = 0
+reset
+tran 5n 62u 0 50n
+meas tran vin10_en find v(in10) at=2u
+meas tran vin0_en find v(in0) at=2u
+let vin10_at_en_mv = vin10_en*1000
+let vin0_at_en_mv = vin0_en*1000
+print vin10_at_en_mv vin0_at_en_mv
+wrdata wakeup.txt v(en) i(vq10) v(hit10) i(vq0) v(hit0)
+wrdata wakeup_levels.txt v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr)
+wrdata wakeup_more.txt v(in10) v(xch10.out) v(xch10.vthr) v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(in0) v(xch0.out) v(xch0.vthr) v(xch0.servo) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
 .endc

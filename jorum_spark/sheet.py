@@ -11,8 +11,9 @@ from .waveform import WaveformError, read_traces
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
-WAKE_NAMES = ["en", "charge", "hit"]
-WAKE_MORE = ["in", "out", "vthr", "blank", "fast", "wake", "servo", "ilsb"]
+WAKE_NAMES = ["en", "charge", "hit", "charge_0na", "hit_0na"]
+WAKE_MORE = ["in", "out", "vthr", "blank", "fast", "wake", "servo", "nsg", "pl",
+             "in_0na", "out_0na", "vthr_0na", "servo_0na", "nsg_0na", "pl_0na"]
 
 
 class SheetError(Exception):
@@ -170,12 +171,16 @@ def plot_wakeup(folder, target, enable_at, window):
     micro_more = [(more_time[index] - enable_at) * 1e6 for index in keep_more]
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5.2), dpi=80)
     axes[0].plot(micro, [traces["en"][index] for index in keep], label="en", color="tab:gray")
-    axes[0].plot(micro, [traces["hit"][index] for index in keep], label="hit", color="tab:red")
+    axes[0].plot(micro, [traces["hit"][index] for index in keep], label="hit, 10 nA", color="tab:red")
+    axes[0].plot(micro, [traces["hit_0na"][index] for index in keep], label="hit, 0 nA", color="tab:pink")
     axes[0].plot(micro_more, [more["blank"][index] for index in keep_more], label="blank", color="tab:purple")
-    axes[1].plot(micro_more, [more["out"][index] for index in keep_more], label="out", color="tab:blue")
+    axes[1].plot(micro_more, [more["out"][index] for index in keep_more], label="out, 10 nA", color="tab:blue")
+    axes[1].plot(micro_more, [more["out_0na"][index] for index in keep_more], label="out, 0 nA", color="tab:cyan")
     axes[1].plot(micro_more, [more["vthr"][index] for index in keep_more], label="vthr", color="tab:orange")
     axes[1].set_ylim(0.4, 1.0)
-    axes[2].plot(micro_more, [more["in"][index] for index in keep_more], label="in", color="tab:green")
+    axes[2].plot(micro_more, [more["in"][index] for index in keep_more], label="in, 10 nA", color="tab:green")
+    axes[2].plot(micro_more, [more["servo"][index] for index in keep_more], label="servo, 10 nA", color="tab:olive")
+    axes[2].plot(micro_more, [more["nsg"][index] for index in keep_more], label="nsg, 10 nA", color="tab:brown")
     for axis in axes:
         axis.set_ylabel("V")
         axis.legend(fontsize=7, loc="upper right")
@@ -205,7 +210,7 @@ def main(argv):
         print("ENC: " + ", ".join(f"{c:.0f} fF {e:.1f} e-" for c, e in points))
         plot_enc(points, out / "sheet_enc.png")
         print(f"reading the wake-up waveforms in {wake_folder}")
-        plot_wakeup(wake_folder, out / "sheet_wakeup.png", 62e-6, 16e-6)
+        plot_wakeup(wake_folder, out / "sheet_wakeup.png", 2e-6, 16e-6)
         print(f"reading the delays against charge in {model_log}")
         walk = walk_curve(model_log)
         print("delay: " + ", ".join(f"{q:.0f} e- {t:.1f} ns (model {m:.1f})" for q, t, m in walk))

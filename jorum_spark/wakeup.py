@@ -1,42 +1,145 @@
-"""Wake-up time and false hits of the wakeup bench"""
+"""Wake-up of the wakeup bench: first hit, wrong hits, early pulses and settling"""
 
+import dataclasses
 import sys
 
 from . import hits
-from .chain import supply
+from .chain import CHANNELS, supply
 from .waveform import WaveformError, crossings, pulses, read_traces, run_folder
 
+LSB = 3.3e-3
+TRAIN_E = 3000
+PERIOD = 1e-6
+TRAIN_START = 0.5e-6
+SAMPLE_LEAD = 50e-9
+DRIFT_LIMIT = LSB / 3
 
-def wake_time(path, vdd):
-    """(seconds from enable to the first hit that answers a pulse, false hits, pulses)."""
-    time, traces = read_traces(path, ["en", "charge", "hit"])
-    enables = crossings(time, traces["en"], vdd / 2, 1)
+
+@dataclasses.dataclass
+class Wake:
+    wake: float | None
+    false_hits: int
+    long_hits: int
+    fired_low: int
+    missed_high: int
+    pulses: int
+
+    @property
+    def early_errors(self):
+        return self.fired_low + self.missed_high
+
+
+def enable_time(time, en, vdd, path):
+    enables = crossings(time, en, vdd / 2, 1)
     if len(enables) != 1:
         raise WaveformError(f"{path}: en rises {len(enables)} times, once expected")
-    events = hits.charge_events(time, traces["charge"])
-    if not events or min(event.charge_e for event in events) < hits.THRESHOLD_E * 1.25:
-        raise WaveformError(f"{path}: the pulse train is missing or below 2500 e-")
-    found = pulses(time, traces["hit"], vdd / 2)
-    answering = [rise for rise, _ in found if any(event.time <= rise <= event.time + hits.WINDOW for event in events)]
-    false = len(found) - len(answering)
-    if not answering:
-        return None, false, len(events)
-    return answering[0] - enables[0], false, len(events)
+    return enables[0]
+
+
+def split_events(events, path):
+    """(train, must-not-fire pulse, must-fire pulse) from the detector's events."""
+    train = [event for event in events if event.charge_e >= 0.9 * TRAIN_E]
+    low = [event for event in events if event.charge_e < hits.THRESHOLD_E]
+    high = [event for event in events if hits.THRESHOLD_E <= event.charge_e < 0.9 * TRAIN_E]
+    if not train:
+        raise WaveformError(f"{path}: the 3000 e- train is missing")
+    if len(low) != 1 or len(high) != 1:
+        raise WaveformError(f"{path}: {len(low)} pulses below and {len(high)} just above the threshold, one each expected")
+    if near := hits.ambiguous(events):
+        raise WaveformError(f"{path}: a pulse of {near[0].charge_e:.0f} e- is too near the threshold to judge")
+    return train, low[0], high[0]
+
+
+def score_channel(time, enable, charge, hit, vdd, path):
+    """Wake time from enable, wrong hits and the early pulses' decisions of one channel."""
+    train, low, high = split_events(hits.charge_events(time, charge), path)
+    found = pulses(time, hit, vdd / 2)
+
+    # Time the first hit that answers a pulse of the train
+    def answers(event):
+        return [rise for rise, _ in found if event.time <= rise <= event.time + hits.WINDOW]
+
+    answering = sorted(rise for event in train for rise in answers(event))
+    wake = answering[0] - enable if answering else None
+
+    # Count wrong hits over the whole run; the train's pulses before the wake are not misses
+    score = hits.score([*train, low, high], found)
+    return Wake(wake, score.false_hits, score.long_hits, int(bool(answers(low))), int(not answers(high)), len(train))
+
+
+def settle_time(time, enable, out, vthr, count):
+    """(settling time from enable, end drift) of the threshold above the baseline.
+
+    vthr - out is sampled just before each pulse of the train, and the last sample is taken as
+    final. The settling time ends at the sample after the last one more than one LSB from it.
+    """
+    samples = []
+    for index in range(count):
+        moment = enable + TRAIN_START + index * PERIOD - SAMPLE_LEAD
+        if moment > time[-1]:
+            break
+        samples.append((moment, sample_at(time, vthr, moment) - sample_at(time, out, moment)))
+    if len(samples) < 12:
+        raise WaveformError("fewer than 12 samples of the threshold after enable")
+    final = samples[-1][1]
+    settled = samples[0][0] - enable
+    for moment, value in samples:
+        if abs(value - final) > LSB:
+            settled = moment + PERIOD - enable
+    drift = abs(final - samples[-11][1])
+    return settled, drift
+
+
+def sample_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise WaveformError("a sample time is past the end of the run")
+
+
+def score_run(folder, vdd):
+    names = ["en", *(f"{part}_{channel}" for channel in CHANNELS for part in ("charge", "hit"))]
+    time, traces = read_traces(folder / "wakeup.txt", names)
+    enable = enable_time(time, traces["en"], vdd, folder / "wakeup.txt")
+    levels = [f"{part}_{channel}" for channel in CHANNELS for part in ("out", "vthr")]
+    level_time, level_traces = read_traces(folder / "wakeup_levels.txt", levels)
+    results = {}
+    for channel in CHANNELS:
+        wake = score_channel(time, enable, traces[f"charge_{channel}"], traces[f"hit_{channel}"], vdd, folder)
+        settled, drift = settle_time(level_time, enable, level_traces[f"out_{channel}"],
+                                     level_traces[f"vthr_{channel}"], wake.pulses)
+        results[channel] = (wake, settled, drift)
+    return results
 
 
 def main():
     try:
-        wake, false, count = wake_time(run_folder() / "wakeup.txt", supply())
+        results = score_run(run_folder(), supply())
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{count} pulses of the train, {false} false hits")
-    print(f"false_hits = {false}")
-    if wake is None:
-        print("no pulse of the train was detected")
+    for channel, (wake, settled, drift) in results.items():
+        shown = "none" if wake.wake is None else f"{wake.wake * 1e6:.4g} us"
+        print(f"channel {channel}: first hit {shown}, {wake.false_hits} false, {wake.long_hits} too long, "
+              f"1450 e- fired {wake.fired_low}, 2550 e- missed {wake.missed_high}, "
+              f"settled {settled * 1e6:.4g} us, drift {drift * 1e3:.3g} mV over the last 10 us")
+    wakes = [wake.wake for wake, _, _ in results.values()]
+    print(f"false_hits = {sum(wake.false_hits + wake.long_hits for wake, _, _ in results.values())}")
+    print(f"early_errors = {sum(wake.early_errors for wake, _, _ in results.values())}")
+    print(f"end_drift_mv = {max(drift for _, _, drift in results.values()) * 1e3:.3g}")
+
+    # Refuse a settling time whose final value still moves
+    if any(drift > DRIFT_LIMIT for _, _, drift in results.values()):
+        print("the threshold still drifts at the end of the run, so it has no final value")
+        print("settle_us = failed")
+    else:
+        print(f"settle_us = {max(settled for _, settled, _ in results.values()) * 1e6:.4g}")
+    if None in wakes:
+        print("a channel detected no pulse of the train")
         print("wake_us = failed")
-        return 0
-    print(f"wake_us = {wake * 1e6:.4g}")
+    else:
+        print(f"wake_us = {max(wakes) * 1e6:.4g}")
     return 0
 
 

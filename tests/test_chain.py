@@ -1,8 +1,8 @@
-"""Chain and wake-up post-processing on synthetic waveforms"""
+"""Chain post-processing on synthetic waveforms"""
 
 import pytest
 
-from jorum_spark import chain, hits, wakeup
+from jorum_spark import chain, hits
 from jorum_spark.waveform import WaveformError
 
 VDD = 1.8
@@ -56,30 +56,3 @@ def test_chain_without_injection_fails(tmp_path):
     with pytest.raises(WaveformError):
         chain.score_run(tmp_path / "chain.txt", VDD)
 
-
-def wake_case(path, hit_edges):
-    time = [index * STEP for index in range(12000)]
-    enable = square(time, [(1e-6, 1.0)])
-    train = [(1.5e-6 + index * 1e-6, 3000) for index in range(10)]
-    write(path, time, [enable, current(time, train), square(time, hit_edges)])
-
-
-def test_wake_time_skips_a_long_false_hit(tmp_path):
-    print("timing a synthetic wake-up with a false hit first")
-    # A long false hit from enable, then the fourth pulse answered
-    wake_case(tmp_path / "wakeup.txt", [(1.0e-6, 2.2e-6), (4.53e-6, 4.55e-6), (5.53e-6, 5.55e-6)])
-    wake, false, count = wakeup.wake_time(tmp_path / "wakeup.txt", VDD)
-    assert wake == pytest.approx(3.53e-6, abs=2e-9)
-    assert (false, count) == (1, 10)
-
-
-def test_wake_time_none_when_nothing_answers(tmp_path):
-    wake_case(tmp_path / "wakeup.txt", [])
-    assert wakeup.wake_time(tmp_path / "wakeup.txt", VDD)[0] is None
-
-
-def test_wake_needs_one_enable(tmp_path):
-    time = [index * STEP for index in range(3000)]
-    write(tmp_path / "wakeup.txt", time, [[0.0] * len(time), current(time, [(1e-6, 3000)]), [0.0] * len(time)])
-    with pytest.raises(WaveformError):
-        wakeup.wake_time(tmp_path / "wakeup.txt", VDD)

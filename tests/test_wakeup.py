@@ -1,0 +1,127 @@
+"""Wake-up post-processing on synthetic waveforms"""
+
+import pytest
+
+from jorum_spark import wakeup
+from jorum_spark.waveform import WaveformError
+
+from test_chain import STEP, VDD, current, square, write
+
+ENABLE = 1e-6
+COUNT = 20
+
+
+# Start every pulse half a step off the time grid, so that each one spans exactly five samples
+SHIFT = STEP / 2
+
+
+def train():
+    return [(ENABLE + 0.5e-6 + index * 1e-6 + SHIFT, 3000) for index in range(COUNT)]
+
+
+def early():
+    return [(ENABLE + 10e-6 + SHIFT, 1450), (ENABLE + 11e-6 + SHIFT, 2550)]
+
+
+def answers(first, extra=()):
+    """Hits for every pulse of the train from the first one, the 2550 e- pulse, and any extra."""
+    edges = [(start + 40e-9, start + 60e-9) for start, _ in train()[first:]]
+    edges.append((ENABLE + 11e-6 + 40e-9, ENABLE + 11e-6 + 60e-9))
+    return sorted([*edges, *extra])
+
+
+def levels(time, settle_10na, settle_0na, drift=0.0):
+    """out and vthr of both channels; vthr - out starts 20 mV low and steps to 60 mV at the settle time."""
+    out_10na = [0.55 for _ in time]
+    vthr_10na = [0.59 if moment < ENABLE + settle_10na else 0.61 for moment in time]
+    out_0na = [0.55 + drift * moment / time[-1] for moment in time]
+    vthr_0na = [0.59 if moment < ENABLE + settle_0na else 0.61 for moment in time]
+    return [out_10na, vthr_10na, out_0na, vthr_0na]
+
+
+def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None):
+    time = [index * STEP for index in range(int((ENABLE + COUNT * 1e-6) / STEP))]
+    enable = square(time, [(ENABLE, 1.0)])
+    charges = current(time, events if events is not None else train() + early())
+    write(folder / "wakeup.txt", time, [enable, charges, square(time, hits_10na), charges, square(time, hits_0na)])
+    write(folder / "wakeup_levels.txt", time, levels(time, settle_10na, settle_0na, drift))
+
+
+def test_worst_channel_sets_wake_and_settle(tmp_path):
+    print("scoring a synthetic wake-up of two channels")
+    case(tmp_path, answers(3), answers(7), settle_10na=8.2e-6, settle_0na=4.2e-6)
+    results = wakeup.score_run(tmp_path, VDD)
+    assert results["10na"][0].wake == pytest.approx(3.54e-6, abs=2e-9)
+    assert results["0na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
+    assert results["10na"][1] == pytest.approx(8.45e-6, abs=1e-9)
+    assert results["0na"][1] == pytest.approx(4.45e-6, abs=1e-9)
+    assert all(result[0].false_hits == 0 and result[0].early_errors == 0 for result in results.values())
+
+
+def test_worst_channel_in_the_other_order(tmp_path, capsys):
+    case(tmp_path, answers(7), answers(3), settle_10na=4.2e-6, settle_0na=8.2e-6)
+    assert wakeup.score_run(tmp_path, VDD)["10na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert wakeup.main() == 0
+    printed = capsys.readouterr().out
+    assert "wake_us = 7.54" in printed
+    assert "settle_us = 8.45" in printed
+
+
+def test_fired_low_and_missed_high_are_errors(tmp_path):
+    fired = [(ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)]
+    missed = [edge for edge in answers(3) if abs(edge[0] - (ENABLE + 11.04e-6)) > 1e-9]
+    case(tmp_path, answers(3, fired), missed)
+    results = wakeup.score_run(tmp_path, VDD)
+    assert (results["10na"][0].fired_low, results["10na"][0].missed_high) == (1, 0)
+    assert (results["0na"][0].fired_low, results["0na"][0].missed_high) == (0, 1)
+    assert results["10na"][0].false_hits == 1
+
+
+def test_long_and_false_hits_are_counted(tmp_path):
+    stray = [(ENABLE + 2.2e-6, ENABLE + 2.25e-6), (ENABLE + 15.2e-6, ENABLE + 16.9e-6)]
+    case(tmp_path, answers(3, stray), answers(3))
+    wake = wakeup.score_run(tmp_path, VDD)["10na"][0]
+    assert (wake.false_hits, wake.long_hits) == (2, 1)
+
+
+def test_no_answer_fails_wake(tmp_path, capsys):
+    case(tmp_path, answers(3), [])
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert wakeup.main() == 0
+    assert "wake_us = failed" in capsys.readouterr().out
+
+
+def test_drifting_end_fails_settle(tmp_path, capsys):
+    case(tmp_path, answers(3), answers(3), drift=5e-3)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        wakeup.main()
+    assert "settle_us = failed" in capsys.readouterr().out
+
+
+def test_missing_early_pulse_fails(tmp_path):
+    case(tmp_path, answers(3), answers(3), events=train())
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+def test_missing_levels_file_fails(tmp_path):
+    case(tmp_path, answers(3), answers(3))
+    (tmp_path / "wakeup_levels.txt").unlink()
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+def test_needs_one_enable(tmp_path):
+    time = [index * STEP for index in range(3000)]
+    flat = [0.0] * len(time)
+    write(tmp_path / "wakeup.txt", time, [flat, current(time, [(1e-6, 3000)]), flat, flat, flat])
+    write(tmp_path / "wakeup_levels.txt", time, [flat, flat, flat, flat])
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
