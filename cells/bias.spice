@@ -116,19 +116,11 @@ XMlsb_park lsb_gate en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218
 XMlsb_down ilsb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the trim DAC diode off in power-down
 
 * Time the wake phase
-XMwake_src1 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 units, 100 nA discharges the ramp in about 200 ns
+XMwake_src1 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 units, 20 nA discharges the ramp in 0.9 us at tt, 0.7 to 1.2 us over the corners
 XMwake_src2 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src3 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src4 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src5 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src6 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src7 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src8 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src9 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
-XMwake_src10 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XMwake_sw wake_ramp en_on wake_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the ramp
 XMwake_pre wake_ramp en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge to vdd in power-down
-XCwake vss wake_ramp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ 3.8 fF, the detector gate and junctions add about 15 fF
+XCwake vss wake_ramp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 13 fF with about 15 fF of detector gate and junctions; after a long power-down the load gate needs most of a microsecond to settle before the wake switch may let in go
 XMwake_dn wake_trip wake_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter, short enough to keep the ramp load small
 XMwake_dp wake_trip wake_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter
 XMwake_fb wake_ramp wake_trip wake_latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ snaps the ramp to vss once tripped

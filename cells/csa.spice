@@ -10,10 +10,11 @@ XMlc out ibn ncs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMdn ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 250 nA diode, one finger of the load
 
 * Load gate filter
-* Filter the load gate, because the diode's noise reaches out amplified 20 times. The filter
-* holds its level in power-down, so the load is ready as soon as ibn settles after enable.
+* Filter the load gate, because the diode's noise reaches out amplified 20 times. XCpl loses its
+* level over a long power-down, so fast mode shorts the filter resistor.
 XMrn ibn en pl vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor, a few hundred kohm with en high
 XCpl pl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, pole of a few hundred kHz
+XMrb ibn fast pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the filter in fast mode, so pl reaches the diode's level within 0.2 us from any start
 
 * Cascode booster
 XMbs bo n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt at 100 nA holds n1 near 0.34 V for cascode headroom, small for a fast n1 node
@@ -42,7 +43,31 @@ XMfk3 fb nsg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 
 * Sink gate filter
 XMrk nsk en nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor against the sink diode's noise
-XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the sink gate in power-down
+XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, against the diode's noise above a few hundred kHz
+
+* Sink gate precharge
+* Nothing holds the sink gate over a long power-down, and the sink diode's 8 nA alone takes tens
+* of microseconds to charge XCsg. A strong replica charges it during wake, then fast mode adds
+* exact unit copies of the sink diode and its current, so nsg ends within 1 mV of its level.
+XMsq nsq ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode, charges 1 pF by 0.5 V in about 2 us
+XMsw nsp wakeb nsq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only, so the replica draws nothing after it
+XMsd nsp nsp vss vss sky130_fd_pr__nfet_01v8 w=39.48 nf=94 l=2 ad=11.45 as=11.45 pd=79.8 ps=79.8 $ 94 fingers of the sink diode's unit, 2.66 nA each; ibn against ibf leaves it 15 mV off at the corners
+XMsc nsg wake nsp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the replica to the sink gate in wake
+XMsb nsk fast nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorts the filter resistor in fast mode, minimum size since its charge steps nsg when it opens
+XMfr2 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units of XMfr, 24 nA more into the sink diode in fast mode
+XMfr3 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfr4 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfrs nsk fastb nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in fast mode only
+XMfe1 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density, settling nsg in about 1.2 us
+XMfe2 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe3 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe4 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe5 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe6 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe7 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe8 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe9 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfes nsk fast nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drain switch, on in fast mode only
 
 * Leakage servo amplifier
 XMdl ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA diode

@@ -51,10 +51,10 @@ with its gate held.
 The bias block derives three signals from en with current-starved delays on kit
 capacitors. After power-down the sequence is:
 
-| Signal | High from | High until (tt) | Purpose |
+| Signal | High from | High until, tt (over the corners) | Purpose |
 |---|---|---|---|
-| wake | en rising | about 200 ns later | ties the CSA output to its input, so the 5 uA branch recovers `in` from the substrate clamp |
-| fast | en rising | about 6.4 us later | keeps the leakage servo in its fast mode after the wake switch has opened, so it settles with its loop closed |
+| wake | en rising | 0.9 us later (0.7 to 1.2 us) | ties the CSA output to its input, so the 5 uA branch recovers `in` once the load gate has settled, and lets the sink gate replica charge nsg |
+| fast | en rising | about 6.4 us later | keeps the leakage servo in its fast mode (52 nA tail, input filter bypassed) and the sink and load gate filters shorted, so every filter reaches its level with its loop closed |
 | blank | en low, and en rising | about 8.4 us later | holds hit low until the servo has settled |
 
 The wake switch is opened long before the servo leaves its fast mode. With the switch
@@ -83,18 +83,31 @@ stability testbenches can break each loop at its own node:
 
 ## Power-down
 
-With en low every branch is cut and every gate is parked at a rail, with these exceptions,
-each chosen so that wake-up starts close to the working point:
+With en low every branch is cut and every gate is parked at a rail. Over a long power-down
+every node that only a capacitor holds drifts to a level set by junction leakage, so none of
+them may be trusted at enable. The table lists each node that a capacitor holds across
+power-down, fast mode, blank or a code change, the level that it must have when the mode
+changes, what restores it, and the bench that starts it at its worst level. `wakeup` starts
+from the power-down operating point, which is the state after hours of power-down.
 
-| Node | Level in power-down | Why |
-|---|---|---|
-| csa `in` | held at vbl by a switch | the detector leakage would otherwise pull it to the substrate clamp; while powered down the leakage is drawn from the vbl pin |
-| csa servo filter `so` | held by an open transmission gate | the servo restarts from its last level |
-| csa load-gate and sink-gate filters | held | their RC filters take tens of microseconds to recharge |
-| bias kick capacitor, trim DAC kick capacitor | precharged to vdd | shared onto the mirror gate lines at enable, which would take microseconds to charge from the reference alone |
+| Block | Node (capacitor) | Level needed | In power-down | Restored by | Worst start in |
+|---|---|---|---|---|---|
+| csa | `in` (detector, 200 fF) | the input device's Vgs at 5 uA, 0.50 to 0.60 V | held at vbl by XMpi | the wake switch XMw, which ties out to in for 0.7 to 1.2 us | `wakeup`, 10 nA at slow_cold |
+| csa | `pl` (XCpl, 1 pF) | the ibn diode's level, 0.61 to 0.97 V | floats, 0 to 0.14 V after a long power-down | XMrb, which shorts the filter resistor in fast mode | `wakeup` |
+| csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then unit copies of the sink diode and its current (XMfe, XMfr2 to XMfr4) with XMsb in fast mode | `wakeup` |
+| csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | the hold gate is open; junction leakage leaves it near vdd/2 after a long power-down, and at its running level after a short one | the servo in fast mode, which slews it at about 35 mV/us; a 10 nA channel at slow_cold starts 0.2 V away, which fast mode does not cover (see the design failures) | `wakeup`, 10 nA at slow_cold |
+| csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
+| bias | `kick` (XCkick, 160 fF) | vdd at enable | precharged to vdd by XMkick_pre | shared onto nref at enable | `chain`, 20 us power-downs |
+| bias | `wake_ramp`, `fast_ramp`, `blank_ramp` (XCwake, XCfast, XCblank) | vdd at enable | precharged to vdd | discharged by 20 nA after enable and latched at vss once tripped | `chain`, 20 us power-downs |
+| trimdac | `vthr` (XCf, 2 pF) | vth minus the code's R_t drop | follows vth, since the DAC is off | R_t, 170 ns, with the unit gate line | `wakeup` (code 8 from power-down), `full_trim` (code steps) |
+| trimdac | `kick` (XCkick, 300 fF) and the unit gate line | vdd, and 0.58 V on the line | kick precharged to vdd, line parked at vss | shared onto the line at enable, then the 40 nA unit current | `wakeup` |
+| inject | `plate` (XCplate, 41 fF, and Cinj) | vcal while inj is low | parked at vss | XMsw_vcal at enable; the step reaches in inside wake and blank | `chain`, vcal at 3000 e- |
 
-A first enable after power-up starts the held nodes from undefined levels, so it can take
-longer than the wake-up time, which is specified after a power-down.
+The discriminator holds no node on a capacitor. Its blank latch (hold, hold_n) is logic that
+releases blank only once fire is low, and XMc1 to XMc6 park its internal nodes in power-down.
+The wake-up time and the settling time are measured from the power-down operating point at
+0 and 10 nA of leakage, and a short power-down, which leaves every node at its running level,
+is covered by the two rounds in `chain`.
 
 ## Trim controller
 

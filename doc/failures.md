@@ -36,9 +36,42 @@ about 6.4 us and blank about 8.4 us at tt (bias ramp capacitors of 106 fF and 14
 
 **The first enable after the operating point was slow.** With the operating point taken in
 power-down, the servo's held filter starts from an undefined level, and the baseline took about
-12 us to come back. The benches now start running from the operating point and then power down,
-which is the case the wake-up limit describes. A cold start after power-up is slower, and no row
-covers it.
+12 us to come back. The benches were then changed to start running from the operating point and
+power down for 20 to 60 us. That is the short power-down, which leaves every held node at its
+running level, and not the case that the wake-up limit describes: a wearer powers the channel
+down for hours between wear periods. The next entry covers that case.
+
+**Wake-up after a long power-down missed by far.** Run from the power-down operating point, the
+state after hours of power-down, `wakeup` gave no hit in 60 us at slow_cold with 10 nA (in at
+0.80 V at enable, then out at the rail while in fell to 0.14 V), and 46.5 us at tt with 0 nA. Three
+things were wrong. The sink gate filter (XCsg) and the load gate filter (XCpl) lose their level
+over a long power-down, and the sink diode's 8 nA alone takes tens of microseconds to charge
+1 pF, so the 8 nA reset sink was missing at enable. The wake switch was closed for only 200 ns,
+while the load gate was still near 0 V, so in was left near 1.0 V. The servo filter (XCs) floats
+to about vdd/2 in power-down, up to 0.2 V from its level, and at 35 mV/us its slewing let in
+drift on the current error until the servo overshot. Fix, for the first two: a replica of the
+sink diode charges nsg during wake and unit copies of the diode and its current finish it in fast
+mode, fast mode shorts the load gate filter, and wake lasts 0.9 us at tt instead of 0.2 us.
+`wakeup` now starts from the power-down operating point, at 10 and 0 nA.
+
+The servo filter is not fixed. These were tried and dropped:
+
+- A second reset pair on 32 nA in fast mode kept out linear while the filter slewed, but it
+  raised the reset conductance five times, which made the fast-mode loop some ten times slower
+  at 0 nA, so its filter had not settled when fast mode ended. A switch that returned the extra
+  pair's current from fb stepped out by tens of mV when it opened, from its channel charge.
+- 200 nA more in the servo's fast tail slewed the filter five times faster but left the
+  fast-mode loop at 22 and -33 degrees of phase margin (`leak_loop` at tt).
+- A slew helper (two stacked nfets from the filter to vss, gated by out) moved the filter's
+  power-down level from 0.85 to 0.57 V at slow_cold through its one junction, which shows that the
+  filter's power-down level must be set and not left to leakage.
+- Parking the filter at vss and sharing it onto the ibl diode during wake left it 50 to 130 mV
+  under its level at slow_cold, so the 0 nA channel first hit at 59.5 us, and it threw away the
+  level that the filter keeps over a short power-down: `chain` then gave 8 and 13 wrong
+  decisions at tt and slow_cold.
+
+A preset that tracks XMcs is the open item. A replica of XMcs (l = 20 um) is too weak for its gate
+area to charge 1.27 pF within the wake phase.
 
 **Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
 source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
