@@ -50,7 +50,7 @@ capacitance only) and the CSA, inject and bias blocks from their schematics, and
 | Threshold dispersion after trim | at most 80 e- | 43.0, 56.5, 38.1 e- | extracted | `disp`, 30 samples a corner |
 | Threshold dispersion before trim (printed) | none | 268, 317, 258 e- | extracted | `disp` |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8, 41.0, 48.4 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 8.55, 9.56, 10.6 us | extracted | `wakeup` |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | no hit in 60 us, 55.6, 7.56 us (pending) | extracted | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
 | Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9, 76.4, 61.5 deg at 400 fF | extracted | `csa_loop` |

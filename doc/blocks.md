@@ -54,8 +54,8 @@ capacitors. After power-down the sequence is:
 | Signal | High from | High until, tt (over the corners) | Purpose |
 |---|---|---|---|
 | wake | en rising | 0.9 us later (0.7 to 1.2 us) | ties the CSA output to its input, so the 5 uA branch recovers `in` once the load gate has settled, and lets the sink gate replica charge nsg |
-| fast | en rising | about 6.4 us later | keeps the leakage servo in its fast mode (52 nA tail, input filter bypassed) and the sink and load gate filters shorted, so every filter reaches its level with its loop closed |
-| blank | en low, and en rising | about 8.4 us later | holds hit low until the servo has settled |
+| fast | en rising | 6.2 us later (5.4 to 7.0 us) | keeps the leakage servo in its fast mode (52 nA tail, input filter bypassed) and the sink and load gate filters shorted, so every filter reaches its level with its loop closed |
+| blank | en low, and en rising | 8.1 us later (7.2 to 9.1 us) | holds hit low until the servo has settled |
 
 The wake switch is opened long before the servo leaves its fast mode. With the switch
 closed the input device is diode-connected, out sits at its Vgs rather than at vbl, and

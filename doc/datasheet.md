@@ -73,7 +73,7 @@ blocks from their schematics. "Model" means the Verilog-A model.
 | Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 190 e- | 185 e- | 201 e- | extracted | `enc` (.noise estimate) |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8 ns | 41.0 ns | 48.4 ns | extracted | `timewalk` |
 | Discriminator delay, large overdrive | at most 20 ns | 13.3 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
-| Wake-up, enable to the first 3000 e- hit | at most 20 us | 8.55 us | 9.56 us | 10.6 us | extracted | `wakeup` |
+| Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | no hit in 60 us | 55.6 us | 7.56 us | extracted | `wakeup` (not met, pending) |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
 | Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
 | Average discriminator current, 10 kHz of 3000 e- | at most 1 uA (stretch) | 1.75 uA (missed) | | | model | `model` |
@@ -127,11 +127,12 @@ above the 1 uA stretch goal, because its static current is 1.75 uA.
 
 When en falls, every bias branch is cut and every gate is parked at a rail, and the CSA input
 is held at vbl. When en rises, the bias block ties the CSA output to its input for about
-200 ns, keeps the leakage servo in its fast mode for about 6.4 us, and holds hit low (blank)
-for about 8.4 us. After a power-down of at least 50 us with 10 nA of leakage, the first
-3000 e- hit is detected at most 10.6 us after en at the three corners. The threshold above
-the baseline reaches one LSB of its final value within 17.5 to 22.5 us under a 1 MHz train of
-3000 e- pulses, so wait at least 25 us after en before you trim.
+0.9 us, keeps the leakage servo in its fast mode for about 6.2 us, and holds hit low (blank)
+for about 8.1 us. After a long power-down (the power-down operating point), the wake-up limit is
+not met yet: the channel with 10 nA of leakage detects no 3000 e- pulse within 60 us at tt and
+first does so at 55.6 us at slow_cold, while at fast_hot both channels hit within 7.6 us. After a
+short power-down the channel works again when blank falls (`chain`). Wait for the threshold to
+settle before you trim.
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
