@@ -66,9 +66,10 @@ The servo filter is not fixed. These were tried and dropped:
   power-down level from 0.85 to 0.57 V at slow_cold through its one junction, which shows that the
   filter's power-down level must be set and not left to leakage.
 - Parking the filter at vss and sharing it onto the ibl diode during wake left it 50 to 130 mV
-  under its level at slow_cold, so the 0 nA channel first hit at 59.5 us, and it threw away the
-  level that the filter keeps over a short power-down: `chain` then gave 8 and 13 wrong
-  decisions at tt and slow_cold.
+  under its level at slow_cold, so the 0 nA channel first hit at 59.5 us. It also throws away the
+  level that the filter keeps over a short power-down. With it, and with fast and blank
+  lengthened to 9.3 and 11.3 us at tt, `chain` gave 8 and 13 wrong decisions at tt and
+  slow_cold; its baselines were off at the first pulses, and those pulses fell inside blank.
 
 A preset that tracks XMcs is the open item. A replica of XMcs (l = 20 um) is too weak for its gate
 area to charge 1.27 pF within the wake phase.
