@@ -84,17 +84,29 @@ XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.8 fF, the other half of the 
 
 * Servo input filter
 * The pair's gate would add about 60 fF to out, so it sees out through a pseudo-resistor of a
-* few Mohm, whose gate sits one replica Vgs above vbl. A pulse passes at most the replica current.
+* few Mohm. An nmos with its gate one replica Vgs above vbl saturates when an end rises and
+* conducts exponentially when one falls below vbl, and a pmos with its gate one replica Vsg below
+* vbl does the opposite. An nmos and a pmos in series, in parallel with a pmos and an nmos in
+* series, is odd about vbl and saturates near 1.6 I0 both ways, so a pulse of either sign passes
+* the same small current. The nmos alone rectified the falling edge of every injection onto sx.
 * Fast mode shorts the filter, which keeps the loop fast while hits are blanked.
-XMrs sx ng out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pseudo-resistor, about UT / 4 nA
+XMrs sx ng nsa vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica size, I0 = 4 nA; the four devices give the single nmos's UT / 4 nA at balance
+XMrsp nsa ngp out nsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrrp, I0 = 4 nA; its well on the inner node, which follows out up, so no junction of out opens onto sx on a large pulse
+XMrsq sx ngp nsb sx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second branch, the mirror image of the first
+XMrsn nsb ng out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second branch
 XMrr ng ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica, returns 4 nA into vbl
 XMrp1 ng ibl nr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ five units in series, 4 nA
 XMrp2 nr1 ibl nr2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp3 nr2 ibl nr3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp4 nr3 ibl nr4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp5 nr4 ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMrrp ngp ngp vbl vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pmos replica, takes 4 nA out of vbl; low-Vt in a well at vbl leaves ngp near 0.25 V at tt
+XMrq ngp nld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one 4 nA tail unit, so both replicas follow ibl
 XMrf sx fast out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass in fast mode
-XMrt sy ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the same filter on the vbl side, so a step of the tail is common mode
+XMrt sy ng nta vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the same filter on the vbl side, so a step of the tail is common mode
+XMrtp nta ngp vbl nta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsp
+XMrtq sy ngp ntb sy sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsq
+XMrtn ntb ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsn
 XMrg sy fast vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass
 
 * Servo hold switch and filter
