@@ -8,6 +8,11 @@ CONFIG := signoff/channel.toml
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 TRIM_SAMPLES ?= 4
 TRIM_JOBS ?= 2
+TRIM_CORNERS ?= tt slow_cold fast_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+TRIM_CORNER_LIST = $(subst $(space),$(comma),$(strip $(TRIM_CORNERS)))
 TRIM_RUNS := build/signoff/channel.sim.full_trim/spec/full_trim
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -107,39 +112,18 @@ datasheet: setup layout model
 	$(PYTHON) -m jorum_spark.sheet $(DISP_RUN) build/sheet/enc/spec/values.csv $(WAKE_RUN) $(MODEL_RUN) doc
 	$(PYTHON) -m jorum_spark.scurve doc/sheet_scurve.png
 
-# Trim transistor mismatch samples at tt with the controller, outside CI, into doc/full_trim.md
+# Trim transistor mismatch samples at each corner with the controller, outside CI, into doc/full_trim.md
 # Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.
 full-trim: setup layout
 	@mkdir -p build; \
-	echo "signoff sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \
+	echo "signoff sim $(CONFIG) full_trim --corner $(TRIM_CORNER_LIST) --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \
 	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > build/full_trim.commit; \
-	$(SIGNOFF) sim $(CONFIG) full_trim --corner tt --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) >> build/full_trim.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) full_trim --corner $(TRIM_CORNER_LIST) --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS) >> build/full_trim.log 2>&1; \
 	status=$$?; $(MAKE) --no-print-directory full-trim-record || status=1; exit $$status
 
 # Write the record of the last full trim from its run folders
-full-trim-record:
-	@test -s build/full_trim.log -a -s build/full_trim.commit || { echo "no full trim has run; use make full-trim"; exit 1; }
-	@failed=$$(grep -l '^trim_failed = 1' $(TRIM_RUNS)/tt_sample_*/command.log 2>/dev/null | wc -l); \
-	runs=$$(ls -d $(TRIM_RUNS)/tt_sample_* | wc -l); \
-	{ echo "# Full trim on transistors"; echo; \
-	  echo "Written by \`make full-trim\`, which ran \`$$(head -1 build/full_trim.log)\` on commit $$(tr '\n' ' ' < build/full_trim.commit | sed 's/ $$//')."; \
-	  echo "Each mismatch sample is the channel at tt with the trim DAC and the discriminator extracted and"; \
-	  echo "the other blocks on their schematics. The controller trims it through d_cosim (Verilator) in one"; \
-	  echo "transient, with 186 e- rms of seeded charge noise on every injection. The trimmed 50% point is"; \
-	  echo "then bisected with single noiseless injections at the code that the controller reported, and a"; \
-	  echo "sample fails when that point lies more than one LSB from 2000 e-, with the LSB from its own"; \
-	  echo "static run. Each sample also prints the hits at every code that the trim tested, the hit"; \
-	  echo "fraction at its final code during the trim (train_fraction), and how far the CSA output rose"; \
-	  echo "over the first 64 injections (train_shift_e)."; echo; \
-	  echo "$$failed of $$runs samples failed."; echo; \
-	  echo '```'; grep -E '^full_trim|^row|^Not a sign-off|error' build/full_trim.log; echo '```'; \
-	  for folder in $(TRIM_RUNS)/tt_sample_*; do \
-	    echo; echo "## $$(basename $$folder)"; echo; echo '```'; \
-	    grep -E '^(sample|controller|trim|note|error):' $$folder/command.log; \
-	    grep -E '^(trim_code|predicted_code|underrange|train_fraction|train_shift_e|thr_trim_e|lsb_e|trim_failed|trim_run_s|total_run_s) =' $$folder/command.log; \
-	    echo '```'; \
-	  done; } > doc/full_trim.md; \
-	cat doc/full_trim.md
+full-trim-record: setup
+	$(PYTHON) -m jorum_spark.trim_record build/full_trim.log build/full_trim.commit $(TRIM_RUNS) doc/full_trim.md
 
 clean:
 	rm -rf build

@@ -9,11 +9,13 @@ from . import ctrl, disp
 from .waveform import WaveformError, crossings, read_traces
 
 TRAIN_FILE = "trim_train.txt"
+NODES_FILE = "trim_nodes.txt"
 # A hit counts for the injection before it within the catcher's window, up to the sampling edge
 HIT_WINDOW = 0.8e-6
 
-# Charge noise of each injection: the simulated ENC at tt
-ENC_E = 186.0
+# Charge noise of each injection: the ENC of the corner, from the clean-clone CI run of signoff run
+# signoff/channel.toml on commit 15248be (row enc, transistors)
+ENC_E = {"tt": 190.3, "slow_cold": 185.4, "fast_hot": 201.0}
 NOISE_SEED = 4021
 
 
@@ -24,9 +26,11 @@ def trim_deck(header, netlist, root, vth, vcal, vdd, library, noise_e):
     bits = [f"bit{bit}" for bit in (3, 2, 1, 0)]
     sources = [f"Vvth vth 0 dc {vth:.6f}", ctrl.vcal_source("vcal", "vcal", vcal, noise_e, plan.rises),
                *ctrl.digital_sources(vdd), *ctrl.controller(0, library, "hit", "inj_drive", bits),
-               ".save v(inj_drive) v(bit3) v(bit2) v(bit1) v(bit0) v(busy0) v(done0) v(under0) v(hit) v(xch.out)"]
+               ".save v(inj_drive) v(bit3) v(bit2) v(bit1) v(bit0) v(busy0) v(done0) v(under0) v(hit) v(xch.out)",
+               ".save v(xch.vthr) v(xch.xcsa.sx) v(xch.xcsa.sy) v(xch.servo)"]
     control = [".control", f"tran 5n {stop:.9g} 0 50n",
                f"wrdata {TRAIN_FILE} v(inj_drive) v(hit) v(bit3) v(bit2) v(bit1) v(bit0)",
+               f"wrdata {NODES_FILE} v(inj_drive) v(hit) v(xch.out) v(xch.vthr) v(xch.xcsa.sx) v(xch.xcsa.sy) v(xch.servo)",
                *ctrl.measures(0, bits, "inj_drive", stop, vdd),
                f"meas tran base_start find v(xch.out) at={plan.rises[0] - 10e-9:.9g}",
                f"meas tran base_train find v(xch.out) at={plan.rises[ctrl.INJECTIONS - 1] - 10e-9:.9g}",
@@ -68,6 +72,9 @@ def main():
     try:
         header, netlist, folder, vdd = disp.environment()
         seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in ENC_E:
+            raise disp.SimulationError(f"no ENC is known for corner {corner!r}")
         library = ctrl.instance_libraries(ctrl.build_library(root, Path(folder) / "controller"), 1)[0]
         tuning = disp.tune(header, netlist, root, folder, vdd)
 
@@ -88,7 +95,8 @@ def main():
               f"at code {disp.MID_CODE}, LSB {lsb:.1f} e-, the static search predicts code {predicted}")
 
         # Let the controller trim the channel
-        noise_e = ctrl.charge_noise(NOISE_SEED + seed, len(ctrl.schedule().rises), ENC_E)
+        noise_e = ctrl.charge_noise(NOISE_SEED + seed, len(ctrl.schedule().rises), ENC_E[corner])
+        print(f"trim: charge noise {ENC_E[corner]:.1f} e- rms on every injection, seed {NOISE_SEED + seed}")
         trim_started = time.monotonic()
         log = ctrl.simulate("trim", trim_deck(header, netlist, root, tuning.vth, tuning.vcal, vdd, library, noise_e),
                             folder)
