@@ -88,14 +88,14 @@ Records made outside CI, each with the command that wrote it:
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
 | [doc/crossings.md](doc/crossings.md) | `make crossings` | every row met at the four crossings except one false hit of `chain` at ff, 1.7 V, 70 C with passives low |
-| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at tt through d_cosim, all within one LSB (78 to 120 e- above 2000 e-) |
+| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims transistor samples at tt, slow_cold and fast_hot through d_cosim; the record gives each corner's mean and largest offset from 2000 e- in LSB |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
 Still open, in `signoff/pending`, which `make test` prints: the false hit at ff, 1.7 V, 70 C with
-passives low, where the bench's fixed vth puts the threshold under 1000 e-. The controller's
-own injection train lifts the CSA baseline by about 100 e- during a trim, which the failure
-notes keep open. The later commits after 15248be change only documents and the datasheet's
-pictures.
+passives low, where the bench's fixed vth puts the threshold under 1000 e-. The servo's input
+filter was made symmetric after that run, because the controller's injection train lifted the
+CSA baseline by about 100 e- during a trim (the failure notes give the cause and the fix), and
+the figures above come from the tree before it.
 
 ## Getting started
 
@@ -126,11 +126,12 @@ because the sign-off configurations read the layouts from there. Three longer ru
 ```
 make crossings     # the short benches at the crossings of the ranges, into doc/crossings.md
 make second-draw   # dispersion on a second draw of mismatch samples, into doc/second_draw.md
-make full-trim     # four mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
+make full-trim     # mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
 ```
 
-`make full-trim` takes about 40 minutes on two cores (`TRIM_SAMPLES` and `TRIM_JOBS` change the
-sample count and the cores).
+`make full-trim` trims four samples at each of tt, slow_cold and fast_hot, about 20 CPU-minutes a
+sample (`TRIM_SAMPLES`, `TRIM_CORNERS` and `TRIM_JOBS` change the sample count, the corners and the
+cores). `make full-trim-record` writes the record again from the run folders of the last trim.
 
 `make flow` runs the trim controller's flow alone, as the `ctrl_flow` bench does, into build/flow.
 
@@ -154,6 +155,7 @@ To run one bench at one corner while you design, use
 | `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
 | `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
 | `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
+| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is

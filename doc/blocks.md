@@ -9,7 +9,7 @@ All levels below are at the typical corner (tt, 1.8 V, 25 C) with iref = 100 nA.
 | Pin | Level | Notes |
 |---|---|---|
 | vdd, vss | 1.8 V (1.7 to 1.9 V), 0 V | one supply |
-| vbl | 0.55 V | CSA baseline, a bench pin; each csa returns 4 nA into it from its servo filter bias |
+| vbl | 0.55 V | CSA baseline, a bench pin; the servo filter's nmos replica returns 4 nA into it and its pmos replica takes 4 nA out |
 | vth | about 0.63 V | global threshold, a bench pin, tuned per corner on the nominal die |
 | vcal | Q / Cinj, about 64 mV for 2000 e- | injection amplitude, a bench pin |
 | iref | 100 nA sourced into the pin by the periphery | cut inside the channel in power-down |
