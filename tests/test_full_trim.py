@@ -66,3 +66,16 @@ def test_baseline_line_is_read():
         full_trim.parse_baseline("baseline 0.5517\n")
     with pytest.raises(Exception):
         full_trim.parse_baseline("nothing here\n")
+
+
+def test_each_corner_has_its_own_noise():
+    assert set(full_trim.ENC_E) == {"tt", "slow_cold", "fast_hot"}
+    assert full_trim.ENC_E["fast_hot"] > full_trim.ENC_E["slow_cold"]
+
+
+def test_an_unknown_corner_fails(monkeypatch, tmp_path, capsys):
+    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "ss_hot"}.items():
+        monkeypatch.setenv(key, value)
+    assert full_trim.main() == 1
+    assert "ss_hot" in capsys.readouterr().err
