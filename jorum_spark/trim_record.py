@@ -13,6 +13,7 @@ FIGURES = ("trim_code", "predicted_code", "underrange", "train_fraction", "train
            "trim_failed", "trim_run_s", "total_run_s")
 DETAIL = re.compile(r"^(sample|controller|trim|note|error):")
 FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
+CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 class RecordError(Exception):
@@ -67,7 +68,11 @@ def read_samples(runs):
         samples.append(parse_log(text, match["corner"], int(match["index"])))
     if not samples:
         raise RecordError(f"no sample folders under {runs}")
-    return sorted(samples, key=lambda sample: (sample.corner, sample.index))
+    return sorted(samples, key=lambda sample: (corner_rank(sample.corner), sample.corner, sample.index))
+
+
+def corner_rank(corner):
+    return CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
 
 
 @dataclass
@@ -106,10 +111,18 @@ def noise_levels(samples):
     return levels
 
 
+def signed(value):
+    return "none" if value is None or not math.isfinite(value) else f"{value:+.3f}"
+
+
+def plain(value, form):
+    return "none" if value is None or not math.isfinite(value) else format(value, form)
+
+
 def render(command, commit, samples, log_lines):
     summaries = summarise(samples)
     noise = noise_levels(samples)
-    noise_text = ", ".join(f"{' or '.join(sorted(values))} e- at {corner}" for corner, values in noise.items()) \
+    noise_text = ", ".join(f"{' or '.join(sorted(values))} e- rms at {corner}" for corner, values in noise.items()) \
         or "a level that no sample printed"
     corners = ", ".join(summary.corner for summary in summaries)
     lines = ["# Full trim on transistors", "",
@@ -117,7 +130,7 @@ def render(command, commit, samples, log_lines):
              f"Each mismatch sample is the channel at its corner ({corners}) with the trim DAC and the",
              "discriminator extracted and the other blocks on their schematics. The controller trims it through",
              "d_cosim (Verilator) in one transient, with seeded charge noise on every injection at the ENC of",
-             f"the corner ({noise_text} rms). The trimmed 50% point is then bisected with single",
+             f"the corner ({noise_text}). The trimmed 50% point is then bisected with single",
              "noiseless injections at the code that the controller reported. A sample fails when that point",
              "lies more than one LSB from 2000 e-, with the LSB from its own static run, or when its run gave",
              "no 50% point. Each sample also prints the hits at every code that the trim tested, the hit",
@@ -128,8 +141,16 @@ def render(command, commit, samples, log_lines):
              "| Corner | Samples | Failed | Mean offset (LSB) | Largest offset (LSB) | Target met |",
              "|---|---|---|---|---|---|"]
     for summary in summaries:
-        lines.append(f"| {summary.corner} | {summary.count} | {summary.failed} | {summary.mean_lsb:+.3f} | "
-                     f"{summary.worst_lsb:+.3f} | {'yes' if summary.met else 'no'} |")
+        lines.append(f"| {summary.corner} | {summary.count} | {summary.failed} | {signed(summary.mean_lsb)} | "
+                     f"{signed(summary.worst_lsb)} | {'yes' if summary.met else 'no'} |")
+    lines += ["", "| Sample | Code | 50% point (e-) | LSB (e-) | Offset (LSB) | Train shift (e-) | Result |",
+              "|---|---|---|---|---|---|---|"]
+    for sample in samples:
+        figures = sample.figures
+        lines.append(f"| {sample.corner}_sample_{sample.index} | {plain(figures.get('trim_code'), '.0f')} | "
+                     f"{plain(figures.get('thr_trim_e'), '.1f')} | {plain(figures.get('lsb_e'), '.1f')} | "
+                     f"{signed(sample.offset_lsb)} | {plain(figures.get('train_shift_e'), '+.1f')} | "
+                     f"{'fail' if sample.failed else 'pass'} |")
     lines += ["", "```", *log_lines, "```"]
     for sample in samples:
         lines += ["", f"## {sample.corner}_sample_{sample.index}", "", "```", *sample.details]

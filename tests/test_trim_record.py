@@ -78,5 +78,13 @@ def test_the_record_names_the_noise_of_each_corner(tmp_path):
     runs = write_runs(tmp_path, {"tt_sample_1": log_text(2010, 100, noise=190.3),
                                  "fast_hot_sample_1": log_text(2010, 100, noise=201.0)})
     text = trim_record.render("signoff sim", "abc1234", trim_record.read_samples(runs), [])
-    assert "190.3 e- at tt" in text and "201.0 e- at fast_hot" in text
+    assert "190.3 e- rms at tt" in text and "201.0 e- rms at fast_hot" in text
     assert "186" not in text
+
+
+def test_corners_keep_the_order_of_the_specification(tmp_path):
+    runs = write_runs(tmp_path, {"fast_hot_sample_1": log_text(2010, 100), "slow_cold_sample_1": log_text(2010, 100),
+                                 "tt_sample_2": log_text(2010, 100), "tt_sample_10": log_text(2010, 100)})
+    samples = trim_record.read_samples(runs)
+    assert [(sample.corner, sample.index) for sample in samples] == [("tt", 2), ("tt", 10), ("slow_cold", 1),
+                                                                     ("fast_hot", 1)]
