@@ -26,6 +26,41 @@ transconductor ran its slow mode on 20 nA, and a clipped pulse drives its pair f
 so the 1.27 pF filter slewed by I t/C. The 3000 e- injection 2 us later was missed. Fix: the slow
 tail is 4 nA (one unit against a five-unit diode), and fast mode adds 16 units.
 
+**The controller's injection train lifted the baseline.** In the first full trim at tt (four
+samples) the CSA output rose by 74 to 102 e- (2.2 to 3.1 mV) over the first 64 injections and
+stayed up, so every sample trimmed 78 to 120 e- above 2000 e-. Each injection puts 2000 e- on the
+input at the rising edge of inj and the opposite charge at the falling edge 1 us later. The servo
+saw out through one nmos pseudo-resistor whose gate sat a replica Vgs above vbl. Its current is I0
+(exp(-Va/UT) - exp(-Vb/UT)) with both ends taken from vbl, so it saturates at I0 when out rises
+and grows exponentially when out falls. `train_tb` (two channels at code 8 under 64 injections of
+2000 e- every 2 us) shows it at tt. At the 64th injection out went 51 mV up and 48 mV down, but sx
+rose by only 7.3 mV on the rising edge and fell by 15.4 mV on the falling one. The servo then
+lifted the baseline until the two balanced, by 3.22 mV (108 e-) whether the channel fired or not.
+A pmos twin in parallel, with its gate a replica Vsg below vbl, makes the filter 2 I0 sinh(V/UT).
+At I0 = 4 nA it cut the shift to 0.88 mV but loaded out on every pulse and took 6% off the charge
+gain. At 2 nA, with the slow plate return below, it let sx follow a 20 ke- pulse to 1.03 V, the
+servo's hold node fell by 5 mV, the baseline sat 35 mV low 2 us later, and `chain` missed its 3000
+e- injection. Returning the plate of Cinj to vcal through 240 kohm and 0.5 pF left 1.79 mV on the
+old filter, and gained nothing on the new one. Fix: the filter is an nmos and a pmos in series, in
+parallel with a pmos and an nmos in series, each at the replica's 4 nA. The two branches together
+are odd about vbl, has the single nmos's conductance at balance, and saturates at about 1.6 I0 in
+both directions. sx now moves by +9.1 and -8.6 mV at the 64th injection, and the shift over 64
+injections is -0.24 mV (-8.3 e-), or -0.27 mV on the channel that never fires (`signoff sim
+signoff/channel.toml train_tb --corner tt`, on the first tree 3.22 and 3.27 mV). The larger
+saturated current takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against 118.5 mV at
+3000 e- in `chain`). Checked once at tt with the trim DAC and discriminator extracted and the rest
+on schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF, `enc` 195.4
+e-, `chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with the trimmed
+points at 1951 to 1972 e- (`signoff sim signoff/channel.toml disp --corner tt --samples 4 -j 3`).
+The inject block is unchanged. In the full trim of the first sample at tt on the fixed tree (`make
+full-trim`, commit 460d90a) out sat at 555.65 mV before the first injection and 555.71 mV before
+the 64th, and the servo's hold node moved by 0.02 mV over that block. Each injection took out 48
+mV up at the rising edge of inj and 51 mV down at its falling edge, and sx followed by +9.3 and
+-8.6 mV. Out started each later block about 0.6 mV high after the code change and came back within
+the block. The controller picked the same codes as the dispersion bench's search for the first
+three samples (9, 6 and 13), whose trimmed points lie 29 to 49 e- below 2000 e-, within half an
+LSB.
+
 **vthr took about 8 us to settle after power-down.** The bias block parks ilsb at vss, and 40 nA
 alone charges the 16 unit gates of the trim DAC slowly. Fix: a 300 fF capacitor precharged to vdd
 in power-down is shared onto the gate line at enable.
@@ -344,23 +379,6 @@ tried in the replica and did not fit: it needed some 30 mV a half swing to bring
 model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
 
 ## Open
-
-**The controller's injection train lifts the baseline.** In `make full-trim` (the full trim record,
-transistors at tt with the trim DAC and discriminator extracted) the CSA output rose by
-74 to 102 e- (2.2 to 3.1 mV) over the first 64 injections of each of the four samples, and stayed
-up for the rest of the trim, whether the channel fired or not. Each injection puts 2000 e- on
-the input at the rising edge of inj and the same charge of the other sign at its falling edge
-1 us later. In a trim of the nominal die on that earlier tree (`signoff sim
-signoff/channel.toml full_trim --corner tt`, with out written to a file) the negative excursion was still 4.9 mV below the baseline 300 ns
-after the falling edge, where the positive one had come back to 3.1 mV above it, which is the
-likely cause. The controller therefore counts hits against a threshold that is about 100 e-
-lower than the one that a single hit meets, and the single-injection 50% points after the trim
-sit that much high. All four samples ended within one LSB, but 78 to 120 e- above the target
-(LSB 127 to 178 e-). On the tree before the discriminator's narrower main pair was merged, sample
-3 fired on 20 of 64 at code 11 and 44 of 64 at code 12, so the controller kept code 11 on the tie,
-whose single-injection 50% point was 2168 e-, 1.3 LSB above the target, and it failed. No fix is
-in place. A longer injection period should reduce the shift and has not been run. The dispersion bench does
-not show the effect, because it replays the search on single-injection 50% points.
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
 `wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17.5 to 22.5 us
