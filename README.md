@@ -155,7 +155,7 @@ To run one bench at one corner while you design, use
 | `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
 | `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
 | `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
-| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv |
+| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection; no row reads it | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is

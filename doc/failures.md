@@ -33,24 +33,25 @@ input at the rising edge of inj and the opposite charge at the falling edge 1 us
 saw out through one nmos pseudo-resistor whose gate sat a replica Vgs above vbl. Its current is I0
 (exp(-Va/UT) - exp(-Vb/UT)) with both ends taken from vbl, so it saturates at I0 when out rises
 and grows exponentially when out falls. `train_tb` (two channels at code 8 under 64 injections of
-2000 e- every 2 us) shows it at tt. At the 64th injection out went 51 mV up and 48 mV down, but sx
-rose by only 7.3 mV on the rising edge and fell by 15.4 mV on the falling one. The servo then
-lifted the baseline until the two balanced, by 3.22 mV (108 e-) whether the channel fired or not.
-A pmos twin in parallel, with its gate a replica Vsg below vbl, makes the filter 2 I0 sinh(V/UT).
-At I0 = 4 nA it cut the shift to 0.88 mV but loaded out on every pulse and took 6% off the charge
-gain. At 2 nA, with the slow plate return below, it let sx follow a 20 ke- pulse to 1.03 V, the
-servo's hold node fell by 5 mV, the baseline sat 35 mV low 2 us later, and `chain` missed its 3000
-e- injection. Returning the plate of Cinj to vcal through 240 kohm and 0.5 pF left 1.79 mV on the
-old filter, and gained nothing on the new one. Fix: the filter is an nmos and a pmos in series, in
-parallel with a pmos and an nmos in series, each at the replica's 4 nA. The two branches together
-are odd about vbl, has the single nmos's conductance at balance, and saturates at about 1.6 I0 in
-both directions. sx now moves by +9.1 and -8.6 mV at the 64th injection, and the shift over 64
-injections is -0.24 mV (-8.3 e-), or -0.27 mV on the channel that never fires (`signoff sim
-signoff/channel.toml train_tb --corner tt`, on the first tree 3.22 and 3.27 mV). The larger
-saturated current takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against 118.5 mV at
-3000 e- in `chain`). Checked once at tt with the trim DAC and discriminator extracted and the rest
-on schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF, `enc` 195.4
-e-, `chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with the trimmed
+2000 e- every 2 us, one firing on every injection and one with vth 0.2 V higher) shows it at tt.
+At the 64th injection on the channel that never fires, out went 51 mV up and 48 mV down, but sx
+rose by only 7.5 mV on the rising edge and fell by 15.3 mV on the falling one. The servo then
+lifted the baseline until the two balanced, by 3.20 mV (109 e-) on the channel that fired and 3.27
+mV on the other. A pmos twin in parallel, with its gate a replica Vsg below vbl, makes the filter
+2 I0 sinh(V/UT). At I0 = 4 nA it cut the shift to 0.88 mV but loaded out on every pulse and took
+6% off the charge gain. At 2 nA, with the slow plate return below, it let sx follow a 20 ke- pulse
+to 1.03 V, the servo's hold node fell by 5 mV, the baseline sat 35 mV low 2 us later, and `chain`
+missed its 3000 e- injection. Returning the plate of Cinj to vcal through 240 kohm and 0.5 pF left
+1.79 mV on the old filter, and gained nothing on the new one. Fix: the filter is an nmos and a
+pmos in series, in parallel with a pmos and an nmos in series, each at the replica's 4 nA. The two
+branches together are odd about vbl, have the single nmos's conductance at balance, and saturate
+at about 1.6 I0 in both directions. sx now moves by +8.9 and -8.5 mV at the 64th injection, and
+the shift over 64 injections is -0.22 mV (-7.7 e-) on the channel that fires and -0.26 mV on the
+other (`signoff sim signoff/channel.toml train_tb --corner tt`). The larger saturated current
+takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against 118.5 mV at 3000 e- in
+`chain`). Checked once at tt with the trim DAC and discriminator extracted and the rest on
+schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF, `enc` 195.4 e-,
+`chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with the trimmed
 points at 1951 to 1972 e- (`signoff sim signoff/channel.toml disp --corner tt --samples 4 -j 3`).
 The inject block is unchanged. In the full trim of the first sample at tt on the fixed tree (`make
 full-trim`, commit 460d90a) out sat at 555.65 mV before the first injection and 555.71 mV before
