@@ -34,7 +34,7 @@ saw out through one nmos pseudo-resistor whose gate sat a replica Vgs above vbl.
 (exp(-Va/UT) - exp(-Vb/UT)) with both ends taken from vbl, so it saturates at I0 when out rises
 and grows exponentially when out falls. `train_tb` (two channels at code 8 under 64 injections of
 2000 e- every 2 us, one firing on every injection and one with vth 0.2 V higher) shows it at tt.
-At the 64th injection on the channel that never fires, out went 51 mV up and 48 mV down, but sx
+At the 64th injection on the channel that never fires, out went 59 mV up and 54 mV down, but sx
 rose by only 7.5 mV on the rising edge and fell by 15.3 mV on the falling one. The servo then
 lifted the baseline until the two balanced, by 3.20 mV (109 e-) on the channel that fired and 3.27
 mV on the other. A pmos twin in parallel, with its gate a replica Vsg below vbl, makes the filter
@@ -45,22 +45,22 @@ missed its 3000 e- injection. Returning the plate of Cinj to vcal through 240 ko
 1.79 mV on the old filter, and gained nothing on the new one. Fix: the filter is an nmos and a
 pmos in series, in parallel with a pmos and an nmos in series, each at the replica's 4 nA. The two
 branches together are odd about vbl, have the single nmos's conductance at balance, and saturate
-at about 1.6 I0 in both directions. sx now moves by +8.9 and -8.5 mV at the 64th injection, and
-the shift over 64 injections is -0.22 mV (-7.7 e-) on the channel that fires and -0.26 mV on the
-other (`signoff sim signoff/channel.toml train_tb --corner tt`). The larger saturated current
-takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against 118.5 mV at 3000 e- in
-`chain`). Checked once at tt with the trim DAC and discriminator extracted and the rest on
-schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF, `enc` 195.4 e-,
-`chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with the trimmed
-points at 1951 to 1972 e- (`signoff sim signoff/channel.toml disp --corner tt --samples 4 -j 3`).
-The inject block is unchanged. In the full trim of the first sample at tt on the fixed tree (`make
-full-trim`, commit 460d90a) out sat at 555.65 mV before the first injection and 555.71 mV before
-the 64th, and the servo's hold node moved by 0.02 mV over that block. Each injection took out 48
-mV up at the rising edge of inj and 51 mV down at its falling edge, and sx followed by +9.3 and
--8.6 mV. Out started each later block about 0.6 mV high after the code change and came back within
-the block. The controller picked the same codes as the dispersion bench's search for the first
-three samples (9, 6 and 13), whose trimmed points lie 29 to 49 e- below 2000 e-, within half an
-LSB.
+at about 1.6 I0 in both directions. sx now moves by +8.9 and -8.5 mV at the 64th injection, on
+peaks of +58 and -55 mV, and the shift over 64 injections is -0.22 mV (-7.7 e-) on the channel
+that fires and -0.26 mV on the other (`signoff sim signoff/channel.toml train_tb --corner tt`).
+The larger saturated current takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against
+118.5 mV at 3000 e- in `chain`). Checked once at tt with the trim DAC and discriminator extracted
+and the rest on schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF,
+`enc` 195.4 e-, `chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with
+the trimmed points at 1951 to 1972 e- (`signoff sim signoff/channel.toml disp --corner tt
+--samples 4 -j 3`). The inject block is unchanged. In the full trim of the first sample at tt on
+the fixed tree (`make full-trim`, commit 460d90a) out sat at 555.65 mV before the first injection
+and 555.71 mV before the 64th, and the servo's hold node moved by 0.02 mV over that block. Each
+injection took out 48 mV up at the rising edge of inj and 51 mV down at its falling edge, and sx
+followed by +9.3 and -8.6 mV. Out started each later block about 0.6 mV high after the code change
+and came back within the block. The controller picked the same codes as the dispersion bench's
+search for the first three samples (9, 6 and 13), whose trimmed points lie 29 to 49 e- below 2000
+e-, within half an LSB.
 
 **vthr took about 8 us to settle after power-down.** The bias block parks ilsb at vss, and 40 nA
 alone charges the 16 unit gates of the trim DAC slowly. Fix: a 300 fF capacitor precharged to vdd
