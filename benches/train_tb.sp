@@ -26,7 +26,7 @@ Xb1 0 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 Xb2 0 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 Xb3 vddd 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 
-* Channel that fires on every injection
+* Channel that fires on every injection at tt
 Xdet in 0 detector cdet=200f ileak={ileak_a}
 Xref iref vddp periphery_iref iref={iref_a}
 Xch in hit vth vbl vcal inj b0 b1 b2 b3 en iref vdd 0 channel
