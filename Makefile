@@ -113,7 +113,7 @@ datasheet: setup layout model
 	$(PYTHON) -m jorum_spark.scurve doc/sheet_scurve.png
 
 # Trim transistor mismatch samples at each corner with the controller, outside CI, into doc/full_trim.md
-# Each sample takes about 20 minutes on one core, most of it the 655 us trim transient.
+# Each sample takes about 30 minutes on one core, most of it the 655 us trim transient.
 full-trim: setup layout
 	@mkdir -p build; \
 	echo "signoff sim $(CONFIG) full_trim --corner $(TRIM_CORNER_LIST) --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \

@@ -129,9 +129,9 @@ make second-draw   # dispersion on a second draw of mismatch samples, into doc/s
 make full-trim     # mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
 ```
 
-`make full-trim` trims four samples at each of tt, slow_cold and fast_hot, about 20 CPU-minutes a
-sample (`TRIM_SAMPLES`, `TRIM_CORNERS` and `TRIM_JOBS` change the sample count, the corners and the
-cores). `make full-trim-record` writes the record again from the run folders of the last trim.
+`make full-trim` trims four samples at each of tt, slow_cold and fast_hot, and a sample at tt took
+27 to 32 minutes on one core (`TRIM_SAMPLES`, `TRIM_CORNERS` and `TRIM_JOBS` change the sample
+count, the corners and the cores). `make full-trim-record` writes the record again from the run folders of the last trim.
 
 `make flow` runs the trim controller's flow alone, as the `ctrl_flow` bench does, into build/flow.
 
