@@ -41,16 +41,16 @@ Xload0 hit0 0 0 vddd vddd hit0_b sky130_fd_sc_hd__inv_1
 
 * Charge from the detector, through a probe for the post-processor
 * A 3000 e- train every 1 us from enable runs to the end, so the settled baseline is read with the
-* pulses present. Between its pulses, 13 and 14 us after enable, come one pulse that must not fire
+* pulses present. Between its pulses, 16 and 17 us after enable, come one pulse that must not fire
 * and one that must, a few us after blank falls.
 Vq10 in10 q10 0
 Vq0 in0 q0 0
 Iq10 q10 0 pulse(0 {(1-ton)*3000*qe/5n} 2.5u 10p 10p 4.99n 1u 60)
-Iq10_low q10 0 pulse(0 {1450*qe/5n} 15u 10p 10p 4.99n 1)
-Iq10_high q10 0 pulse(0 {2550*qe/5n} 16u 10p 10p 4.99n 1)
+Iq10_low q10 0 pulse(0 {1450*qe/5n} 18u 10p 10p 4.99n 1)
+Iq10_high q10 0 pulse(0 {2550*qe/5n} 19u 10p 10p 4.99n 1)
 Iq0 q0 0 pulse(0 {(1-ton)*3000*qe/5n} 2.5u 10p 10p 4.99n 1u 60)
-Iq0_low q0 0 pulse(0 {1450*qe/5n} 15u 10p 10p 4.99n 1)
-Iq0_high q0 0 pulse(0 {2550*qe/5n} 16u 10p 10p 4.99n 1)
+Iq0_low q0 0 pulse(0 {1450*qe/5n} 18u 10p 10p 4.99n 1)
+Iq0_high q0 0 pulse(0 {2550*qe/5n} 19u 10p 10p 4.99n 1)
 Iqt q10 0 pulse(0 {qtune*qe/5n} 2.2u 10p 10p 4.99n 1)
 
 .save v(en) v(hit10) v(hit0) i(vq10) i(vq0) v(in10) v(in0)

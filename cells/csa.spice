@@ -105,7 +105,7 @@ XMpx ota nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * by 10 to 20 mV, which slow mode takes tens of microseconds to remove. The rising fastb
 * supplies that charge instead.
 XCk nmy fastb sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 $ 6.7 fF, the mirror gate and half the tail node
-XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.8 fF, the other half of the tail node
+XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.6 fF, the other half of the tail node and the 2.5 to 3.5 mV that so still lost at the exit with 2.8 fF
 
 * Servo input filter
 * The pair's gate would add about 60 fF to out, so it sees out through a pseudo-resistor of a
@@ -139,6 +139,29 @@ XMh so hold ota vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMhn so holdb ota vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
 XCs so vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF filter, referred to vdd like the compensation gate
 
+* Servo filter preset
+* Leakage takes so to about vdd/2 over a long power-down, 0.1 to 0.2 V off its level, and the fast
+* servo slews XCs at only 40 mV/us. So so is parked at vss in power-down, and during wake a diode
+* of 16 XMcs units at 5 nA each, near the 4 nA that XMcs sources with no leakage, pulls it up to
+* XMcs's gate level. The fast servo slews so down far better than up, so the preset errs low. From below the diode's current grows exponentially, so the preset is fast
+* whatever the corner, and the fast servo takes up the rest of the leakage's share. Its sink is
+* mirrored from ibn through small devices, because the servo's own references settle in microseconds.
+XMvc nvc ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode
+XMvg nvr wakeb nvc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only
+XMvr1 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-unit diode, small so it follows ibn within tens of ns
+XMvr2 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMvr3 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMvk nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 83 nA, 5 nA for each diode finger
+XMvw nvd wake nvk vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink on in wake only
+XMvd nvd nvd nvs vdd sky130_fd_pr__pfet_01v8 w=6.72 nf=16 l=20 ad=1.95 as=1.95 pd=20.7 ps=20.7 $ 16 fingers of the XMcs unit, same density; more fingers add gate charge as fast as gm
+XMvs nvs wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMce, on in wake only
+XMvp nvd wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the diode at vss, so it too starts below its level
+XMvt nvs wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the diode's source low out of wake, so no node of the preset floats
+XMvu nvk wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the sink's drain low out of wake
+XMvz nvr wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the sink's gate low out of wake
+XMvn so wake nvd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate onto so in wake, minimum size for little charge on XCs when it opens
+XMvq so wakeb nvd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
+
 * Compensation source
 XMcs in sg nce vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion at 12 nA, low gm and noise below full shot
 XMce nce enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the source in power-down
@@ -167,4 +190,5 @@ XMpb bo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 XMpk nsk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sink diode low
 XMpl nld enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo tail gate low
 XMpm nmy en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo mirror gate high
+XMps so enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo filter low, below its working level at every corner
 .ends csa
