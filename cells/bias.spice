@@ -116,11 +116,11 @@ XMlsb_park lsb_gate en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218
 XMlsb_down ilsb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the trim DAC diode off in power-down
 
 * Time the wake phase
-XMwake_src1 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 units, 20 nA discharges the ramp in 0.9 us at tt, 0.7 to 1.2 us over the corners
+XMwake_src1 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 units, 20 nA discharges the ramp in 2.1 us at tt, 1.7 to 2.6 us over the corners
 XMwake_src2 wake_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XMwake_sw wake_ramp en_on wake_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the ramp
 XMwake_pre wake_ramp en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge to vdd in power-down
-XCwake vss wake_ramp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 40 fF with about 15 fF of detector gate and junctions, about 2 us: the load gate and the servo filter preset settle in it after a long power-down
+XCwake vss wake_ramp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 40 fF with about 15 fF of detector gate and junctions; the load gate and the servo filter preset settle within it after a long power-down
 XMwake_dn wake_trip wake_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter, short enough to keep the ramp load small
 XMwake_dp wake_trip wake_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter
 XMwake_fb wake_ramp wake_trip wake_latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ snaps the ramp to vss once tripped
@@ -137,7 +137,7 @@ XMfast_src1 fast_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.
 XMfast_src2 fast_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XMfast_sw fast_ramp en_on fast_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the ramp
 XMfast_pre fast_ramp en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge to vdd in power-down
-XCfast vss fast_ramp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ 154 fF, 9 us at 20 nA with the detector and junction load; after a long power-down the 0 nA servo needs it to settle its overshoot
+XCfast vss fast_ramp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4 $ 154 fF, 8.6 us at tt (7.6 to 9.6 us), so the 0 nA servo settles the overshoot that follows the preset
 XMfast_dn fast_trip fast_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long detector inverter limits the crowbar on the slow ramp
 XMfast_dp fast_trip fast_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter
 XMfast_fb fast_ramp fast_trip fast_latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ snap to vss
@@ -154,7 +154,7 @@ XMblank_src1 blank_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=
 XMblank_src2 blank_d nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XMblank_sw blank_ramp en_on blank_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the ramp
 XMblank_pre blank_ramp en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge to vdd in power-down
-XCblank vss blank_ramp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 209 fF, 11.5 us at 20 nA with the detector and junction load, 2.5 us past fast
+XCblank vss blank_ramp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 209 fF, 11.3 us at tt (10.1 to 12.7 us), about 2.8 us past fast
 XMblank_dn blank_trip blank_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long detector inverter limits the crowbar on the slow ramp
 XMblank_dp blank_trip blank_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ detector inverter
 XMblank_fb blank_ramp blank_trip blank_latch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ snap to vss

@@ -90,7 +90,7 @@ sink diode charges nsg during wake and unit copies of the diode and its current 
 mode, fast mode shorts the load gate filter, and wake lasts 0.9 us at tt instead of 0.2 us.
 `wakeup` now starts from the power-down operating point, at 10 and 0 nA.
 
-The servo filter is not fixed. These were tried and dropped:
+The servo filter took five attempts. These four were dropped:
 
 - A second reset pair on 32 nA in fast mode kept out linear while the filter slewed, but it
   raised the reset conductance five times, which made the fast-mode loop some ten times slower
@@ -107,8 +107,25 @@ The servo filter is not fixed. These were tried and dropped:
   lengthened to 9.3 and 11.3 us at tt, `chain` gave 8 and 13 wrong decisions at tt and
   slow_cold; its baselines were off at the first pulses, and those pulses fell inside blank.
 
-A preset that tracks XMcs is the open item. A replica of XMcs (l = 20 um) is too weak for its gate
-area to charge 1.27 pF within the wake phase.
+Fix: XMps parks `so` at vss in power-down, so every enable starts it below its level, and during
+wake a diode of 16 units of XMcs (l = 20 um), fed 83 nA from a copy of ibn, pulls it up. From
+below the diode's current grows exponentially, so the strong-inversion start does the charging
+and the diode only sets the end point. The first cut took the diode's sink from the servo's tail
+diode nld. Its 32 fingers loaded nld so much that nld took 6 us to rise after enable, which
+starved the fast servo, and the channel still first hit at 23.5 us at tt. A diode current of
+8 nA a unit, the middle of the 4 to 14 nA that XMcs sources, left the 0 nA channel 60 mV under its
+level at tt. The fast servo slewed so up past the level while in kept the charge of the
+error, and the overshoot took 30 us of slow mode to remove. At 5 nA a unit, with wake stretched to
+2.1 us, fast mode to 8.6 us and blank to 11.3 us at tt, `wakeup` from the power-down operating
+point gives 11.6, 17.6 and 11.6 us (tt, slow_cold, fast_hot, worst of 10 and 0 nA, `signoff sim
+signoff/channel.toml wakeup --corner C`, schematic CSA and bias with the extracted trim DAC and
+discriminator). The preset's switched nodes are each held at vss out of wake, because a floating
+node between two off switches made the enabled operating point of `chain` land in a state where
+the threshold search found vth at 465 mV and the run gave 14 errors at tt.
+
+Removing the filter bypass in fast mode, so that fast and slow mode see the pulse train through
+the same filter, was tried against the baseline step below and dropped: the fast-mode loop kept
+only 15.6 degrees of phase margin (`leak_loop`).
 
 **Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
 source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
@@ -416,15 +433,20 @@ model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is 
 ## Open
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
-`wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17.5 to 22.5 us
-after enable (`settle_us` in the clean-clone CI run with the extracted discriminator, 17 to 21 us
-on the schematic, and 18.5, 22.5 and 6.5 us at tt, slow_cold and fast_hot before the servo was
-changed), and at fast_hot the first hit comes at 11.6 us instead of 7.6 us. At fast_hot fast mode
-ends while a pulse is on out, so the filtered gate keeps the pulse's level. The pseudo-resistor
-conducts well only when one of its ends falls towards vbl, so the gate then stays 50 to 80 mV high
-for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes over 10 us to return.
-At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
-by 10 to 14 mV. The wake-up row is met at every corner.
+`wakeup` (one pulse a microsecond) the threshold above the baseline comes within one trim step of
+its final value 18.5, 21.5 and 15.5 us after enable from the power-down operating point (tt,
+slow_cold, fast_hot, `settle_us`, `signoff sim signoff/channel.toml wakeup --corner C`), against
+the 20 us of the settling row. In fast mode the servo sees out through the bypass and averages
+every pulse of the train in full, while in slow mode its symmetric filter clips them at about
+6.5 nA, so the two modes settle to baselines a few mV apart. After fast mode ends at slow_cold so
+drifts 4 mV down over 3 us, the baseline falls about 18 mV, and slow mode takes some 10 us to bring
+it back. For those microseconds the threshold sits about 650 e- high, so the 2550 e- pulse 17 us
+after enable is missed by both channels at slow_cold (`early_errors` 2) and the 10 nA channel
+first hits at 17.6 us. Three attempts are recorded: the preset and the longer fast mode and
+blank (settling 22.5 us), 4.6 fF instead of 2.8 fF on XCq, which cancelled the step at the exit of
+fast mode but not the drift after it (21.5 us), and the removal of the bypass above (dropped for
+its phase margin). The wake-up row itself is met at every corner; the settling and early-pulse
+rows stay open at slow_cold in the pending list.
 
 **The channel fires once at ff, 1.7 V, 70 C with passives low.** `make crossings` ran every
 short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
