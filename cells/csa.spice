@@ -10,10 +10,11 @@ XMlc out ibn ncs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMdn ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 250 nA diode, one finger of the load
 
 * Load gate filter
-* Filter the load gate, because the diode's noise reaches out amplified 20 times. The filter
-* holds its level in power-down, so the load is ready as soon as ibn settles after enable.
+* Filter the load gate, because the diode's noise reaches out amplified 20 times. XCpl loses its
+* level over a long power-down, so fast mode shorts the filter resistor.
 XMrn ibn en pl vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor, a few hundred kohm with en high
 XCpl pl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, pole of a few hundred kHz
+XMrb ibn fast pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the filter in fast mode, so pl reaches the diode's level within 0.2 us from any start
 
 * Cascode booster
 XMbs bo n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt at 100 nA holds n1 near 0.34 V for cascode headroom, small for a fast n1 node
@@ -42,7 +43,31 @@ XMfk3 fb nsg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 
 * Sink gate filter
 XMrk nsk en nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor against the sink diode's noise
-XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the sink gate in power-down
+XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, against the diode's noise above a few hundred kHz
+
+* Sink gate precharge
+* Nothing holds the sink gate over a long power-down, and the sink diode's 8 nA alone takes tens
+* of microseconds to charge XCsg. A strong replica charges it during wake, then fast mode adds
+* exact unit copies of the sink diode and its current, so nsg ends within 1 mV of its level.
+XMsq nsq ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode, charges 1 pF by 0.5 V in about 2 us
+XMsw nsp wakeb nsq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only, so the replica draws nothing after it
+XMsd nsp nsp vss vss sky130_fd_pr__nfet_01v8 w=39.48 nf=94 l=2 ad=11.45 as=11.45 pd=79.8 ps=79.8 $ 94 fingers of the sink diode's unit, 2.66 nA each; ibn against ibf leaves it 15 mV off at the corners
+XMsc nsg wake nsp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the replica to the sink gate in wake
+XMsb nsk fast nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorts the filter resistor in fast mode, minimum size since its charge steps nsg when it opens
+XMfr2 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units of XMfr, 24 nA more into the sink diode in fast mode
+XMfr3 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfr4 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfrs nsk fastb nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in fast mode only
+XMfe1 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density, settling nsg in about 1.2 us
+XMfe2 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe3 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe4 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe5 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe6 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe7 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe8 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe9 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfes nsk fast nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drain switch, on in fast mode only
 
 * Leakage servo amplifier
 XMdl ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA diode
@@ -80,27 +105,62 @@ XMpx ota nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * by 10 to 20 mV, which slow mode takes tens of microseconds to remove. The rising fastb
 * supplies that charge instead.
 XCk nmy fastb sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 $ 6.7 fF, the mirror gate and half the tail node
-XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.8 fF, the other half of the tail node
+XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.6 fF, the other half of the tail node and the 2.5 to 3.5 mV that so still lost at the exit with 2.8 fF
 
 * Servo input filter
 * The pair's gate would add about 60 fF to out, so it sees out through a pseudo-resistor of a
-* few Mohm, whose gate sits one replica Vgs above vbl. A pulse passes at most the replica current.
+* few Mohm. An nmos with its gate one replica Vgs above vbl saturates when an end rises and
+* conducts exponentially when one falls below vbl, and a pmos with its gate one replica Vsg below
+* vbl does the opposite. An nmos and a pmos in series, in parallel with a pmos and an nmos in
+* series, is odd about vbl and saturates near 1.6 I0 both ways, so a pulse of either sign passes
+* the same small current. The nmos alone rectified the falling edge of every injection onto sx.
 * Fast mode shorts the filter, which keeps the loop fast while hits are blanked.
-XMrs sx ng out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pseudo-resistor, about UT / 4 nA
+XMrs sx ng nsa vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica size, I0 = 4 nA; the four devices give the single nmos's UT / 4 nA at balance
+XMrsp nsa ngp out nsa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrrp, I0 = 4 nA; its well on the inner node, which follows out up, so no junction of out opens onto sx on a large pulse
+XMrsq sx ngp nsb sx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second branch, the mirror image of the first
+XMrsn nsb ng out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second branch
 XMrr ng ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica, returns 4 nA into vbl
 XMrp1 ng ibl nr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ five units in series, 4 nA
 XMrp2 nr1 ibl nr2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp3 nr2 ibl nr3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp4 nr3 ibl nr4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMrp5 nr4 ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMrrp ngp ngp vbl vbl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pmos replica, takes 4 nA out of vbl; low-Vt in a well at vbl leaves ngp near 0.25 V at tt
+XMrq ngp nld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one 4 nA tail unit, so both replicas follow ibl
 XMrf sx fast out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass in fast mode
-XMrt sy ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the same filter on the vbl side, so a step of the tail is common mode
+XMrt sy ng nta vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the same filter on the vbl side, so a step of the tail is common mode
+XMrtp nta ngp vbl nta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsp
+XMrtq sy ngp ntb sy sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsq
+XMrtn ntb ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsn
 XMrg sy fast vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass
 
 * Servo hold switch and filter
 XMh so hold ota vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, so sits 0.6 to 1.0 V where a pmos alone is off
 XMhn so holdb ota vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
 XCs so vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF filter, referred to vdd like the compensation gate
+
+* Servo filter preset
+* Leakage takes so to about vdd/2 over a long power-down, 0.1 to 0.2 V off its level, and the fast
+* servo slews XCs at only 40 mV/us. So so is parked at vss in power-down, and during wake a diode
+* of 16 XMcs units at 5 nA each, near the 4 nA that XMcs sources with no leakage, pulls it up to
+* XMcs's gate level. The fast servo slews so down far better than up, so the preset errs low. From below the diode's current grows exponentially, so the preset is fast
+* whatever the corner, and the fast servo takes up the rest of the leakage's share. Its sink is
+* mirrored from ibn through small devices, because the servo's own references settle in microseconds.
+XMvc nvc ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode
+XMvg nvr wakeb nvc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only
+XMvr1 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-unit diode, small so it follows ibn within tens of ns
+XMvr2 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMvr3 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMvk nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 83 nA, 5 nA for each diode finger
+XMvw nvd wake nvk vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink on in wake only
+XMvd nvd nvd nvs vdd sky130_fd_pr__pfet_01v8 w=6.72 nf=16 l=20 ad=1.95 as=1.95 pd=20.7 ps=20.7 $ 16 fingers of the XMcs unit, same density; more fingers add gate charge as fast as gm
+XMvs nvs wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMce, on in wake only
+XMvp nvd wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the diode at vss, so it too starts below its level
+XMvt nvs wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the diode's source low out of wake, so no node of the preset floats
+XMvu nvk wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the sink's drain low out of wake
+XMvz nvr wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the sink's gate low out of wake
+XMvn so wake nvd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate onto so in wake, minimum size for little charge on XCs when it opens
+XMvq so wakeb nvd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
 
 * Compensation source
 XMcs in sg nce vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ moderate inversion at 12 nA, low gm and noise below full shot
@@ -130,4 +190,5 @@ XMpb bo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 XMpk nsk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sink diode low
 XMpl nld enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo tail gate low
 XMpm nmy en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo mirror gate high
+XMps so enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ servo filter low, below its working level at every corner
 .ends csa

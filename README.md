@@ -50,7 +50,7 @@ capacitance only) and the CSA, inject and bias blocks from their schematics, and
 | Threshold dispersion after trim | at most 80 e- | 43.0, 56.5, 38.1 e- | extracted | `disp`, 30 samples a corner |
 | Threshold dispersion before trim (printed) | none | 268, 317, 258 e- | extracted | `disp` |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8, 41.0, 48.4 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit | at most 20 us | 8.55, 9.56, 10.6 us | extracted | `wakeup` |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | no hit in 60 us, 55.6, 7.56 us (pending) | extracted | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
 | Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9, 76.4, 61.5 deg at 400 fF | extracted | `csa_loop` |
@@ -89,14 +89,14 @@ Records made outside CI, each with the command that wrote it:
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
 | [doc/crossings.md](doc/crossings.md) | `make crossings` | every row met at the four crossings except one false hit of `chain` at ff, 1.7 V, 70 C with passives low |
 | [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations |
-| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at tt through d_cosim, all within one LSB (78 to 120 e- above 2000 e-) |
+| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims transistor samples at tt, slow_cold and fast_hot through d_cosim; the record gives each corner's mean and largest offset from 2000 e- in LSB |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
 Still open, in `signoff/pending`, which `make test` prints: the false hit at ff, 1.7 V, 70 C with
-passives low, where the bench's fixed vth puts the threshold under 1000 e-. The controller's
-own injection train lifts the CSA baseline by about 100 e- during a trim, which the failure
-notes keep open. The later commits after 15248be change only documents and the datasheet's
-pictures.
+passives low, where the bench's fixed vth puts the threshold under 1000 e-. The servo's input
+filter was made symmetric after that run, because the controller's injection train lifted the
+CSA baseline by about 100 e- during a trim (the failure notes give the cause and the fix), and
+the figures above come from the tree before it.
 
 ## Getting started
 
@@ -127,11 +127,12 @@ because the sign-off configurations read the layouts from there. Three longer ru
 ```
 make crossings     # the short benches at the crossings of the ranges, into doc/crossings.md
 make second-draw   # dispersion on a second draw of mismatch samples, into doc/second_draw.md
-make full-trim     # four mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
+make full-trim     # mismatch samples trimmed by the controller on transistors, into doc/full_trim.md
 ```
 
-`make full-trim` takes about 40 minutes on two cores (`TRIM_SAMPLES` and `TRIM_JOBS` change the
-sample count and the cores).
+`make full-trim` trims four samples at each of tt, slow_cold and fast_hot, and a sample at tt took
+27 to 32 minutes on one core (`TRIM_SAMPLES`, `TRIM_CORNERS` and `TRIM_JOBS` change the sample
+count, the corners and the cores). `make full-trim-record` writes the record again from the run folders of the last trim.
 
 `make flow` runs the trim controller's flow alone, as the `ctrl_flow` bench does, into build/flow.
 
@@ -143,18 +144,19 @@ To run one bench at one corner while you design, use
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `chain` | two channels, at 10 nA and at 0 nA leakage, through power-down, wake-up, four detector charges and one injection; the post-processor counts missed, false and stuck hits | errors |
+| `chain` | sets vth as `timewalk` does, then two channels, at 10 nA and at 0 nA leakage, through two power-downs, four detector charges, one injection, and a 1450 e- and a 2550 e- pulse just after the second wake-up's blank; the post-processor counts missed, false and stuck hits | errors |
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
 | `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code with a settling check, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks; each bisection runs inside a bracket from what the run already knows and fails outside it; the sample's static run starts from the nominal die's operating point and ends its ramp 45 mV past the nominal trip | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
 | `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
-| `wakeup` | 60 us of power-down with 10 nA, then 3000 e- every 1 us from enable; only a hit within 200 ns of a pulse counts | wake_us, false_hits, vin_at_en_mv |
+| `wakeup` | sets vth as `timewalk` does, then two channels at 10 nA and at 0 nA from the power-down operating point, enabled at 2 us, with 3000 e- every 1 us from enable and a 1450 e- and a 2550 e- pulse 16 and 17 us after it; only a hit within 200 ns of a pulse counts, and the worse channel gives each figure | wake_us, false_hits, early_errors, settle_us, end_drift_mv |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
 | `ctrl_reset` | the controller in Icarus from an unknown state: reset with every input unknown, release with start low and with start high, a whole trim with hit toggling | unknown_outputs, reset_value_errors, false_starts |
 | `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
 | `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
 | `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
+| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection; no row reads it | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is

@@ -26,6 +26,42 @@ transconductor ran its slow mode on 20 nA, and a clipped pulse drives its pair f
 so the 1.27 pF filter slewed by I t/C. The 3000 e- injection 2 us later was missed. Fix: the slow
 tail is 4 nA (one unit against a five-unit diode), and fast mode adds 16 units.
 
+**The controller's injection train lifted the baseline.** In the first full trim at tt (four
+samples) the CSA output rose by 74 to 102 e- (2.2 to 3.1 mV) over the first 64 injections and
+stayed up, so every sample trimmed 78 to 120 e- above 2000 e-. Each injection puts 2000 e- on the
+input at the rising edge of inj and the opposite charge at the falling edge 1 us later. The servo
+saw out through one nmos pseudo-resistor whose gate sat a replica Vgs above vbl. Its current is I0
+(exp(-Va/UT) - exp(-Vb/UT)) with both ends taken from vbl, so it saturates at I0 when out rises
+and grows exponentially when out falls. `train_tb` (two channels at code 8 under 64 injections of
+2000 e- every 2 us, one firing on every injection and one with vth 0.2 V higher) shows it at tt.
+At the 64th injection on the channel that never fires, out went 59 mV up and 54 mV down, but sx
+rose by only 7.5 mV on the rising edge and fell by 15.3 mV on the falling one. The servo then
+lifted the baseline until the two balanced, by 3.20 mV (109 e-) on the channel that fired and 3.27
+mV on the other. A pmos twin in parallel, with its gate a replica Vsg below vbl, makes the filter
+2 I0 sinh(V/UT). At I0 = 4 nA it cut the shift to 0.88 mV but loaded out on every pulse and took
+6% off the charge gain. At 2 nA, with the slow plate return below, it let sx follow a 20 ke- pulse
+to 1.03 V, the servo's hold node fell by 5 mV, the baseline sat 35 mV low 2 us later, and `chain`
+missed its 3000 e- injection. Returning the plate of Cinj to vcal through 240 kohm and 0.5 pF left
+1.79 mV on the old filter, and gained nothing on the new one. Fix: the filter is an nmos and a
+pmos in series, in parallel with a pmos and an nmos in series, each at the replica's 4 nA. The two
+branches together are odd about vbl, have the single nmos's conductance at balance, and saturate
+at about 1.6 I0 in both directions. sx now moves by +8.9 and -8.5 mV at the 64th injection, on
+peaks of +58 and -55 mV, and the shift over 64 injections is -0.22 mV (-7.7 e-) on the channel
+that fires and -0.26 mV on the other (`signoff sim signoff/channel.toml train_tb --corner tt`).
+The larger saturated current takes 2.8% off the charge gain (28.84 uV/e- in `enc`, 115.2 against
+118.5 mV at 3000 e- in `chain`). Checked once at tt with the trim DAC and discriminator extracted
+and the rest on schematics: `leak_loop` 55.07 deg, `csa_loop` 70.47 to 75.13 deg at 100 to 400 fF,
+`enc` 195.4 e-, `chain` 0 errors, `timewalk` 42.28 ns, and `disp` on four samples 10.1 e- rms with
+the trimmed points at 1951 to 1972 e- (`signoff sim signoff/channel.toml disp --corner tt
+--samples 4 -j 3`). The inject block is unchanged. In the full trim of the first sample at tt on
+the fixed tree (`make full-trim`, commit 460d90a) out sat at 555.65 mV before the first injection
+and 555.71 mV before the 64th, and the servo's hold node moved by 0.02 mV over that block. Each
+injection took out 48 mV up at the rising edge of inj and 51 mV down at its falling edge, and sx
+followed by +9.3 and -8.6 mV. Out started each later block about 0.6 mV high after the code change
+and came back within the block. The controller picked the same codes as the dispersion bench's
+search for the first three samples (9, 6 and 13), whose trimmed points lie 29 to 49 e- below 2000
+e-, within half an LSB.
+
 **vthr took about 8 us to settle after power-down.** The bias block parks ilsb at vss, and 40 nA
 alone charges the 16 unit gates of the trim DAC slowly. Fix: a 300 fF capacitor precharged to vdd
 in power-down is shared onto the gate line at enable.
@@ -36,9 +72,60 @@ about 6.4 us and blank about 8.4 us at tt (bias ramp capacitors of 106 fF and 14
 
 **The first enable after the operating point was slow.** With the operating point taken in
 power-down, the servo's held filter starts from an undefined level, and the baseline took about
-12 us to come back. The benches now start running from the operating point and then power down,
-which is the case the wake-up limit describes. A cold start after power-up is slower, and no row
-covers it.
+12 us to come back. The benches were then changed to start running from the operating point and
+power down for 20 to 60 us. That is the short power-down, which leaves every held node at its
+running level, and not the case that the wake-up limit describes: a wearer powers the channel
+down for hours between wear periods. The next entry covers that case.
+
+**Wake-up after a long power-down missed by far.** Run from the power-down operating point, the
+state after hours of power-down, `wakeup` gave no hit in 60 us at slow_cold with 10 nA (in at
+0.80 V at enable, then out at the rail while in fell to 0.14 V), and 46.5 us at tt with 0 nA. Three
+things were wrong. The sink gate filter (XCsg) and the load gate filter (XCpl) lose their level
+over a long power-down, and the sink diode's 8 nA alone takes tens of microseconds to charge
+1 pF, so the 8 nA reset sink was missing at enable. The wake switch was closed for only 200 ns,
+while the load gate was still near 0 V, so in was left near 1.0 V. The servo filter (XCs) floats
+to about vdd/2 in power-down, up to 0.2 V from its level, and at 35 mV/us its slewing let in
+drift on the current error until the servo overshot. Fix, for the first two: a replica of the
+sink diode charges nsg during wake and unit copies of the diode and its current finish it in fast
+mode, fast mode shorts the load gate filter, and wake lasts 0.9 us at tt instead of 0.2 us.
+`wakeup` now starts from the power-down operating point, at 10 and 0 nA.
+
+The servo filter took five attempts. These four were dropped:
+
+- A second reset pair on 32 nA in fast mode kept out linear while the filter slewed, but it
+  raised the reset conductance five times, which made the fast-mode loop some ten times slower
+  at 0 nA, so its filter had not settled when fast mode ended. A switch that returned the extra
+  pair's current from fb stepped out by tens of mV when it opened, from its channel charge.
+- 200 nA more in the servo's fast tail slewed the filter five times faster but left the
+  fast-mode loop at 22 and -33 degrees of phase margin (`leak_loop` at tt).
+- A slew helper (two stacked nfets from the filter to vss, gated by out) moved the filter's
+  power-down level from 0.85 to 0.57 V at slow_cold through its one junction, which shows that the
+  filter's power-down level must be set and not left to leakage.
+- Parking the filter at vss and sharing it onto the ibl diode during wake left it 50 to 130 mV
+  under its level at slow_cold, so the 0 nA channel first hit at 59.5 us. It also throws away the
+  level that the filter keeps over a short power-down. With it, and with fast and blank
+  lengthened to 9.3 and 11.3 us at tt, `chain` gave 8 and 13 wrong decisions at tt and
+  slow_cold; its baselines were off at the first pulses, and those pulses fell inside blank.
+
+Fix: XMps parks `so` at vss in power-down, so every enable starts it below its level, and during
+wake a diode of 16 units of XMcs (l = 20 um), fed 83 nA from a copy of ibn, pulls it up. From
+below the diode's current grows exponentially, so the strong-inversion start does the charging
+and the diode only sets the end point. The first cut took the diode's sink from the servo's tail
+diode nld. Its 32 fingers loaded nld so much that nld took 6 us to rise after enable, which
+starved the fast servo, and the channel still first hit at 23.5 us at tt. A diode current of
+8 nA a unit, the middle of the 4 to 14 nA that XMcs sources, left the 0 nA channel 60 mV under its
+level at tt. The fast servo slewed so up past the level while in kept the charge of the
+error, and the overshoot took 30 us of slow mode to remove. At 5 nA a unit, with wake stretched to
+2.1 us, fast mode to 8.6 us and blank to 11.3 us at tt, `wakeup` from the power-down operating
+point gives 11.6, 17.6 and 11.6 us (tt, slow_cold, fast_hot, worst of 10 and 0 nA, `signoff sim
+signoff/channel.toml wakeup --corner C`, schematic CSA and bias with the extracted trim DAC and
+discriminator). The preset's switched nodes are each held at vss out of wake, because a floating
+node between two off switches made the enabled operating point of `chain` land in a state where
+the threshold search found vth at 465 mV and the run gave 14 errors at tt.
+
+Removing the filter bypass in fast mode, so that fast and slow mode see the pulse train through
+the same filter, was tried against the baseline step below and dropped: the fast-mode loop kept
+only 15.6 degrees of phase margin (`leak_loop`).
 
 **Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
 source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
@@ -356,33 +443,21 @@ model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is 
 
 ## Open
 
-**The controller's injection train lifts the baseline.** In `make full-trim` (the full trim record,
-transistors at tt with the trim DAC and discriminator extracted) the CSA output rose by
-74 to 102 e- (2.2 to 3.1 mV) over the first 64 injections of each of the four samples, and stayed
-up for the rest of the trim, whether the channel fired or not. Each injection puts 2000 e- on
-the input at the rising edge of inj and the same charge of the other sign at its falling edge
-1 us later. In a trim of the nominal die on that earlier tree (`signoff sim
-signoff/channel.toml full_trim --corner tt`, with out written to a file) the negative excursion was still 4.9 mV below the baseline 300 ns
-after the falling edge, where the positive one had come back to 3.1 mV above it, which is the
-likely cause. The controller therefore counts hits against a threshold that is about 100 e-
-lower than the one that a single hit meets, and the single-injection 50% points after the trim
-sit that much high. All four samples ended within one LSB, but 78 to 120 e- above the target
-(LSB 127 to 178 e-). On the tree before the discriminator's narrower main pair was merged, sample
-3 fired on 20 of 64 at code 11 and 44 of 64 at code 12, so the controller kept code 11 on the tie,
-whose single-injection 50% point was 2168 e-, 1.3 LSB above the target, and it failed. No fix is
-in place. A longer injection period should reduce the shift and has not been run. The dispersion bench does
-not show the effect, because it replays the search on single-injection 50% points.
-
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
-`wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17.5 to 22.5 us
-after enable (`settle_us` in the clean-clone CI run with the extracted discriminator, 17 to 21 us
-on the schematic, and 18.5, 22.5 and 6.5 us at tt, slow_cold and fast_hot before the servo was
-changed), and at fast_hot the first hit comes at 11.6 us instead of 7.6 us. At fast_hot fast mode
-ends while a pulse is on out, so the filtered gate keeps the pulse's level. The pseudo-resistor
-conducts well only when one of its ends falls towards vbl, so the gate then stays 50 to 80 mV high
-for about 2 us, the servo pulls out down by up to 45 mV, and slow mode takes over 10 us to return.
-At tt and slow_cold the first hits after blank add their own kicks to out, and move the baseline
-by 10 to 14 mV. The wake-up row is met at every corner.
+`wakeup` (one pulse a microsecond) the threshold above the baseline comes within one trim step of
+its final value 18.5, 21.5 and 15.5 us after enable from the power-down operating point (tt,
+slow_cold, fast_hot, `settle_us`, `signoff sim signoff/channel.toml wakeup --corner C`), against
+the 20 us of the settling row. In fast mode the servo sees out through the bypass and averages
+every pulse of the train in full, while in slow mode its symmetric filter clips them at about
+6.5 nA, so the two modes settle to baselines a few mV apart. After fast mode ends at slow_cold so
+drifts 4 mV down over 3 us, the baseline falls about 18 mV, and slow mode takes some 10 us to bring
+it back. For those microseconds the threshold sits about 650 e- high, so the 2550 e- pulse 17 us
+after enable is missed by both channels at slow_cold (`early_errors` 2) and the 10 nA channel
+first hits at 17.6 us. Three attempts are recorded: the preset and the longer fast mode and
+blank (settling 22.5 us), 4.6 fF instead of 2.8 fF on XCq, which cancelled the step at the exit of
+fast mode but not the drift after it (21.5 us), and the removal of the bypass above (dropped for
+its phase margin). The wake-up row itself is met at every corner; the settling and early-pulse
+rows stay open at slow_cold in the pending list.
 
 **The channel fires once at ff, 1.7 V, 70 C with passives low.** `make crossings` ran every
 short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
