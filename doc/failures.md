@@ -59,8 +59,9 @@ and 555.71 mV before the 64th, and the servo's hold node moved by 0.02 mV over t
 injection took out 48 mV up at the rising edge of inj and 51 mV down at its falling edge, and sx
 followed by +9.3 and -8.6 mV. Out started each later block about 0.6 mV high after the code change
 and came back within the block. The controller picked the same codes as the dispersion bench's
-search for the first three samples (9, 6 and 13), whose trimmed points lie 29 to 49 e- below 2000
-e-, within half an LSB.
+search for all four samples at tt (9, 6, 13 and 8), whose trimmed points lie 28 to 49 e- below
+2000 e- (-0.34 to -0.20 LSB, -0.25 LSB on average), where the first tree's samples lay 78 to 120
+e- above it. The full trim record gives the other corners.
 
 **vthr took about 8 us to settle after power-down.** The bias block parks ilsb at vss, and 40 nA
 alone charges the 16 unit gates of the trim DAC slowly. Fix: a 300 fF capacitor precharged to vdd
@@ -380,6 +381,18 @@ tried in the replica and did not fit: it needed some 30 mV a half swing to bring
 model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
 
 ## Open
+
+**Mismatch samples still see some baseline shift under the injection train.** On the nominal die
+the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections, but on two mismatch
+samples of `train_tb` at tt the channel that fires moved by +0.11 to +0.70 mV (4 to 24 e-) and the
+channel with vth 0.2 V higher by -1.51 to -1.82 mV (-51 to -60 e-) (`signoff sim
+signoff/channel.toml train_tb --corner tt --samples 2 -j 2`). In the full trim the first 64
+injections moved out by +2 to +25 e- at tt and by -8 and +16 e- on the first two samples at
+slow_cold. The filter's four devices and both replicas at 1.68 by 4 um instead of 0.42 by 1 um,
+with 16 times the area, took the second channel only to -1.13 to -1.23 mV and cost about 10% of the
+charge gain, so that change was not kept, and the mismatch of the filter devices is not the whole
+cause. Which other mismatch moves it, and why the two channels of one sample differ in sign, has
+not been run apart.
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
 `wakeup` (one pulse a microsecond) the baseline stays within one trim step only 17.5 to 22.5 us
