@@ -8,7 +8,9 @@ S1 to S3 from the second, I1 to I4 were found while the blocks were wired into t
 D1 to D9 come from a review of the first cut that measured it. C1 to C8 come from a review of the
 trim controller's plan, worked through cycle by cycle before the controller was written. C9 and
 C10 were found by the controller's benches, and the change that C9 led to was reviewed again in
-the same way (C11).
+the same way (C11). W1 to W6 come from a review of the channel against its conditions of use
+(hours of power-down, a whole trim by the controller), which measured each case on the landed
+design.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -290,3 +292,56 @@ where a row says so, and name the bench that printed them. Where a row says
        underrange was not added.
      - Reading of the datasheet and the block notes; ``ctrl_bench`` judges pixels beyond code 15
        only at code 15.
+   * - W1
+     - After hours of power-down every node that a capacitor held has drifted. Run from the
+       power-down operating point, the old ``wakeup`` gave no hit in 60 us at slow_cold with
+       10 nA, and 46.5 us at tt with 0 nA. The sink gate nsg started at 0 V, the load gate
+       filter far from its level, and the servo filter ``so`` near vdd/2, up to 0.2 V off.
+     - Blocks wake-up in use
+     - No node relies on a capacitor across power-down. A replica of the sink diode charges nsg
+       during wake and unit copies finish it in fast mode, fast mode shorts the load gate
+       filter, ``so`` is parked at vss and preset during a 2.1 us wake by a diode of 16 units
+       of the compensation source, and fast mode and blank end at 8.6 and 11.3 us at tt.
+     - ``wakeup`` now starts from the power-down operating point with a 10 nA and a 0 nA
+       channel: first hit 11.6, 17.6 and 11.6 us, 0 false hits (tt, slow_cold, fast_hot,
+       ``signoff sim signoff/channel.toml wakeup --corner C``, before the CI run).
+   * - W2
+     - Blank fell at 7 to 10 us while the threshold settled within one LSB only at 16.5 to
+       25.5 us, so hits were counted about 300 e- low at two crossings.
+     - Misstates the threshold after wake-up
+     - Longer fast mode and blank, and a larger kick on ``so`` at the exit of fast mode. The
+       drift of the baseline under the 1 us pulse train after fast mode remains at slow_cold.
+     - A settling row of the project's own (``wakeup_settle``, at most 20 us) and a 1450 e-
+       and a 2550 e- pulse 16 and 17 us after enable in ``wakeup``, and after the second
+       wake-up in ``chain``: settling 18.5, 21.5 and 15.5 us, and at slow_cold both channels
+       miss the 2550 e- pulse. Both rows stay open at slow_cold in the pending list.
+   * - W3
+     - The servo's input filter was one nmos pseudo-resistor, which saturates when out rises
+       and conducts exponentially when it falls, so it rectified the falling edge of every
+       injection: a 64-injection train lifted the baseline by 3.2 mV (109 e-) at tt.
+     - Misstates the trimmed threshold by about 100 e-
+     - A filter of an nmos and a pmos in series, in parallel with a pmos and an nmos, each at
+       the 4 nA replica current, which is odd about vbl and saturates near 6.5 nA both ways.
+     - ``train_tb`` at tt: the shift over 64 injections fell to -0.22 mV. ``make full-trim``
+       at three corners, in the full trim record.
+   * - W4
+     - ``chain`` held vth fixed, so its threshold fell under 1000 e- at ff, 1.7 V, 70 C with
+       passives low, and the open crossing case blamed the bench.
+     - Misstates the function at a crossing
+     - ``chain`` and ``wakeup`` set vth so that code 8 fires at 2000 e- on the nominal die, as
+       ``timewalk`` does.
+     - ``chain``: 0 errors at tt, slow_cold and fast_hot. ``make crossings`` was not run again
+       on this design, so the crossing case stays in the pending list.
+   * - W5
+     - ``ctrl_bench`` drew its pixels from 254 e- of spread and 186 e- of noise, from an older
+       run, against 317 e- and 201 e- at the worst corners of the CI run on 15248be.
+     - Under-tests the controller
+     - The worst figures, rounded up, 320 e- and 210 e-, with the run named beside them.
+     - ``ctrl_bench``: 0 of 35 pixels fail (``signoff sim signoff/channel.toml ctrl_bench``).
+   * - W6
+     - The nodes held on capacitors across power-down, fast mode, blank or a code change were not
+       listed, so a mode change could start one at a level that no bench tried.
+     - Hides the cases of W1 and W2
+     - Every such node is listed in the block notes with its level, its power-down state, what
+       restores it and the bench that starts it at its worst level.
+     - Reading of the netlists; ``wakeup`` from the power-down operating point.
