@@ -330,8 +330,9 @@ where a row says so, and name the bench that printed them. Where a row says
      - Misstates the function at a crossing
      - ``chain`` and ``wakeup`` set vth so that code 8 fires at 2000 e- on the nominal die, as
        ``timewalk`` does.
-     - ``chain``: 0 errors at tt, slow_cold and fast_hot. ``make crossings`` was not run again
-       on this design, so the crossing case stays in the pending list.
+     - ``chain``: 0 errors at tt, slow_cold and fast_hot, and at ff, 1.7 V, 70 C with
+       passives low (``make crossings``). At ff, 1.9 V, 70 C with passives high the same run
+       gave 20 errors, a new case whose cause is not found, which stays in the pending list.
    * - W5
      - ``ctrl_bench`` drew its pixels from 254 e- of spread and 186 e- of noise, from an older
        run, against 317 e- and 201 e- at the worst corners of the CI run on 15248be.

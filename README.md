@@ -76,11 +76,12 @@ trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The average disc
 current is a stretch row and misses because the 22 static tail units that the time walk needs
 draw 1.54 uA.
 
-The controller bench trims 24 pixels drawn from the spread before trim (254 e- rms, from the
-CI run on commit 381da12), five pixels placed on and beyond the ends of the trim range, and six
-pixels with an ideal comparator that check the bit order, with 186 e- rms of seeded charge
-noise on every injection (the ENC of the same run). The controller's planted fault makes 27 of
-the 35 pixels fail.
+The controller bench trims 24 pixels drawn from the spread before trim (320 e- rms), five pixels
+placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
+check the bit order, with 210 e- rms of seeded charge noise on every injection. Both figures are
+the worst over the three corners of the CI run on commit 15248be (317 e- at slow_cold and
+201.0 e- at fast_hot), rounded up. The controller's planted fault makes most of the 35 pixels
+fail.
 
 Records made outside CI, each with the command that wrote it:
 

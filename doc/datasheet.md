@@ -125,14 +125,15 @@ above the 1 uA stretch goal, because its static current is 1.75 uA.
 
 ## Power-down and wake-up
 
-When en falls, every bias branch is cut and every gate is parked at a rail, and the CSA input
-is held at vbl. When en rises, the bias block ties the CSA output to its input for about
-0.9 us, keeps the leakage servo in its fast mode for about 6.2 us, and holds hit low (blank)
-for about 8.1 us. After a long power-down (the power-down operating point), the wake-up limit is
-not met yet: the channel with 10 nA of leakage detects no 3000 e- pulse within 60 us at tt and
-first does so at 55.6 us at slow_cold, while at fast_hot both channels hit within 7.6 us. After a
-short power-down the channel works again when blank falls (`chain`). Wait for the threshold to
-settle before you trim.
+When en falls, every bias branch is cut and every gate is parked at a rail, the CSA input
+is held at vbl and the servo filter at vss, so every enable starts from the same state however
+long the power-down lasted. When en rises, the bias block ties the CSA output to its input for
+about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
+leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
+(tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
+0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected WAKE_FIGURES. The
+threshold above the baseline comes within one LSB of its final value SETTLE_FIGURES, so wait at
+least 25 us after en before you trim.
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 

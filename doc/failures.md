@@ -472,18 +472,16 @@ fast mode but not the drift after it (21.5 us), and the removal of the bypass ab
 its phase margin). The wake-up row itself is met at every corner; the settling and early-pulse
 rows stay open at slow_cold in the pending list.
 
-**The channel fires once at ff, 1.7 V, 70 C with passives low.** `make crossings` ran every
-short bench once at four crossings on the extracted trim DAC and discriminator (the crossings
-record). With the main pair at 16 um2 a side it missed three rows there: the time walk (53.3 and
-51.3 ns at the two ff crossings), `idle` at ff, 1.9 V with passives high (the nominal die fired
-at code 15, whose threshold sat at 403 e-), and the case below. With the pair at 12 um2 the same
-run meets the walk (49.5 and 47.7 ns) and idle (8.16 uA, vthr 17.4 mV above out at code 15), and
-only this case is left. At 1.7 V with passives low, `chain` fires once on the 1000 e- pulse. The
-bench holds vth at 617 mV, so vthr sits 32 mV above the baseline, which the high charge gain of
-low passives makes less than 1000 e-, and the discriminator trips 6 to 7 mV below vthr at ff and
-70 C (`disc_tb` gives -7.3 mV at 1.9 V with passives high). The channel has not yet been run there
-with vth set for 2000 e-. The DAC step is held in volts, so its span in electrons follows the
-feedback capacitor's corner. The case stays open in the pending list.
+**The channel fails at ff, 1.9 V, 70 C with passives high.** `make crossings` on the design
+with the symmetric servo filter and the wake-up changes (the crossings record) gave 20 wrong
+decisions in `chain` there (11 missed, 4 false, 5 too long), and `idle` could not tune the
+nominal die, because the channel fired at every step of its bisection from 10.2 mV of vcal
+(about 600 e-). The threshold search of `chain` set vth to 599 mV, where the one of `wakeup`
+found 631 mV at the same crossing, and the 0 nA channel held hit high for microseconds at a
+time. The cause has not been found, and the case stays open in the pending list. The other
+three crossings give no wrong decision. The case that stood here before, one false hit at
+ff, 1.7 V, 70 C with passives low, came from the fixed vth of `chain`; with vth set for
+2000 e- at code 8, as `timewalk` sets it, `chain` makes no error there.
 
 **The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
