@@ -322,8 +322,10 @@ where a row says so, and name the bench that printed them. Where a row says
      - Misstates the trimmed threshold by about 100 e-
      - A filter of an nmos and a pmos in series, in parallel with a pmos and an nmos, each at
        the 4 nA replica current, which is odd about vbl and saturates near 6.5 nA both ways.
-     - ``train_tb`` at tt: the shift over 64 injections fell to -0.22 mV. ``make full-trim``
-       at three corners, in the full trim record.
+     - ``train_tb`` at tt: the shift over 64 injections fell to -0.22 mV. ``make full-trim``,
+       four samples a corner: mean offsets -0.255, -0.268 and +0.543 LSB (tt, slow_cold,
+       fast_hot), every sample within one LSB. fast_hot misses the 0.3 LSB aimed at and stays in
+       the pending list.
    * - W4
      - ``chain`` held vth fixed, so its threshold fell under 1000 e- at ff, 1.7 V, 70 C with
        passives low, and the open crossing case blamed the bench.

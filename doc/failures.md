@@ -448,9 +448,12 @@ model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is 
 the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections, but on two mismatch
 samples of `train_tb` at tt the channel that fires moved by +0.11 to +0.70 mV (4 to 24 e-) and the
 channel with vth 0.2 V higher by -1.51 to -1.82 mV (-51 to -60 e-) (`signoff sim
-signoff/channel.toml train_tb --corner tt --samples 2 -j 2`). In the full trim the first 64
-injections moved out by +2 to +25 e- at tt and by -8 and +16 e- on the first two samples at
-slow_cold. The filter's four devices and both replicas at 1.68 by 4 um instead of 0.42 by 1 um,
+signoff/channel.toml train_tb --corner tt --samples 2 -j 2`). In the full trim (the full trim record) the first 64 injections moved out by +2 to +25 e- at
+tt, -8 to +19 e- at slow_cold and +10 to +38 e- at fast_hot. The trimmed 50% points lie
+-0.255, -0.268 and +0.543 LSB from 2000 e- on average (tt, slow_cold, fast_hot, four samples
+each), so fast_hot misses the 0.3 LSB aimed at. There two samples ended one code below the
+static search's pick, at 23 and 24 hits of 64, where the train's shift and the charge noise
+decide the nearer-code step. The filter's four devices and both replicas at 1.68 by 4 um instead of 0.42 by 1 um,
 with 16 times the area, took the second channel only to -1.13 to -1.23 mV and cost about 10% of the
 charge gain, so that change was not kept, and the mismatch of the filter devices is not the whole
 cause. Which other mismatch moves it, and why the two channels of one sample differ in sign, has
