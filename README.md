@@ -35,10 +35,13 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 The figures below come from `.ci/run` (which calls `make test`) on a clean clone of this tree at
-commit 15248be, with an empty HOME. It ran 128 unit tests and `signoff run` on the three
-configurations, and took 38.3 minutes on 8 cores. `signoff run signoff/channel.toml` ended in
-SIGNOFF PASS, with every row of the specification met at every corner and its three planted
-faults caught. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+commit b87332a, with an empty HOME. It ran 159 unit tests and `signoff run` on the three
+configurations, and took 28 minutes on 8 cores (the channel's spec check 1248 s, its faults
+140 s), against the 25 minutes aimed at. The spec check was SIGNOFF OPEN: every locked row was
+met at every corner, and the two rows of the project's own that miss at slow_cold are in the
+pending list. Its faults check failed, because the ib2 fault no longer makes model_delay miss
+(below); the fault now stands in the pending list, and the run on the next commit, c72f4e6,
+checks that. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
@@ -47,19 +50,22 @@ capacitance only) and the CSA, inject and bias blocks from their schematics, and
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
 | Function at every corner | 0 wrong decisions | 0, 0, 0 | extracted | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 43.0, 56.5, 38.1 e- | extracted | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 268, 317, 258 e- | extracted | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8, 41.0, 48.4 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | no hit in 60 us, 55.6, 7.56 us (pending) | extracted | `wakeup` |
+| Threshold dispersion after trim | at most 80 e- | 44.8, 57.0, 47.7 e- | extracted | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 280, 330, 263 e- | extracted | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3, 41.4, 48.8 ns | extracted | `timewalk` |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.6, 17.6, 11.6 us | extracted | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
-| Power-down current | at most 100 nA | 0.31, 0.21, 10.9 nA | extracted | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9, 76.4, 61.5 deg at 400 fF | extracted | `csa_loop` |
-| Booster loop phase margin | at least 45 deg | 72.4, 83.0, 68.9 deg | extracted | `booster_loop` |
-| Leakage loop phase margin | at least 45 deg | 55.1, 57.2, 53.9 deg worst | extracted | `leak_loop` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 190.3, 185.4, 201.0 e- | extracted | `enc` (.noise estimate) |
-| ENC at typical (stretch) | at most 200 e- | 190.3 e- | extracted | `enc` |
-| Model delay against charge, largest error | at most 3 ns | 0.81 ns (tt) | model against extracted | `model` |
+| Power-down current | at most 100 nA | 0.33, 0.23, 10.9 nA | extracted | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5, 74.9, 60.8 deg at 400 fF | extracted | `csa_loop` |
+| Booster loop phase margin | at least 45 deg | 72.2, 82.8, 68.8 deg | extracted | `booster_loop` |
+| Leakage loop phase margin | at least 45 deg | 55.3, 57.4, 54.0 deg worst | extracted | `leak_loop` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 195.4, 188.7, 206.9 e- | extracted | `enc` (.noise estimate) |
+| ENC at typical (stretch) | at most 200 e- | 195.4 e- | extracted | `enc` |
+| Model delay against charge, largest error | at most 3 ns | 0.70 ns (tt) | model against extracted | `model` |
 | Average discriminator current at 10 kHz (stretch) | at most 1 uA | 1.75 uA, missed (tt) | model | `model` |
+| Wake-up false or long hits (own row) | 0 | 0, 0, 0 | extracted | `wakeup` |
+| Early pulses after blank, 1450 e- must not fire, 2550 e- must (own row) | 0 errors | 0, 2, 0 (open at slow_cold) | extracted | `wakeup` |
+| Threshold settled within one LSB after enable (own row) | at most 20 us | 18.5, 21.5, 15.5 us (open at slow_cold) | extracted | `wakeup` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
 | Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
@@ -67,14 +73,20 @@ capacitance only) and the CSA, inject and bias blocks from their schematics, and
 | Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1894 and
-2102 e-. The planted faults are a bias reference switch left closed (caught by the power-down
-row), one unit of the bias block's ib2 branch left out (the model, fitted to the discriminator
-at its design bias, no longer follows the channel, and model_delay fails), the controller's
-half-count decision taken on one bit of the count (ctrl_bench fails), and a missing via on the
-trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The average discriminator
-current is a stretch row and misses because the 22 static tail units that the time walk needs
-draw 1.54 uA.
+No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1844 and
+2099 e-. The planted faults are a bias reference switch left closed (caught by the power-down
+row), the controller's half-count decision taken on one bit of the count (ctrl_bench fails),
+and a missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The
+fourth, one unit of the bias block's ib2 branch left out, is no longer caught: the faulted
+transistor channel fires at none of the model bench's check charges, so the bench stops with
+an error and model_delay gives no value, where on 27013a9 it missed with 3.75 ns. The average
+discriminator current is a stretch row and misses because the 22 static tail units that the
+time walk needs draw 1.54 uA.
+
+The CPU time of each bench in that run, from the times of its run folders, was about 115
+minutes for `disp` (90 runs, at most 1.7 minutes each), 12 for `wakeup`, 9 for `chain`, 5 for
+`timewalk`, 4 for `model`, 3 for `enc`, 2 each for `ctrl_flow` and `ctrl_bench`, and under
+2 for every other bench, 154 minutes in all.
 
 The controller bench trims 24 pixels drawn from the spread before trim (320 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
@@ -93,11 +105,11 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at each corner through d_cosim, every one within one LSB; mean offsets from 2000 e- are -0.255, -0.268 and +0.543 LSB (tt, slow_cold, fast_hot), so fast_hot misses the 0.3 LSB aimed at; run on the symmetric servo filter before the wake-up changes, which act only at enable |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: the false hit at ff, 1.7 V, 70 C with
-passives low, where the bench's fixed vth puts the threshold under 1000 e-. The servo's input
-filter was made symmetric after that run, because the controller's injection train lifted the
-CSA baseline by about 100 e- during a trim (the failure notes give the cause and the fix), and
-the figures above come from the tree before it.
+Still open, in `signoff/pending`, which `make test` prints: the settling row and the early
+pulses at slow_cold, where the baseline drifts low for some 10 us after fast mode under the
+1 us pulse train; the full trim's mean offset at fast_hot (+0.54 LSB against 0.3); the ib2
+fault; and three cases at the crossings (20 wrong decisions of `chain` and a failed tune of
+`idle` at ff, 1.9 V, 70 C with passives high, and the settling row at all four crossings).
 
 ## Getting started
 
