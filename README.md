@@ -40,8 +40,8 @@ configurations, and took 28 minutes on 8 cores (the channel's spec check 1248 s,
 140 s), against the 25 minutes aimed at. The spec check was SIGNOFF OPEN: every locked row was
 met at every corner, and the two rows of the project's own that miss at slow_cold are in the
 pending list. Its faults check failed, because the ib2 fault no longer makes model_delay miss
-(below); the fault now stands in the pending list, and the run on the next commit, c72f4e6,
-checks that. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+(below); the fault now stands in the pending list. A second clean-clone run on c72f4e6, with that row,
+exited 0 in about 26 minutes with channel SIGNOFF OPEN and the same figures. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
