@@ -4,7 +4,7 @@ wakeup: first 3000 e- hit after a long power-down, at 10 nA and at 0 nA of leaka
 .include ../cells/channel.spice
 .param vth_wk={vth_v}
 .param qtune=0
-.param ton=1
+.param ton=0
 
 * Supplies: each channel, digital drivers and periphery apart
 Vdd10 vdd10 0 {vdd}

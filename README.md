@@ -92,8 +92,8 @@ The controller bench trims 24 pixels drawn from the spread before trim (320 e- r
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
 check the bit order, with 210 e- rms of seeded charge noise on every injection. Both figures are
 the worst over the three corners of the CI run on commit 15248be (317 e- at slow_cold and
-201.0 e- at fast_hot), rounded up. The controller's planted fault makes most of the 35 pixels
-fail.
+201.0 e- at fast_hot), rounded up. The controller's planted fault makes `ctrl_bench` fail in CI; its pixel count was not read
+from this run.
 
 Records made outside CI, each with the command that wrote it:
 
