@@ -1,5 +1,5 @@
 * Charge-sensitive amplifier
-.subckt csa in out fb vbl ibn ibc ibf ibl wake fast en bo bg so sg vdd vss
+.subckt csa in out fb vbl ibn ibc ibf ibl wake fast blank en bo bg so sg vdd vss
 
 * Input branch
 XMin n1 in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA in weak inversion, gm 115 uS, Cgg about 80 fF against the 200 fF detector
@@ -49,25 +49,27 @@ XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, against the diode's no
 * Nothing holds the sink gate over a long power-down, and the sink diode's 8 nA alone takes tens
 * of microseconds to charge XCsg. A strong replica charges it during wake, then fast mode adds
 * exact unit copies of the sink diode and its current, so nsg ends within 1 mV of its level.
+* The extra units are switched at their sources, away from nsk. Drain switches on nsk kicked
+* it 15 mV low as fast mode ended, and XMrk passed that charge on to nsg, which stepped the
+* baseline by about 18 mV for the 5 us that the filter took to recover.
 XMsq nsq ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode, charges 1 pF by 0.5 V in about 2 us
 XMsw nsp wakeb nsq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only, so the replica draws nothing after it
 XMsd nsp nsp vss vss sky130_fd_pr__nfet_01v8 w=39.48 nf=94 l=2 ad=11.45 as=11.45 pd=79.8 ps=79.8 $ 94 fingers of the sink diode's unit, 2.66 nA each; ibn against ibf leaves it 15 mV off at the corners
 XMsc nsg wake nsp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the replica to the sink gate in wake
-XMsb nsk fast nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorts the filter resistor in fast mode, minimum size since its charge steps nsg when it opens
-XMfr2 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units of XMfr, 24 nA more into the sink diode in fast mode
-XMfr3 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfr4 nfr ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfrs nsk fastb nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in fast mode only
-XMfe1 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density, settling nsg in about 1.2 us
-XMfe2 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe3 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe4 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe5 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe6 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe7 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe8 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe9 nfe nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfes nsk fast nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drain switch, on in fast mode only
+XMfr2 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units of XMfr, 24 nA more into the sink diode in fast mode
+XMfr3 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfr4 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfrs nfr fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source switch, on in fast mode only
+XMfe1 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density; nsg follows through XMrk, whose 1 pF pole is near 1 MHz
+XMfe2 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe3 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe4 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe5 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe6 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe7 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe8 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfe9 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfes nfe fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source switch, on in fast mode only
 
 * Leakage servo amplifier
 XMdl ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA diode
@@ -105,7 +107,7 @@ XMpx ota nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * by 10 to 20 mV, which slow mode takes tens of microseconds to remove. The rising fastb
 * supplies that charge instead.
 XCk nmy fastb sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 $ 6.7 fF, the mirror gate and half the tail node
-XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.6 fF, the other half of the tail node and the 2.5 to 3.5 mV that so still lost at the exit with 2.8 fF
+XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 $ 1.9 fF, the other half of the tail node, so so steps under 0.2 mV at the exit with the pair inputs tied
 
 * Servo input filter
 * The pair's gate would add about 60 fF to out, so it sees out through a pseudo-resistor of a
@@ -133,6 +135,14 @@ XMrtp nta ngp vbl nta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 p
 XMrtq sy ngp ntb sy sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsq
 XMrtn ntb ng vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMrsn
 XMrg sy fast vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypass
+
+* Servo input tie
+* Fast mode often ends during a pulse, and the bypass left that pulse on sx. The filter then took
+* 2 us to bring it back, and the slow servo slewed so by 9 mV meanwhile. So the pair's inputs are
+* tied together from the end of fast mode until blank falls, which holds so at its fast-mode level,
+* and sx starts from sy's level when the tie opens.
+XMtn sx tie sy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, minimum size, both ends on filter nodes
+XMtp sx tieb sy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
 
 * Servo hold switch and filter
 XMh so hold ota vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, so sits 0.6 to 1.0 V where a pmos alone is off
@@ -182,6 +192,13 @@ XMnc hold en nx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMnd nx wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand
 XMha holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold inverter
 XMhb holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold inverter
+
+XMta tieb fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tieb = not(blank and not fast), long devices for little leakage in power-down
+XMtb tieb blank vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand
+XMtc tieb fastb ntx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand
+XMtd ntx blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand
+XMte tie tieb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tie inverter
+XMtf tie tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tie inverter
 
 * Power-down clamps
 XMpo out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out low

@@ -55,7 +55,7 @@ capacitors. After power-down the sequence is:
 |---|---|---|---|
 | wake | en rising | 2.1 us later (1.7 to 2.6 us) | ties the CSA output to its input, so the 5 uA branch recovers `in` once the load gate has settled, lets the sink gate replica charge nsg, and presets the servo filter `so` |
 | fast | en rising | 8.6 us later (7.6 to 9.6 us) | keeps the leakage servo in its fast mode (52 nA tail, input filter bypassed) and the sink and load gate filters shorted, so every filter reaches its level with its loop closed |
-| blank | en low, and en rising | 11.3 us later (10.1 to 12.7 us) | holds hit low while the servo leaves fast mode |
+| blank | en low, and en rising | 11.3 us later (10.1 to 12.7 us) | holds hit low while the servo leaves fast mode, and ties the servo pair's inputs together from the end of fast mode until it falls |
 
 The wake switch is opened long before the servo leaves its fast mode. With the switch
 closed the input device is diode-connected, out sits at its Vgs rather than at vbl, and
@@ -65,7 +65,7 @@ a servo left to integrate then would run to a rail.
 
 | Block | Ports (in order) |
 |---|---|
-| csa | in out fb vbl ibn ibc ibf ibl wake fast en bo bg so sg vdd vss |
+| csa | in out fb vbl ibn ibc ibf ibl wake fast blank en bo bg so sg vdd vss |
 | disc | inp inn hit ib1 ib2 blank en vdd vss |
 | trimdac | vth vthr b0 b1 b2 b3 ilsb en vdd vss |
 | inject | in inj vcal en vdd vss |
@@ -94,9 +94,10 @@ from the power-down operating point, which is the state after hours of power-dow
 |---|---|---|---|---|---|
 | csa | `in` (detector, 200 fF) | the input device's Vgs at 5 uA, 0.50 to 0.60 V | held at vbl by XMpi | the wake switch XMw, which ties out to in for 0.7 to 1.2 us | `wakeup`, 10 nA at slow_cold |
 | csa | `pl` (XCpl, 1 pF) | the ibn diode's level, 0.61 to 0.97 V | floats, 0 to 0.14 V after a long power-down | XMrb, which shorts the filter resistor in fast mode | `wakeup` |
-| csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then unit copies of the sink diode and its current (XMfe, XMfr2 to XMfr4) with XMsb in fast mode | `wakeup` |
+| csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then unit copies of the sink diode and its current (XMfe, XMfr2 to XMfr4), switched at their sources, in fast mode | `wakeup` |
 | csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
 | csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
+| csa | `sx`, `sy` (the servo pair's gates) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |
 | bias | `kick` (XCkick, 160 fF) | vdd at enable | precharged to vdd by XMkick_pre | shared onto nref at enable | `chain`, 20 us power-downs |
 | bias | `wake_ramp`, `fast_ramp`, `blank_ramp` (XCwake, XCfast, XCblank) | vdd at enable | precharged to vdd | discharged by 20 nA after enable and latched at vss once tripped | `chain`, 20 us power-downs |
 | trimdac | `vthr` (XCf, 2 pF) | vth minus the code's R_t drop | follows vth, since the DAC is off | R_t, 170 ns, with the unit gate line | `wakeup` (code 8 from power-down), `full_trim` (code steps) |

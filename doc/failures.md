@@ -128,6 +128,31 @@ Removing the filter bypass in fast mode, so that fast and slow mode see the puls
 the same filter, was tried against the baseline step below and dropped: the fast-mode loop kept
 only 15.6 degrees of phase margin (`leak_loop`).
 
+**The baseline moved after fast mode ended, so counting started before the threshold settled.**
+With the 3000 e- train of `wakeup` (one pulse a microsecond) the threshold above the baseline came
+within one trim step of its final value 18.5, 21.5 and 15.5 us after enable (tt, slow_cold,
+fast_hot), and at slow_cold both channels missed the 2550 e- pulse 17 us after enable. Three
+attempts did not remove it: the `so` preset with a longer fast mode and blank (22.5 us), 4.6 fF
+instead of 2.8 fF on XCq (21.5 us), and the removal of the filter bypass (15.6 degrees of phase
+margin in `leak_loop`, dropped). A printout of the servo's inner nodes at slow_cold from the
+power-down operating point then showed two causes. Fast mode ended 0.13 us into a pulse, the
+bypass left the pulse's 45 mV on sx, and the filter, which passes only about 6.5 nA, took 2 us to
+bring it back, while the slow servo slewed `so` down 9 mV. Without any pulse, the drain switches of
+the sink diode's fast-mode units kicked nsk 15 mV low at the same edge, and XMrk passed that charge
+on to nsg, which dropped 2.9 mV and stepped the baseline by about 18 mV for the 5 us that the sink
+filter took to recover. Fix: XMtn and XMtp tie the servo pair's inputs together from the end of fast
+mode until blank falls, so `so` keeps its fast-mode level and sx starts from sy's level. The sink
+diode's extra units and their current are switched at their sources (XMfes, XMfrs), XMsb is
+removed because XMrk alone settles nsg within fast mode, and XCq is 1.9 fF, which leaves `so`
+within 0.2 mV across the exit with the inputs tied (scratch decks at tt, no pulse train). With
+these, `wakeup` from the power-down operating point gives settle_us 18.45 us at tt, slow_cold and
+fast_hot, first hits at 11.57, 13.57 and 10.57 us, no false hit and no wrong early pulse
+(`signoff sim signoff/channel.toml wakeup --corner C`, schematic CSA and bias with the extracted
+trim DAC and discriminator). The tie logic uses 0.5 um devices, because minimum-length ones raised
+the power-down current at fast_hot from 10.9 to 14.6 nA. What is left of the settling is the
+difference between the fast-mode and slow-mode baselines under the 1 MHz train, about 7 mV at
+tt: the fast servo averages every pulse and the slow filter clips them.
+
 **Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
 source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
 
@@ -458,22 +483,6 @@ with 16 times the area, took the second channel only to -1.13 to -1.23 mV and co
 charge gain, so that change was not kept, and the mismatch of the filter devices is not the whole
 cause. Which other mismatch moves it, and why the two channels of one sample differ in sign, has
 not been run apart.
-
-**The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
-`wakeup` (one pulse a microsecond) the threshold above the baseline comes within one trim step of
-its final value 18.5, 21.5 and 15.5 us after enable from the power-down operating point (tt,
-slow_cold, fast_hot, `settle_us`, `signoff sim signoff/channel.toml wakeup --corner C`), against
-the 20 us of the settling row. In fast mode the servo sees out through the bypass and averages
-every pulse of the train in full, while in slow mode its symmetric filter clips them at about
-6.5 nA, so the two modes settle to baselines a few mV apart. After fast mode ends at slow_cold so
-drifts 4 mV down over 3 us, the baseline falls about 18 mV, and slow mode takes some 10 us to bring
-it back. For those microseconds the threshold sits about 650 e- high, so the 2550 e- pulse 17 us
-after enable is missed by both channels at slow_cold (`early_errors` 2) and the 10 nA channel
-first hits at 17.6 us. Three attempts are recorded: the preset and the longer fast mode and
-blank (settling 22.5 us), 4.6 fF instead of 2.8 fF on XCq, which cancelled the step at the exit of
-fast mode but not the drift after it (21.5 us), and the removal of the bypass above (dropped for
-its phase margin). The wake-up row itself is met at every corner; the settling and early-pulse
-rows stay open at slow_cold in the pending list.
 
 **The channel fails at ff, 1.9 V, 70 C with passives high.** `make crossings` on the design
 with the symmetric servo filter and the wake-up changes (the crossings record) gave 20 wrong
