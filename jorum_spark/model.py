@@ -17,6 +17,10 @@ FIT_CHARGES = (2100, 2200, 2400, 2800, 3500, 5000, 8000, 14000, 20000)
 PULSE_WIDTH = 5e-9
 PULSE_AT = 2e-6
 PULSE_STOP = 2.6e-6
+# The comparator is read before the blank latch over this quiet window before each pulse
+REST_FROM = 1.5e-6
+REST_TO = PULSE_AT - 10e-9
+FIRE_NODE = "v(xch.xdisc.fire)"
 
 # Bisection of vth on the transistors, as the time walk bench does it
 VTH_LOW = 0.45
@@ -321,27 +325,35 @@ def transistor_deck(header, netlist, root, title, sources, control):
 def tune_deck(header, netlist, root, vdd):
     sources = [".param vth_tune=0.65", "Vvth vth 0 {vth_tune}", "Vvcal vcal 0 0", "Vinj inj_drive 0 0",
                *disp.bit_sources(vdd, MID_CODE), charge_source([(THRESHOLD_E, PULSE_AT)])]
-    control = [".save v(hit)", ".control", f"set low = {VTH_LOW}", f"set high = {VTH_HIGH}", f"repeat {VTH_STEPS}",
-               "  let middle = ($low + $high)/2", '  set middle = "$&middle"',
+    # A step whose comparator is already high at rest has its threshold below the baseline. Its
+    # operating point can then leave the blank latch holding hit low, so that step is judged on
+    # the comparator and not on hit.
+    control = [f".save v(hit) {FIRE_NODE}", ".control", f"set low = {VTH_LOW}", f"set high = {VTH_HIGH}",
+               f"repeat {VTH_STEPS}", "  let middle = ($low + $high)/2", '  set middle = "$&middle"',
                "  alterparam vth_tune = $middle", "  reset", f"  tran 0.5n {PULSE_STOP:.9g} 0 5n",
+               f"  meas tran rest max {FIRE_NODE} from={REST_FROM:.9g} to={REST_TO:.9g}",
                f"  meas tran top max v(hit) from={PULSE_AT - 10e-9:.9g} to={PULSE_STOP:.9g}",
-               '  echo "result vth_step $middle $&top"',
-               f"  if top > {vdd / 2:.4f}", '    set low = "$middle"', "  else", '    set high = "$middle"', "  end",
-               "end", ".endc"]
+               '  echo "result vth_step $middle $&top $&rest"',
+               f"  if rest > {vdd / 2:.4f}", '    set low = "$middle"', "  else",
+               f"    if top > {vdd / 2:.4f}", '      set low = "$middle"', "    else", '      set high = "$middle"',
+               "    end", "  end", "end", ".endc"]
     return transistor_deck(header, netlist, root, f"vth for code {MID_CODE} at {THRESHOLD_E} e-", sources, control)
 
 
 def parse_tune(log, vdd):
-    """The lowest vth at which code 8 misses the threshold charge, replayed from the echoed bisection."""
+    """The lowest vth at which code 8 misses the threshold charge, replayed from the echoed bisection.
+
+    A step whose comparator was high at rest counts as firing, whatever hit did.
+    """
     low, high = VTH_LOW, VTH_HIGH
     steps = 0
     for line, name, values in disp.result_lines(log):
         if name != "vth_step":
             continue
-        middle, top = disp.numbers(line, values, 2)
+        middle, top, rest = disp.numbers(line, values, 3)
         if abs(middle - (low + high) / 2) > 1e-5:
             raise SimulationError(f"vth step at {middle:.6g} V does not follow the range {low:.6g} to {high:.6g} V")
-        if top > vdd / 2:
+        if rest > vdd / 2 or top > vdd / 2:
             low = middle
         else:
             high = middle
@@ -354,10 +366,12 @@ def parse_tune(log, vdd):
     return high
 
 
-def delay_control(charges, vdd, max_step):
+def delay_control(charges, vdd, max_step, rest_node):
     lines = []
     for charge in charges:
         lines += [f"alterparam qin = {charge}", "reset", f"tran 0.1n {PULSE_STOP:.9g} 0 {max_step}",
+                  f"meas tran rest max {rest_node} from={REST_FROM:.9g} to={REST_TO:.9g}",
+                  f'echo "result rest {charge} $&rest"',
                   f"meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
                   f"if top > {vdd / 2:.4f}",
                   f"  meas tran crossing when v(hit)=v(half) rise=1 from={PULSE_AT:.9g}",
@@ -369,14 +383,23 @@ def delay_control(charges, vdd, max_step):
 def delays_deck(header, netlist, root, vdd, vth):
     sources = [".param qin=2000", f"Vvth vth 0 dc {vth:.6f}", "Vvcal vcal 0 0", "Vinj inj_drive 0 0",
                *disp.bit_sources(vdd, MID_CODE), f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)"]
-    control = [".save v(hit) v(half)", ".control", *delay_control(CHECK_CHARGES, vdd, "1n"), ".endc"]
+    control = [f".save v(hit) v(half) {FIRE_NODE}", ".control", *delay_control(CHECK_CHARGES, vdd, "1n", FIRE_NODE),
+               ".endc"]
     return transistor_deck(header, netlist, root, "delay against charge", sources, control)
 
 
-def parse_delays(log, charges, start=PULSE_AT):
-    """Delay from the start of the charge pulse to hit, in s, at each charge; None where hit never rose."""
-    found = {}
+def parse_delays(log, charges, vdd, start=PULSE_AT):
+    """Delay from the start of the charge pulse to hit, in s, at each charge; None where hit never rose.
+
+    A charge whose comparator was already high before its pulse fails, because its threshold lies
+    below the baseline and no delay can be read.
+    """
+    found, rest = {}, {}
     for line, name, values in disp.result_lines(log):
+        if name == "rest":
+            charge, level = disp.numbers(line, values, 2)
+            rest[int(round(charge))] = level
+            continue
         if name != "delay":
             continue
         if len(values) == 2 and values[1] == "none":
@@ -390,6 +413,13 @@ def parse_delays(log, charges, start=PULSE_AT):
     missing = [charge for charge in charges if charge not in found]
     if missing:
         raise SimulationError(f"no delay measured at {', '.join(f'{charge} e-' for charge in missing)}")
+    missing = [charge for charge in charges if charge not in rest]
+    if missing:
+        raise SimulationError(f"no rest level read before {', '.join(f'{charge} e-' for charge in missing)}")
+    high = [charge for charge in charges if rest[charge] > vdd / 2]
+    if high:
+        raise SimulationError(f"the comparator was high before the pulse at {', '.join(f'{charge} e-' for charge in high)}, "
+                              f"so the threshold lies below the baseline")
     return {charge: found[charge] for charge in charges}
 
 
@@ -770,7 +800,7 @@ def model_deck(header, netlist, root, vdd, vth, card, sources, control, title):
 def model_delays_deck(header, netlist, root, vdd, vth, card):
     sources = [".param qin=2000", f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)",
                ".save v(hit) v(half)"]
-    control = delay_control(CHECK_CHARGES, vdd, "0.2n")
+    control = delay_control(CHECK_CHARGES, vdd, "0.2n", "v(hit)")
     control += [f"set low = {CHARGE_LOW}", f"set high = {CHARGE_HIGH}", f"repeat {CHARGE_STEPS}",
                 "  let middle = ($low + $high)/2", '  set middle = "$&middle"', "  alterparam qin = $middle", "  reset",
                 f"  tran 0.5n {PULSE_STOP:.9g} 0 1n", f"  meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
@@ -835,7 +865,8 @@ def main():
         print(f"transistors: vth {vth:.5f} V puts the threshold of code {MID_CODE} at {THRESHOLD_E} e-", flush=True)
 
         # Measure the transistors' delay against charge
-        transistor = parse_delays(disp.simulate("delays", delays_deck(header, netlist, root, vdd, vth), folder), CHECK_CHARGES)
+        transistor = parse_delays(disp.simulate("delays", delays_deck(header, netlist, root, vdd, vth), folder),
+                                  CHECK_CHARGES, vdd)
         if any(delay is None for delay in transistor.values()):
             raise SimulationError("the transistors did not fire at every check charge")
 
@@ -877,7 +908,7 @@ def main():
         card = model_card(csa, disc, boost, static, disc_run, c_inject)
         (Path(folder) / "model_card.spice").write_text("\n".join(card_lines(card)) + "\n")
         log = disp.simulate("model_delays", model_delays_deck(header, netlist, root, vdd, vth, card), folder)
-        model = parse_delays(log, CHECK_CHARGES)
+        model = parse_delays(log, CHECK_CHARGES, vdd)
         if any(delay is None for delay in model.values()):
             raise SimulationError("the model did not fire at every check charge")
         threshold = parse_threshold(log, vdd)

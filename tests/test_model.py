@@ -10,9 +10,10 @@ from jorum_spark.hits import ELECTRON
 VDD = 1.8
 
 
-def delay_log(delays, start=model.PULSE_AT):
+def delay_log(delays, start=model.PULSE_AT, rest=None):
     lines = ["Circuit: * model delay against charge", "No. of Data Rows : 2600"]
     for charge, delay in delays.items():
+        lines.append(f"result rest {charge} {(rest or {}).get(charge, 3e-9)}")
         lines.append(f"result delay {charge} none" if delay is None else f"result delay {charge} {start + delay:.6e}")
     return "\n".join(lines)
 
@@ -22,14 +23,14 @@ CHECK = dict(zip(model.CHECK_CHARGES, (67.4e-9, 58.3e-9, 46.6e-9, 36.8e-9, 29.1e
 
 def test_delays_are_read_from_the_pulse_start():
     print("parsing a known delay log")
-    found = model.parse_delays(delay_log(CHECK), model.CHECK_CHARGES)
+    found = model.parse_delays(delay_log(CHECK), model.CHECK_CHARGES, VDD)
     assert list(found) == list(model.CHECK_CHARGES)
     for charge, delay in CHECK.items():
         assert found[charge] == pytest.approx(delay, rel=1e-4)
 
 
 def test_a_charge_that_never_fired_reads_none():
-    found = model.parse_delays(delay_log({**CHECK, 2600: None}), model.CHECK_CHARGES)
+    found = model.parse_delays(delay_log({**CHECK, 2600: None}), model.CHECK_CHARGES, VDD)
     assert found[2600] is None
     assert found[3000] == pytest.approx(58.3e-9, rel=1e-4)
 
@@ -37,16 +38,26 @@ def test_a_charge_that_never_fired_reads_none():
 def test_a_missing_or_garbled_delay_fails():
     partial = {charge: delay for charge, delay in CHECK.items() if charge != 4000}
     with pytest.raises(model.SimulationError, match="4000"):
-        model.parse_delays(delay_log(partial), model.CHECK_CHARGES)
+        model.parse_delays(delay_log(partial), model.CHECK_CHARGES, VDD)
     with pytest.raises(model.SimulationError, match="garbled"):
-        model.parse_delays(delay_log(CHECK).replace("result delay 6000 ", "result delay 6000 x"), model.CHECK_CHARGES)
+        model.parse_delays(delay_log(CHECK).replace("result delay 6000 ", "result delay 6000 x"), model.CHECK_CHARGES, VDD)
     with pytest.raises(model.SimulationError):
-        model.parse_delays("", model.CHECK_CHARGES)
+        model.parse_delays("", model.CHECK_CHARGES, VDD)
+
+
+def test_a_comparator_high_before_its_pulse_fails():
+    print("refusing delays read with the comparator high at rest")
+    with pytest.raises(model.SimulationError, match="below the baseline"):
+        model.parse_delays(delay_log({**CHECK, 2600: None}, rest={2600: 1.79}), model.CHECK_CHARGES, VDD)
+    with pytest.raises(model.SimulationError, match="rest level"):
+        model.parse_delays(delay_log(CHECK).replace("result rest 10000 ", "result skipped 10000 "), model.CHECK_CHARGES, VDD)
+    with pytest.raises(model.SimulationError, match="garbled"):
+        model.parse_delays(delay_log(CHECK).replace("result rest 6000 ", "result rest 6000 x"), model.CHECK_CHARGES, VDD)
 
 
 def test_a_delay_before_the_pulse_fails():
     with pytest.raises(model.SimulationError, match="outside"):
-        model.parse_delays(delay_log({**CHECK, 3000: -1e-9}), model.CHECK_CHARGES)
+        model.parse_delays(delay_log({**CHECK, 3000: -1e-9}), model.CHECK_CHARGES, VDD)
 
 
 def test_worst_error_is_the_largest_difference_in_either_order():
@@ -67,14 +78,19 @@ def test_worst_error_needs_the_same_charges():
         model.worst_error({}, {})
 
 
-def tune_log(threshold_vth, steps=model.VTH_STEPS):
-    """The echoed vth bisection of a channel that fires at 2000 e- for every vth below threshold_vth."""
+def tune_log(threshold_vth, steps=model.VTH_STEPS, static_vth=None):
+    """The echoed vth bisection of a channel that fires at 2000 e- for every vth below threshold_vth.
+
+    Below static_vth its comparator is high at rest and the blank latch holds hit low.
+    """
     low, high, lines = model.VTH_LOW, model.VTH_HIGH, []
     for _ in range(steps):
         middle = (low + high) / 2
         fires = middle < threshold_vth
-        lines.append(f"result vth_step {middle:.6g} {1.8 if fires else 2e-7}")
-        if fires:
+        held = static_vth is not None and middle < static_vth
+        top = 5e-9 if held else 1.8 if fires else 2e-7
+        lines.append(f"result vth_step {middle:.6g} {top} {1.8 if held else 4e-9}")
+        if fires or held:
             low = middle
         else:
             high = middle
@@ -88,6 +104,17 @@ def test_tune_returns_the_lowest_vth_that_misses():
     assert 0.6246 <= vth < 0.6246 + span
 
 
+def test_tune_counts_a_comparator_high_at_rest_as_firing():
+    print("replaying a vth bisection whose low steps are held by the blank latch")
+    vth = model.parse_tune(tune_log(0.6246, static_vth=0.578), VDD)
+    span = (model.VTH_HIGH - model.VTH_LOW) / 2 ** model.VTH_STEPS
+    assert 0.6246 <= vth < 0.6246 + span
+
+    # Check that a comparator high at rest over the whole range fails
+    with pytest.raises(model.SimulationError, match="end of its range"):
+        model.parse_tune(tune_log(0.6246, static_vth=0.9), VDD)
+
+
 def test_tune_fails_at_the_end_of_its_range_or_on_a_short_log():
     with pytest.raises(model.SimulationError, match="end of its range"):
         model.parse_tune(tune_log(0.9), VDD)
@@ -99,7 +126,7 @@ def test_tune_fails_at_the_end_of_its_range_or_on_a_short_log():
 
 def test_tune_refuses_steps_that_do_not_follow_the_range():
     lines = tune_log(0.6246).splitlines()
-    lines[3] = "result vth_step 0.7 1.8"
+    lines[3] = "result vth_step 0.7 1.8 4e-9"
     with pytest.raises(model.SimulationError, match="does not follow"):
         model.parse_tune("\n".join(lines), VDD)
 
