@@ -77,9 +77,12 @@ No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 
 2099 e-. The planted faults are a bias reference switch left closed (caught by the power-down
 row), the controller's half-count decision taken on one bit of the count (ctrl_bench fails),
 and a missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The
-fourth, one unit of the bias block's ib2 branch left out, is no longer caught: the faulted
-transistor channel fires at none of the model bench's check charges, so the bench stops with
-an error and model_delay gives no value, where on 27013a9 it missed with 3.75 ns. The average
+fourth, one unit of the bias block's ib2 branch left out, was not caught in that run: the
+model bench's vth bisection read a step whose blank latch held hit low as a miss, so the
+faulted channel fired at none of its check charges and model_delay gave no value. The bench
+now judges such a step on the comparator, and on a patched copy of this tree model_delay misses
+with 3.61 ns, against 0.70 ns without the fault (`signoff sim signoff/channel.toml model
+--corner tt`, model against extracted). The faults check of CI has not been run since. The average
 discriminator current is a stretch row and misses because the 22 static tail units that the
 time walk needs draw 1.54 uA.
 
@@ -107,8 +110,7 @@ Records made outside CI, each with the command that wrote it:
 
 Still open, in `signoff/pending`, which `make test` prints: the settling row and the early
 pulses at slow_cold, where the baseline drifts low for some 10 us after fast mode under the
-1 us pulse train; the full trim's mean offset at fast_hot (+0.54 LSB against 0.3); the ib2
-fault; and three cases at the crossings (20 wrong decisions of `chain` and a failed tune of
+1 us pulse train; the full trim's mean offset at fast_hot (+0.54 LSB against 0.3); and three cases at the crossings (20 wrong decisions of `chain` and a failed tune of
 `idle` at ff, 1.9 V, 70 C with passives high, and the settling row at all four crossings).
 
 ## Getting started

@@ -442,6 +442,26 @@ tried in the replica and did not fit: it needed some 30 mV a half swing to bring
 2000 e-, which put a 12 ke- pulse 12 mV high before its hit. Fix: v_trip is moved until the fitted
 model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
 
+**The ib2 fault stopped the model bench instead of failing its row.** With one of the seven
+ib2 units left out (the planted fault, on a copy of the tree), the bench's vth bisection ended
+at 0.5016 V and the channel then fired at none of the check charges, so model_delay gave no
+value. The second step of the bisection, vth 0.55 V, puts vthr 28 mV below the baseline, so the
+comparator is high at rest. While fire is high the blank latch has two operating points, and
+this one, found by true gmin stepping after dynamic gmin stepping failed, left hold set and hit
+held low. The step read as a miss, the bisection walked down to the low end of its range, and
+the delay runs at that vth landed in the same held state. On the design as drawn the same step
+happened to land with hit high. The faulted channel itself works: its ib2 branch carries
+60.7 nA against 70.8 nA (the operating point of a one-off copy of the bench's delay deck), and
+code 8 fires at 2000 e- from vth 0.6241 V against 0.6253 V. Fix: each
+step also reads `fire` over the 0.5 us before the pulse and counts as firing when it is high,
+and the delay runs fail when it is high before a pulse. With the fault, model_delay is now
+3.61 ns (transistor 66.53 ns against model 62.92 ns at 2600 e-), which misses the 3 ns limit.
+Without it the figure stays 0.70 ns. Both figures come from `signoff sim signoff/channel.toml
+model --corner tt -j 1`, with the discriminator and trim DAC extracted. The vth bisections of
+`timewalk`, `chain` and `wakeup` still judge each step on hit alone and can meet the same held
+state. Whether that is the cause of the open case at ff, 1.9 V, 70 C with passives high has not
+been run.
+
 ## Open
 
 **Mismatch samples still see some baseline shift under the injection train.** On the nominal die
