@@ -66,10 +66,14 @@ Iq0_high q0 0 pulse(0 {2550*qe/5n} 81u 10p 10p 4.99n 1)
 Iq0_last q0 0 pulse(0 {1000*qe/5n} 82u 10p 10p 4.99n 1)
 
 .save v(inj) v(en) v(hit10) v(hit0) i(vq10) i(vq0) v(in10) v(in0) v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr) i(vdd10) v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)
+.save v(xch10.xdisc.fire)
 
 .control
 * Set vth so that code 8 fires at half the 2000 e- pulses on the 10 nA channel, as the trim
 * procedure leaves the channel, on short enabled runs
+* A step whose discriminator is already tripped before the pulse counts as firing. Its threshold
+* lies below the baseline, but the blank hold latch can come out of the operating point set and
+* keep hit low through the pulse, which sent the search below the true vth at ff, 1.9 V, 70 C.
 alterparam down = 0
 alterparam qtune = 2000
 set vlow = 0.45
@@ -81,7 +85,11 @@ repeat 12
   reset
   tran 0.5n 2.8u 0 5n
   meas tran top max v(hit10) from=2.19u to=2.8u
-  if top > 0.85
+  meas tran rest max v(xch10.xdisc.fire) from=1u to=2.19u
+  if rest > 0.85
+    echo "vth $vmiddle: the discriminator is tripped before the pulse"
+  end
+  if top > 0.85 or rest > 0.85
     set vlow = "$vmiddle"
   else
     set vhigh = "$vmiddle"
