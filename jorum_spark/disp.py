@@ -468,8 +468,11 @@ def environment():
         raise SimulationError(f"the sign-off environment is incomplete ({error})") from None
 
 
-def tune(header, netlist, root, folder, vdd):
-    """Calibrate vcal and tune vth on the nominal die, as the user does before a trim."""
+def tune(header, netlist, root, folder, vdd, ends=True):
+    """Calibrate vcal and tune vth on the nominal die, as the user does before a trim.
+
+    With ends, the pulse response is also mapped at codes 0 and 15, which only the trim prediction needs.
+    """
     vcal_start = TARGET_E * ELECTRON / CINJ
     ramp = full_ramp(VTH_START)
     log = simulate("nominal_static", static_deck(header, netlist, root, True, VTH_START, vcal_start, vdd, ramp), folder)
@@ -505,13 +508,13 @@ def tune(header, netlist, root, folder, vdd):
     print(f"nominal: vth tuned to {vth:.4f} V, and the ramp tripped at vth {nominal.trip_vth:.4f} V")
 
     # Map the pulse response at both ends of the code range
-    ends = []
-    for code in (0, 15):
+    mapped = []
+    for code in (0, 15) if ends else ():
         shift = nominal.thresholds[code] - static_mid
         expected = sorted(peak + slope * shift for slope in RESPONSE_SLOPE)
-        ends.append(half_point(f"nominal_bisection_code{code}", vth, code,
-                               [expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD]))
-    return Tuning(vcal, vth, [first, second, *ends], nominal.trip_vth, start)
+        mapped.append(half_point(f"nominal_bisection_code{code}", vth, code,
+                                 [expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD]))
+    return Tuning(vcal, vth, [first, second, *mapped], nominal.trip_vth, start)
 
 
 def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=None, start=()):

@@ -26,7 +26,8 @@ def main():
     root = Path.cwd()
     try:
         header, netlist, folder, vdd = disp.environment()
-        tuning = disp.tune(header, netlist, root, folder, vdd)
+        # Tune vth alone, because the pulse response at codes 0 and 15 serves only the trim prediction
+        tuning = disp.tune(header, netlist, root, folder, vdd, ends=False)
         text = "\n".join(["* idle at code 15", disp.header_text(header, False), f'.include "{netlist}"',
                           f'.include "{root}/benches/fixtures.spice"', f'.include "{root}/benches/levels.spice"',
                           f"Vvth vth 0 dc {tuning.vth:.6f}", f'.include "{root}/benches/idle_circuit.spice"', ".end", ""])

@@ -348,3 +348,54 @@ def test_gain_pulses_are_measured_where_they_come():
         assert f"from={start:.9g} to={start + disp.PULSE_WINDOW:.9g}" in control
     assert disp.INJECT_AT + disp.PULSE_WINDOW < disp.GAIN_END
     assert disp.CHARGE_AT + disp.PULSE_WINDOW < disp.INJECT_AT
+
+
+def fake_die(code15_level=None):
+    """A simulate() stand-in for a nominal die whose 50% point on out follows vth one to one."""
+    peak, injection = 0.06, 0.065
+    vcal = disp.TARGET_E * disp.ELECTRON / disp.CINJ * peak / injection
+    static = [0.64 - 0.0033 * code - 0.560 for code in range(16)]
+    names = []
+
+    def simulate(name, text, folder):
+        names.append(name)
+        if name == "nominal_static":
+            return static_log() + "\n" + solution_log([("xch.out", "0.5517"), ("hit", "4.6e-09")])
+        vth = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("Vvth vth 0 dc")))
+        low = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("set low = ")))
+        high = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("set high = ")))
+        code = int(name.split("code")[1]) if "code" in name else disp.MID_CODE
+        level = static[code] + (vth - disp.VTH_START) + 0.01
+        if code == 15 and code15_level is not None:
+            level = code15_level
+        return bisection_log(vcal, vcal * level / peak, bracket=(low, high))
+
+    return simulate, names
+
+
+def test_tune_maps_the_code_ends_only_when_asked(monkeypatch, tmp_path):
+    print("tuning a synthetic nominal die with and without the code ends")
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    simulate, names = fake_die()
+    monkeypatch.setattr(disp, "simulate", simulate)
+    full = disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
+    assert names[-2:] == ["nominal_bisection_code0", "nominal_bisection_code15"]
+    assert len(full.response) == 4
+    # The die's 50% point is its static threshold plus 10 mV, shifted by vth, so 2000 e- (60 mV) sets vth 3.6 mV low
+    assert full.vth == pytest.approx(disp.VTH_START - 0.0036, abs=2e-4)
+    names.clear()
+    alone = disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD, ends=False)
+    assert names == ["nominal_static", "nominal_bisection_1", "nominal_bisection_2"]
+    assert len(alone.response) == 2 and alone.vth == pytest.approx(full.vth)
+
+
+def test_tune_fails_at_a_code_end_outside_its_bracket_only_when_mapped(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    # Code 15 fires at 2 mV on out, below the bracket that its static step predicts
+    simulate, names = fake_die(code15_level=0.002)
+    monkeypatch.setattr(disp, "simulate", simulate)
+    with pytest.raises(disp.SimulationError, match="every step"):
+        disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
+    assert disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD, ends=False).vth == pytest.approx(0.6264, abs=2e-4)
