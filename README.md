@@ -108,8 +108,10 @@ Records made outside CI, each with the command that wrote it:
 Still open, in `signoff/pending`, which `make test` prints: the settling row and the early
 pulses at slow_cold, where the baseline drifts low for some 10 us after fast mode under the
 1 us pulse train; the full trim's mean offset at fast_hot (+0.54 LSB against 0.3); the ib2
-fault; and three cases at the crossings (20 wrong decisions of `chain` and a failed tune of
-`idle` at ff, 1.9 V, 70 C with passives high, and the settling row at all four crossings).
+fault; and two cases at the crossings (at ff, 1.9 V, 70 C with passives high, the nominal die at
+code 15 sits within its noise of the trip, and the settling row misses at all four crossings).
+The crossings record predates the fix of the threshold search in `chain` and of the tune in
+`idle`, after which both pass at ff, 1.9 V, 70 C with passives high (the failure notes).
 
 ## Getting started
 

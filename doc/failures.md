@@ -343,6 +343,34 @@ ff, 1.9 V, 70 C with passives high, and hit rose to the rail while the supply cu
 Fix: `idle` tunes vth on the nominal die as `disp` does, reads the margin of vthr above out, and
 fails if hit rises.
 
+**The vth search of `chain` landed on a wrong state at ff, 1.9 V, 70 C with passives high.**
+`make crossings` gave 20 wrong decisions in `chain` there (11 missed, 4 false, 5 too long). Its
+search set vth to 599 mV, where `wakeup` and `timewalk` found 631 mV. The channel was not at
+fault. At that crossing the discriminator trips with out 15.7 mV below vthr and the charge gain is
+21.1 uV/e-, so at 600 mV, the third step of the search, the 10 nA channel's baseline (551.9 mV)
+already lay past the trip (vthr 567.2 mV). Each step starts from the enabled operating point,
+where the blank hold latch (hold_n = not (blank or (hold and fire))) can come out either way. In
+the search it came out set, so fire stayed high and hit stayed low through the 2000 e- pulse, the
+step read as not firing, and the bisection went down and never came back. A one-off copy of the
+search deck that saved fire, hold, o1 and n3 showed the same step at 600 mV, run after one at
+650 mV, with fire high from the start, the latch clear and hit high, and o1 at 0.66 V against
+0.75 V on n3, so M5 trips before o1 reaches the balance of the load mirror. At 599 mV the 0 nA
+channel then held hit high for 15 us after blank, while the latch of the 10 nA channel kept its
+hit low through the 3000, 10 k and 20 ke- pulses. Fix: a search step whose
+discriminator output (fire, ahead of the blank gate) is high before the pulse counts as firing,
+because its threshold lies below the baseline. `chain` now sets
+630.76 mV there and makes no error (`signoff sim signoff/crossings/channel.toml chain --corner
+ff_hot_passives_high`, schematic CSA, inject and bias with the extracted trim DAC and
+discriminator). The searches of `wakeup` and `timewalk` and the model bench's tune still read hit
+alone and were not changed.
+
+**`idle` could not tune the nominal die at ff, 1.9 V, 70 C with passives high.** After it set vth,
+the tune mapped the pulse response at codes 0 and 15, and at code 15 the nominal die fired at
+every step of its bracket, down to 400 e- (10.17 mV of vcal). The open entry on code 15 below
+gives the cause. That map serves only the trim prediction of `disp` and `full_trim`. Fix: `idle`
+tunes vth alone, and reads 8.17 uA there with hit low (`signoff sim signoff/crossings/channel.toml
+idle --corner ff_hot_passives_high`).
+
 **`make test` failed on a fresh machine.** The `setup` target had no recipe, so pytest was missing
 on a python3 without it. Fix: `setup` makes a virtual environment under build/ and installs
 requirements.txt there.
@@ -475,16 +503,18 @@ fast mode but not the drift after it (21.5 us), and the removal of the bypass ab
 its phase margin). The wake-up row itself is met at every corner; the settling and early-pulse
 rows stay open at slow_cold in the pending list.
 
-**The channel fails at ff, 1.9 V, 70 C with passives high.** `make crossings` on the design
-with the symmetric servo filter and the wake-up changes (the crossings record) gave 20 wrong
-decisions in `chain` there (11 missed, 4 false, 5 too long), and `idle` could not tune the
-nominal die, because the channel fired at every step of its bisection from 10.2 mV of vcal
-(about 600 e-). The threshold search of `chain` set vth to 599 mV, where the one of `wakeup`
-found 631 mV at the same crossing, and the 0 nA channel held hit high for microseconds at a
-time. The cause has not been found, and the case stays open in the pending list. The other
-three crossings give no wrong decision. The case that stood here before, one false hit at
-ff, 1.7 V, 70 C with passives low, came from the fixed vth of `chain`; with vth set for
-2000 e- at code 8, as `timewalk` sets it, `chain` makes no error there.
+**At code 15 the nominal die sits within its noise of the trip at ff, 1.9 V, 70 C with passives
+high.** `idle` there reads vthr 17.07 mV above out at code 15, and the discriminator trips with out
+15.7 mV below vthr, which leaves 1.3 mV. The ENC there is 226 e-, about 4.8 mV rms on out at
+21.1 uV/e-, so a nominal die left at code 15 would fire on its own noise. No trimmed channel sits
+there, because a channel that trims to code 15 has a threshold some 1300 e- above the nominal
+die's. The cause is the discriminator's static trip, which lies 16 mV below vthr at ff and 70 C
+(15.7 mV with passives high, 16.1 mV at fast_hot, from the vth ramp of the nominal die in `idle`)
+and near vthr at tt. vth takes up the offset at code 8, but with the low gain of passives high
+the seven steps below code 8 (3.82 mV each) bring the static threshold down to 2.6 mV above the
+baseline. For the same reason the response map of `disp` at code 15 cannot be bracketed there
+(the channel fires on 400 e-), so `disp` would fail its tune at that crossing. `disp` was not run
+at the crossings. The offset was not mended, and the case stays in the pending list.
 
 **The CSA's phase margin fell to 58.6 deg at fast_hot with 400 fF.** In the clean-clone CI run
 with the extracted discriminator and its 22 static tail units, `csa_loop` gave 58.6 deg against
