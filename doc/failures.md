@@ -445,19 +445,70 @@ model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is 
 ## Open
 
 **Mismatch samples still see some baseline shift under the injection train.** On the nominal die
-the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections, but on two mismatch
-samples of `train_tb` at tt the channel that fires moved by +0.11 to +0.70 mV (4 to 24 e-) and the
-channel with vth 0.2 V higher by -1.51 to -1.82 mV (-51 to -60 e-) (`signoff sim
-signoff/channel.toml train_tb --corner tt --samples 2 -j 2`). In the full trim (the full trim record) the first 64 injections moved out by +2 to +25 e- at
-tt, -8 to +19 e- at slow_cold and +10 to +38 e- at fast_hot. The trimmed 50% points lie
--0.255, -0.268 and +0.543 LSB from 2000 e- on average (tt, slow_cold, fast_hot, four samples
-each), so fast_hot misses the 0.3 LSB aimed at. There two samples ended one code below the
-static search's pick, at 23 and 24 hits of 64, where the train's shift and the charge noise
-decide the nearer-code step. The filter's four devices and both replicas at 1.68 by 4 um instead of 0.42 by 1 um,
-with 16 times the area, took the second channel only to -1.13 to -1.23 mV and cost about 10% of the
-charge gain, so that change was not kept, and the mismatch of the filter devices is not the whole
-cause. Which other mismatch moves it, and why the two channels of one sample differ in sign, has
-not been run apart.
+the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections. On mismatch samples the
+shift is a step that settles within the first 8 injections and then stays flat to the 64th, so it
+is the periodic state of the servo under the train and not a drift that grows. The servo holds the
+period mean of sx on sy, and sy keeps its mean on vbl within 0.02 mV, but the period mean of out
+moves by -1.2 to +1.1 mV, so the filter from out to sx passes the positive and the negative pulse
+of each injection unequally. Figures from `signoff sim signoff/channel.toml train_tb --corner tt
+--samples 4 -j 2` and `--corner fast_hot`, schematic CSA with the extracted discriminator and DAC:
+
+| Sample | tt, channel that fires | tt, channel 0.2 V higher | fast_hot, fires | fast_hot, 0.2 V higher |
+|---|---|---|---|---|
+| 1 | -0.71 mV (-24 e-) | -0.09 mV (-3 e-) | -0.19 mV (-8 e-) | +0.18 mV (+8 e-) |
+| 2 | +0.28 mV (+10 e-) | +1.51 mV (+51 e-) | +0.45 mV (+19 e-) | +1.31 mV (+54 e-) |
+| 3 | -0.08 mV (-3 e-) | -0.53 mV (-18 e-) | +0.21 mV (+9 e-) | -0.13 mV (-6 e-) |
+| 4 | +0.45 mV (+15 e-) | +1.77 mV (+61 e-) | +0.58 mV (+25 e-) | +1.38 mV (+60 e-) |
+
+The two channels of one sample are two instances with their own mismatch draws, so they are two
+dies, and their different signs say nothing about the discriminator. To run the causes apart, the
+decks were copied, shortened to 20 injections, and rerun with mismatch switched off in chosen
+devices by a very large `mult` on their instances, which keeps every other draw in place (the kit
+divides only the mismatch term by `mult`). A first set of copies ran without signoff's start-up
+file, which changes the draws, so it holds three other dies (shifts of -1.35 to +0.85 mV). On
+those, switching off the discriminator, the trim DAC or the injection block moved no channel by
+more than 0.003 mV and the bias block by 0.08 mV, and firing did not matter: with both channels
+at the same vth, or both 0.2 V higher, each channel kept its own shift within 0.06 mV. Switching
+off the whole CSA brought every channel to -0.17 to -0.32 mV, the nominal figure. The second set
+ran with signoff's start-up file and reproduces samples 2 and 4 of the table to 0.01 mV.
+Inside the CSA, the shares are as follows (tt, mV):
+
+| Devices with mismatch off | s2 fires | s2 higher | s4 fires | s4 higher |
+|---|---|---|---|---|
+| none | +0.28 | +1.51 | +0.45 | +1.77 |
+| servo input filter and its replicas (XMrs*, XMrt*, XMrr, XMrrp, XMrp1 to XMrp5, XMrq) | +0.69 | +0.39 | +0.03 | +0.52 |
+| reset pair, its tail, sink and fast-mode copies (XMfa, XMfb, XMft, XMdf*, XMfk*, XMfd*, XMfr*, XMfe*, XMrk, XMsb) | -0.05 | +0.74 | +0.24 | +1.03 |
+| servo amplifier and its tails (XMlx, XMly, XMpx, XMpy, XMln*, XMlt, XMlf*) | -0.33 | +1.44 | +0.47 | +1.44 |
+| input branch and load filter | +0.29 | +1.52 | +0.44 | +1.76 |
+| compensation source | +0.28 | +1.51 | +0.45 | +1.77 |
+| the whole CSA | -0.24 | -0.34 | -0.16 | -0.25 |
+
+The filter and the reset pair add up: on s2 the higher channel loses 1.12 and 0.77 mV of its
+1.85 mV excess to them. The reset pair (low-Vt, 0.6 um2 each, about 20 mV of Vt between the two
+with the kit's 10.9 mV um) sits off balance at the baseline that the servo holds, so a positive
+and a negative pulse return at different rates and with different areas.
+
+One attempt at the filter is recorded. The filter's five low-Vt pmos (XMrsp, XMrsq, XMrtp, XMrtq
+and the replica XMrrp) went from 0.42 by 1 um to 0.84 by 2 um, four times the area at the same
+W/L, in copies of the shortened decks of samples 2 and 4 at tt. The shift grew instead, to +0.63
+and +1.56 mV on s2 and +0.72 and +1.96 mV on s4 (fires, higher), and the charge gain fell by 1.2
+and 1.7%, so the change was not kept. The filter's share therefore comes from its nmos devices,
+or from how its pmos and nmos branches share the current, and not from the pmos Vt spread alone.
+Not yet tried: the filter's nmos devices and the replica XMrr made larger, and a larger reset
+pair, whose XMfb gate sits on out and costs load and time walk. No circuit was changed, so
+`disp`, `enc`, `csa_loop`, `leak_loop` and `chain` were not rerun. The full trim (the full trim
+record) showed the same order of shift, +2 to +25 e- at tt, -8 to +19 e- at slow_cold and +10 to
++38 e- at fast_hot, and at fast_hot two samples ended one code below the static search's pick, at
+23 and 24 hits of 64.
+
+The controller's own rule is not biased by half a step. It keeps the two codes whose counts
+straddle 32 and takes the upper one when the sum of the two counts is under 64, which picks the
+nearer threshold for any symmetric charge noise. `python -m jorum_spark.rule`, a replay of the
+RTL's search on pixels spread evenly over the trim range, gives a mean trimmed offset of +0.011,
++0.007 and +0.014 LSB with 0.25, 1.0 and 1.6 LSB of charge noise (the ENC is 1.1 to 1.8 LSB at
+the three corners), the residue of the tie at 64, which keeps the lower code. Only a noiseless
+channel, whose counts are 0 and 64 and always tie, is biased, by +0.51 LSB. The fast_hot miss is
+therefore the train's shift, which lowers the threshold during the counts, and not the rule.
 
 **The baseline still moves after wake-up under a dense pulse train.** With the 3000 e- train of
 `wakeup` (one pulse a microsecond) the threshold above the baseline comes within one trim step of
