@@ -30,11 +30,12 @@ Xref iref vddp periphery_iref iref={iref_a}
 Xload hit 0 0 vddd vddd hit_b sky130_fd_sc_hd__inv_1
 Iq in 0 pulse(0 {qin*qe/5n} 2u 10p 10p 4.99n 1)
 
-.save v(hit) v(vdd) v(half) v(xch.out)
+.save v(hit) v(vdd) v(half) v(xch.out) v(xch.xdisc.fire)
 .control
 * Set vth so that code 8 fires at half the 2000 e- pulses, as the trim procedure leaves the
 * channel. A fixed vth put the threshold anywhere from 1300 to 2000 e- over the corners, and the
-* walk near threshold depends on the pulse's own slope.
+* walk near threshold depends on the pulse's own slope. A step whose discriminator is tripped
+* before the pulse counts as firing, because the blank hold latch can keep hit low through it.
 alterparam qin = 2000
 set vlow = 0.45
 set vhigh = 0.85
@@ -45,7 +46,11 @@ repeat 12
   reset
   tran 0.5n 2.6u 0 5n
   meas tran top max v(hit) from=1.99u to=2.6u
-  if top > 0.85
+  meas tran rest max v(xch.xdisc.fire) from=1u to=1.99u
+  if rest > 0.85
+    echo "vth $vmiddle: the discriminator is tripped before the pulse"
+  end
+  if top > 0.85 or rest > 0.85
     set vlow = "$vmiddle"
   else
     set vhigh = "$vmiddle"

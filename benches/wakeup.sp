@@ -57,10 +57,13 @@ Iqt q10 0 pulse(0 {qtune*qe/5n} 2.2u 10p 10p 4.99n 1)
 .save v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr)
 .save v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)
 .save v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
+.save v(xch10.xdisc.fire)
 
 .control
 * Set vth so that code 8 fires at half the 2000 e- pulses on the 10 nA channel, as the trim
-* procedure leaves the channel, on short runs from the enabled operating point
+* procedure leaves the channel, on short runs from the enabled operating point. A step whose
+* discriminator is tripped before the pulse counts as firing, because the blank hold latch can
+* keep hit low through it.
 alterparam ton = 1
 alterparam qtune = 2000
 set vlow = 0.45
@@ -72,7 +75,11 @@ repeat 12
   reset
   tran 0.5n 2.8u 0 5n
   meas tran top max v(hit10) from=2.19u to=2.8u
-  if top > 0.85
+  meas tran rest max v(xch10.xdisc.fire) from=1u to=2.19u
+  if rest > 0.85
+    echo "vth $vmiddle: the discriminator is tripped before the pulse"
+  end
+  if top > 0.85 or rest > 0.85
     set vlow = "$vmiddle"
   else
     set vhigh = "$vmiddle"

@@ -309,12 +309,17 @@ where a row says so, and name the bench that printed them. Where a row says
      - Blank fell at 7 to 10 us while the threshold settled within one LSB only at 16.5 to
        25.5 us, so hits were counted about 300 e- low at two crossings.
      - Misstates the threshold after wake-up
-     - Longer fast mode and blank, and a larger kick on ``so`` at the exit of fast mode. The
-       drift of the baseline under the 1 us pulse train after fast mode remains at slow_cold.
+     - The servo pair's inputs are tied together from the end of fast mode until blank falls,
+       so a pulse on out at the exit no longer stays on the filter node, and the sink diode's
+       fast-mode units are switched at their sources, so the exit no longer kicks the sink gate.
+       The fast-mode bypass still averages a dense train, which leaves about 7 mV between the
+       fast-mode and slow-mode baselines at tt under one pulse a microsecond.
      - A settling row of the project's own (``wakeup_settle``, at most 20 us) and a 1450 e-
        and a 2550 e- pulse 16 and 17 us after enable in ``wakeup``, and after the second
-       wake-up in ``chain``: settling 18.5, 21.5 and 15.5 us, and at slow_cold both channels
-       miss the 2550 e- pulse. Both rows stay open at slow_cold in the pending list.
+       wake-up in ``chain``: settling 18.45 us at tt, slow_cold and fast_hot, no early pulse
+       decided wrong (``signoff sim signoff/channel.toml wakeup --corner C``). At the crossings
+       settling is 23.45 us at ss, 1.9 V, -10 C, and the 2550 e- pulse is missed there and at
+       ff, 1.9 V, 70 C with passives high; both stay in the pending list.
    * - W3
      - The servo's input filter was one nmos pseudo-resistor, which saturates when out rises
        and conducts exponentially when it falls, so it rectified the falling edge of every
@@ -325,16 +330,23 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``train_tb`` at tt: the shift over 64 injections fell to -0.22 mV. ``make full-trim``,
        four samples a corner: mean offsets -0.255, -0.268 and +0.543 LSB (tt, slow_cold,
        fast_hot), every sample within one LSB. fast_hot misses the 0.3 LSB aimed at and stays in
-       the pending list.
+       the pending list. ``train_tb`` on four samples puts the remaining shift in the CSA's own
+       mismatch (the filter and the reset pair), and a replay of the controller's rule under
+       charge noise (``python -m jorum_spark.rule``) shows no bias in the rule.
    * - W4
      - ``chain`` held vth fixed, so its threshold fell under 1000 e- at ff, 1.7 V, 70 C with
        passives low, and the open crossing case blamed the bench.
      - Misstates the function at a crossing
      - ``chain`` and ``wakeup`` set vth so that code 8 fires at 2000 e- on the nominal die, as
-       ``timewalk`` does.
-     - ``chain``: 0 errors at tt, slow_cold and fast_hot, and at ff, 1.7 V, 70 C with
-       passives low (``make crossings``). At ff, 1.9 V, 70 C with passives high the same run
-       gave 20 errors, a new case whose cause is not found, which stays in the pending list.
+       ``timewalk`` does. Every vth search (``chain``, ``wakeup``, ``timewalk``, ``model``) counts
+       a step whose discriminator is tripped before the pulse as firing, because the blank hold
+       latch can keep hit low through the pulse and sent the search of ``chain`` to 599 mV at
+       ff, 1.9 V, 70 C with passives high. ``idle`` tunes vth alone.
+     - ``chain``: 0 errors at tt, slow_cold and fast_hot, and at ff, 1.9 V, 70 C with passives
+       high, where it gave 20 before (``signoff sim signoff/crossings/channel.toml chain
+       --corner ff_hot_passives_high``); ``idle`` tunes there at 8.17 uA. The nominal die at
+       code 15 sits within its noise of the trip at that crossing, which stays in the pending
+       list. ``make crossings`` was not rerun.
    * - W5
      - ``ctrl_bench`` drew its pixels from 254 e- of spread and 186 e- of noise, from an older
        run, against 317 e- and 201 e- at the worst corners of the CI run on 15248be.
