@@ -35,37 +35,40 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 The figures below come from `.ci/run` (which calls `make test`) on a clean clone of this tree at
-commit b87332a, with an empty HOME. It ran 159 unit tests and `signoff run` on the three
-configurations, and took 28 minutes on 8 cores (the channel's spec check 1248 s, its faults
-140 s), against the 25 minutes aimed at. The spec check was SIGNOFF OPEN: every locked row was
-met at every corner, and the two rows of the project's own that miss at slow_cold are in the
-pending list. Its faults check failed, because the ib2 fault no longer makes model_delay miss
-(below); the fault now stands in the pending list. A second clean-clone run on c72f4e6, with that row,
-exited 0 in about 26 minutes with channel SIGNOFF OPEN and the same figures. `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+commit 577a48f, with an empty HOME. It ran 168 unit tests and `signoff run` on the three
+configurations, and took 33 minutes on 8 cores (the channel's spec check 1515 s, its faults
+230 s), against the 25 minutes aimed at. It exited 1: the channel's spec check gave SIGNOFF FAIL
+only because `idle` could not build its netlist, where the CSA instance in
+`benches/idle_circuit.spice` still lacked the new blank port. That line is mended in the next
+commit, and `signoff sim signoff/channel.toml idle --corner tt` then gives 7.91 uA; the whole CI
+was not run again after it. Every other row was met at every corner, the faults check caught all
+three planted faults, and `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+The new devices of the CSA change the order of the mismatch draws, so the samples of `disp` are
+not the ones of earlier runs.
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
 | Function at every corner | 0 wrong decisions | 0, 0, 0 | extracted | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 44.8, 57.0, 47.7 e- | extracted | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 280, 330, 263 e- | extracted | `disp` |
+| Threshold dispersion after trim | at most 80 e- | 49.9, 58.7, 40.4 e- | extracted | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 293, 356, 270 e- | extracted | `disp` |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3, 41.4, 48.8 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.6, 17.6, 11.6 us | extracted | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
-| Power-down current | at most 100 nA | 0.33, 0.23, 10.9 nA | extracted | `pd` |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.6, 13.6, 10.6 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle`, `signoff sim` after the CI run |
+| Power-down current | at most 100 nA | 0.24 to 10.95 nA (10.95 at fast_hot) | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5, 74.9, 60.8 deg at 400 fF | extracted | `csa_loop` |
 | Booster loop phase margin | at least 45 deg | 72.2, 82.8, 68.8 deg | extracted | `booster_loop` |
-| Leakage loop phase margin | at least 45 deg | 55.3, 57.4, 54.0 deg worst | extracted | `leak_loop` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 195.4, 188.7, 206.9 e- | extracted | `enc` (.noise estimate) |
+| Leakage loop phase margin | at least 45 deg | 53.9 deg worst (fast_hot) | extracted | `leak_loop` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 195.4, 188.8, 207.0 e- | extracted | `enc` (.noise estimate) |
 | ENC at typical (stretch) | at most 200 e- | 195.4 e- | extracted | `enc` |
-| Model delay against charge, largest error | at most 3 ns | 0.70 ns (tt) | model against extracted | `model` |
+| Model delay against charge, largest error | at most 3 ns | 0.73 ns (tt) | model against extracted | `model` |
 | Average discriminator current at 10 kHz (stretch) | at most 1 uA | 1.75 uA, missed (tt) | model | `model` |
 | Wake-up false or long hits (own row) | 0 | 0, 0, 0 | extracted | `wakeup` |
-| Early pulses after blank, 1450 e- must not fire, 2550 e- must (own row) | 0 errors | 0, 2, 0 (open at slow_cold) | extracted | `wakeup` |
-| Threshold settled within one LSB after enable (own row) | at most 20 us | 18.5, 21.5, 15.5 us (open at slow_cold) | extracted | `wakeup` |
+| Early pulses after blank, 1450 e- must not fire, 2550 e- must (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
+| Threshold settled within one LSB after enable (own row) | at most 20 us | 18.45, 18.45, 18.45 us | extracted | `wakeup` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
 | Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
@@ -77,19 +80,20 @@ No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 
 2099 e-. The planted faults are a bias reference switch left closed (caught by the power-down
 row), the controller's half-count decision taken on one bit of the count (ctrl_bench fails),
 and a missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The
-fourth, one unit of the bias block's ib2 branch left out, was not caught in that run: the
-model bench's vth bisection read a step whose blank latch held hit low as a miss, so the
+fourth, one unit of the bias block's ib2 branch left out, was not caught in the run on
+b87332a: the model bench's vth bisection read a step whose blank latch held hit low as a miss, so the
 faulted channel fired at none of its check charges and model_delay gave no value. The bench
 now judges such a step on the comparator, and on a patched copy of this tree model_delay misses
 with 3.61 ns, against 0.70 ns without the fault (`signoff sim signoff/channel.toml model
---corner tt`, model against extracted). The faults check of CI has not been run since. The average
+--corner tt`, model against extracted). The faults check of the CI run on 577a48f caught it. The average
 discriminator current is a stretch row and misses because the 22 static tail units that the
 time walk needs draw 1.54 uA.
 
-The CPU time of each bench in that run, from the times of its run folders, was about 115
-minutes for `disp` (90 runs, at most 1.7 minutes each), 12 for `wakeup`, 9 for `chain`, 5 for
-`timewalk`, 4 for `model`, 3 for `enc`, 2 each for `ctrl_flow` and `ctrl_bench`, and under
-2 for every other bench, 154 minutes in all.
+The CPU time of each bench in that run, from the times of its run folders, was about 144
+minutes for `disp` (90 runs, at most 2.3 minutes each), 14 for `wakeup`, 12 for `chain`, 5 for
+`timewalk`, 4 for `model`, 3 for `enc`, 3 for `ctrl_flow`, 2 for `ctrl_bench`, and under 2 for
+every other bench, 190 minutes in all, against 154 in the run on c72f4e6 with the same benches.
+Why it rose was not run apart.
 
 The controller bench trims 24 pixels drawn from the spread before trim (320 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
@@ -108,13 +112,12 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at each corner through d_cosim, every one within one LSB; mean offsets from 2000 e- are -0.255, -0.268 and +0.543 LSB (tt, slow_cold, fast_hot), so fast_hot misses the 0.3 LSB aimed at; run on the symmetric servo filter before the wake-up changes, which act only at enable |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: the settling row and the early
-pulses at slow_cold, where the baseline drifts low for some 10 us after fast mode under the
-1 us pulse train; the full trim's mean offset at fast_hot (+0.54 LSB against 0.3); the ib2
-fault; and two cases at the crossings (at ff, 1.9 V, 70 C with passives high, the nominal die at
-code 15 sits within its noise of the trip, and the settling row misses at all four crossings).
-The crossings record predates the fix of the threshold search in `chain` and of the tune in
-`idle`, after which both pass at ff, 1.9 V, 70 C with passives high (the failure notes).
+Still open, in `signoff/pending`, which `make test` prints: the full trim's mean offset at
+fast_hot (+0.54 LSB against 0.3, run before this session's changes and not rerun); the settling
+row and the 2550 e- pulse at two crossings; and the nominal die at code 15 within its noise of the
+trip at ff, 1.9 V, 70 C with passives high. The crossings record predates the fixes of the
+threshold searches and of the settling, and `make crossings` was not rerun; the figures in the
+pending list come from `signoff sim` at the named crossings.
 
 ## Getting started
 

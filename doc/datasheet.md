@@ -75,7 +75,7 @@ blocks from their schematics. "Model" means the Verilog-A model.
 | Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 190 e- | 185 e- | 201 e- | extracted | `enc` (.noise estimate) |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8 ns | 41.0 ns | 48.4 ns | extracted | `timewalk` |
 | Discriminator delay, large overdrive | at most 20 ns | 13.3 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
-| Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | 11.6 us | 17.6 us | 11.6 us | extracted | `wakeup`, CI run on b87332a |
+| Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | 11.6 us | 13.6 us | 10.6 us | extracted | `wakeup`, CI run on 577a48f |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
 | Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
 | Average discriminator current, 10 kHz of 3000 e- | at most 1 uA (stretch) | 1.75 uA (missed) | | | model | `model` |
@@ -133,8 +133,8 @@ long the power-down lasted. When en rises, the bias block ties the CSA output to
 about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
 leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
 (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
-0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.6, 17.6 and 11.6 us (tt, slow_cold, fast_hot, the CI run on b87332a). The
-threshold above the baseline comes within one LSB of its final value 18.5, 21.5 and 15.5 us after en, so wait at
+0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.6, 13.6 and 10.6 us (tt, slow_cold, fast_hot, the CI run on 577a48f). The
+threshold above the baseline comes within one LSB of its final value 18.45 us after en at each of them, so wait at
 least 25 us after en before you trim.
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
