@@ -107,7 +107,7 @@ Records made outside CI, each with the command that wrote it:
 | Record | Command | Result |
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
-| [doc/crossings.md](doc/crossings.md) | `make crossings` | on the design of the CI run below: `chain` makes no error at three crossings, and 20 at ff, 1.9 V, 70 C with passives high, where `idle` also fails to tune the nominal die; the settling row misses at all four (32.5 to 37.5 us); every locked row is met at the other three crossings |
+| [doc/crossings.md](doc/crossings.md) | `make crossings` | on the design of the CI run on b87332a, before the fixes of this session: `chain` makes no error at three crossings, and 20 at ff, 1.9 V, 70 C with passives high, where `idle` also fails to tune the nominal die; the settling row misses at all four (32.5 to 37.5 us); every locked row is met at the other three crossings |
 | [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations |
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at each corner through d_cosim, every one within one LSB; mean offsets from 2000 e- are -0.255, -0.268 and +0.543 LSB (tt, slow_cold, fast_hot), so fast_hot misses the 0.3 LSB aimed at; run on the symmetric servo filter before the wake-up changes, which act only at enable |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
