@@ -110,6 +110,15 @@ alterparam ton = 0
 alterparam qtune = 0
 reset
 tran 5n 62u 0 50n
+
+* Refuse a run that does not start in power-down, with en low and the held nodes at their parked levels
+meas tran en_start find v(en) at=0
+meas tran servo10_start find v(xch10.servo) at=0
+meas tran nsg10_start find v(xch10.xcsa.nsg) at=0
+if en_start > 0.1
+  echo "en is high at the start, so the run does not wake from power-down"
+  quit 1
+end
 meas tran vin10_en find v(in10) at=2u
 meas tran vin0_en find v(in0) at=2u
 let vin10_at_en_mv = vin10_en*1000

@@ -60,7 +60,7 @@ XMfr2 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.
 XMfr3 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMfr4 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMfrs nfr fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source switch, on in fast mode only
-XMfe1 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density; nsg follows through XMrk, whose 1 pF pole is near 1 MHz
+XMfe1 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density; nsg follows through XMrk, and 0.5 us after fast mode it lies within 0.4 mV of its final level at the three corners (wakeup)
 XMfe2 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMfe3 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMfe4 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
@@ -107,7 +107,7 @@ XMpx ota nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * by 10 to 20 mV, which slow mode takes tens of microseconds to remove. The rising fastb
 * supplies that charge instead.
 XCk nmy fastb sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 $ 6.7 fF, the mirror gate and half the tail node
-XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 $ 1.9 fF, the other half of the tail node, so so steps under 0.2 mV at the exit with the pair inputs tied
+XCq so fastb sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 $ 1.9 fF, the other half of the tail node; with the pair inputs tied so moved 0.2 mV across the exit at tt with no pulses, and -3.8 to +1.5 mV over the corners and crossings under the 1 MHz train of wakeup
 
 * Servo input filter
 * The pair's gate would add about 60 fF to out, so it sees out through a pseudo-resistor of a
@@ -193,6 +193,7 @@ XMnd nx wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMha holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold inverter
 XMhb holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold inverter
 
+* Tie logic
 XMta tieb fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tieb = not(blank and not fast), long devices for little leakage in power-down
 XMtb tieb blank vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand
 XMtc tieb fastb ntx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand

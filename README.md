@@ -76,8 +76,8 @@ not the ones of earlier runs.
 | Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1844 and
-2099 e-. The planted faults are a bias reference switch left closed (caught by the power-down
+In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 4 to 13 over the 90
+samples), and the trimmed 50% points lie between 1878 and 2090 e-. The planted faults are a bias reference switch left closed (caught by the power-down
 row), the controller's half-count decision taken on one bit of the count (ctrl_bench fails),
 and a missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The
 fourth, one unit of the bias block's ib2 branch left out, was not caught in the run on

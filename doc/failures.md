@@ -143,8 +143,11 @@ on to nsg, which dropped 2.9 mV and stepped the baseline by about 18 mV for the 
 filter took to recover. Fix: XMtn and XMtp tie the servo pair's inputs together from the end of fast
 mode until blank falls, so `so` keeps its fast-mode level and sx starts from sy's level. The sink
 diode's extra units and their current are switched at their sources (XMfes, XMfrs), XMsb is
-removed because XMrk alone settles nsg within fast mode, and XCq is 1.9 fF, which leaves `so`
-within 0.2 mV across the exit with the inputs tied (scratch decks at tt, no pulse train). With
+removed, because XMrk alone brings nsg within 0.4 mV of its final level 0.5 us after fast
+mode at the three corners (`wakeup`), and XCq is 1.9 fF, which leaves `so`
+within 0.2 mV across the exit with the inputs tied at tt with no pulse train (a scratch copy of
+the wakeup deck); under the 1 MHz train of `wakeup` the step is -3.8 to +1.5 mV over the corners
+and crossings. With
 these, `wakeup` from the power-down operating point gives settle_us 18.45 us at tt, slow_cold and
 fast_hot, first hits at 11.57, 13.57 and 10.57 us, no false hit and no wrong early pulse
 (`signoff sim signoff/channel.toml wakeup --corner C`, schematic CSA and bias with the extracted
