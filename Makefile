@@ -114,7 +114,7 @@ datasheet: setup layout model
 
 # Trim transistor mismatch samples at each corner with the controller, outside CI, into doc/full_trim.md
 # Each sample takes about 30 minutes on one core, most of it the 655 us trim transient.
-full-trim: setup layout
+full-trim: setup layout model
 	@mkdir -p build; \
 	echo "signoff sim $(CONFIG) full_trim --corner $(TRIM_CORNER_LIST) --samples $(TRIM_SAMPLES) -j $(TRIM_JOBS)" | tee build/full_trim.log; \
 	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } > build/full_trim.commit; \

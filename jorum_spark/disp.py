@@ -1,5 +1,10 @@
 """Threshold before and after trim for one mismatch sample"""
 
+import contextlib
+import fcntl
+import hashlib
+import io
+import json
 import os
 import re
 import resource
@@ -52,6 +57,9 @@ RESPONSE_SLOPE = (0.9, 1.8)
 BRACKET_PAD = 4e-3
 SAMPLE_MID_SPREAD = 10e-3
 SAMPLE_TRIM_SPREAD = 5e-3
+
+# Project files that every deck includes after the sign-off netlist
+INCLUDED = ("benches/fixtures.spice", "benches/levels.spice", "cells/channel.spice", "benches/disp_circuit.spice")
 
 # Pins that the decks drive themselves, left out of the nodesets
 DRIVEN = {"vdd", "vddd", "vddp", "vbl", "vth", "vcal", "inj_drive", "bit0", "bit1", "bit2", "bit3"}
@@ -256,9 +264,8 @@ def header_text(header, nominal):
 
 def deck(header, netlist, root, nominal, sources, control, title):
     return "\n".join([f"* disp {title} " + ("nominal die" if nominal else "sample"), header_text(header, nominal),
-                      f'.include "{netlist}"', f'.include "{root}/benches/fixtures.spice"',
-                      f'.include "{root}/benches/levels.spice"', f'.include "{root}/cells/channel.spice"',
-                      f'.include "{root}/benches/disp_circuit.spice"', *sources, *control, ".end", ""])
+                      f'.include "{netlist}"', *(f'.include "{root}/{name}"' for name in INCLUDED),
+                      *sources, *control, ".end", ""])
 
 
 def static_deck(header, netlist, root, nominal, vth, vcal, vdd, ramp, start=()):
@@ -517,6 +524,72 @@ def tune(header, netlist, root, folder, vdd, ends=True):
     return Tuning(vcal, vth, [first, second, *mapped], nominal.trip_vth, start)
 
 
+def shared_tune(header, netlist, root, folder, vdd, ends=True):
+    """tune(), made once for all the samples of a corner in one sign-off run and read by the others.
+
+    The nominal die has no mismatch, so its tuning depends only on the corner and the netlists: the
+    samples' headers differ only in their title and seed lines (the 30 samples of each corner of the
+    clean-clone run on 577a48f printed the same tuning). The key is a hash of everything else that
+    the nominal decks read. The first sample that arrives tunes while the others wait on the lock,
+    and the result lies beside the run folders, which signoff empties at every run.
+    """
+    key = tuning_key(header, netlist, root, vdd, ends)
+    shared = Path(folder).parent / "nominal_tune"
+    shared.mkdir(exist_ok=True)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = shared / f"{key}.json"
+        if record.exists():
+            saved = json.loads(record.read_text())
+            print(f"nominal: tuning read from {saved['folder']}, which tuned the same nominal die; it printed:")
+            print(saved["printed"], end="", flush=True)
+            return Tuning(saved["vcal"], saved["vth"], [tuple(pair) for pair in saved["response"]],
+                          saved["trip_vth"], [tuple(point) for point in saved["start"]])
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            tuning = tune(header, netlist, root, folder, vdd, ends)
+        print(printed.getvalue(), end="", flush=True)
+        saved = {"key": key, "folder": str(folder), "printed": printed.getvalue(), "vcal": tuning.vcal,
+                 "vth": tuning.vth, "response": tuning.response, "trip_vth": tuning.trip_vth, "start": tuning.start}
+        temporary = shared / f"{key}.json.part"
+        temporary.write_text(json.dumps(saved))
+        temporary.replace(record)
+        return tuning
+
+
+def tuning_key(header, netlist, root, vdd, ends):
+    """Hash of what the nominal decks read: the header without its title and seed, the netlists and the flags."""
+    text = header_text(header, True)
+    lines = [line for line in text.splitlines() if not line.startswith("*")]
+    seeds = sum(len(re.findall(r"(?i)\bseed\s*=\s*\d+", line)) for line in lines)
+    if seeds != 1:
+        raise SimulationError(f"the header holds {seeds} seed settings, one expected")
+    lines = [re.sub(r"(?i)\bseed\s*=\s*\d+", "", line) for line in lines]
+    digest = hashlib.sha256("\n".join(lines).encode())
+    for path in [netlist] + [Path(root) / name for name in INCLUDED]:
+        digest.update(Path(path).read_bytes())
+    digest.update(repr((vdd, ends, TARGET_E, VTH_START)).encode())
+    return digest.hexdigest()[:20]
+
+
+def read_sample(header, netlist, root, folder, vdd, tuning):
+    """The sample's static run and its 50% point at code 8, bracketed from its static thresholds.
+
+    Returns (static run, its operating point, vcal of the 50% point at code 8, the predicted 50%
+    point at every code on the CSA output).
+    """
+    ramp = ramp_past(tuning.vth, tuning.trip_vth)
+    log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, ramp,
+                                                tuning.start), folder)
+    sample = parse_static(log, vdd, ramp)
+    start = operating_point(log)
+    guess = interpolate(tuning.response, sample.thresholds[MID_CODE])
+    vcal_mid, _ = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid",
+                             sample_bracket(tuning, sample, guess, SAMPLE_MID_SPREAD), start)
+    mid = sample.injection * vcal_mid / tuning.vcal
+    return sample, start, vcal_mid, predict(tuning.response, sample.thresholds, MID_CODE, mid)
+
+
 def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=None, start=()):
     """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal."""
     log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code, bracket, start),
@@ -533,21 +606,12 @@ def main():
     root = Path.cwd()
     try:
         header, netlist, folder, vdd = environment()
-        tuning = tune(header, netlist, root, folder, vdd)
+        tuning = shared_tune(header, netlist, root, folder, vdd)
 
         # Read the sample's static thresholds and steps, and its 50% point at code 8
-        ramp = ramp_past(tuning.vth, tuning.trip_vth)
-        log = simulate("sample_static", static_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, ramp,
-                                                    tuning.start), folder)
-        sample = parse_static(log, vdd, ramp)
-        start = operating_point(log)
-        guess = interpolate(tuning.response, sample.thresholds[MID_CODE])
-        vcal_mid, _ = half_point(header, netlist, root, folder, vdd, tuning, MID_CODE, "sample_bisection_mid",
-                                 sample_bracket(tuning, sample, guess, SAMPLE_MID_SPREAD), start)
+        sample, start, vcal_mid, points = read_sample(header, netlist, root, folder, vdd, tuning)
 
         # Run the controller's search on the predicted 50% points
-        mid = sample.injection * vcal_mid / tuning.vcal
-        points = predict(tuning.response, sample.thresholds, MID_CODE, mid)
         code = search(points, sample.injection)
 
         # Find the trimmed threshold by bisecting the injected charge at that code

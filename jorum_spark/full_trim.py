@@ -76,18 +76,10 @@ def main():
         if corner not in ENC_E:
             raise disp.SimulationError(f"no ENC is known for corner {corner!r}")
         library = ctrl.instance_libraries(ctrl.build_library(root, Path(folder) / "controller"), 1)[0]
-        tuning = disp.tune(header, netlist, root, folder, vdd)
+        tuning = disp.shared_tune(header, netlist, root, folder, vdd)
 
-        # Read the sample's static thresholds, its steps and the code that they predict
-        log = disp.simulate("sample_static", disp.static_deck(header, netlist, root, False, tuning.vth, tuning.vcal,
-                                                              vdd), folder)
-        sample = disp.parse_static(log, vdd)
-        vcal_mid, note_mid = disp.half_point(header, netlist, root, folder, vdd, tuning, disp.MID_CODE,
-                                             "sample_bisection_mid")
-        if note_mid:
-            raise disp.SimulationError(f"sample at code {disp.MID_CODE}: {note_mid}")
-        mid = sample.injection * vcal_mid / tuning.vcal
-        points = disp.predict(tuning.response, sample.thresholds, disp.MID_CODE, mid)
+        # Read the sample's static thresholds, its steps and the code that they predict, as disp does
+        sample, start, vcal_mid, points = disp.read_sample(header, netlist, root, folder, vdd, tuning)
         predicted = disp.search(points, sample.injection)
         per_electron = sample.gain * ctrl.TARGET_E / sample.injection
         lsb = (points[0] - points[15]) / 15 / sample.gain
@@ -113,7 +105,7 @@ def main():
             trimmed, note = float("nan"), ""
         else:
             vcal_50, note = disp.half_point(header, netlist, root, folder, vdd, tuning, result.code,
-                                            "sample_bisection_trim")
+                                            "sample_bisection_trim", start=start)
             trimmed = ctrl.TARGET_E * vcal_50 / tuning.vcal / per_electron
     except (disp.SimulationError, ctrl.CosimError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
