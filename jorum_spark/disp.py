@@ -634,6 +634,7 @@ def main():
     print(f"static steps from {min(static_steps):.1f} to {max(static_steps):.1f} e-, "
           f"vthr moved {sample.unsettled * 1e3:.3f} mV at most over the last {SETTLE_CHECK * 1e6:.1f} us of a code "
           f"(code {sample.unsettled_code})")
+    ramp = ramp_past(tuning.vth, tuning.trip_vth)
     print(f"sample: the ramp tripped at vth {sample.trip_vth:.4f} V, {(sample.trip_vth - tuning.trip_vth) * 1e3:+.2f} mV "
           f"from the nominal die and {(sample.trip_vth - ramp.vth_at(RAMP_START + ramp.length)) * 1e3:.2f} mV above the ramp's end")
     print(f"sample: the simulations took {cpu_seconds():.1f} s of CPU in all")
