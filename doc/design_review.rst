@@ -351,8 +351,12 @@ where a row says so, and name the bench that printed them. Where a row says
      - ``ctrl_bench`` drew its pixels from 254 e- of spread and 186 e- of noise, from an older
        run, against 317 e- and 201 e- at the worst corners of the CI run on 15248be.
      - Under-tests the controller
-     - The worst figures, rounded up, 320 e- and 210 e-, with the run named beside them.
-     - ``ctrl_bench``: 0 of 35 pixels fail (``signoff sim signoff/channel.toml ctrl_bench``).
+     - The worst figures, rounded up, with the run named beside them: first 320 e- and 210 e- from
+       15248be, then 360 e- and 210 e- from the clean-clone CI run on 577a48f (356.04 e- at
+       slow_cold, 207.0 e- at fast_hot).
+     - ``ctrl_bench``: 0 of 35 pixels fail with 320 e-, and 0 of 35 with 360 e- (``signoff sim
+       signoff/channel.toml ctrl_bench --corner tt``, on the Verilog-A model, commit 74eebd0 with
+       the new figures).
    * - W6
      - The nodes held on capacitors across power-down, fast mode, blank or a code change were not
        listed, so a mode change could start one at a level that no bench tried.

@@ -12,9 +12,9 @@ from .hits import ELECTRON
 MODEL = "build/model/channel.osdi"
 
 # Worst spread before trim and worst ENC over the three corners, rounded up, from the
-# clean-clone CI run of signoff run signoff/channel.toml on commit 15248be (rows
-# dispersion_raw, 317 e- at slow_cold, and enc, 201.0 e- at fast_hot, transistors)
-SIGMA_RAW_E = 320.0
+# clean-clone CI run of signoff run signoff/channel.toml on commit 577a48f (rows
+# dispersion_raw, 356.04 e- at slow_cold, and enc, 207.0 e- at fast_hot, transistors)
+SIGMA_RAW_E = 360.0
 ENC_E = 210.0
 
 DRAWN = 24

@@ -95,11 +95,11 @@ minutes for `disp` (90 runs, at most 2.3 minutes each), 14 for `wakeup`, 12 for 
 every other bench, 190 minutes in all, against 154 in the run on c72f4e6 with the same benches.
 Why it rose was not run apart.
 
-The controller bench trims 24 pixels drawn from the spread before trim (320 e- rms), five pixels
+The controller bench trims 24 pixels drawn from the spread before trim (360 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
 check the bit order, with 210 e- rms of seeded charge noise on every injection. Both figures are
-the worst over the three corners of the CI run on commit 15248be (317 e- at slow_cold and
-201.0 e- at fast_hot), rounded up. The controller's planted fault makes `ctrl_bench` fail in CI; its pixel count was not read
+the worst over the three corners of the clean-clone CI run on commit 577a48f (356.04 e- at
+slow_cold and 207.0 e- at fast_hot), rounded up. The controller's planted fault makes `ctrl_bench` fail in CI; its pixel count was not read
 from this run.
 
 Records made outside CI, each with the command that wrote it:

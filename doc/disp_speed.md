@@ -315,3 +315,29 @@ Each ngspice call also spends about 1.4 s of CPU loading the netlist, about 11 s
 bisections at codes 0 and 15 of the nominal die run at the same vth and differ only in the bits,
 so one deck could hold both and save one load a sample. This was not tried.
 
+
+## One tuning of the nominal die for all the samples of a corner
+
+The nominal die has no mismatch, so its static run and its four bisections gave the same tuning
+for every sample of a corner: in the clean-clone CI run on 577a48f, all 30 samples of each corner
+printed the same tuned vth and trip (0.6251 and 0.5789 V at tt, 0.6185 and 0.5773 V and
+0.6355 and 0.5893 V at the other two). These five decks took 66 of the 106 s of CPU of sample 1
+at tt there (24.6 s the static run, 41.4 s the bisections), so each sample spent three fifths of
+its time on a result that every other sample of its corner also made.
+
+Since commit 25e4ae8, `disp` and the full trim call `shared_tune`: the first sample of a corner to
+arrive tunes the nominal die while the others wait on a file lock, and writes the tuning and what
+it printed into `nominal_tune/` beside the run folders; the others read it and print it under a
+line that names the folder that made it. The file's name is a hash of all that the nominal decks
+read except the header's title and seed lines (the header with its mismatch switch off, the
+netlist, the four included project files, vdd and the flags), so a sample whose inputs differ
+tunes again. signoff empties the bench's folder at every run, so no tuning outlives its run. Each
+sample still makes its own static run, its bisection at code 8, the search and the bisection at
+the code that it picks.
+
+Checked on the CI seed at tt, samples 1 and 2 (`signoff sim signoff/channel.toml disp --corner tt
+--samples 2 -j 2`, commit 74eebd0): both printed the same disc_trip_mv, thr_raw_e, thr_trim_e,
+lsb_e and trim_code, to the printed digit, as the same samples of the clean-clone CI run on
+577a48f (1913.20 and 1895.00 e- trimmed at code 6). The sample that read the tuning took 45.6 s of
+CPU, against 103.4 s for the one that made it. The 90 samples of CI are so expected to take about
+70 CPU-minutes in place of 144.

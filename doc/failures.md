@@ -403,6 +403,15 @@ idle --corner ff_hot_passives_high`).
 on a python3 without it. Fix: `setup` makes a virtual environment under build/ and installs
 requirements.txt there.
 
+**The full trim crashed at its first sample after the dispersion bench was sped up.** `make
+full-trim` on b9b8ad6 stopped at once with no run: the Makefile's target did not build the
+Verilog-A model that the configuration loads. Built by hand, each sample then tuned the nominal
+die and would have stopped at its own static run, because `jorum_spark.full_trim` still called the
+static run and the bisection as they were before `disp` got its ramp and brackets (the run was
+stopped before the sample's static run, once the call was found while reading the code). No
+unit test calls the full trim's main. Fix (25e4ae8): the full trim reads its sample through
+`disp.read_sample`, the code that `disp` itself runs, and the target builds the model.
+
 ## Trim DAC layout
 
 Figures in this section are from the extracted layout, `signoff run signoff/trimdac.toml`.
