@@ -39,6 +39,17 @@ Xch0 in0 hit0 vth vbl vcal inj b0 b1 b2 b3 en iref0 vdd0 0 channel
 Xref0 iref0 vddp periphery_iref iref={iref_a}
 Xload0 hit0 0 0 vddd vddd hit0_b sky130_fd_sc_hd__inv_1
 
+* Quiet channel, 10 nA of leakage and no train
+* Each unipolar pulse of the train passes the servo filter's saturated current for its width,
+* so a 1 MHz train of 3000 e- lowers the baseline by about 12 mV, a rate effect that hits at a
+* dosimeter's rates never make. This channel sees only the early pulses, so its threshold settles
+* as after a real wake-up.
+Vddq vddq 0 {vdd}
+Xdetq inq 0 detector cdet=200f ileak=10n
+Xchq inq hitq vth vbl vcal inj b0 b1 b2 b3 en irefq vddq 0 channel
+Xrefq irefq vddp periphery_iref iref={iref_a}
+Xloadq hitq 0 0 vddd vddd hitq_b sky130_fd_sc_hd__inv_1
+
 * Charge from the detector, through a probe for the post-processor
 * A 3000 e- train every 1 us from enable runs to the end, so the settled baseline is read with the
 * pulses present. Between its pulses, 16 and 17 us after enable, come one pulse that must not fire
@@ -52,12 +63,16 @@ Iq0 q0 0 pulse(0 {(1-ton)*3000*qe/5n} 2.5u 10p 10p 4.99n 1u 60)
 Iq0_low q0 0 pulse(0 {1450*qe/5n} 18u 10p 10p 4.99n 1)
 Iq0_high q0 0 pulse(0 {2550*qe/5n} 19u 10p 10p 4.99n 1)
 Iqt q10 0 pulse(0 {qtune*qe/5n} 2.2u 10p 10p 4.99n 1)
+Vqq inq qq 0
+Iqq_low qq 0 pulse(0 {(1-ton)*1450*qe/5n} 18u 10p 10p 4.99n 1)
+Iqq_high qq 0 pulse(0 {(1-ton)*2550*qe/5n} 19u 10p 10p 4.99n 1)
 
 .save v(en) v(hit10) v(hit0) i(vq10) i(vq0) v(in10) v(in0)
 .save v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr)
 .save v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)
 .save v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
 .save v(xch10.xdisc.fire)
+.save v(hitq) i(vqq) v(xchq.out) v(xchq.vthr)
 
 .control
 * Set vth so that code 8 fires at half the 2000 e- pulses on the 10 nA channel, as the trim
@@ -126,5 +141,6 @@ let vin0_at_en_mv = vin0_en*1000
 print vin10_at_en_mv vin0_at_en_mv
 wrdata wakeup.txt v(en) i(vq10) v(hit10) i(vq0) v(hit0)
 wrdata wakeup_levels.txt v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr)
+wrdata wakeup_quiet.txt v(en) i(vqq) v(hitq) v(xchq.out) v(xchq.vthr)
 wrdata wakeup_more.txt v(in10) v(xch10.out) v(xch10.vthr) v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(in0) v(xch0.out) v(xch0.vthr) v(xch0.servo) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
 .endc

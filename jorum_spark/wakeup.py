@@ -13,6 +13,7 @@ PERIOD = 1e-6
 TRAIN_START = 0.5e-6
 SAMPLE_LEAD = 50e-9
 DRIFT_LIMIT = LSB / 3
+QUIET = "quiet"
 
 
 @dataclasses.dataclass
@@ -67,6 +68,24 @@ def score_channel(time, enable, charge, hit, vdd, path):
     return Wake(wake, score.false_hits, score.long_hits, int(bool(answers(low))), int(not answers(high)), len(train))
 
 
+def score_quiet(time, enable, charge, hit, vdd, path):
+    """Wrong hits and the early pulses' decisions of the quiet channel, which has no train."""
+    events = hits.charge_events(time, charge)
+    low = [event for event in events if event.charge_e < hits.THRESHOLD_E]
+    high = [event for event in events if event.charge_e >= hits.THRESHOLD_E]
+    if len(low) != 1 or len(high) != 1 or len(events) != 2:
+        raise WaveformError(f"{path}: the quiet channel got {len(events)} pulses, one below and one above the threshold expected")
+    if near := hits.ambiguous(events):
+        raise WaveformError(f"{path}: a pulse of {near[0].charge_e:.0f} e- is too near the threshold to judge")
+    found = pulses(time, hit, vdd / 2)
+    score = hits.score(events, found)
+
+    def answered(event):
+        return int(any(event.time <= rise <= event.time + hits.WINDOW for rise, _ in found))
+
+    return Wake(None, score.false_hits, score.long_hits, answered(low[0]), 1 - answered(high[0]), 0)
+
+
 def settle_time(time, enable, out, vthr, count):
     """(settling time from enable, end drift) of the threshold above the baseline.
 
@@ -110,31 +129,51 @@ def score_run(folder, vdd):
         settled, drift = settle_time(level_time, enable, level_traces[f"out_{channel}"],
                                      level_traces[f"vthr_{channel}"], wake.pulses)
         results[channel] = (wake, settled, drift)
-    return results
+
+    # Sample the quiet channel's threshold at the same moments as the train channels'
+    quiet = folder / "wakeup_quiet.txt"
+    quiet_time, quiet_traces = read_traces(quiet, ["en", "charge", "hit", "out", "vthr"])
+    if enable_time(quiet_time, quiet_traces["en"], vdd, quiet) != enable:
+        raise WaveformError(f"{quiet}: en rises at another time than in wakeup.txt")
+    wake = score_quiet(quiet_time, enable, quiet_traces["charge"], quiet_traces["hit"], vdd, quiet)
+    pulses_count = max(result[0].pulses for result in results.values())
+    settled, drift = settle_time(quiet_time, enable, quiet_traces["out"], quiet_traces["vthr"], pulses_count)
+    results[QUIET] = (wake, settled, drift)
+
+    # Baseline that the train costs the 10 nA channel, at the last sample
+    moment = enable + TRAIN_START + (pulses_count - 1) * PERIOD - SAMPLE_LEAD
+    shift = (sample_at(level_time, level_traces[f"out_{CHANNELS[0]}"], moment)
+             - sample_at(quiet_time, quiet_traces["out"], moment))
+    return results, shift
 
 
 def main():
     try:
-        results = score_run(run_folder(), supply())
+        results, shift = score_run(run_folder(), supply())
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for channel, (wake, settled, drift) in results.items():
         shown = "none" if wake.wake is None else f"{wake.wake * 1e6:.4g} us"
-        print(f"channel {channel}: first hit {shown}, {wake.false_hits} false, {wake.long_hits} too long, "
+        first = "" if channel == QUIET else f"first hit {shown}, "
+        print(f"channel {channel}: {first}{wake.false_hits} false, {wake.long_hits} too long, "
               f"1450 e- fired {wake.fired_low}, 2550 e- missed {wake.missed_high}, "
               f"settled {settled * 1e6:.4g} us, drift {drift * 1e3:.3g} mV over the last 10 us")
-    wakes = [wake.wake for wake, _, _ in results.values()]
+    trains = {channel: result for channel, result in results.items() if channel != QUIET}
+    wakes = [wake.wake for wake, _, _ in trains.values()]
     print(f"false_hits = {sum(wake.false_hits + wake.long_hits for wake, _, _ in results.values())}")
-    print(f"early_errors = {sum(wake.early_errors for wake, _, _ in results.values())}")
+    print(f"early_errors = {sum(wake.early_errors for wake, _, _ in trains.values())}")
+    print(f"early_errors_quiet = {results[QUIET][0].early_errors}")
     print(f"end_drift_mv = {max(drift for _, _, drift in results.values()) * 1e3:.3g}")
+    print(f"train_shift_mv = {shift * 1e3:.3g}")
 
     # Refuse a settling time whose final value still moves
-    if any(drift > DRIFT_LIMIT for _, _, drift in results.values()):
-        print("the threshold still drifts at the end of the run, so it has no final value")
-        print("settle_us = failed")
-    else:
-        print(f"settle_us = {max(settled for _, settled, _ in results.values()) * 1e6:.4g}")
+    for name, group in (("settle_us", trains), ("settle_quiet_us", {QUIET: results[QUIET]})):
+        if any(drift > DRIFT_LIMIT for _, _, drift in group.values()):
+            print("the threshold still drifts at the end of the run, so it has no final value")
+            print(f"{name} = failed")
+        else:
+            print(f"{name} = {max(settled for _, settled, _ in group.values()) * 1e6:.4g}")
     if None in wakes:
         print("a channel detected no pulse of the train")
         print("wake_us = failed")

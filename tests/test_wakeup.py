@@ -39,18 +39,31 @@ def levels(time, settle_10na, settle_0na, drift=0.0):
     return [out_10na, vthr_10na, out_0na, vthr_0na]
 
 
-def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None):
+def quiet_answers(extra=()):
+    """A hit for the 2550 e- pulse of the quiet channel, and any extra."""
+    return sorted([(ENABLE + 11e-6 + 40e-9, ENABLE + 11e-6 + 60e-9), *extra])
+
+
+def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None,
+         quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0):
     time = [index * STEP for index in range(int((ENABLE + COUNT * 1e-6) / STEP))]
     enable = square(time, [(ENABLE, 1.0)])
     charges = current(time, events if events is not None else train() + early())
     write(folder / "wakeup.txt", time, [enable, charges, square(time, hits_10na), charges, square(time, hits_0na)])
     write(folder / "wakeup_levels.txt", time, levels(time, settle_10na, settle_0na, drift))
+    quiet_charges = current(time, quiet_events if quiet_events is not None else early())
+    quiet_out, quiet_vthr = levels(time, quiet_settle, quiet_settle)[:2]
+    quiet_out = [level + quiet_offset for level in quiet_out]
+    quiet_vthr = [level + quiet_offset for level in quiet_vthr]
+    write(folder / "wakeup_quiet.txt", time, [enable, quiet_charges,
+                                              square(time, quiet_answers() if quiet_hits is None else quiet_hits),
+                                              quiet_out, quiet_vthr])
 
 
 def test_worst_channel_sets_wake_and_settle(tmp_path):
     print("scoring a synthetic wake-up of two channels")
     case(tmp_path, answers(3), answers(7), settle_10na=8.2e-6, settle_0na=4.2e-6)
-    results = wakeup.score_run(tmp_path, VDD)
+    results, _ = wakeup.score_run(tmp_path, VDD)
     assert results["10na"][0].wake == pytest.approx(3.54e-6, abs=2e-9)
     assert results["0na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
     assert results["10na"][1] == pytest.approx(8.45e-6, abs=1e-9)
@@ -60,7 +73,7 @@ def test_worst_channel_sets_wake_and_settle(tmp_path):
 
 def test_worst_channel_in_the_other_order(tmp_path, capsys):
     case(tmp_path, answers(7), answers(3), settle_10na=4.2e-6, settle_0na=8.2e-6)
-    assert wakeup.score_run(tmp_path, VDD)["10na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
+    assert wakeup.score_run(tmp_path, VDD)[0]["10na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SIGNOFF_VDD", str(VDD))
         patch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -74,7 +87,7 @@ def test_fired_low_and_missed_high_are_errors(tmp_path):
     fired = [(ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)]
     missed = [edge for edge in answers(3) if abs(edge[0] - (ENABLE + 11.04e-6)) > 1e-9]
     case(tmp_path, answers(3, fired), missed)
-    results = wakeup.score_run(tmp_path, VDD)
+    results, _ = wakeup.score_run(tmp_path, VDD)
     assert (results["10na"][0].fired_low, results["10na"][0].missed_high) == (1, 0)
     assert (results["0na"][0].fired_low, results["0na"][0].missed_high) == (0, 1)
     assert results["10na"][0].false_hits == 1
@@ -83,7 +96,7 @@ def test_fired_low_and_missed_high_are_errors(tmp_path):
 def test_long_and_false_hits_are_counted(tmp_path):
     stray = [(ENABLE + 2.2e-6, ENABLE + 2.25e-6), (ENABLE + 15.2e-6, ENABLE + 16.9e-6)]
     case(tmp_path, answers(3, stray), answers(3))
-    wake = wakeup.score_run(tmp_path, VDD)["10na"][0]
+    wake = wakeup.score_run(tmp_path, VDD)[0]["10na"][0]
     assert (wake.false_hits, wake.long_hits) == (2, 1)
 
 
@@ -125,3 +138,57 @@ def test_needs_one_enable(tmp_path):
     write(tmp_path / "wakeup_levels.txt", time, [flat, flat, flat, flat])
     with pytest.raises(WaveformError):
         wakeup.score_run(tmp_path, VDD)
+
+
+def test_quiet_channel_is_scored_apart(tmp_path, capsys):
+    print("scoring the quiet channel, which settles last and misses its 2550 e- pulse")
+    case(tmp_path, answers(3), answers(3), settle_10na=4.2e-6, settle_0na=3.2e-6, quiet_hits=[], quiet_settle=9.2e-6)
+    results, _ = wakeup.score_run(tmp_path, VDD)
+    quiet = results[wakeup.QUIET]
+    assert (quiet[0].fired_low, quiet[0].missed_high) == (0, 1)
+    assert quiet[1] == pytest.approx(9.45e-6, abs=1e-9)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert wakeup.main() == 0
+    printed = capsys.readouterr().out
+    assert "early_errors = 0" in printed
+    assert "early_errors_quiet = 1" in printed
+    assert "settle_us = 4.45" in printed
+    assert "settle_quiet_us = 9.45" in printed
+
+
+def test_quiet_channel_that_fires_low_and_hits_falsely(tmp_path, capsys):
+    fired = (ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)
+    stray = (ENABLE + 2.2e-6, ENABLE + 2.25e-6)
+    case(tmp_path, answers(3), answers(3), quiet_hits=quiet_answers([fired, stray]))
+    quiet = wakeup.score_run(tmp_path, VDD)[0][wakeup.QUIET][0]
+    assert (quiet.fired_low, quiet.missed_high, quiet.false_hits) == (1, 0, 2)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        wakeup.main()
+    assert "false_hits = 2" in capsys.readouterr().out
+
+
+def test_quiet_channel_with_a_train_pulse_fails(tmp_path):
+    case(tmp_path, answers(3), answers(3), quiet_events=early() + train()[:1])
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+def test_missing_quiet_file_fails(tmp_path):
+    case(tmp_path, answers(3), answers(3))
+    (tmp_path / "wakeup_quiet.txt").unlink()
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+def test_train_shift_is_train_minus_quiet(tmp_path, capsys):
+    case(tmp_path, answers(3), answers(3), quiet_offset=0.012)
+    assert wakeup.score_run(tmp_path, VDD)[1] == pytest.approx(-0.012, abs=1e-9)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(tmp_path))
+        wakeup.main()
+    assert "train_shift_mv = -12" in capsys.readouterr().out

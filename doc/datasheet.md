@@ -137,6 +137,15 @@ leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for a
 threshold above the baseline comes within one LSB of its final value 18.45 us after en at each of them, so wait at
 least 25 us after en before you trim.
 
+The baseline depends on the hit rate. Every hit drives the leakage servo's input filter to its
+saturated current for the width of the pulse, and the servo holds the mean of the output, so a
+steady train of 3000 e- hits at 1 MHz lowers the baseline by 11.4 mV at tt (about 390 e- of
+threshold), and by 11.1 to 11.8 mV at the crossings of the ranges that were run (wakeup bench,
+train channel against a channel without the train, schematic). Each pulse moves the servo by
+the same charge, so the shift should scale with the rate, to about 0.1 mV at 10 kHz; lower
+rates were not simulated. Without the train, the
+threshold comes within one LSB of its final value 10.45 us after en at tt, before blank falls.
+
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
 The wake-up picture is from the CI run on 15248be, before the wake-up from the power-down
@@ -164,9 +173,11 @@ The search ends on two neighbouring codes, the largest code at which the channel
 fewer than half of the injections and the code above it. The controller keeps the one whose hit
 count lies nearer 32, or the lower code on a tie, so the trimmed threshold lies within about
 half a step of 2000 e-.
-Note that the controller's own train of injections lifts the CSA baseline by about 3 mV at tt,
-so a transistor channel is trimmed against a threshold some 100 e- below the one that a single
-hit meets (the failure notes, Open).
+Note that the controller's own train of injections moves the CSA baseline of a mismatch sample
+by -45 to +49 e- (the full trim record, six transistor samples at each of tt, slow_cold and
+fast_hot, commit 25e4ae8), so a channel is trimmed against a threshold that differs by that much
+from the one that a single hit meets. The mean trimmed 50% point lay -0.04, -0.15 and +0.27 LSB
+from 2000 e- at the three corners, and one sample of the 18 (fast_hot) ended 1.16 LSB above it.
 
 A code of 15 alone does not tell a trimmed channel from one out of range. The channel either
 fired on fewer than half of the injections even at code 15, so that its threshold can lie more

@@ -595,6 +595,27 @@ the three corners), the residue of the tie at 64, which keeps the lower code. On
 channel, whose counts are 0 and 64 and always tie, is biased, by +0.51 LSB. The fast_hot miss is
 therefore the train's shift, which lowers the threshold during the counts, and not the rule.
 
+**The 2550 e- pulse after blank was missed at two crossings.** In `wakeup` at ss, 1.9 V, -10 C
+and at ff, 1.9 V, 70 C with passives high, both channels missed the 2550 e- pulse 17 us after
+enable, and at the first of them the threshold settled only at 23.45 us. The pulse peaked
+56.5 mV above the baseline, and vthr sat 54.6 mV above it, against 39.2 mV in the enabled
+operating point on which the deck tunes vth (a copy of the run's deck, rerun from that point
+with single pulses, fired at 2200 and 2550 e- and not at 1800 e-). The difference is the deck's
+own 1 MHz train of 3000 e-: every unipolar pulse drives the servo's input filter to its
+saturated current for its width, and the servo then holds the period mean, which lowers the
+baseline by 12.3 mV from the enabled operating point whether the channel fires or not (two
+copies from that point with the train, vth at its working level and 0.95 V, gave -12.34 and
+-12.35 mV after 29 us). With the low charge gain of passives high (20 to 22 uV/e-) this is as
+much as the 550 e- between the pulse and the tuned 2000 e-, and the slow servo takes the shift
+up only after blank falls, which is the late settling. Each pulse moves the servo by the same charge, so the
+shift should scale with the rate, to about a hundredth at the 10 kHz of the specification (not
+simulated). Fix: the circuit is
+unchanged. `wakeup` has a third channel at 10 nA that sees only the two early pulses, and
+its figures are own rows (`wakeup_quiet_early`, `wakeup_quiet_settle`): 0 errors and 16.45 and
+14.45 us at the two crossings (`signoff sim signoff/crossings/channel.toml wakeup --corner
+ss_cold_1v9,ff_hot_passives_high`), while the train channels keep their rows and their misses
+there. The bench prints the train's shift (train_shift_mv, -11.8 and -11.1 mV there).
+
 **At code 15 the nominal die sits within its noise of the trip at ff, 1.9 V, 70 C with passives
 high.** `idle` there reads vthr 17.07 mV above out at code 15, and the discriminator trips with out
 15.7 mV below vthr, which leaves 1.3 mV. The ENC there is 226 e-, about 4.8 mV rms on out at

@@ -1,6 +1,6 @@
 # Full trim on transistors
 
-Written by `make full-trim`, which ran `signoff sim signoff/channel.toml full_trim --corner tt,slow_cold,fast_hot --samples 4 -j 3, stopped after the tt samples and slow_cold samples 1 and 2, then signoff sim signoff/channel.toml full_trim --corner slow_cold --samples 4 -j 4 (its samples 1 and 2 gave the same figures to the printed digit) and --corner fast_hot --samples 4 -j 4` on commit 460d90a (tt, slow_cold samples 1 and 2) and fc5fec1 (the rest), which hold the same circuit and bench.
+Written by `make full-trim`, which ran `signoff sim signoff/channel.toml full_trim --corner tt,slow_cold,fast_hot --samples 6 -j 6` on commit 25e4ae8.
 Each mismatch sample is the channel at its corner (tt, slow_cold, fast_hot) with the trim DAC and the
 discriminator extracted and the other blocks on their schematics. The controller trims it through
 d_cosim (Verilator) in one transient, with seeded charge noise on every injection at the ENC of
@@ -16,292 +16,430 @@ points from 2000 e- is within 0.3 LSB, each offset in the sample's own LSB.
 
 | Corner | Samples | Failed | Mean offset (LSB) | Largest offset (LSB) | Target met |
 |---|---|---|---|---|---|
-| tt | 4 | 0 | -0.255 | -0.344 | yes |
-| slow_cold | 4 | 0 | -0.268 | -0.619 | yes |
-| fast_hot | 4 | 0 | +0.543 | +0.980 | no |
+| tt | 6 | 0 | -0.039 | +0.602 | yes |
+| slow_cold | 6 | 0 | -0.145 | -0.607 | yes |
+| fast_hot | 6 | 1 | +0.274 | +1.159 | no |
 
 | Sample | Code | 50% point (e-) | LSB (e-) | Offset (LSB) | Train shift (e-) | Result |
 |---|---|---|---|---|---|---|
-| tt_sample_1 | 9 | 1950.6 | 143.8 | -0.344 | +2.1 | pass |
-| tt_sample_2 | 6 | 1961.1 | 149.6 | -0.260 | +22.6 | pass |
-| tt_sample_3 | 13 | 1971.2 | 131.1 | -0.220 | +15.1 | pass |
-| tt_sample_4 | 8 | 1972.1 | 142.3 | -0.196 | +25.2 | pass |
-| slow_cold_sample_1 | 9 | 1956.4 | 174.9 | -0.249 | -8.0 | pass |
-| slow_cold_sample_2 | 6 | 1973.0 | 187.2 | -0.144 | +15.7 | pass |
-| slow_cold_sample_3 | 13 | 1902.5 | 157.6 | -0.619 | +2.8 | pass |
-| slow_cold_sample_4 | 8 | 1989.5 | 174.9 | -0.060 | +18.8 | pass |
-| fast_hot_sample_1 | 8 | 2052.2 | 124.7 | +0.418 | +10.1 | pass |
-| fast_hot_sample_2 | 5 | 2122.6 | 125.2 | +0.980 | +34.4 | pass |
-| fast_hot_sample_3 | 13 | 2078.0 | 111.8 | +0.698 | +27.4 | pass |
-| fast_hot_sample_4 | 8 | 2009.2 | 122.2 | +0.075 | +38.2 | pass |
+| tt_sample_1 | 5 | 2121.1 | 201.2 | +0.602 | +12.2 | pass |
+| tt_sample_2 | 5 | 2043.3 | 141.3 | +0.307 | +15.7 | pass |
+| tt_sample_3 | 7 | 1982.0 | 151.3 | -0.119 | -22.5 | pass |
+| tt_sample_4 | 6 | 1910.7 | 178.0 | -0.501 | -32.5 | pass |
+| tt_sample_5 | 9 | 1988.0 | 129.1 | -0.093 | +32.8 | pass |
+| tt_sample_6 | 5 | 1919.9 | 185.6 | -0.431 | -7.3 | pass |
+| slow_cold_sample_1 | 5 | 2144.8 | 259.3 | +0.559 | +2.7 | pass |
+| slow_cold_sample_2 | 6 | 1895.9 | 171.5 | -0.607 | +5.3 | pass |
+| slow_cold_sample_3 | 7 | 2012.4 | 185.9 | +0.066 | -40.9 | pass |
+| slow_cold_sample_4 | 6 | 1903.2 | 221.0 | -0.438 | -45.4 | pass |
+| slow_cold_sample_5 | 9 | 1975.5 | 155.6 | -0.157 | +26.8 | pass |
+| slow_cold_sample_6 | 5 | 1930.3 | 237.1 | -0.294 | -18.7 | pass |
+| fast_hot_sample_1 | 5 | 2161.6 | 172.1 | +0.939 | +24.7 | pass |
+| fast_hot_sample_2 | 5 | 2034.3 | 122.0 | +0.281 | +28.2 | pass |
+| fast_hot_sample_3 | 7 | 1970.9 | 132.2 | -0.220 | -9.4 | pass |
+| fast_hot_sample_4 | 6 | 1921.3 | 154.9 | -0.508 | -15.7 | pass |
+| fast_hot_sample_5 | 8 | 2131.4 | 113.4 | +1.159 | +48.7 | fail |
+| fast_hot_sample_6 | 5 | 1999.1 | 159.7 | -0.006 | +1.7 | pass |
 
 ```
-full_trim slow_cold mismatch: trim_code=6..13(sigma 2.94), predicted_code=6..13(sigma 2.94), underrange=0, train_fraction=0.5312..0.6562(sigma 0.0516), train_shift_e=-8..18.8(sigma 12.3), thr_trim_e=1902.5..1989.5(sigma 37.7), lsb_e=157.59..187.21(sigma 12.2), trim_failed=0, trim_run_s=1439.3..1572.7(sigma 56.3), total_run_s=1729.8..1838.9(sigma 44.6)
-Not a sign-off. Schematic of csa, inject, bias, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__inv_1; runs in build/ft_slow/spec
-full_trim fast_hot mismatch: trim_code=5..13(sigma 3.32), predicted_code=6..14(sigma 3.46), underrange=0, train_fraction=0.3594..0.5469(sigma 0.0996), train_shift_e=10.1..38.2(sigma 12.4), thr_trim_e=2009.2..2122.6(sigma 47.5), lsb_e=111.84..125.17(sigma 6.23), trim_failed=0, trim_run_s=1356.1..1520.1(sigma 77.8), total_run_s=1673.5..1845.6(sigma 77.1)
-Not a sign-off. Schematic of csa, inject, bias, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__inv_1; runs in build/ft_fast/spec
+full_trim tt mismatch: trim_code=5..9(sigma 1.6), predicted_code=5..9(sigma 1.38), underrange=0, train_fraction=0.3281..0.6406(sigma 0.127), train_shift_e=-32.5..32.8(sigma 24.8), thr_trim_e=1910.7..2121.1(sigma 79), lsb_e=129.08..201.19(sigma 28.1), trim_failed=0, trim_run_s=1179.1..1290.4(sigma 42.1), total_run_s=1271.7..1378.2(sigma 40.5)
+full_trim slow_cold mismatch: trim_code=5..9(sigma 1.51), predicted_code=5..9(sigma 1.38), underrange=0, train_fraction=0.3125..0.7031(sigma 0.156), train_shift_e=-45.4..26.8(sigma 28.3), thr_trim_e=1895.9..2144.8(sigma 93.4), lsb_e=155.61..259.31(sigma 40.4), trim_failed=0, trim_run_s=1073.4..1185.9(sigma 41.5), total_run_s=1121.3..1241.1(sigma 49.9)
+full_trim fast_hot mismatch: trim_code=5..8(sigma 1.26), predicted_code=5..9(sigma 1.6), underrange=0, train_fraction=0.3281..0.6406(sigma 0.117), train_shift_e=-15.7..48.7(sigma 24.9), thr_trim_e=1921.3..2161.6(sigma 93.4), lsb_e=113.36..172.09(sigma 23.2), trim_failed=0..1(sigma 0.408), trim_run_s=1098.1..1197.2(sigma 32.3), total_run_s=1143.9..1279.2(sigma 48.5)
+Not a sign-off. Schematic of csa, inject, bias, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__inv_1; runs in build/signoff/channel.sim.full_trim/spec
 ```
 
 ## tt_sample_1
 
 ```
-sample: untrimmed 50% point 2087.3 e- at code 8, LSB 143.8 e-, the static search predicts code 9
+sample: untrimmed 50% point 1486.0 e- at code 8, LSB 201.2 e-, the static search predicts code 6
 trim: charge noise 190.3 e- rms on every injection, seed 4022
-controller: code 9, underrange 0, done at 522.66 us, the trim run took 1496 s
-trim: code 8 fired on 23 of 64, code 12 fired on 63 of 64, code 10 fired on 54 of 64, code 9 fired on 40 of 64
-trim: out sat 555.65 mV before the first injection and 555.71 mV before the 64th, 2.1 e- higher
-sample: trimmed 50% point 1950.6 e- at code 9: pass, -49.4 e- from the target
-trim_code = 9
-predicted_code = 9
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1243 s
+trim: code 8 fired on 64 of 64, code 4 fired on 5 of 64, code 6 fired on 47 of 64, code 5 fired on 21 of 64
+trim: out sat 551.73 mV before the first injection and 552.08 mV before the 64th, 12.2 e- higher
+sample: trimmed 50% point 2121.1 e- at code 5: pass, +121.1 e- from the target
+trim_code = 5
+predicted_code = 6
 underrange = 0
-train_fraction = 0.625
-train_shift_e = 2.1
-thr_trim_e = 1950.57
-lsb_e = 143.77
+train_fraction = 0.3281
+train_shift_e = 12.2
+thr_trim_e = 2121.07
+lsb_e = 201.19
 trim_failed = 0
-trim_run_s = 1495.8
-total_run_s = 1783.5
-offset = -0.344 LSB
+trim_run_s = 1242.8
+total_run_s = 1337.1
+offset = +0.602 LSB
 ```
 
 ## tt_sample_2
 
 ```
-sample: untrimmed 50% point 1670.5 e- at code 8, LSB 149.6 e-, the static search predicts code 6
+sample: untrimmed 50% point 1635.7 e- at code 8, LSB 141.3 e-, the static search predicts code 6
 trim: charge noise 190.3 e- rms on every injection, seed 4023
-controller: code 6, underrange 0, done at 522.66 us, the trim run took 1325 s
-trim: code 8 fired on 62 of 64, code 4 fired on 8 of 64, code 6 fired on 43 of 64, code 5 fired on 17 of 64
-trim: out sat 556.45 mV before the first injection and 557.12 mV before the 64th, 22.6 e- higher
-sample: trimmed 50% point 1961.1 e- at code 6: pass, -38.9 e- from the target
-trim_code = 6
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1279 s
+trim: code 8 fired on 62 of 64, code 4 fired on 12 of 64, code 6 fired on 49 of 64, code 5 fired on 23 of 64
+trim: out sat 555.12 mV before the first injection and 555.57 mV before the 64th, 15.7 e- higher
+sample: trimmed 50% point 2043.3 e- at code 5: pass, +43.3 e- from the target
+trim_code = 5
 predicted_code = 6
 underrange = 0
-train_fraction = 0.6719
-train_shift_e = 22.6
-thr_trim_e = 1961.13
-lsb_e = 149.62
+train_fraction = 0.3594
+train_shift_e = 15.7
+thr_trim_e = 2043.35
+lsb_e = 141.33
 trim_failed = 0
-trim_run_s = 1324.7
-total_run_s = 1621.1
-offset = -0.260 LSB
+trim_run_s = 1278.6
+total_run_s = 1367.2
+offset = +0.307 LSB
 ```
 
 ## tt_sample_3
 
 ```
-sample: untrimmed 50% point 2656.0 e- at code 8, LSB 131.1 e-, the static search predicts code 13
+sample: untrimmed 50% point 1834.5 e- at code 8, LSB 151.3 e-, the static search predicts code 7
 trim: charge noise 190.3 e- rms on every injection, seed 4024
-controller: code 13, underrange 0, done at 522.66 us, the trim run took 1376 s
-trim: code 8 fired on 0 of 64, code 12 fired on 18 of 64, code 14 fired on 55 of 64, code 13 fired on 29 of 64
-trim: out sat 547.02 mV before the first injection and 547.45 mV before the 64th, 15.1 e- higher
-sample: trimmed 50% point 1971.2 e- at code 13: pass, -28.8 e- from the target
-trim_code = 13
-predicted_code = 13
+controller: code 7, underrange 0, done at 522.66 us, the trim run took 1179 s
+trim: code 8 fired on 47 of 64, code 4 fired on 0 of 64, code 6 fired on 13 of 64, code 7 fired on 25 of 64
+trim: out sat 550.46 mV before the first injection and 549.81 mV before the 64th, -22.5 e- higher
+sample: trimmed 50% point 1982.0 e- at code 7: pass, -18.0 e- from the target
+trim_code = 7
+predicted_code = 7
 underrange = 0
-train_fraction = 0.4531
-train_shift_e = 15.1
-thr_trim_e = 1971.17
-lsb_e = 131.06
+train_fraction = 0.3906
+train_shift_e = -22.5
+thr_trim_e = 1982
+lsb_e = 151.33
 trim_failed = 0
-trim_run_s = 1375.6
-total_run_s = 1666.1
-offset = -0.220 LSB
+trim_run_s = 1179.1
+total_run_s = 1271.7
+offset = -0.119 LSB
 ```
 
 ## tt_sample_4
 
 ```
-sample: untrimmed 50% point 1972.1 e- at code 8, LSB 142.3 e-, the static search predicts code 8
+sample: untrimmed 50% point 1571.2 e- at code 8, LSB 178.0 e-, the static search predicts code 6
 trim: charge noise 190.3 e- rms on every injection, seed 4025
-controller: code 8, underrange 0, done at 522.66 us, the trim run took 1677 s
-trim: code 8 fired on 34 of 64, code 4 fired on 1 of 64, code 6 fired on 4 of 64, code 7 fired on 22 of 64
-trim: out sat 553.69 mV before the first injection and 554.42 mV before the 64th, 25.2 e- higher
-sample: trimmed 50% point 1972.1 e- at code 8: pass, -27.9 e- from the target
-trim_code = 8
-predicted_code = 8
+controller: code 6, underrange 0, done at 522.66 us, the trim run took 1237 s
+trim: code 8 fired on 60 of 64, code 4 fired on 6 of 64, code 6 fired on 34 of 64, code 5 fired on 20 of 64
+trim: out sat 548.28 mV before the first injection and 547.37 mV before the 64th, -32.5 e- higher
+sample: trimmed 50% point 1910.7 e- at code 6: pass, -89.3 e- from the target
+trim_code = 6
+predicted_code = 6
 underrange = 0
 train_fraction = 0.5312
-train_shift_e = 25.2
-thr_trim_e = 1972.09
-lsb_e = 142.31
+train_shift_e = -32.5
+thr_trim_e = 1910.72
+lsb_e = 178.03
 trim_failed = 0
-trim_run_s = 1677.1
-total_run_s = 1914
-offset = -0.196 LSB
+trim_run_s = 1237
+total_run_s = 1327.8
+offset = -0.501 LSB
+```
+
+## tt_sample_5
+
+```
+sample: untrimmed 50% point 2127.4 e- at code 8, LSB 129.1 e-, the static search predicts code 9
+trim: charge noise 190.3 e- rms on every injection, seed 4026
+controller: code 9, underrange 0, done at 522.66 us, the trim run took 1290 s
+trim: code 8 fired on 24 of 64, code 12 fired on 62 of 64, code 10 fired on 51 of 64, code 9 fired on 36 of 64
+trim: out sat 549.19 mV before the first injection and 550.14 mV before the 64th, 32.8 e- higher
+sample: trimmed 50% point 1988.0 e- at code 9: pass, -12.0 e- from the target
+trim_code = 9
+predicted_code = 9
+underrange = 0
+train_fraction = 0.5625
+train_shift_e = 32.8
+thr_trim_e = 1988.03
+lsb_e = 129.08
+trim_failed = 0
+trim_run_s = 1290.4
+total_run_s = 1378.2
+offset = -0.093 LSB
+```
+
+## tt_sample_6
+
+```
+sample: untrimmed 50% point 1394.5 e- at code 8, LSB 185.6 e-, the static search predicts code 5
+trim: charge noise 190.3 e- rms on every injection, seed 4027
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1284 s
+trim: code 8 fired on 64 of 64, code 4 fired on 12 of 64, code 6 fired on 56 of 64, code 5 fired on 41 of 64
+trim: out sat 552.97 mV before the first injection and 552.76 mV before the 64th, -7.3 e- higher
+sample: trimmed 50% point 1919.9 e- at code 5: pass, -80.1 e- from the target
+trim_code = 5
+predicted_code = 5
+underrange = 0
+train_fraction = 0.6406
+train_shift_e = -7.3
+thr_trim_e = 1919.93
+lsb_e = 185.59
+trim_failed = 0
+trim_run_s = 1284.4
+total_run_s = 1374.9
+offset = -0.431 LSB
 ```
 
 ## slow_cold_sample_1
 
 ```
-sample: untrimmed 50% point 2120.6 e- at code 8, LSB 174.9 e-, the static search predicts code 9
+sample: untrimmed 50% point 1325.0 e- at code 8, LSB 259.3 e-, the static search predicts code 6
 trim: charge noise 185.4 e- rms on every injection, seed 4022
-controller: code 9, underrange 0, done at 522.66 us, the trim run took 1876 s
-trim: code 8 fired on 17 of 64, code 12 fired on 64 of 64, code 10 fired on 56 of 64, code 9 fired on 38 of 64
-trim: out sat 555.13 mV before the first injection and 554.93 mV before the 64th, -8.0 e- higher
-sample: trimmed 50% point 1956.4 e- at code 9: pass, -43.6 e- from the target
-trim_code = 9
-predicted_code = 9
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1139 s
+trim: code 8 fired on 64 of 64, code 4 fired on 0 of 64, code 6 fired on 54 of 64, code 5 fired on 20 of 64
+trim: out sat 551.41 mV before the first injection and 551.47 mV before the 64th, 2.7 e- higher
+sample: trimmed 50% point 2144.8 e- at code 5: pass, +144.8 e- from the target
+trim_code = 5
+predicted_code = 6
 underrange = 0
-train_fraction = 0.5938
-train_shift_e = -8
-thr_trim_e = 1956.44
-lsb_e = 174.91
+train_fraction = 0.3125
+train_shift_e = 2.7
+thr_trim_e = 2144.85
+lsb_e = 259.31
 trim_failed = 0
-trim_run_s = 1876.3
-total_run_s = 2185.2
-offset = -0.249 LSB
+trim_run_s = 1139.2
+total_run_s = 1236
+offset = +0.559 LSB
 ```
 
 ## slow_cold_sample_2
 
 ```
-sample: untrimmed 50% point 1611.9 e- at code 8, LSB 187.2 e-, the static search predicts code 6
+sample: untrimmed 50% point 1583.7 e- at code 8, LSB 171.5 e-, the static search predicts code 6
 trim: charge noise 185.4 e- rms on every injection, seed 4023
-controller: code 6, underrange 0, done at 522.66 us, the trim run took 1597 s
-trim: code 8 fired on 62 of 64, code 4 fired on 4 of 64, code 6 fired on 42 of 64, code 5 fired on 11 of 64
-trim: out sat 555.98 mV before the first injection and 556.38 mV before the 64th, 15.7 e- higher
-sample: trimmed 50% point 1973.0 e- at code 6: pass, -27.0 e- from the target
+controller: code 6, underrange 0, done at 522.66 us, the trim run took 1098 s
+trim: code 8 fired on 62 of 64, code 4 fired on 7 of 64, code 6 fired on 45 of 64, code 5 fired on 16 of 64
+trim: out sat 554.68 mV before the first injection and 554.81 mV before the 64th, 5.3 e- higher
+sample: trimmed 50% point 1895.9 e- at code 6: pass, -104.1 e- from the target
 trim_code = 6
 predicted_code = 6
 underrange = 0
-train_fraction = 0.6562
-train_shift_e = 15.7
-thr_trim_e = 1973
-lsb_e = 187.21
+train_fraction = 0.7031
+train_shift_e = 5.3
+thr_trim_e = 1895.86
+lsb_e = 171.52
 trim_failed = 0
-trim_run_s = 1596.7
-total_run_s = 1841.1
-offset = -0.144 LSB
+trim_run_s = 1098.5
+total_run_s = 1143.7
+offset = -0.607 LSB
 ```
 
 ## slow_cold_sample_3
 
 ```
-sample: untrimmed 50% point 2724.9 e- at code 8, LSB 157.6 e-, the static search predicts code 13
+sample: untrimmed 50% point 1835.4 e- at code 8, LSB 185.9 e-, the static search predicts code 7
 trim: charge noise 185.4 e- rms on every injection, seed 4024
-controller: code 13, underrange 0, done at 522.66 us, the trim run took 1478 s
-trim: code 8 fired on 0 of 64, code 12 fired on 18 of 64, code 14 fired on 60 of 64, code 13 fired on 37 of 64
-trim: out sat 546.74 mV before the first injection and 546.81 mV before the 64th, 2.8 e- higher
-sample: trimmed 50% point 1902.5 e- at code 13: pass, -97.5 e- from the target
-trim_code = 13
-predicted_code = 13
+controller: code 7, underrange 0, done at 522.66 us, the trim run took 1073 s
+trim: code 8 fired on 47 of 64, code 4 fired on 0 of 64, code 6 fired on 7 of 64, code 7 fired on 22 of 64
+trim: out sat 550.10 mV before the first injection and 549.09 mV before the 64th, -40.9 e- higher
+sample: trimmed 50% point 2012.4 e- at code 7: pass, +12.4 e- from the target
+trim_code = 7
+predicted_code = 7
 underrange = 0
-train_fraction = 0.5781
-train_shift_e = 2.8
-thr_trim_e = 1902.51
-lsb_e = 157.59
+train_fraction = 0.3438
+train_shift_e = -40.9
+thr_trim_e = 2012.36
+lsb_e = 185.93
 trim_failed = 0
-trim_run_s = 1478
-total_run_s = 1783.2
-offset = -0.619 LSB
+trim_run_s = 1073.4
+total_run_s = 1121.3
+offset = +0.066 LSB
 ```
 
 ## slow_cold_sample_4
 
 ```
-sample: untrimmed 50% point 1989.6 e- at code 8, LSB 174.9 e-, the static search predicts code 8
+sample: untrimmed 50% point 1484.0 e- at code 8, LSB 221.0 e-, the static search predicts code 6
 trim: charge noise 185.4 e- rms on every injection, seed 4025
-controller: code 8, underrange 0, done at 522.66 us, the trim run took 1439 s
-trim: code 8 fired on 34 of 64, code 4 fired on 1 of 64, code 6 fired on 1 of 64, code 7 fired on 16 of 64
-trim: out sat 553.19 mV before the first injection and 553.66 mV before the 64th, 18.8 e- higher
-sample: trimmed 50% point 1989.6 e- at code 8: pass, -10.4 e- from the target
-trim_code = 8
-predicted_code = 8
+controller: code 6, underrange 0, done at 522.66 us, the trim run took 1145 s
+trim: code 8 fired on 64 of 64, code 4 fired on 3 of 64, code 6 fired on 33 of 64, code 5 fired on 14 of 64
+trim: out sat 547.96 mV before the first injection and 546.85 mV before the 64th, -45.4 e- higher
+sample: trimmed 50% point 1903.2 e- at code 6: pass, -96.8 e- from the target
+trim_code = 6
+predicted_code = 6
 underrange = 0
-train_fraction = 0.5312
-train_shift_e = 18.8
-thr_trim_e = 1989.55
-lsb_e = 174.86
+train_fraction = 0.5156
+train_shift_e = -45.4
+thr_trim_e = 1903.15
+lsb_e = 220.99
 trim_failed = 0
-trim_run_s = 1439.3
-total_run_s = 1729.8
-offset = -0.060 LSB
+trim_run_s = 1144.5
+total_run_s = 1195.4
+offset = -0.438 LSB
+```
+
+## slow_cold_sample_5
+
+```
+sample: untrimmed 50% point 2141.7 e- at code 8, LSB 155.6 e-, the static search predicts code 9
+trim: charge noise 185.4 e- rms on every injection, seed 4026
+controller: code 9, underrange 0, done at 522.66 us, the trim run took 1186 s
+trim: code 8 fired on 19 of 64, code 12 fired on 64 of 64, code 10 fired on 51 of 64, code 9 fired on 35 of 64
+trim: out sat 549.18 mV before the first injection and 549.86 mV before the 64th, 26.8 e- higher
+sample: trimmed 50% point 1975.5 e- at code 9: pass, -24.5 e- from the target
+trim_code = 9
+predicted_code = 9
+underrange = 0
+train_fraction = 0.5469
+train_shift_e = 26.8
+thr_trim_e = 1975.51
+lsb_e = 155.61
+trim_failed = 0
+trim_run_s = 1185.9
+total_run_s = 1241.1
+offset = -0.157 LSB
+```
+
+## slow_cold_sample_6
+
+```
+sample: untrimmed 50% point 1266.9 e- at code 8, LSB 237.1 e-, the static search predicts code 5
+trim: charge noise 185.4 e- rms on every injection, seed 4027
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1163 s
+trim: code 8 fired on 64 of 64, code 4 fired on 10 of 64, code 6 fired on 60 of 64, code 5 fired on 41 of 64
+trim: out sat 552.66 mV before the first injection and 552.20 mV before the 64th, -18.7 e- higher
+sample: trimmed 50% point 1930.3 e- at code 5: pass, -69.7 e- from the target
+trim_code = 5
+predicted_code = 5
+underrange = 0
+train_fraction = 0.6406
+train_shift_e = -18.7
+thr_trim_e = 1930.33
+lsb_e = 237.12
+trim_failed = 0
+trim_run_s = 1163.4
+total_run_s = 1219.2
+offset = -0.294 LSB
 ```
 
 ## fast_hot_sample_1
 
 ```
-sample: untrimmed 50% point 2052.2 e- at code 8, LSB 124.7 e-, the static search predicts code 8
+sample: untrimmed 50% point 1613.6 e- at code 8, LSB 172.1 e-, the static search predicts code 6
 trim: charge noise 201.0 e- rms on every injection, seed 4022
-controller: code 8, underrange 0, done at 522.66 us, the trim run took 1356 s
-trim: code 8 fired on 35 of 64, code 4 fired on 0 of 64, code 6 fired on 7 of 64, code 7 fired on 21 of 64
-trim: out sat 556.15 mV before the first injection and 556.44 mV before the 64th, 10.1 e- higher
-sample: trimmed 50% point 2052.2 e- at code 8: pass, +52.2 e- from the target
-trim_code = 8
-predicted_code = 8
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1139 s
+trim: code 8 fired on 64 of 64, code 4 fired on 11 of 64, code 6 fired on 46 of 64, code 5 fired on 21 of 64
+trim: out sat 551.86 mV before the first injection and 552.57 mV before the 64th, 24.7 e- higher
+sample: trimmed 50% point 2161.6 e- at code 5: pass, +161.6 e- from the target
+trim_code = 5
+predicted_code = 6
 underrange = 0
-train_fraction = 0.5469
-train_shift_e = 10.1
-thr_trim_e = 2052.15
-lsb_e = 124.72
+train_fraction = 0.3281
+train_shift_e = 24.7
+thr_trim_e = 2161.6
+lsb_e = 172.09
 trim_failed = 0
-trim_run_s = 1356.1
-total_run_s = 1673.5
-offset = +0.418 LSB
+trim_run_s = 1139.4
+total_run_s = 1236
+offset = +0.939 LSB
 ```
 
 ## fast_hot_sample_2
 
 ```
-sample: untrimmed 50% point 1742.4 e- at code 8, LSB 125.2 e-, the static search predicts code 6
+sample: untrimmed 50% point 1675.3 e- at code 8, LSB 122.0 e-, the static search predicts code 5
 trim: charge noise 201.0 e- rms on every injection, seed 4023
-controller: code 5, underrange 0, done at 522.66 us, the trim run took 1510 s
-trim: code 8 fired on 62 of 64, code 4 fired on 15 of 64, code 6 fired on 44 of 64, code 5 fired on 23 of 64
-trim: out sat 556.85 mV before the first injection and 557.91 mV before the 64th, 34.4 e- higher
-sample: trimmed 50% point 2122.6 e- at code 5: pass, +122.6 e- from the target
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1197 s
+trim: code 8 fired on 62 of 64, code 4 fired on 18 of 64, code 6 fired on 51 of 64, code 5 fired on 30 of 64
+trim: out sat 555.44 mV before the first injection and 556.27 mV before the 64th, 28.2 e- higher
+sample: trimmed 50% point 2034.3 e- at code 5: pass, +34.3 e- from the target
 trim_code = 5
-predicted_code = 6
+predicted_code = 5
 underrange = 0
-train_fraction = 0.3594
-train_shift_e = 34.4
-thr_trim_e = 2122.63
-lsb_e = 125.17
+train_fraction = 0.4688
+train_shift_e = 28.2
+thr_trim_e = 2034.28
+lsb_e = 121.98
 trim_failed = 0
-trim_run_s = 1509.6
-total_run_s = 1822.9
-offset = +0.980 LSB
+trim_run_s = 1197.2
+total_run_s = 1279.2
+offset = +0.281 LSB
 ```
 
 ## fast_hot_sample_3
 
 ```
-sample: untrimmed 50% point 2675.4 e- at code 8, LSB 111.8 e-, the static search predicts code 14
+sample: untrimmed 50% point 1839.9 e- at code 8, LSB 132.2 e-, the static search predicts code 7
 trim: charge noise 201.0 e- rms on every injection, seed 4024
-controller: code 13, underrange 0, done at 522.66 us, the trim run took 1520 s
-trim: code 8 fired on 0 of 64, code 12 fired on 13 of 64, code 14 fired on 47 of 64, code 13 fired on 24 of 64
-trim: out sat 546.98 mV before the first injection and 547.77 mV before the 64th, 27.4 e- higher
-sample: trimmed 50% point 2078.0 e- at code 13: pass, +78.0 e- from the target
-trim_code = 13
-predicted_code = 14
+controller: code 7, underrange 0, done at 522.66 us, the trim run took 1129 s
+trim: code 8 fired on 52 of 64, code 4 fired on 1 of 64, code 6 fired on 21 of 64, code 7 fired on 29 of 64
+trim: out sat 550.62 mV before the first injection and 550.35 mV before the 64th, -9.4 e- higher
+sample: trimmed 50% point 1970.9 e- at code 7: pass, -29.1 e- from the target
+trim_code = 7
+predicted_code = 7
 underrange = 0
-train_fraction = 0.375
-train_shift_e = 27.4
-thr_trim_e = 2078.01
-lsb_e = 111.84
+train_fraction = 0.4531
+train_shift_e = -9.4
+thr_trim_e = 1970.94
+lsb_e = 132.23
 trim_failed = 0
-trim_run_s = 1520.1
-total_run_s = 1845.6
-offset = +0.698 LSB
+trim_run_s = 1128.8
+total_run_s = 1176
+offset = -0.220 LSB
 ```
 
 ## fast_hot_sample_4
 
 ```
-sample: untrimmed 50% point 2009.2 e- at code 8, LSB 122.2 e-, the static search predicts code 8
+sample: untrimmed 50% point 1616.5 e- at code 8, LSB 154.9 e-, the static search predicts code 5
 trim: charge noise 201.0 e- rms on every injection, seed 4025
-controller: code 8, underrange 0, done at 522.66 us, the trim run took 1504 s
-trim: code 8 fired on 34 of 64, code 4 fired on 4 of 64, code 6 fired on 9 of 64, code 7 fired on 27 of 64
-trim: out sat 554.13 mV before the first injection and 555.26 mV before the 64th, 38.2 e- higher
-sample: trimmed 50% point 2009.2 e- at code 8: pass, +9.2 e- from the target
-trim_code = 8
-predicted_code = 8
+controller: code 6, underrange 0, done at 522.66 us, the trim run took 1098 s
+trim: code 8 fired on 58 of 64, code 4 fired on 9 of 64, code 6 fired on 38 of 64, code 5 fired on 25 of 64
+trim: out sat 548.39 mV before the first injection and 547.94 mV before the 64th, -15.7 e- higher
+sample: trimmed 50% point 1921.3 e- at code 6: pass, -78.7 e- from the target
+trim_code = 6
+predicted_code = 5
 underrange = 0
-train_fraction = 0.5312
-train_shift_e = 38.2
-thr_trim_e = 2009.19
-lsb_e = 122.17
+train_fraction = 0.5938
+train_shift_e = -15.7
+thr_trim_e = 1921.29
+lsb_e = 154.92
 trim_failed = 0
-trim_run_s = 1503.7
-total_run_s = 1802.9
-offset = +0.075 LSB
+trim_run_s = 1098.1
+total_run_s = 1143.9
+offset = -0.508 LSB
+```
+
+## fast_hot_sample_5
+
+```
+sample: untrimmed 50% point 2131.3 e- at code 8, LSB 113.4 e-, the static search predicts code 9
+trim: charge noise 201.0 e- rms on every injection, seed 4026
+controller: code 8, underrange 0, done at 522.66 us, the trim run took 1140 s
+trim: code 8 fired on 26 of 64, code 12 fired on 62 of 64, code 10 fired on 51 of 64, code 9 fired on 38 of 64
+trim: out sat 548.85 mV before the first injection and 550.27 mV before the 64th, 48.7 e- higher
+sample: trimmed 50% point 2131.4 e- at code 8: fail, +131.4 e- from the target, more than one LSB (113.4 e-)
+trim_code = 8
+predicted_code = 9
+underrange = 0
+train_fraction = 0.4062
+train_shift_e = 48.7
+thr_trim_e = 2131.41
+lsb_e = 113.36
+trim_failed = 1
+trim_run_s = 1140.5
+total_run_s = 1179
+offset = +1.159 LSB
+```
+
+## fast_hot_sample_6
+
+```
+sample: untrimmed 50% point 1536.7 e- at code 8, LSB 159.7 e-, the static search predicts code 5
+trim: charge noise 201.0 e- rms on every injection, seed 4027
+controller: code 5, underrange 0, done at 522.66 us, the trim run took 1149 s
+trim: code 8 fired on 64 of 64, code 4 fired on 12 of 64, code 6 fired on 51 of 64, code 5 fired on 41 of 64
+trim: out sat 552.12 mV before the first injection and 552.17 mV before the 64th, 1.7 e- higher
+sample: trimmed 50% point 1999.1 e- at code 5: pass, -0.9 e- from the target
+trim_code = 5
+predicted_code = 5
+underrange = 0
+train_fraction = 0.6406
+train_shift_e = 1.7
+thr_trim_e = 1999.1
+lsb_e = 159.72
+trim_failed = 0
+trim_run_s = 1149.3
+total_run_s = 1194.5
+offset = -0.006 LSB
 ```
