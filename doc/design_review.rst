@@ -319,7 +319,13 @@ where a row says so, and name the bench that printed them. Where a row says
        wake-up in ``chain``: settling 18.45 us at tt, slow_cold and fast_hot, no early pulse
        decided wrong (``signoff sim signoff/channel.toml wakeup --corner C``). At the crossings
        settling is 23.45 us at ss, 1.9 V, -10 C, and the 2550 e- pulse is missed there and at
-       ff, 1.9 V, 70 C with passives high; both stay in the pending list.
+       ff, 1.9 V, 70 C with passives high; both stay in the pending list. Their cause is the
+       deck's own 1 MHz train of 3000 e-, which lowers the baseline by 10.5 to 12.4 mV from
+       the enabled operating point on which vth is tuned (train_shift_mv), whether the channel
+       fires or not. A third channel at 10 nA that sees only the early pulses makes two more
+       own rows: no early error and settling at 10.45, 18.45 and 15.45 us (tt, slow_cold,
+       fast_hot), and at 16.45 and 14.45 us at those two crossings (``signoff sim
+       signoff/crossings/channel.toml wakeup --corner ss_cold_1v9,ff_hot_passives_high``).
    * - W3
      - The servo's input filter was one nmos pseudo-resistor, which saturates when out rises
        and conducts exponentially when it falls, so it rectified the falling edge of every
@@ -328,8 +334,11 @@ where a row says so, and name the bench that printed them. Where a row says
      - A filter of an nmos and a pmos in series, in parallel with a pmos and an nmos, each at
        the 4 nA replica current, which is odd about vbl and saturates near 6.5 nA both ways.
      - ``train_tb`` at tt: the shift over 64 injections fell to -0.22 mV. ``make full-trim``,
-       four samples a corner: mean offsets -0.255, -0.268 and +0.543 LSB (tt, slow_cold,
-       fast_hot), every sample within one LSB. fast_hot misses the 0.3 LSB aimed at and stays in
+       four samples a corner (460d90a and fc5fec1): mean offsets -0.255, -0.268 and +0.543 LSB
+       (tt, slow_cold, fast_hot), every sample within one LSB. Six samples a corner on the
+       current design (25e4ae8): mean offsets -0.039, -0.145 and +0.274 LSB, so every corner
+       lies within 0.3 LSB on average, but fast_hot sample 5 ended 1.159 LSB high (a train
+       shift of 48.7 e- and a tie of 26 and 38 hits settled on the lower code), and stays in
        the pending list. ``train_tb`` on four samples puts the remaining shift in the CSA's own
        mismatch (the filter and the reset pair), and a replay of the controller's rule under
        charge noise (``python -m jorum_spark.rule``) shows no bias in the rule.

@@ -35,20 +35,15 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 The figures below come from `.ci/run` (which calls `make test`) on a clean clone of this tree at
-commit 577a48f, with an empty HOME. It ran 168 unit tests and `signoff run` on the three
-configurations, and took 33 minutes on 8 cores (the channel's spec check 1515 s, its faults
-230 s), against the 25 minutes aimed at. It exited 1: the channel's spec check gave SIGNOFF FAIL
-only because `idle` could not build its netlist, where the CSA instance in
-`benches/idle_circuit.spice` still lacked the new blank port. That line is mended in the next
-commit, and `signoff sim signoff/channel.toml idle --corner tt` then gives 7.91 uA; the whole CI
-was not run again after it. Every other row was met at every corner, the faults check caught all
-three planted faults, and `signoff/disc.toml` and `signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+commit 99bb435, with an empty HOME. It ran 173 unit tests and `signoff run` on the three
+configurations, passed, and took 1387 s (23.1 minutes) on 8 cores, against the 25 minutes aimed
+at (the channel's spec check 1053 s, its faults check 260 s). Every row was met at every corner,
+the channel's faults check caught its three planted faults and the trim DAC's its one, and the channel, `signoff/disc.toml` and
+`signoff/trimdac.toml` ended in SIGNOFF PASS. Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
-The new devices of the CSA change the order of the mismatch draws, so the samples of `disp` are
-not the ones of earlier runs.
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
@@ -56,8 +51,8 @@ not the ones of earlier runs.
 | Threshold dispersion after trim | at most 80 e- | 49.9, 58.7, 40.4 e- | extracted | `disp`, 30 samples a corner |
 | Threshold dispersion before trim (printed) | none | 293, 356, 270 e- | extracted | `disp` |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3, 41.4, 48.8 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.6, 13.6, 10.6 us | extracted | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle`, `signoff sim` after the CI run |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.57, 13.56, 10.57 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
 | Power-down current | at most 100 nA | 0.24 to 10.95 nA (10.95 at fast_hot) | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5, 74.9, 60.8 deg at 400 fF | extracted | `csa_loop` |
 | Booster loop phase margin | at least 45 deg | 72.2, 82.8, 68.8 deg | extracted | `booster_loop` |
@@ -68,7 +63,9 @@ not the ones of earlier runs.
 | Average discriminator current at 10 kHz (stretch) | at most 1 uA | 1.75 uA, missed (tt) | model | `model` |
 | Wake-up false or long hits (own row) | 0 | 0, 0, 0 | extracted | `wakeup` |
 | Early pulses after blank, 1450 e- must not fire, 2550 e- must (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
-| Threshold settled within one LSB after enable (own row) | at most 20 us | 18.45, 18.45, 18.45 us | extracted | `wakeup` |
+| Threshold settled within one LSB after enable, under a 1 MHz train of 3000 e- (own row) | at most 20 us | 18.45, 18.45, 18.45 us | extracted | `wakeup` |
+| Early pulses after blank on a channel without the train (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
+| Threshold settled within one LSB after enable, without the train (own row) | at most 20 us | 10.45, 18.45, 15.45 us | extracted | `wakeup` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
 | Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
@@ -77,23 +74,23 @@ not the ones of earlier runs.
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
 In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 4 to 13 over the 90
-samples), and the trimmed 50% points lie between 1878 and 2090 e-. The planted faults are a bias reference switch left closed (caught by the power-down
-row), the controller's half-count decision taken on one bit of the count (ctrl_bench fails),
-and a missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`). The
-fourth, one unit of the bias block's ib2 branch left out, was not caught in the run on
-b87332a: the model bench's vth bisection read a step whose blank latch held hit low as a miss, so the
-faulted channel fired at none of its check charges and model_delay gave no value. The bench
-now judges such a step on the comparator, and on a patched copy of this tree model_delay misses
-with 3.61 ns, against 0.70 ns without the fault (`signoff sim signoff/channel.toml model
---corner tt`, model against extracted). The faults check of the CI run on 577a48f caught it. The average
-discriminator current is a stretch row and misses because the 22 static tail units that the
-time walk needs draw 1.54 uA.
+samples), and the trimmed 50% points lie between 1878 and 2090 e-, the same figures as the CI
+run on 577a48f, whose dispersions also match to the printed digit. The planted faults are a bias
+reference switch left closed (caught by the power-down row), the controller's half-count
+decision taken on one bit of the count (ctrl_bench fails), one unit of the bias block's ib2
+branch left out (model_delay misses), and a missing via on the trim DAC's gate line (caught by
+LVS in `signoff/trimdac.toml`). The average discriminator current is a stretch row and misses
+because the 22 static tail units that the time walk needs draw 1.54 uA. The train channels of
+`wakeup` sit 11.4, 12.4 and 10.5 mV below the channel without the train at the end of the run
+(train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
-The CPU time of each bench in that run, from the times of its run folders, was about 144
-minutes for `disp` (90 runs, at most 2.3 minutes each), 14 for `wakeup`, 12 for `chain`, 5 for
-`timewalk`, 4 for `model`, 3 for `enc`, 3 for `ctrl_flow`, 2 for `ctrl_bench`, and under 2 for
-every other bench, 190 minutes in all, against 154 in the run on c72f4e6 with the same benches.
-Why it rose was not run apart.
+The CPU time of each bench in that run, from the times of its run folders, was about 60 minutes
+for `disp` (90 runs; 49.6 minutes of it in ngspice, as the runs print), 25 for `wakeup` (three
+runs of up to 8.5 minutes, now with three channels), 10 for `chain`, 5 for `timewalk`, 5 for
+`model`, 3 for `ctrl_flow`, 3 for `ctrl_bench`, 2 for `enc`, and under 2 for every other bench,
+about 115 minutes in all, against 190 in the run on 577a48f. `disp` tunes the nominal die once
+for the 30 samples of a corner in place of once a sample (the dispersion bench's run time
+record).
 
 The controller bench trims 24 pixels drawn from the spread before trim (360 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
@@ -107,17 +104,16 @@ Records made outside CI, each with the command that wrote it:
 | Record | Command | Result |
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
-| [doc/crossings.md](doc/crossings.md) | `make crossings` | on the design of the CI run on b87332a, before the fixes of this session: `chain` makes no error at three crossings, and 20 at ff, 1.9 V, 70 C with passives high, where `idle` also fails to tune the nominal die; the settling row misses at all four (32.5 to 37.5 us); every locked row is met at the other three crossings |
-| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations |
-| [doc/full_trim.md](doc/full_trim.md) | `make full-trim` | the controller trims four transistor samples at each corner through d_cosim, every one within one LSB; mean offsets from 2000 e- are -0.255, -0.268 and +0.543 LSB (tt, slow_cold, fast_hot), so fast_hot misses the 0.3 LSB aimed at; run on the symmetric servo filter before the wake-up changes, which act only at enable |
+| [doc/crossings.md](doc/crossings.md) | `make crossings` | run on 74eebd0 (the circuits of the CI run): `chain` makes no error at all four crossings and every locked row is met at each of them, apart from the stretch row for ENC, which the specification states at typical only (207.9 and 226.2 e- at the two ff crossings); at ss, 1.9 V, -10 C the train channels of `wakeup` settle at 23.45 us and miss the 2550 e- pulse, which they also miss at ff, 1.9 V, 70 C with passives high. The record predates the quiet channel of `wakeup`, which was run at those two crossings alone (the pending list) |
+| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; with one tuning of the nominal die a corner (25e4ae8), the same figures to the printed digit on samples 1 and 2 at tt, and 49.6 CPU-minutes of ngspice for the 90 samples of the CI run on 99bb435 |
+| [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on 25e4ae8 the controller trims six transistor samples at each corner through d_cosim; mean offsets from 2000 e- are -0.039, -0.145 and +0.274 LSB (tt, slow_cold, fast_hot), all within the 0.3 LSB aimed at, and 17 of the 18 samples lie within one LSB; fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: the full trim's mean offset at
-fast_hot (+0.54 LSB against 0.3, run before this session's changes and not rerun); the settling
-row and the 2550 e- pulse at two crossings; and the nominal die at code 15 within its noise of the
-trip at ff, 1.9 V, 70 C with passives high. The crossings record predates the fixes of the
-threshold searches and of the settling, and `make crossings` was not rerun; the figures in the
-pending list come from `signoff sim` at the named crossings.
+Still open, in `signoff/pending`, which `make test` prints: the full trim's sample at fast_hot
+that ended 1.159 LSB above 2000 e-; the settling row and the 2550 e- pulse of the train channels
+of `wakeup` at two crossings, which the deck's own 1 MHz train causes (the quiet channel meets
+both there); and the nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with
+passives high.
 
 ## Getting started
 

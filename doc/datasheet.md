@@ -58,51 +58,51 @@ channel's code. One pin powers the whole channel down between wear periods.
 ## Characteristics
 
 The figures come from the clean-clone CI run of `signoff run signoff/channel.toml` (through
-`make test`) on commit 15248be, unless the run column names another. The wake-up row is from the
-CI run on b87332a, after the servo filter preset; the other rows were not redrawn from it, and
-that run's figures are in the README. Corners are tt (1.8 V,
-25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives
-low). "Extracted" means that the trim DAC and the discriminator, wherever a bench holds them,
-are simulated from their extracted layouts (capacitance only), and the CSA, inject and bias
+`make test`) on commit 99bb435, and the plots were drawn from it by `make datasheet`. Corners are
+tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C,
+passives low). "Extracted" means that the trim DAC and the discriminator, wherever a bench holds
+them, are simulated from their extracted layouts (capacitance only), and the CSA, inject and bias
 blocks from their schematics. "Model" means the Verilog-A model.
 
 | Characteristic | Limit | tt | slow_cold | fast_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Threshold dispersion after trim, 30 samples | at most 80 e- | 43.0 e- | 56.5 e- | 38.1 e- | extracted | `disp` |
-| Threshold dispersion before trim, code 8 | printed | 268 e- | 317 e- | 258 e- | extracted | `disp` |
-| Mean trimmed threshold | | 1987 e- | 1987 e- | 2021 e- | extracted | `disp` |
-| Trim step (mean of 30 samples) | | 142 e- | 176 e- | 120 e- | extracted | `disp` |
-| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 190 e- | 185 e- | 201 e- | extracted | `enc` (.noise estimate) |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 41.8 ns | 41.0 ns | 48.4 ns | extracted | `timewalk` |
+| Threshold dispersion after trim, 30 samples | at most 80 e- | 49.9 e- | 58.7 e- | 40.4 e- | extracted | `disp` |
+| Threshold dispersion before trim, code 8 | printed | 293 e- | 356 e- | 270 e- | extracted | `disp` |
+| Mean trimmed threshold | | 1980 e- | 1974 e- | 2010 e- | extracted | `disp` |
+| Trim step (mean of 30 samples) | | 150 e- | 186 e- | 129 e- | extracted | `disp` |
+| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 195 e- | 189 e- | 207 e- | extracted | `enc` (.noise estimate) |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3 ns | 41.4 ns | 48.8 ns | extracted | `timewalk` |
 | Discriminator delay, large overdrive | at most 20 ns | 13.3 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
-| Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | 11.6 us | 13.6 us | 10.6 us | extracted | `wakeup`, CI run on 577a48f |
+| Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | 11.6 us | 13.6 us | 10.6 us | extracted | `wakeup` |
+| Threshold settled within one LSB after enable, no train | at most 20 us (own) | 10.45 us | 18.45 us | 15.45 us | extracted | `wakeup` |
 | Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
 | Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
 | Average discriminator current, 10 kHz of 3000 e- | at most 1 uA (stretch) | 1.75 uA (missed) | | | model | `model` |
-| Power-down current, leakage excluded | at most 100 nA | 0.31 nA | 0.21 nA | 10.9 nA | extracted | `pd` |
-| CSA phase margin, 100 to 400 fF | at least 55 deg | 71.9 deg | 76.4 deg | 61.5 deg | extracted | `csa_loop` (worst at 400 fF) |
-| Booster loop phase margin | at least 45 deg | 72.4 deg | 83.0 deg | 68.9 deg | extracted | `booster_loop` |
+| Power-down current, leakage excluded | at most 100 nA | 0.35 nA | 0.24 nA | 10.95 nA | extracted | `pd` |
+| CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5 deg | 74.9 deg | 60.8 deg | extracted | `csa_loop` (worst at 400 fF) |
+| Booster loop phase margin | at least 45 deg | 72.2 deg | 82.8 deg | 68.8 deg | extracted | `booster_loop` |
 | Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | extracted | `leak_loop` |
 | Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
-| Model delay against charge, largest error | at most 3 ns | 0.81 ns | | | model and extracted | `model` |
+| Model delay against charge, largest error | at most 3 ns | 0.73 ns | | | model and extracted | `model` |
 
-No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1894 and
-2102 e-.
+No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1878 and
+2090 e-.
 
 ![Threshold of 30 mismatch samples before and after trim at each corner](sheet_threshold.png)
 
 ![Equivalent noise charge against detector capacitance at tt](sheet_enc.png)
 
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
-on the channel with the discriminator and trim DAC extracted (100 fF 163 e-, 200 fF 190 e-,
-300 fF 218 e-, 400 fF 246 e-).
+on the channel with the discriminator and trim DAC extracted (100 fF 167 e-, 200 fF 195 e-,
+300 fF 225 e-, 400 fF 255 e-), run by `make datasheet` on 99bb435.
 
 ![S-curve of the nominal channel at code 8 on the model at tt](sheet_scurve.png)
 
 The S-curve is `python3 -m jorum_spark.scurve` on the model at tt, with vcal and vth
 calibrated on the nominal model pixel as the controller bench does. Each point is 64
-injections, each with seeded Gaussian charge noise of 186 e- rms, the simulated ENC at tt. The
+injections, each with seeded Gaussian charge noise of 186 e- rms, the ENC at tt of the CI run on
+381da12 (195 e- in the run on 99bb435, so the curve is drawn a little narrow). The
 curve crosses one half near 2000 e-, and its width follows the noise that the model is given,
 because the model itself is silent.
 
@@ -111,7 +111,7 @@ because the model itself is silent.
 The delay curve is the `model` bench at tt, which measures the channel on transistors (trim DAC
 and discriminator extracted) with vth set so that code 8 fires at 2000 e-, and then the
 Verilog-A model fitted to block runs at the same corner. The largest difference between the two
-from 2600 e- to 20 ke- is 0.81 ns.
+from 2600 e- to 20 ke- is 0.73 ns (CI run on 99bb435).
 
 ## Behavioural model
 
@@ -133,23 +133,25 @@ long the power-down lasted. When en rises, the bias block ties the CSA output to
 about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
 leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
 (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
-0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.6, 13.6 and 10.6 us (tt, slow_cold, fast_hot, the CI run on 577a48f). The
+0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.6, 13.6 and 10.6 us (tt, slow_cold, fast_hot, the CI run on 99bb435). The
 threshold above the baseline comes within one LSB of its final value 18.45 us after en at each of them, so wait at
 least 25 us after en before you trim.
 
 The baseline depends on the hit rate. Every hit drives the leakage servo's input filter to its
 saturated current for the width of the pulse, and the servo holds the mean of the output, so a
-steady train of 3000 e- hits at 1 MHz lowers the baseline by 11.4 mV at tt (about 390 e- of
-threshold), and by 11.1 to 11.8 mV at the crossings of the ranges that were run (wakeup bench,
-train channel against a channel without the train, schematic). Each pulse moves the servo by
+steady train of 3000 e- hits at 1 MHz lowers the baseline by 11.4, 12.4 and 10.5 mV (tt,
+slow_cold, fast_hot; about 390 e- of threshold at tt), and by 11.8 and 11.1 mV at ss, 1.9 V,
+-10 C and at ff, 1.9 V, 70 C with passives high (wakeup bench, the 10 nA train channel against
+the channel without the train; CI run on 99bb435 and signoff sim at the two crossings). Each pulse moves the servo by
 the same charge, so the shift should scale with the rate, to about 0.1 mV at 10 kHz; lower
 rates were not simulated. Without the train, the
-threshold comes within one LSB of its final value 10.45 us after en at tt, before blank falls.
+threshold comes within one LSB of its final value 10.45, 18.45 and 15.45 us after en (tt,
+slow_cold, fast_hot, the same CI run).
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
-The wake-up picture is from the CI run on 15248be, before the wake-up from the power-down
-operating point, and was not redrawn.
+The wake-up picture is from the fast_hot run of `wakeup` in the CI run on 99bb435, which starts
+from the power-down operating point.
 
 ## Trim procedure
 

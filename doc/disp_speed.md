@@ -339,5 +339,7 @@ Checked on the CI seed at tt, samples 1 and 2 (`signoff sim signoff/channel.toml
 --samples 2 -j 2`, commit 74eebd0): both printed the same disc_trip_mv, thr_raw_e, thr_trim_e,
 lsb_e and trim_code, to the printed digit, as the same samples of the clean-clone CI run on
 577a48f (1913.20 and 1895.00 e- trimmed at code 6). The sample that read the tuning took 45.6 s of
-CPU, against 103.4 s for the one that made it. The 90 samples of CI are so expected to take about
-70 CPU-minutes in place of 144.
+CPU, against 103.4 s for the one that made it. In the clean-clone CI run on 99bb435 the 90 samples
+printed 49.6 minutes of ngspice CPU in all (87 of them read the tuning), and every dispersion
+figure, the trim codes (4 to 13) and the range of the trimmed 50% points (1878 to 2090 e-) came
+out as in the CI run on 577a48f. The channel's spec check took 1053 s there, against 1515 s.
