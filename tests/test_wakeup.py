@@ -44,6 +44,14 @@ def quiet_answers(extra=()):
     return sorted([(ENABLE + 11e-6 + 40e-9, ENABLE + 11e-6 + 60e-9), *extra])
 
 
+def run_main(folder):
+    """Run the post-processor on a folder as signoff does, and return its exit status."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_VDD", str(VDD))
+        patch.setenv("SIGNOFF_DIR", str(folder))
+        return wakeup.main()
+
+
 def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None,
          quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0):
     time = [index * STEP for index in range(int((ENABLE + COUNT * 1e-6) / STEP))]
@@ -74,10 +82,7 @@ def test_worst_channel_sets_wake_and_settle(tmp_path):
 def test_worst_channel_in_the_other_order(tmp_path, capsys):
     case(tmp_path, answers(7), answers(3), settle_10na=4.2e-6, settle_0na=8.2e-6)
     assert wakeup.score_run(tmp_path, VDD)[0]["10na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        assert wakeup.main() == 0
+    assert run_main(tmp_path) == 0
     printed = capsys.readouterr().out
     assert "wake_us = 7.54" in printed
     assert "settle_us = 8.45" in printed
@@ -102,19 +107,13 @@ def test_long_and_false_hits_are_counted(tmp_path):
 
 def test_no_answer_fails_wake(tmp_path, capsys):
     case(tmp_path, answers(3), [])
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        assert wakeup.main() == 0
+    assert run_main(tmp_path) == 0
     assert "wake_us = failed" in capsys.readouterr().out
 
 
 def test_drifting_end_fails_settle(tmp_path, capsys):
     case(tmp_path, answers(3), answers(3), drift=5e-3)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        wakeup.main()
+    run_main(tmp_path)
     assert "settle_us = failed" in capsys.readouterr().out
 
 
@@ -124,9 +123,10 @@ def test_missing_early_pulse_fails(tmp_path):
         wakeup.score_run(tmp_path, VDD)
 
 
-def test_missing_levels_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["wakeup_levels.txt", "wakeup_quiet.txt"])
+def test_missing_file_fails(tmp_path, name):
     case(tmp_path, answers(3), answers(3))
-    (tmp_path / "wakeup_levels.txt").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(WaveformError):
         wakeup.score_run(tmp_path, VDD)
 
@@ -147,10 +147,7 @@ def test_quiet_channel_is_scored_apart(tmp_path, capsys):
     quiet = results[wakeup.QUIET]
     assert (quiet[0].fired_low, quiet[0].missed_high) == (0, 1)
     assert quiet[1] == pytest.approx(9.45e-6, abs=1e-9)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        assert wakeup.main() == 0
+    assert run_main(tmp_path) == 0
     printed = capsys.readouterr().out
     assert "early_errors = 0" in printed
     assert "early_errors_quiet = 1" in printed
@@ -164,10 +161,7 @@ def test_quiet_channel_that_fires_low_and_hits_falsely(tmp_path, capsys):
     case(tmp_path, answers(3), answers(3), quiet_hits=quiet_answers([fired, stray]))
     quiet = wakeup.score_run(tmp_path, VDD)[0][wakeup.QUIET][0]
     assert (quiet.fired_low, quiet.missed_high, quiet.false_hits) == (1, 0, 2)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        wakeup.main()
+    run_main(tmp_path)
     assert "false_hits = 2" in capsys.readouterr().out
 
 
@@ -177,18 +171,8 @@ def test_quiet_channel_with_a_train_pulse_fails(tmp_path):
         wakeup.score_run(tmp_path, VDD)
 
 
-def test_missing_quiet_file_fails(tmp_path):
-    case(tmp_path, answers(3), answers(3))
-    (tmp_path / "wakeup_quiet.txt").unlink()
-    with pytest.raises(WaveformError):
-        wakeup.score_run(tmp_path, VDD)
-
-
 def test_train_shift_is_train_minus_quiet(tmp_path, capsys):
     case(tmp_path, answers(3), answers(3), quiet_offset=0.012)
     assert wakeup.score_run(tmp_path, VDD)[1] == pytest.approx(-0.012, abs=1e-9)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("SIGNOFF_VDD", str(VDD))
-        patch.setenv("SIGNOFF_DIR", str(tmp_path))
-        wakeup.main()
+    run_main(tmp_path)
     assert "train_shift_mv = -12" in capsys.readouterr().out
