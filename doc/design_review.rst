@@ -324,8 +324,8 @@ where a row says so, and name the bench that printed them. Where a row says
        the enabled operating point on which vth is tuned (train_shift_mv), whether the channel
        fires or not. A third channel at 10 nA that sees only the early pulses makes two more
        own rows: no early error and settling at 10.45, 18.45 and 15.45 us (tt, slow_cold,
-       fast_hot), and at 16.45 and 14.45 us at those two crossings (``signoff sim
-       signoff/crossings/channel.toml wakeup --corner ss_cold_1v9,ff_hot_passives_high``).
+       fast_hot, CI run on 99bb435), and no early error and 14.45 to 18.45 us at all four
+       crossings (``make crossings`` on 2a9e76e).
    * - W3
      - The servo's input filter was one nmos pseudo-resistor, which saturates when out rises
        and conducts exponentially when it falls, so it rectified the falling edge of every

@@ -104,7 +104,7 @@ Records made outside CI, each with the command that wrote it:
 | Record | Command | Result |
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
-| [doc/crossings.md](doc/crossings.md) | `make crossings` | run on 74eebd0 (the circuits of the CI run): `chain` makes no error at all four crossings and every locked row is met at each of them, apart from the stretch row for ENC, which the specification states at typical only (207.9 and 226.2 e- at the two ff crossings); at ss, 1.9 V, -10 C the train channels of `wakeup` settle at 23.45 us and miss the 2550 e- pulse, which they also miss at ff, 1.9 V, 70 C with passives high. The record predates the quiet channel of `wakeup`, which was run at those two crossings alone (the pending list) |
+| [doc/crossings.md](doc/crossings.md) | `make crossings` | run on 2a9e76e: `chain` makes no error at all four crossings, and every locked row is met at each of them, apart from the stretch row for ENC, which the specification states at typical only (207.9 and 226.2 e- at the two ff crossings); the channel of `wakeup` without the train meets its early pulses and settles within 14.45 to 18.45 us at all four; the train channels settle at 23.45 us at ss, 1.9 V, -10 C and miss the 2550 e- pulse there and at ff, 1.9 V, 70 C with passives high, because the 1 MHz train lowers the baseline by 11.0 to 12.3 mV |
 | [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; with one tuning of the nominal die a corner (25e4ae8), the same figures to the printed digit on samples 1 and 2 at tt, and 49.6 CPU-minutes of ngspice for the 90 samples of the CI run on 99bb435 |
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on 25e4ae8 the controller trims six transistor samples at each corner through d_cosim; mean offsets from 2000 e- are -0.039, -0.145 and +0.274 LSB (tt, slow_cold, fast_hot), all within the 0.3 LSB aimed at, and 17 of the 18 samples lie within one LSB; fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |

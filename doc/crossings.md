@@ -10,7 +10,7 @@ are listed in the pending list with their causes.
 
 ## ss_cold_1v9 (ss, 1.9 V, -10 C, passives high)
 
-Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ss_cold_1v9 -j 2` (exit status 1)
+Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ss_cold_1v9 -j 8` (exit status 1)
 
 | Row verdict |
 |---|
@@ -28,6 +28,8 @@ Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb b
 | row wakeup_false_hits, met on the schematic: 0 hits (at most 0) at ss_cold_1v9 |
 | row wakeup_early_pulses, missed on the schematic: 2 events (at most 0) at ss_cold_1v9 |
 | row wakeup_settle, missed on the schematic: 23.45 us (at most 20) at ss_cold_1v9 |
+| row wakeup_quiet_early, met on the schematic: 0 events (at most 0) at ss_cold_1v9 |
+| row wakeup_quiet_settle, met on the schematic: 16.45 us (at most 20) at ss_cold_1v9 |
 
 Bench figures:
 
@@ -35,7 +37,7 @@ Bench figures:
 chain ss_cold_1v9: top=1.6842e-08..1.9181, rest=1.285e-08..1.9, vth_mv=619.43, base10=0.54959, base0=0.5528, top10=0.64507, vin10=0.54985, base10_mv=549.59, base0_mv=552.8, peak3k_mv=95.475, vin10_at_en_mv=549.85, missed_hits=0, false_hits=0, long_hits=0, errors=0
 enc ss_cold_1v9: base=0.55127, top=0.60036, gain_uv=24.546, vnoise_uv=4584.4, enc_e=186.77, enc_quiet_e=170.98
 timewalk ss_cold_1v9: top=1.324e-08..1.9182, rest=1.285e-08..1.9, near_s=2.0611e-06, far_s=2.021e-06, vth_mv=619.43, thr_e=2003.2, delay_near_ns=61.139, delay_far_ns=21.029, walk_ns=40.11
-wakeup ss_cold_1v9: top=1.6842e-08..1.9181, rest=1.285e-08..1.9, run_nsg=0.49366, run_pl=0.80677, run_servo10=0.84642, run_servo0=0.92593, vth_mv=619.43, en_start=5.47e-09, servo10_start=4.5741e-08, nsg10_start=0.0010177, vin10_en=0.5499, vin0_en=0.55, vin10_at_en_mv=549.9, vin0_at_en_mv=550, false_hits=0, early_errors=2, end_drift_mv=0.0697, settle_us=23.45, wake_us=14.58
+wakeup ss_cold_1v9: top=1.6834e-08..1.9178, rest=1.285e-08..1.9, run_nsg=0.49366, run_pl=0.80677, run_servo10=0.84642, run_servo0=0.92593, vth_mv=619.43, en_start=5.47e-09, servo10_start=4.5741e-08, nsg10_start=0.0010177, vin10_en=0.5499, vin0_en=0.55, vin10_at_en_mv=549.9, vin0_at_en_mv=550, false_hits=0, early_errors=2, early_errors_quiet=0, end_drift_mv=0.0657, train_shift_mv=-11.8, settle_us=23.45, settle_quiet_us=16.45, wake_us=14.58
 idle ss_cold_1v9: idd_ua=8.0035, idisc_ua=1.7334
 pd ss_cold_1v9: supply=-2.8984e-10, reference=1.9036e-12, threshold=-1.914e-11, baseline=-2.0981e-12, calibration=-9.6135e-14, iref_pin=1.9, ivdd_na=0.28984, iref_na=0.0019036, ipins_na=0.021334, ipd_na=0.31308, iref_pin_v=1.9
 csa_loop ss_cold_1v9 cdet=100f: ugf_hz=1.0038e+07, pm_deg=77.04
@@ -52,7 +54,7 @@ inject_tb ss_cold_1v9: vo_cal_0_v=-0.060063, vo_cal_1_v=9.0077e-08, vo_cal_2_v=9
 
 ## ff_hot_1v7 (ff, 1.7 V, 70 C, passives low)
 
-Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ff_hot_1v7 -j 2` (exit status 0)
+Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ff_hot_1v7 -j 8` (exit status 0)
 
 | Row verdict |
 |---|
@@ -60,7 +62,7 @@ Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb b
 | row function, met on the schematic: 0 events (at most 0) at ff_hot_1v7 |
 | row enc, met on the schematic: 207.8955 e- (at most 300) at ff_hot_1v7 |
 | row timewalk, met on the schematic: 49.867 ns (at most 50) at ff_hot_1v7 |
-| row wakeup, met on the schematic: 9.573 us (at most 20) at ff_hot_1v7 |
+| row wakeup, met on the schematic: 9.571 us (at most 20) at ff_hot_1v7 |
 | row idle, met on the schematic: 7.8576 uA (at most 10) at ff_hot_1v7 |
 | row powerdown, met on the schematic: 9.113591 nA (at most 100) at ff_hot_1v7 |
 | row csa_pm, met on the schematic: 61.04 deg (at least 55) at ff_hot_1v7 cdet=400f; 3 values from 61.04 to 71.74 |
@@ -70,6 +72,8 @@ Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb b
 | row wakeup_false_hits, met on the schematic: 0 hits (at most 0) at ff_hot_1v7 |
 | row wakeup_early_pulses, met on the schematic: 0 events (at most 0) at ff_hot_1v7 |
 | row wakeup_settle, met on the schematic: 18.45 us (at most 20) at ff_hot_1v7 |
+| row wakeup_quiet_early, met on the schematic: 0 events (at most 0) at ff_hot_1v7 |
+| row wakeup_quiet_settle, met on the schematic: 18.45 us (at most 20) at ff_hot_1v7 |
 
 Bench figures:
 
@@ -77,7 +81,7 @@ Bench figures:
 chain ff_hot_1v7: top=8.7196e-09..1.7104, rest=6.205e-09..1.7, vth_mv=634.08, base10=0.55267, base0=0.55222, top10=0.68037, vin10=0.5498, base10_mv=552.67, base0_mv=552.22, peak3k_mv=127.69, vin10_at_en_mv=549.8, missed_hits=0, false_hits=0, long_hits=0, errors=0
 enc ff_hot_1v7: base=0.55198, top=0.61127, gain_uv=29.645, vnoise_uv=6163, enc_e=207.9, enc_quiet_e=192.13
 timewalk ff_hot_1v7: top=7.0488e-09..1.7106, rest=6.205e-09..1.7, near_s=2.0731e-06, far_s=2.0232e-06, vth_mv=634.08, thr_e=2003.2, delay_near_ns=73.051, delay_far_ns=23.184, walk_ns=49.867
-wakeup ff_hot_1v7: top=8.7196e-09..1.7104, rest=6.205e-09..1.7, run_nsg=0.35685, run_pl=0.77034, run_servo10=0.7422, run_servo0=0.82905, vth_mv=634.08, en_start=2.3274e-08, servo10_start=3.4069e-08, nsg10_start=0.00053407, vin10_en=0.54987, vin0_en=0.55, vin10_at_en_mv=549.87, vin0_at_en_mv=550, false_hits=0, early_errors=0, end_drift_mv=0.0008, settle_us=18.45, wake_us=9.573
+wakeup ff_hot_1v7: top=8.6906e-09..1.7105, rest=6.205e-09..1.7, run_nsg=0.35685, run_pl=0.77034, run_servo10=0.7422, run_servo0=0.82905, vth_mv=634.08, en_start=2.3274e-08, servo10_start=3.4069e-08, nsg10_start=0.00053407, vin10_en=0.54987, vin0_en=0.55, vin10_at_en_mv=549.87, vin0_at_en_mv=550, false_hits=0, early_errors=0, early_errors_quiet=0, end_drift_mv=0.00538, train_shift_mv=-11, settle_us=18.45, settle_quiet_us=18.45, wake_us=9.571
 idle ff_hot_1v7: idd_ua=7.8576, idisc_ua=1.8027
 pd ff_hot_1v7: supply=-9.021e-09, reference=4.4853e-12, threshold=-2.8662e-11, baseline=-5.8828e-11, calibration=-5.8045e-13, iref_pin=1.7, ivdd_na=9.021, iref_na=0.0044853, ipins_na=0.088071, ipd_na=9.1136, iref_pin_v=1.7
 csa_loop ff_hot_1v7 cdet=100f: ugf_hz=5.0638e+06, pm_deg=71.74
@@ -94,7 +98,7 @@ inject_tb ff_hot_1v7: vo_cal_0_v=-0.037683, vo_cal_1_v=5.6515e-08, vo_cal_2_v=5.
 
 ## ss_cold_passives_low (ss, 1.7 V, -10 C, passives low)
 
-Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ss_cold_passives_low -j 2` (exit status 0)
+Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ss_cold_passives_low -j 8` (exit status 0)
 
 | Row verdict |
 |---|
@@ -112,6 +116,8 @@ Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb b
 | row wakeup_false_hits, met on the schematic: 0 hits (at most 0) at ss_cold_passives_low |
 | row wakeup_early_pulses, met on the schematic: 0 events (at most 0) at ss_cold_passives_low |
 | row wakeup_settle, met on the schematic: 18.45 us (at most 20) at ss_cold_passives_low |
+| row wakeup_quiet_early, met on the schematic: 0 events (at most 0) at ss_cold_passives_low |
+| row wakeup_quiet_settle, met on the schematic: 18.45 us (at most 20) at ss_cold_passives_low |
 
 Bench figures:
 
@@ -119,7 +125,7 @@ Bench figures:
 chain ss_cold_passives_low: top=1.8589e-08..1.7274, rest=7.0269e-09..1.7, vth_mv=627.34, base10=0.55288, base0=0.55364, top10=0.67828, vin10=0.54977, base10_mv=552.88, base0_mv=553.64, peak3k_mv=125.4, vin10_at_en_mv=549.77, missed_hits=0, false_hits=0, long_hits=0, errors=0
 enc ss_cold_passives_low: base=0.55136, top=0.62253, gain_uv=35.584, vnoise_uv=6101.8, enc_e=171.48, enc_quiet_e=157.33
 timewalk ss_cold_passives_low: top=1.3172e-08..1.7277, rest=7.0269e-09..1.7, near_s=2.0639e-06, far_s=2.0224e-06, vth_mv=627.34, thr_e=2006.9, delay_near_ns=63.913, delay_far_ns=22.447, walk_ns=41.466
-wakeup ss_cold_passives_low: top=1.8589e-08..1.7273, rest=7.0269e-09..1.7, run_nsg=0.49181, run_pl=0.60958, run_servo10=0.64735, run_servo0=0.7284, vth_mv=627.34, en_start=3.4946e-09, servo10_start=2.7555e-08, nsg10_start=0.0010019, vin10_en=0.54985, vin0_en=0.55, vin10_at_en_mv=549.85, vin0_at_en_mv=550, false_hits=0, early_errors=0, end_drift_mv=0.034, settle_us=18.45, wake_us=10.57
+wakeup ss_cold_passives_low: top=1.8575e-08..1.7289, rest=7.0269e-09..1.7, run_nsg=0.49181, run_pl=0.60958, run_servo10=0.64735, run_servo0=0.7284, vth_mv=627.34, en_start=3.4946e-09, servo10_start=2.7555e-08, nsg10_start=0.0010019, vin10_en=0.54985, vin0_en=0.55, vin10_at_en_mv=549.85, vin0_at_en_mv=550, false_hits=0, early_errors=0, early_errors_quiet=0, end_drift_mv=0.033, train_shift_mv=-12.3, settle_us=18.45, settle_quiet_us=18.45, wake_us=10.57
 idle ss_cold_passives_low: idd_ua=7.6855, idisc_ua=1.6616
 pd ss_cold_passives_low: supply=-2.1702e-10, reference=1.7034e-12, threshold=-1.914e-11, baseline=-3.1074e-12, calibration=-9.6135e-14, iref_pin=1.7, ivdd_na=0.21702, iref_na=0.0017034, ipins_na=0.022344, ipd_na=0.24107, iref_pin_v=1.7
 csa_loop ss_cold_passives_low cdet=100f: ugf_hz=6.76e+06, pm_deg=71.02
@@ -136,7 +142,7 @@ inject_tb ss_cold_passives_low: vo_cal_0_v=-0.037683, vo_cal_1_v=5.651e-08, vo_c
 
 ## ff_hot_passives_high (ff, 1.9 V, 70 C, passives high)
 
-Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ff_hot_passives_high -j 2` (exit status 1)
+Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb bias_tb inject_tb chain enc timewalk wakeup idle pd csa_loop booster_loop leak_loop --corner ff_hot_passives_high -j 8` (exit status 1)
 
 | Row verdict |
 |---|
@@ -154,6 +160,8 @@ Command: `signoff sim signoff/crossings/channel.toml csa_tb disc_tb trimdac_tb b
 | row wakeup_false_hits, met on the schematic: 0 hits (at most 0) at ff_hot_passives_high |
 | row wakeup_early_pulses, missed on the schematic: 2 events (at most 0) at ff_hot_passives_high |
 | row wakeup_settle, met on the schematic: 14.45 us (at most 20) at ff_hot_passives_high |
+| row wakeup_quiet_early, met on the schematic: 0 events (at most 0) at ff_hot_passives_high |
+| row wakeup_quiet_settle, met on the schematic: 14.45 us (at most 20) at ff_hot_passives_high |
 
 Bench figures:
 
@@ -161,7 +169,7 @@ Bench figures:
 chain ff_hot_passives_high: top=8.7441e-09..1.9085, rest=9.6048e-09..1.9, vth_mv=630.76, base10=0.55077, base0=0.54917, top10=0.65332, vin10=0.54985, base10_mv=550.77, base0_mv=549.17, peak3k_mv=102.55, vin10_at_en_mv=549.85, missed_hits=0, false_hits=0, long_hits=0, errors=0
 enc ff_hot_passives_high: base=0.55187, top=0.594, gain_uv=21.066, vnoise_uv=4766, enc_e=226.25, enc_quiet_e=208.87
 timewalk ff_hot_passives_high: top=7.9617e-09..1.9104, rest=9.6048e-09..1.9, near_s=2.0705e-06, far_s=2.0222e-06, vth_mv=630.76, thr_e=2003.2, delay_near_ns=70.498, delay_far_ns=22.182, walk_ns=48.316
-wakeup ff_hot_passives_high: top=8.7441e-09..1.9085, rest=9.6048e-09..1.9, run_nsg=0.3584, run_pl=0.96801, run_servo10=0.94154, run_servo0=1.0271, vth_mv=630.76, en_start=3.109e-08, servo10_start=3.9385e-08, nsg10_start=0.00070406, vin10_en=0.54991, vin0_en=0.55, vin10_at_en_mv=549.91, vin0_at_en_mv=550, false_hits=0, early_errors=2, end_drift_mv=0.155, settle_us=14.45, wake_us=12.6
+wakeup ff_hot_passives_high: top=8.7213e-09..1.9107, rest=9.6048e-09..1.9, run_nsg=0.3584, run_pl=0.96801, run_servo10=0.94154, run_servo0=1.0271, vth_mv=630.76, en_start=3.109e-08, servo10_start=3.9385e-08, nsg10_start=0.00070406, vin10_en=0.54991, vin0_en=0.55, vin10_at_en_mv=549.91, vin0_at_en_mv=550, false_hits=0, early_errors=2, early_errors_quiet=0, end_drift_mv=0.148, train_shift_mv=-11.1, settle_us=14.45, settle_quiet_us=14.45, wake_us=12.6
 idle ff_hot_passives_high: idd_ua=8.1715, idisc_ua=1.938
 pd ff_hot_passives_high: supply=-1.0855e-08, reference=4.7801e-12, threshold=-2.8662e-11, baseline=-6.4582e-11, calibration=-5.8045e-13, iref_pin=1.9, ivdd_na=10.855, iref_na=0.0047801, ipins_na=0.093825, ipd_na=10.954, iref_pin_v=1.9
 csa_loop ff_hot_passives_high cdet=100f: ugf_hz=7.5027e+06, pm_deg=80.41

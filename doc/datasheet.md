@@ -140,9 +140,9 @@ least 25 us after en before you trim.
 The baseline depends on the hit rate. Every hit drives the leakage servo's input filter to its
 saturated current for the width of the pulse, and the servo holds the mean of the output, so a
 steady train of 3000 e- hits at 1 MHz lowers the baseline by 11.4, 12.4 and 10.5 mV (tt,
-slow_cold, fast_hot; about 390 e- of threshold at tt), and by 11.8 and 11.1 mV at ss, 1.9 V,
--10 C and at ff, 1.9 V, 70 C with passives high (wakeup bench, the 10 nA train channel against
-the channel without the train; CI run on 99bb435 and signoff sim at the two crossings). Each pulse moves the servo by
+slow_cold, fast_hot; about 390 e- of threshold at tt), and by 11.0 to 12.3 mV at the four crossings of the ranges (wakeup bench, the 10 nA train
+channel against the channel without the train; CI run on 99bb435 and `make crossings` on
+2a9e76e). Each pulse moves the servo by
 the same charge, so the shift should scale with the rate, to about 0.1 mV at 10 kHz; lower
 rates were not simulated. Without the train, the
 threshold comes within one LSB of its final value 10.45, 18.45 and 15.45 us after en (tt,
