@@ -39,7 +39,9 @@ commit 99bb435, with an empty HOME. It ran 173 unit tests and `signoff run` on t
 configurations, passed, and took 1387 s (23.1 minutes) on 8 cores, against the 25 minutes aimed
 at (the channel's spec check 1053 s, its faults check 260 s). Every row was met at every corner,
 the channel's faults check caught its three planted faults and the trim DAC's its one, and the channel, `signoff/disc.toml` and
-`signoff/trimdac.toml` ended in SIGNOFF PASS. Every
+`signoff/trimdac.toml` ended in SIGNOFF PASS. A second clean-clone run on 91ef34b, whose later
+commits change only documents and a test helper, passed in 1144 s (spec 851 s, faults 228 s)
+with the same figures. Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
