@@ -72,7 +72,7 @@ Iqq_high qq 0 pulse(0 {(1-ton)*2550*qe/5n} 19u 10p 10p 4.99n 1)
 .save v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)
 .save v(xch10.xcsa.nsg) v(xch10.xcsa.pl) v(xch0.xcsa.nsg) v(xch0.xcsa.pl)
 .save v(xch10.xdisc.fire)
-.save v(hitq) i(vqq) v(xchq.out) v(xchq.vthr)
+.save v(hitq) i(vqq) v(xchq.out) v(xchq.vthr) v(xchq.servo) v(xchq.xcsa.nsg)
 
 .control
 * Set vth so that code 8 fires at half the 2000 e- pulses on the 10 nA channel, as the trim
@@ -130,8 +130,16 @@ tran 5n 62u 0 50n
 meas tran en_start find v(en) at=0
 meas tran servo10_start find v(xch10.servo) at=0
 meas tran nsg10_start find v(xch10.xcsa.nsg) at=0
+meas tran servo0_start find v(xch0.servo) at=0
+meas tran nsg0_start find v(xch0.xcsa.nsg) at=0
+meas tran servoq_start find v(xchq.servo) at=0
+meas tran nsgq_start find v(xchq.xcsa.nsg) at=0
 if en_start > 0.1
   echo "en is high at the start, so the run does not wake from power-down"
+  quit 1
+end
+if servo10_start > 0.1 or servo0_start > 0.1 or servoq_start > 0.1 or nsg10_start > 0.1 or nsg0_start > 0.1 or nsgq_start > 0.1
+  echo "a servo filter or sink gate is not parked at vss at the start, so the run does not wake from power-down"
   quit 1
 end
 meas tran vin10_en find v(in10) at=2u

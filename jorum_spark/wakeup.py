@@ -14,6 +14,8 @@ TRAIN_START = 0.5e-6
 SAMPLE_LEAD = 50e-9
 DRIFT_LIMIT = LSB / 3
 QUIET = "quiet"
+# A working threshold for 2000 e- sits some 40 to 70 mV above the baseline at the corners
+THRESHOLD_RANGE = (5e-3, 0.2)
 
 
 @dataclasses.dataclass
@@ -51,25 +53,29 @@ def split_events(events, path):
     return train, low[0], high[0]
 
 
+def answers(found, event):
+    """Rises of the hits, as (rise, fall) pairs, that fall within the answer window of an event."""
+    return [rise for rise, _ in found if event.time <= rise <= event.time + hits.WINDOW]
+
+
 def score_channel(time, enable, charge, hit, vdd, path):
     """Wake time from enable, wrong hits and the early pulses' decisions of one channel."""
     train, low, high = split_events(hits.charge_events(time, charge), path)
     found = pulses(time, hit, vdd / 2)
 
     # Time the first hit that answers a pulse of the train
-    def answers(event):
-        return [rise for rise, _ in found if event.time <= rise <= event.time + hits.WINDOW]
-
-    answering = sorted(rise for event in train for rise in answers(event))
+    answering = sorted(rise for event in train for rise in answers(found, event))
     wake = answering[0] - enable if answering else None
 
     # Count wrong hits over the whole run; the train's pulses before the wake are not misses
     score = hits.score([*train, low, high], found)
-    return Wake(wake, score.false_hits, score.long_hits, int(bool(answers(low))), int(not answers(high)), len(train))
+    return Wake(wake, score.false_hits, score.long_hits, int(bool(answers(found, low))), int(not answers(found, high)),
+                len(train))
 
 
-def score_quiet(time, enable, charge, hit, vdd, path):
-    """Wrong hits and the early pulses' decisions of the quiet channel, which has no train."""
+def score_quiet(time, charge, hit, out, vthr, vdd, path):
+    """Wrong hits and the early pulses' decisions of the quiet channel, which has no train, with the
+    peak of out above vthr at each early pulse (V, negative below it)."""
     events = hits.charge_events(time, charge)
     low = [event for event in events if event.charge_e < hits.THRESHOLD_E]
     high = [event for event in events if event.charge_e >= hits.THRESHOLD_E]
@@ -79,11 +85,18 @@ def score_quiet(time, enable, charge, hit, vdd, path):
         raise WaveformError(f"{path}: a pulse of {near[0].charge_e:.0f} e- is too near the threshold to judge")
     found = pulses(time, hit, vdd / 2)
     score = hits.score(events, found)
+    wake = Wake(None, score.false_hits, score.long_hits, int(bool(answers(found, low[0]))),
+                int(not answers(found, high[0])), 0)
+    return wake, [peak_over(time, out, vthr, event.time) for event in (low[0], high[0])]
 
-    def answered(event):
-        return int(any(event.time <= rise <= event.time + hits.WINDOW for rise, _ in found))
 
-    return Wake(None, score.false_hits, score.long_hits, answered(low[0]), 1 - answered(high[0]), 0)
+def peak_over(time, out, vthr, start):
+    """Highest out - vthr within the answer window of a pulse that starts at start."""
+    inside = [after - threshold for moment, after, threshold in zip(time, out, vthr)
+              if start <= moment <= start + hits.WINDOW]
+    if not inside:
+        raise WaveformError(f"no sample of out within {hits.WINDOW * 1e9:.0f} ns of the pulse at {start * 1e6:.3f} us")
+    return max(inside)
 
 
 def settle_time(time, enable, out, vthr, count):
@@ -101,6 +114,9 @@ def settle_time(time, enable, out, vthr, count):
     if len(samples) < 12:
         raise WaveformError("fewer than 12 samples of the threshold after enable")
     final = samples[-1][1]
+    if not THRESHOLD_RANGE[0] < final < THRESHOLD_RANGE[1]:
+        raise WaveformError(f"the threshold ends {final * 1e3:.1f} mV above the baseline, outside "
+                            f"{THRESHOLD_RANGE[0] * 1e3:.0f} to {THRESHOLD_RANGE[1] * 1e3:.0f} mV, so the channel is not working")
     settled = samples[0][0] - enable
     for moment, value in samples:
         if abs(value - final) > LSB:
@@ -135,7 +151,8 @@ def score_run(folder, vdd):
     quiet_time, quiet_traces = read_traces(quiet, ["en", "charge", "hit", "out", "vthr"])
     if enable_time(quiet_time, quiet_traces["en"], vdd, quiet) != enable:
         raise WaveformError(f"{quiet}: en rises at another time than in wakeup.txt")
-    wake = score_quiet(quiet_time, enable, quiet_traces["charge"], quiet_traces["hit"], vdd, quiet)
+    wake, peaks = score_quiet(quiet_time, quiet_traces["charge"], quiet_traces["hit"], quiet_traces["out"],
+                              quiet_traces["vthr"], vdd, quiet)
     pulses_count = max(result[0].pulses for result in results.values())
     settled, drift = settle_time(quiet_time, enable, quiet_traces["out"], quiet_traces["vthr"], pulses_count)
     results[QUIET] = (wake, settled, drift)
@@ -144,12 +161,12 @@ def score_run(folder, vdd):
     moment = enable + TRAIN_START + (pulses_count - 1) * PERIOD - SAMPLE_LEAD
     shift = (sample_at(level_time, level_traces[f"out_{CHANNELS[0]}"], moment)
              - sample_at(quiet_time, quiet_traces["out"], moment))
-    return results, shift
+    return results, shift, peaks
 
 
 def main():
     try:
-        results, shift = score_run(run_folder(), supply())
+        results, shift, peaks = score_run(run_folder(), supply())
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -164,6 +181,8 @@ def main():
     print(f"false_hits = {sum(wake.false_hits + wake.long_hits for wake, _, _ in results.values())}")
     print(f"early_errors = {sum(wake.early_errors for wake, _, _ in trains.values())}")
     print(f"early_errors_quiet = {results[QUIET][0].early_errors}")
+    print(f"quiet_low_over_mv = {peaks[0] * 1e3:.3g}")
+    print(f"quiet_high_over_mv = {peaks[1] * 1e3:.3g}")
     print(f"end_drift_mv = {max(drift for _, _, drift in results.values()) * 1e3:.3g}")
     print(f"train_shift_mv = {shift * 1e3:.3g}")
 

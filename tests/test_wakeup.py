@@ -53,7 +53,7 @@ def run_main(folder):
 
 
 def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None,
-         quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0):
+         quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0, quiet_bump=0.0):
     time = [index * STEP for index in range(int((ENABLE + COUNT * 1e-6) / STEP))]
     enable = square(time, [(ENABLE, 1.0)])
     charges = current(time, events if events is not None else train() + early())
@@ -61,7 +61,9 @@ def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0
     write(folder / "wakeup_levels.txt", time, levels(time, settle_10na, settle_0na, drift))
     quiet_charges = current(time, quiet_events if quiet_events is not None else early())
     quiet_out, quiet_vthr = levels(time, quiet_settle, quiet_settle)[:2]
-    quiet_out = [level + quiet_offset for level in quiet_out]
+    high = ENABLE + 11e-6 + SHIFT
+    quiet_out = [level + quiet_offset + (quiet_bump if high + 30e-9 <= moment <= high + 60e-9 else 0.0)
+                 for moment, level in zip(time, quiet_out)]
     quiet_vthr = [level + quiet_offset for level in quiet_vthr]
     write(folder / "wakeup_quiet.txt", time, [enable, quiet_charges,
                                               square(time, quiet_answers() if quiet_hits is None else quiet_hits),
@@ -71,7 +73,7 @@ def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0
 def test_worst_channel_sets_wake_and_settle(tmp_path):
     print("scoring a synthetic wake-up of two channels")
     case(tmp_path, answers(3), answers(7), settle_10na=8.2e-6, settle_0na=4.2e-6)
-    results, _ = wakeup.score_run(tmp_path, VDD)
+    results, _, _ = wakeup.score_run(tmp_path, VDD)
     assert results["10na"][0].wake == pytest.approx(3.54e-6, abs=2e-9)
     assert results["0na"][0].wake == pytest.approx(7.54e-6, abs=2e-9)
     assert results["10na"][1] == pytest.approx(8.45e-6, abs=1e-9)
@@ -92,7 +94,7 @@ def test_fired_low_and_missed_high_are_errors(tmp_path):
     fired = [(ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)]
     missed = [edge for edge in answers(3) if abs(edge[0] - (ENABLE + 11.04e-6)) > 1e-9]
     case(tmp_path, answers(3, fired), missed)
-    results, _ = wakeup.score_run(tmp_path, VDD)
+    results, _, _ = wakeup.score_run(tmp_path, VDD)
     assert (results["10na"][0].fired_low, results["10na"][0].missed_high) == (1, 0)
     assert (results["0na"][0].fired_low, results["0na"][0].missed_high) == (0, 1)
     assert results["10na"][0].false_hits == 1
@@ -143,7 +145,7 @@ def test_needs_one_enable(tmp_path):
 def test_quiet_channel_is_scored_apart(tmp_path, capsys):
     print("scoring the quiet channel, which settles last and misses its 2550 e- pulse")
     case(tmp_path, answers(3), answers(3), settle_10na=4.2e-6, settle_0na=3.2e-6, quiet_hits=[], quiet_settle=9.2e-6)
-    results, _ = wakeup.score_run(tmp_path, VDD)
+    results, _, _ = wakeup.score_run(tmp_path, VDD)
     quiet = results[wakeup.QUIET]
     assert (quiet[0].fired_low, quiet[0].missed_high) == (0, 1)
     assert quiet[1] == pytest.approx(9.45e-6, abs=1e-9)
@@ -176,3 +178,25 @@ def test_train_shift_is_train_minus_quiet(tmp_path, capsys):
     assert wakeup.score_run(tmp_path, VDD)[1] == pytest.approx(-0.012, abs=1e-9)
     run_main(tmp_path)
     assert "train_shift_mv = -12" in capsys.readouterr().out
+
+
+def test_quiet_pulses_print_their_peak_over_the_threshold(tmp_path, capsys):
+    print("the 2550 e- pulse lifts out 80 mV, 20 mV over vthr; the 1450 e- pulse is left flat")
+    case(tmp_path, answers(3), answers(3), quiet_bump=0.08)
+    low, high = wakeup.score_run(tmp_path, VDD)[2]
+    assert low == pytest.approx(-0.06, abs=1e-9)
+    assert high == pytest.approx(0.02, abs=1e-9)
+    assert run_main(tmp_path) == 0
+    printed = capsys.readouterr().out
+    assert "quiet_low_over_mv = -60" in printed
+    assert "quiet_high_over_mv = 20" in printed
+
+
+def test_threshold_far_from_the_baseline_fails_settle(tmp_path):
+    print("a quiet channel whose out sits 0.5 V below vthr is not working, whatever it settles to")
+    case(tmp_path, answers(3), answers(3), quiet_offset=0.0)
+    time, traces = wakeup.read_traces(tmp_path / "wakeup_quiet.txt", ["en", "charge", "hit", "out", "vthr"])
+    columns = [traces[name] for name in ("en", "charge", "hit")] + [[0.05] * len(time), traces["vthr"]]
+    write(tmp_path / "wakeup_quiet.txt", time, columns)
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
