@@ -39,9 +39,11 @@ commit 99bb435, with an empty HOME. It ran 173 unit tests and `signoff run` on t
 configurations, passed, and took 1387 s (23.1 minutes) on 8 cores, against the 25 minutes aimed
 at (the channel's spec check 1053 s, its faults check 260 s). Every row was met at every corner,
 the channel's faults check caught its three planted faults and the trim DAC's its one, and the channel, `signoff/disc.toml` and
-`signoff/trimdac.toml` ended in SIGNOFF PASS. A second clean-clone run on 91ef34b, whose later
-commits change only documents and a test helper, passed in 1144 s (spec 851 s, faults 228 s)
-with the same figures. Every
+`signoff/trimdac.toml` ended in SIGNOFF PASS. A later clean-clone run on 11ed5e8, after the
+wake-up deck also refused a start with any servo filter or sink gate off its parked level,
+passed in 1244 s (spec 937 s, faults 242 s) with the same figures; there the quiet channel's
+1450 e- pulse peaked 8.35, 7.51 and 15.5 mV under vthr and its 2550 e- pulse 50.3, 34.6 and
+57.5 mV over it (tt, slow_cold, fast_hot, quiet_low_over_mv and quiet_high_over_mv). Every
 channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
 capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
 "on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
