@@ -51,18 +51,18 @@ Iq10_1k q10 0 pulse(0 {1000*qe/5n} 32u 10p 10p 4.99n 1)
 Iq10_3k q10 0 pulse(0 {3000*qe/5n} 34u 10p 10p 4.99n 1)
 Iq10_10k q10 0 pulse(0 {10000*qe/5n} 36u 10p 10p 4.99n 1)
 Iq10_20k q10 0 pulse(0 {20000*qe/5n} 38u 10p 10p 4.99n 1)
-Iq10_low q10 0 pulse(0 {1450*qe/5n} 79u 10p 10p 4.99n 1)
+Iq10_low q10 0 pulse(0 {1500*qe/5n} 79u 10p 10p 4.99n 1)
 Iq10_wake q10 0 pulse(0 {3000*qe/5n} 80u 10p 10p 4.99n 1)
-Iq10_high q10 0 pulse(0 {2550*qe/5n} 81u 10p 10p 4.99n 1)
+Iq10_high q10 0 pulse(0 {2500*qe/5n} 81u 10p 10p 4.99n 1)
 Iq10_last q10 0 pulse(0 {1000*qe/5n} 82u 10p 10p 4.99n 1)
 Iq10_tune q10 0 pulse(0 {qtune*qe/5n} 2.2u 10p 10p 4.99n 1)
 Iq0_1k q0 0 pulse(0 {1000*qe/5n} 32u 10p 10p 4.99n 1)
 Iq0_3k q0 0 pulse(0 {3000*qe/5n} 34u 10p 10p 4.99n 1)
 Iq0_10k q0 0 pulse(0 {10000*qe/5n} 36u 10p 10p 4.99n 1)
 Iq0_20k q0 0 pulse(0 {20000*qe/5n} 38u 10p 10p 4.99n 1)
-Iq0_low q0 0 pulse(0 {1450*qe/5n} 79u 10p 10p 4.99n 1)
+Iq0_low q0 0 pulse(0 {1500*qe/5n} 79u 10p 10p 4.99n 1)
 Iq0_wake q0 0 pulse(0 {3000*qe/5n} 80u 10p 10p 4.99n 1)
-Iq0_high q0 0 pulse(0 {2550*qe/5n} 81u 10p 10p 4.99n 1)
+Iq0_high q0 0 pulse(0 {2500*qe/5n} 81u 10p 10p 4.99n 1)
 Iq0_last q0 0 pulse(0 {1000*qe/5n} 82u 10p 10p 4.99n 1)
 
 .save v(inj) v(en) v(hit10) v(hit0) i(vq10) i(vq0) v(in10) v(in0) v(xch10.out) v(xch10.vthr) v(xch0.out) v(xch0.vthr) i(vdd10) v(xch10.blank) v(xch10.fast) v(xch10.wake) v(xch10.servo) v(xch0.servo)

@@ -54,8 +54,12 @@ def charge_events(time, current, level=5e-9, source="detector"):
 
 
 def ambiguous(events, margin=0.25):
-    """Events too near the threshold to have an expected decision."""
-    return [event for event in events if abs(event.charge_e - THRESHOLD_E) < margin * THRESHOLD_E]
+    """Events too near the threshold to have an expected decision.
+
+    The charge is rounded to the electron first, so a pulse of exactly 1500 or 2500 e- that the
+    integration reads a fraction of an electron inside the margin still counts as outside it.
+    """
+    return [event for event in events if abs(round(event.charge_e) - THRESHOLD_E) < margin * THRESHOLD_E]
 
 
 def score(events, hits):

@@ -12,10 +12,14 @@ TRAIN_E = 3000
 PERIOD = 1e-6
 TRAIN_START = 0.5e-6
 SAMPLE_LEAD = 50e-9
-DRIFT_LIMIT = LSB / 3
-QUIET = "quiet"
+QUIET = ("quiet", "quiet0")
+LOW_E = 1500
+HIGH_E = 2500
+FINAL_CHANNELS = (*CHANNELS, *QUIET)
 # A working threshold for 2000 e- sits some 40 to 70 mV above the baseline at the corners
-THRESHOLD_RANGE = (5e-3, 0.2)
+THRESHOLD_RANGE = (25e-3, 0.1)
+# The enabled operating point must not move over the short run that keeps it
+FINAL_STEADY = 0.3e-3
 
 
 @dataclasses.dataclass
@@ -26,6 +30,7 @@ class Wake:
     fired_low: int
     missed_high: int
     pulses: int
+    train_misses: int = 0
 
     @property
     def early_errors(self):
@@ -69,8 +74,11 @@ def score_channel(time, enable, charge, hit, vdd, path):
 
     # Count wrong hits over the whole run; the train's pulses before the wake are not misses
     score = hits.score([*train, low, high], found)
+    missed = 0
+    if answering:
+        missed = sum(not answers(found, event) for event in train if event.time >= answering[0] - hits.WINDOW)
     return Wake(wake, score.false_hits, score.long_hits, int(bool(answers(found, low))), int(not answers(found, high)),
-                len(train))
+                len(train), missed)
 
 
 def score_quiet(time, charge, hit, out, vthr, vdd, path):
@@ -99,11 +107,27 @@ def peak_over(time, out, vthr, start):
     return max(inside)
 
 
-def settle_time(time, enable, out, vthr, count):
+def final_levels(path):
+    """vthr - out of each channel at the enabled operating point, from the short run that keeps it."""
+    names = [f"{part}_{channel}" for channel in FINAL_CHANNELS for part in ("out", "vthr")]
+    time, traces = read_traces(path, names)
+    finals = {}
+    for channel in FINAL_CHANNELS:
+        start = traces[f"vthr_{channel}"][0] - traces[f"out_{channel}"][0]
+        end = traces[f"vthr_{channel}"][-1] - traces[f"out_{channel}"][-1]
+        if abs(end - start) > FINAL_STEADY:
+            raise WaveformError(f"{path}: the threshold of channel {channel} moves {(end - start) * 1e3:.2f} mV "
+                                f"over {time[-1] * 1e6:.2g} us from the enabled operating point, so it is no final value")
+        finals[channel] = start
+    return finals
+
+
+def settle_time(time, enable, out, vthr, count, final):
     """(settling time from enable, end drift) of the threshold above the baseline.
 
-    vthr - out is sampled just before each pulse of the train, and the last sample is taken as
-    final. The settling time ends at the sample after the last one more than one LSB from it.
+    vthr - out is sampled just before each pulse of the train and compared with its final value,
+    from the enabled operating point. The settling time ends at the sample after the last one more
+    than one LSB from it.
     """
     samples = []
     for index in range(count):
@@ -113,7 +137,6 @@ def settle_time(time, enable, out, vthr, count):
         samples.append((moment, sample_at(time, vthr, moment) - sample_at(time, out, moment)))
     if len(samples) < 12:
         raise WaveformError("fewer than 12 samples of the threshold after enable")
-    final = samples[-1][1]
     if not THRESHOLD_RANGE[0] < final < THRESHOLD_RANGE[1]:
         raise WaveformError(f"the threshold ends {final * 1e3:.1f} mV above the baseline, outside "
                             f"{THRESHOLD_RANGE[0] * 1e3:.0f} to {THRESHOLD_RANGE[1] * 1e3:.0f} mV, so the channel is not working")
@@ -121,7 +144,7 @@ def settle_time(time, enable, out, vthr, count):
     for moment, value in samples:
         if abs(value - final) > LSB:
             settled = moment + PERIOD - enable
-    drift = abs(final - samples[-11][1])
+    drift = abs(samples[-1][1] - samples[-11][1])
     return settled, drift
 
 
@@ -134,6 +157,7 @@ def sample_at(time, values, moment):
 
 
 def score_run(folder, vdd):
+    finals = final_levels(folder / "wakeup_final.txt")
     names = ["en", *(f"{part}_{channel}" for channel in CHANNELS for part in ("charge", "hit"))]
     time, traces = read_traces(folder / "wakeup.txt", names)
     enable = enable_time(time, traces["en"], vdd, folder / "wakeup.txt")
@@ -143,24 +167,28 @@ def score_run(folder, vdd):
     for channel in CHANNELS:
         wake = score_channel(time, enable, traces[f"charge_{channel}"], traces[f"hit_{channel}"], vdd, folder)
         settled, drift = settle_time(level_time, enable, level_traces[f"out_{channel}"],
-                                     level_traces[f"vthr_{channel}"], wake.pulses)
+                                     level_traces[f"vthr_{channel}"], wake.pulses, finals[channel])
         results[channel] = (wake, settled, drift)
 
-    # Sample the quiet channel's threshold at the same moments as the train channels'
+    # Sample the quiet channels' thresholds at the same moments as the train channels'
     quiet = folder / "wakeup_quiet.txt"
-    quiet_time, quiet_traces = read_traces(quiet, ["en", "charge", "hit", "out", "vthr"])
+    parts = ("charge", "hit", "out", "vthr")
+    quiet_time, quiet_traces = read_traces(quiet, ["en", *(f"{part}_{channel}" for channel in QUIET for part in parts)])
     if enable_time(quiet_time, quiet_traces["en"], vdd, quiet) != enable:
         raise WaveformError(f"{quiet}: en rises at another time than in wakeup.txt")
-    wake, peaks = score_quiet(quiet_time, quiet_traces["charge"], quiet_traces["hit"], quiet_traces["out"],
-                              quiet_traces["vthr"], vdd, quiet)
     pulses_count = max(result[0].pulses for result in results.values())
-    settled, drift = settle_time(quiet_time, enable, quiet_traces["out"], quiet_traces["vthr"], pulses_count)
-    results[QUIET] = (wake, settled, drift)
+    peaks = {}
+    for channel in QUIET:
+        trace = {part: quiet_traces[f"{part}_{channel}"] for part in parts}
+        wake, peaks[channel] = score_quiet(quiet_time, trace["charge"], trace["hit"], trace["out"], trace["vthr"],
+                                           vdd, f"{quiet} ({channel})")
+        settled, drift = settle_time(quiet_time, enable, trace["out"], trace["vthr"], pulses_count, finals[channel])
+        results[channel] = (wake, settled, drift)
 
     # Baseline that the train costs the 10 nA channel, at the last sample
     moment = enable + TRAIN_START + (pulses_count - 1) * PERIOD - SAMPLE_LEAD
     shift = (sample_at(level_time, level_traces[f"out_{CHANNELS[0]}"], moment)
-             - sample_at(quiet_time, quiet_traces["out"], moment))
+             - sample_at(quiet_time, quiet_traces[f"out_{QUIET[0]}"], moment))
     return results, shift, peaks
 
 
@@ -172,27 +200,23 @@ def main():
         return 1
     for channel, (wake, settled, drift) in results.items():
         shown = "none" if wake.wake is None else f"{wake.wake * 1e6:.4g} us"
-        first = "" if channel == QUIET else f"first hit {shown}, "
+        first = "" if channel in QUIET else f"first hit {shown}, {wake.train_misses} train pulses missed after it, "
         print(f"channel {channel}: {first}{wake.false_hits} false, {wake.long_hits} too long, "
-              f"1450 e- fired {wake.fired_low}, 2550 e- missed {wake.missed_high}, "
+              f"{LOW_E} e- fired {wake.fired_low}, {HIGH_E} e- missed {wake.missed_high}, "
               f"settled {settled * 1e6:.4g} us, drift {drift * 1e3:.3g} mV over the last 10 us")
-    trains = {channel: result for channel, result in results.items() if channel != QUIET}
+    trains = {channel: result for channel, result in results.items() if channel not in QUIET}
+    quiet = {channel: result for channel, result in results.items() if channel in QUIET}
     wakes = [wake.wake for wake, _, _ in trains.values()]
     print(f"false_hits = {sum(wake.false_hits + wake.long_hits for wake, _, _ in results.values())}")
+    print(f"train_misses = {sum(wake.train_misses for wake, _, _ in trains.values())}")
     print(f"early_errors = {sum(wake.early_errors for wake, _, _ in trains.values())}")
-    print(f"early_errors_quiet = {results[QUIET][0].early_errors}")
-    print(f"quiet_low_over_mv = {peaks[0] * 1e3:.3g}")
-    print(f"quiet_high_over_mv = {peaks[1] * 1e3:.3g}")
+    print(f"early_errors_quiet = {sum(wake.early_errors for wake, _, _ in quiet.values())}")
+    print(f"quiet_low_over_mv = {max(low for low, _ in peaks.values()) * 1e3:.3g}")
+    print(f"quiet_high_over_mv = {min(high for _, high in peaks.values()) * 1e3:.3g}")
     print(f"end_drift_mv = {max(drift for _, _, drift in results.values()) * 1e3:.3g}")
     print(f"train_shift_mv = {shift * 1e3:.3g}")
-
-    # Refuse a settling time whose final value still moves
-    for name, group in (("settle_us", trains), ("settle_quiet_us", {QUIET: results[QUIET]})):
-        if any(drift > DRIFT_LIMIT for _, _, drift in group.values()):
-            print("the threshold still drifts at the end of the run, so it has no final value")
-            print(f"{name} = failed")
-        else:
-            print(f"{name} = {max(settled for _, settled, _ in group.values()) * 1e6:.4g}")
+    print(f"settle_us = {max(settled for _, settled, _ in trains.values()) * 1e6:.4g}")
+    print(f"settle_quiet_us = {max(settled for _, settled, _ in quiet.values()) * 1e6:.4g}")
     if None in wakes:
         print("a channel detected no pulse of the train")
         print("wake_us = failed")

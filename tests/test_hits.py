@@ -86,3 +86,9 @@ def test_trace_file_checks(tmp_path):
     path.write_text("")
     with pytest.raises(WaveformError):
         read_traces(path, ["a", "b"])
+
+
+def test_margin_edges_are_rounded_to_the_electron():
+    print("1500 and 2500 e- read a hair inside the margin are outside it; 1501 and 2499 e- are inside")
+    events = [hits.Event(0.0, charge, "detector") for charge in (1500.0004, 2499.9996, 1501, 2499)]
+    assert [event.charge_e for event in hits.ambiguous(events)] == [1501, 2499]

@@ -20,11 +20,11 @@ def train():
 
 
 def early():
-    return [(ENABLE + 10e-6 + SHIFT, 1450), (ENABLE + 11e-6 + SHIFT, 2550)]
+    return [(ENABLE + 10e-6 + SHIFT, 1500), (ENABLE + 11e-6 + SHIFT, 2500)]
 
 
 def answers(first, extra=()):
-    """Hits for every pulse of the train from the first one, the 2550 e- pulse, and any extra."""
+    """Hits for every pulse of the train from the first one, the 2500 e- pulse, and any extra."""
     edges = [(start + 40e-9, start + 60e-9) for start, _ in train()[first:]]
     edges.append((ENABLE + 11e-6 + 40e-9, ENABLE + 11e-6 + 60e-9))
     return sorted([*edges, *extra])
@@ -40,7 +40,7 @@ def levels(time, settle_10na, settle_0na, drift=0.0):
 
 
 def quiet_answers(extra=()):
-    """A hit for the 2550 e- pulse of the quiet channel, and any extra."""
+    """A hit for the 2500 e- pulse of a quiet channel, and any extra."""
     return sorted([(ENABLE + 11e-6 + 40e-9, ENABLE + 11e-6 + 60e-9), *extra])
 
 
@@ -52,8 +52,18 @@ def run_main(folder):
         return wakeup.main()
 
 
+def write_finals(folder, finals):
+    """The short run at the enabled operating point: out at 0.55 V and vthr the final value above it."""
+    time = [index * 1e-9 for index in range(300)]
+    columns = []
+    for channel in wakeup.FINAL_CHANNELS:
+        columns += [[0.55] * len(time), [0.55 + finals.get(channel, 0.06)] * len(time)]
+    write(folder / "wakeup_final.txt", time, columns)
+
+
 def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0.0, events=None,
-         quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0, quiet_bump=0.0):
+         quiet_hits=None, quiet_settle=5e-6, quiet_events=None, quiet_offset=0.0, quiet_bump=0.0,
+         quiet0_hits=None, quiet0_settle=5e-6, finals=None):
     time = [index * STEP for index in range(int((ENABLE + COUNT * 1e-6) / STEP))]
     enable = square(time, [(ENABLE, 1.0)])
     charges = current(time, events if events is not None else train() + early())
@@ -65,9 +75,13 @@ def case(folder, hits_10na, hits_0na, settle_10na=5e-6, settle_0na=5e-6, drift=0
     quiet_out = [level + quiet_offset + (quiet_bump if high + 30e-9 <= moment <= high + 60e-9 else 0.0)
                  for moment, level in zip(time, quiet_out)]
     quiet_vthr = [level + quiet_offset for level in quiet_vthr]
+    quiet0_out, quiet0_vthr = levels(time, quiet0_settle, quiet0_settle)[:2]
     write(folder / "wakeup_quiet.txt", time, [enable, quiet_charges,
                                               square(time, quiet_answers() if quiet_hits is None else quiet_hits),
-                                              quiet_out, quiet_vthr])
+                                              quiet_out, quiet_vthr, quiet_charges,
+                                              square(time, quiet_answers() if quiet0_hits is None else quiet0_hits),
+                                              quiet0_out, quiet0_vthr])
+    write_finals(folder, finals or {})
 
 
 def test_worst_channel_sets_wake_and_settle(tmp_path):
@@ -113,10 +127,43 @@ def test_no_answer_fails_wake(tmp_path, capsys):
     assert "wake_us = failed" in capsys.readouterr().out
 
 
-def test_drifting_end_fails_settle(tmp_path, capsys):
+def test_drifting_end_is_late_against_the_operating_point(tmp_path, capsys):
+    print("the 0 nA channel drifts 5 mV over the run, so it leaves one LSB of its final value near its end")
     case(tmp_path, answers(3), answers(3), drift=5e-3)
+    results = wakeup.score_run(tmp_path, VDD)[0]
+    assert results["0na"][1] == pytest.approx(20.45e-6, abs=1e-9)
+    assert results["10na"][1] == pytest.approx(5.45e-6, abs=1e-9)
     run_main(tmp_path)
-    assert "settle_us = failed" in capsys.readouterr().out
+    assert "settle_us = 20.45" in capsys.readouterr().out
+
+
+def test_final_value_comes_from_the_operating_point(tmp_path, capsys):
+    print("a threshold that ends 4 mV under its operating point never settles, though its end is flat")
+    case(tmp_path, answers(3), answers(3), finals={"10na": 0.064})
+    results = wakeup.score_run(tmp_path, VDD)[0]
+    assert results["10na"][1] == pytest.approx(20.45e-6, abs=1e-9)
+    assert results["0na"][1] == pytest.approx(5.45e-6, abs=1e-9)
+
+
+def test_moving_operating_point_fails(tmp_path):
+    print("the 0 nA quiet channel's vthr moves 10 mV in the last row of the short run")
+    case(tmp_path, answers(3), answers(3))
+    rows = (tmp_path / "wakeup_final.txt").read_text().split("\n")
+    rows[-2] = rows[-2].rsplit(" ", 1)[0] + " 6.2e-01"
+    (tmp_path / "wakeup_final.txt").write_text("\n".join(rows))
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+def test_train_misses_after_the_first_hit_are_counted(tmp_path, capsys):
+    print("the 10 nA channel answers from the fourth pulse, then drops two; the blanked pulses before are no misses")
+    dropped = [edge for index, edge in enumerate(answers(3)) if index not in (5, 9)]
+    case(tmp_path, dropped, answers(6))
+    results = wakeup.score_run(tmp_path, VDD)[0]
+    assert results["10na"][0].train_misses == 2
+    assert results["0na"][0].train_misses == 0
+    run_main(tmp_path)
+    assert "train_misses = 2" in capsys.readouterr().out
 
 
 def test_missing_early_pulse_fails(tmp_path):
@@ -125,7 +172,7 @@ def test_missing_early_pulse_fails(tmp_path):
         wakeup.score_run(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("name", ["wakeup_levels.txt", "wakeup_quiet.txt"])
+@pytest.mark.parametrize("name", ["wakeup_levels.txt", "wakeup_quiet.txt", "wakeup_final.txt"])
 def test_missing_file_fails(tmp_path, name):
     case(tmp_path, answers(3), answers(3))
     (tmp_path / name).unlink()
@@ -143,10 +190,12 @@ def test_needs_one_enable(tmp_path):
 
 
 def test_quiet_channel_is_scored_apart(tmp_path, capsys):
-    print("scoring the quiet channel, which settles last and misses its 2550 e- pulse")
-    case(tmp_path, answers(3), answers(3), settle_10na=4.2e-6, settle_0na=3.2e-6, quiet_hits=[], quiet_settle=9.2e-6)
+    print("scoring the quiet channels; the 10 nA one settles last and misses its 2500 e- pulse")
+    case(tmp_path, answers(3), answers(3), settle_10na=4.2e-6, settle_0na=3.2e-6, quiet_hits=[], quiet_settle=9.2e-6,
+         quiet0_settle=7.2e-6)
     results, _, _ = wakeup.score_run(tmp_path, VDD)
-    quiet = results[wakeup.QUIET]
+    assert results["quiet0"][1] == pytest.approx(7.45e-6, abs=1e-9)
+    quiet = results["quiet"]
     assert (quiet[0].fired_low, quiet[0].missed_high) == (0, 1)
     assert quiet[1] == pytest.approx(9.45e-6, abs=1e-9)
     assert run_main(tmp_path) == 0
@@ -161,10 +210,21 @@ def test_quiet_channel_that_fires_low_and_hits_falsely(tmp_path, capsys):
     fired = (ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)
     stray = (ENABLE + 2.2e-6, ENABLE + 2.25e-6)
     case(tmp_path, answers(3), answers(3), quiet_hits=quiet_answers([fired, stray]))
-    quiet = wakeup.score_run(tmp_path, VDD)[0][wakeup.QUIET][0]
+    quiet = wakeup.score_run(tmp_path, VDD)[0]["quiet"][0]
     assert (quiet.fired_low, quiet.missed_high, quiet.false_hits) == (1, 0, 2)
     run_main(tmp_path)
-    assert "false_hits = 2" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "false_hits = 2" in printed
+    assert "early_errors_quiet = 1" in printed
+
+
+def test_quiet_0na_channel_settles_last_in_the_other_order(tmp_path, capsys):
+    fired = (ENABLE + 10e-6 + 40e-9, ENABLE + 10e-6 + 60e-9)
+    case(tmp_path, answers(3), answers(3), quiet_settle=6.2e-6, quiet0_settle=11.2e-6, quiet0_hits=quiet_answers([fired]))
+    run_main(tmp_path)
+    printed = capsys.readouterr().out
+    assert "settle_quiet_us = 11.45" in printed
+    assert "early_errors_quiet = 1" in printed
 
 
 def test_quiet_channel_with_a_train_pulse_fails(tmp_path):
@@ -181,22 +241,26 @@ def test_train_shift_is_train_minus_quiet(tmp_path, capsys):
 
 
 def test_quiet_pulses_print_their_peak_over_the_threshold(tmp_path, capsys):
-    print("the 2550 e- pulse lifts out 80 mV, 20 mV over vthr; the 1450 e- pulse is left flat")
+    print("the 2500 e- pulse lifts the 10 nA quiet channel's out 80 mV, 20 mV over vthr; the rest stay flat")
     case(tmp_path, answers(3), answers(3), quiet_bump=0.08)
-    low, high = wakeup.score_run(tmp_path, VDD)[2]
-    assert low == pytest.approx(-0.06, abs=1e-9)
-    assert high == pytest.approx(0.02, abs=1e-9)
+    peaks = wakeup.score_run(tmp_path, VDD)[2]
+    assert peaks["quiet"] == [pytest.approx(-0.06, abs=1e-9), pytest.approx(0.02, abs=1e-9)]
+    assert peaks["quiet0"] == [pytest.approx(-0.06, abs=1e-9), pytest.approx(-0.06, abs=1e-9)]
     assert run_main(tmp_path) == 0
     printed = capsys.readouterr().out
     assert "quiet_low_over_mv = -60" in printed
-    assert "quiet_high_over_mv = 20" in printed
+    assert "quiet_high_over_mv = -60" in printed
 
 
 def test_threshold_far_from_the_baseline_fails_settle(tmp_path):
     print("a quiet channel whose out sits 0.5 V below vthr is not working, whatever it settles to")
-    case(tmp_path, answers(3), answers(3), quiet_offset=0.0)
-    time, traces = wakeup.read_traces(tmp_path / "wakeup_quiet.txt", ["en", "charge", "hit", "out", "vthr"])
-    columns = [traces[name] for name in ("en", "charge", "hit")] + [[0.05] * len(time), traces["vthr"]]
-    write(tmp_path / "wakeup_quiet.txt", time, columns)
+    case(tmp_path, answers(3), answers(3), finals={"quiet": 0.5})
+    with pytest.raises(WaveformError):
+        wakeup.score_run(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("final", [0.02, 0.12])
+def test_final_outside_the_working_range_fails(tmp_path, final):
+    case(tmp_path, answers(3), answers(3), finals={"0na": final})
     with pytest.raises(WaveformError):
         wakeup.score_run(tmp_path, VDD)
