@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/crossings/channel.toml"
-CORNERS = ["ss_cold_1v9", "ff_hot_1v7", "ss_cold_passives_low", "ff_hot_passives_high"]
+CORNERS = ["ss_cold_1v9", "ff_hot_1v7", "ss_cold_passives_low", "ff_hot_passives_high", "sf_1v8", "fs_1v8"]
 BLOCK_BENCHES = ["csa_tb", "disc_tb", "trimdac_tb", "bias_tb", "inject_tb"]
 ROW_BENCHES = ["chain", "enc", "timewalk", "wakeup", "idle", "pd", "csa_loop", "booster_loop", "leak_loop"]
 DESCRIPTIONS = {
@@ -13,6 +13,8 @@ DESCRIPTIONS = {
     "ff_hot_1v7": "ff, 1.7 V, 70 C, passives low",
     "ss_cold_passives_low": "ss, 1.7 V, -10 C, passives low",
     "ff_hot_passives_high": "ff, 1.9 V, 70 C, passives high",
+    "sf_1v8": "sf, 1.8 V, 25 C, passives nominal",
+    "fs_1v8": "fs, 1.8 V, 25 C, passives nominal",
 }
 
 
