@@ -1,10 +1,5 @@
 """Threshold before and after trim for one mismatch sample"""
 
-import contextlib
-import fcntl
-import hashlib
-import io
-import json
 import os
 import re
 import resource
@@ -51,8 +46,7 @@ BISECT_HIGH = 3.0
 BISECT_STEPS = 10
 
 # Brackets of the 50% point, in volts on the CSA output
-FIRST_OVERDRIVE = (0.0, 0.04)
-SECANT_SPREAD = 0.5
+MID_OVERDRIVE = (0.0, 0.04)
 RESPONSE_SLOPE = (0.9, 1.8)
 BRACKET_PAD = 4e-3
 SAMPLE_MID_SPREAD = 10e-3
@@ -233,24 +227,33 @@ def bisect_plan(vcal, bracket=None):
     return low, high, steps
 
 
-def bisect_control(vcal, half, bracket=None):
-    """Bisect vcal at a fixed code; each step is echoed so that the script replays it.
+def bisect_lines(source, low, high, steps, half, tag="step", rising=True):
+    """Bisect the dc level of a source from low to high; each step is echoed so that the script replays it.
 
-    Every step alters the vcal source and takes a fresh operating point, which the nodesets speed up.
-    A step stops once hit has risen, because the rest of it can't change the outcome.
+    With rising, the channel fires above the 50% point (vcal), else below it (vth). Every step alters
+    the source and takes a fresh operating point, which the nodesets speed up.
     """
-    low, high, steps = bisect_plan(vcal, bracket)
-    return [".control",
-            f"set low = {low!r}", f"set high = {high!r}", f"stop when v(hit) > {half:.4f}",
+    fired, missed = ("high", "low") if rising else ("low", "high")
+    return [f"set low = {low!r}", f"set high = {high!r}",
             f"repeat {steps}",
             "  let middle = ($low + $high)/2", '  set middle = "$&middle"',
-            "  alter vvcal dc = $middle",
+            f"  alter {source} dc = $middle",
             f"  tran 1n {BISECT_STOP:.9g} 0 5n",
             f"  meas tran before max v(hit) from=0 to={BISECT_INJECT_AT:.9g}",
             f"  meas tran top max v(hit) from={BISECT_INJECT_AT:.9g} to={BISECT_STOP:.9g}",
-            '  echo "result step $middle $&top $&before"',
-            f"  if top > {half:.4f}", '    set high = "$middle"', "  else", '    set low = "$middle"', "  end",
-            "end", "rusage totiter", ".endc"]
+            f'  echo "result {tag} $middle $&top $&before"',
+            f"  if top > {half:.4f}", f'    set {fired} = "$middle"', "  else", f'    set {missed} = "$middle"', "  end",
+            "end"]
+
+
+def bisect_control(vcal, half, bracket=None):
+    """Bisect vcal at a fixed code.
+
+    A step stops once hit has risen, because the rest of it can't change the outcome.
+    """
+    low, high, steps = bisect_plan(vcal, bracket)
+    return [".control", f"stop when v(hit) > {half:.4f}", *bisect_lines("vvcal", low, high, steps, half),
+            "rusage totiter", ".endc"]
 
 
 def header_text(header, nominal):
@@ -282,12 +285,49 @@ def nodesets(start):
 
 
 def bisect_deck(header, netlist, root, nominal, vth, vcal, vdd, code, bracket=None, start=()):
-    """A bisection at one code; start is an operating point of the same die, written as nodesets."""
+    """A bisection of vcal at one code; start is an operating point of the same die, written as nodesets."""
     sources = [f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {bisect_plan(vcal, bracket)[0]!r}",
-               f"Vinj inj_drive 0 pwl(0 0 {BISECT_INJECT_AT:.9g} 0 {BISECT_INJECT_AT + 2e-9:.9g} {vdd})",
-               *bit_sources(vdd, code), ".save v(hit)", *nodesets(start)]
+               *pulse_sources(vdd, code, start)]
     return deck(header, netlist, root, nominal, sources, bisect_control(vcal, vdd / 2, bracket),
                 f"bisection at code {code}")
+
+
+def pulse_sources(vdd, code, start):
+    return [f"Vinj inj_drive 0 pwl(0 0 {BISECT_INJECT_AT:.9g} 0 {BISECT_INJECT_AT + 2e-9:.9g} {vdd})",
+            *bit_sources(vdd, code), ".save v(hit)", *nodesets(start)]
+
+
+def vth_plan(peak, static_mid):
+    """(low, high, steps) of the vth that puts the 50% point at MID_CODE on peak.
+
+    The bracket allows MID_OVERDRIVE past the static threshold, which follows vth one to one. The
+    steps end at least as finely as the full vcal range does, at the steepest expected response.
+    """
+    low = float(f"{VTH_START + peak - static_mid - MID_OVERDRIVE[1]:.6f}")
+    high = float(f"{VTH_START + peak - static_mid - MID_OVERDRIVE[0]:.6f}")
+    resolution = (BISECT_HIGH - BISECT_LOW) * peak / 2 ** BISECT_STEPS / RESPONSE_SLOPE[1]
+    steps = 1
+    while (high - low) / 2 ** steps > resolution:
+        steps += 1
+    return low, high, steps
+
+
+def tune_deck(header, netlist, root, vcal, vdd, plan, brackets, start):
+    """The nominal die's bisections in one run: vth at MID_CODE with the injection at vcal, then vcal at
+    each code of brackets with vth held at the middle of its last interval.
+    """
+    low, high, steps = plan
+    sources = [f"Vvth vth 0 dc {low!r}", f"Vvcal vcal 0 dc {vcal!r}", *pulse_sources(vdd, MID_CODE, start)]
+    control = [".control", f"stop when v(hit) > {vdd / 2:.4f}",
+               *bisect_lines("vvth", low, high, steps, vdd / 2, "vth", rising=False),
+               "let tuned = ($low + $high)/2", 'set tuned = "$&tuned"', "alter vvth dc = $tuned",
+               'echo "result tuned $tuned"']
+    for code, bracket in brackets.items():
+        control += [f"alter vbit{bit} dc = {vdd * (code >> bit & 1):.4f}" for bit in range(4)]
+        control += bisect_lines("vvcal", *bisect_plan(vcal, bracket), vdd / 2, f"code{code}")
+    control += ["rusage totiter", ".endc"]
+    title = "bisections of vth" + "".join(f" and of vcal at code {code}" for code in brackets)
+    return deck(header, netlist, root, True, sources, control, title)
 
 
 def operating_point(log):
@@ -375,33 +415,45 @@ def parse_static(log, vdd, ramp):
                      out_ramp - found["vbl"], out_ramp - vthr_trip, ramp.vth_at(when))
 
 
-def parse_bisection(log, vcal, vdd, bracket=None):
+def replay(log, tag, low, high, steps, vdd, rising=True):
+    """(low, high, early) at the end of a bisection, from its echoed steps.
+
+    early is True when hit was high before the injection, where the replay stops.
+    """
+    # Allow for the digits that ngspice prints, well below the last step
+    tolerance = min(1e-4 * max(abs(low), abs(high)), (high - low) / 2 ** (steps + 2))
+    count = 0
+    for line, name, values in result_lines(log):
+        if name != tag:
+            continue
+        middle, top, before = numbers(line, values, 3)
+        if abs(middle - (low + high) / 2) > tolerance:
+            raise SimulationError(f"bisection step at {middle:.6g} V does not follow the range {low:.6g} to {high:.6g} V")
+        if before > vdd / 2:
+            return low, high, True
+        if (top > vdd / 2) == rising:
+            high = middle
+        else:
+            low = middle
+        count += 1
+    if count != steps:
+        raise SimulationError(f"the bisection ran {count} steps, {steps} expected")
+    return low, high, False
+
+
+def parse_bisection(log, vcal, vdd, bracket=None, tag="step"):
     """The vcal at which the channel fires half the time, from the echoed bisection steps.
 
     Returns (vcal_50, note). Over the full range, vcal_50 is 0 when hit was high before the first
     injection, and the upper end of the range when no step fired. In a bracket, both of these and a
     bisection that fired at every step are failures.
     """
-    low, high, expected = bisect_plan(vcal, bracket)
-    bottom_of_range, top_of_range = low, high
-    steps = 0
-    for line, name, values in result_lines(log):
-        if name != "step":
-            continue
-        middle, top, before = numbers(line, values, 3)
-        if abs(middle - (low + high) / 2) > 1e-4 * top_of_range:
-            raise SimulationError(f"bisection step at {middle:.6g} V does not follow the range {low:.6g} to {high:.6g} V")
-        if before > vdd / 2:
-            if bracket is not None:
-                raise SimulationError("hit was high before the injection, so the threshold lies below the baseline")
-            return 0.0, "hit was high before the injection, so the threshold lies below the baseline"
-        if top > vdd / 2:
-            high = middle
-        else:
-            low = middle
-        steps += 1
-    if steps != expected:
-        raise SimulationError(f"the bisection ran {steps} steps, {expected} expected")
+    bottom_of_range, top_of_range, steps = bisect_plan(vcal, bracket)
+    low, high, early = replay(log, tag, bottom_of_range, top_of_range, steps, vdd)
+    if early:
+        if bracket is not None:
+            raise SimulationError("hit was high before the injection, so the threshold lies below the baseline")
+        return 0.0, "hit was high before the injection, so the threshold lies below the baseline"
     if bracket is not None and (high == top_of_range or low == bottom_of_range):
         side = "never fired" if high == top_of_range else "fired at every step"
         raise SimulationError(f"the channel {side} between {bottom_of_range * 1e3:.3f} and {top_of_range * 1e3:.3f} mV "
@@ -489,87 +541,48 @@ def tune(header, netlist, root, folder, vdd, ends=True):
     peak = nominal.gain * TARGET_E
     print(f"nominal: gain {nominal.gain * 1e6:.2f} uV/e-, vcal {vcal * 1e3:.2f} mV for {TARGET_E} e-")
 
-    def half_point(name, vth, code, expected):
-        bracket = tuple(vcal * level / peak for level in sorted(expected))
-        log = simulate(name, bisect_deck(header, netlist, root, True, vth, vcal, vdd, code, bracket, start), folder)
-        vcal_50, note = parse_bisection(log, vcal, vdd, bracket)
-        if note:
-            raise SimulationError(f"nominal die at code {code}: {note}")
+    # Bracket vth for code 8 at 2000 e-, and vcal at both ends of the code range
+    static_mid = nominal.thresholds[MID_CODE]
+    plan = vth_plan(peak, static_mid)
+    brackets = {}
+    for code in (0, 15) if ends else ():
+        shift = nominal.thresholds[code] - static_mid
+        expected = sorted(peak + slope * shift for slope in RESPONSE_SLOPE)
+        brackets[code] = tuple(vcal * level / peak for level in (expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD))
+
+    # Bisect vth, then map the pulse response at the ends under the tuned vth, all in one run
+    log = simulate("nominal_bisections", tune_deck(header, netlist, root, vcal, vdd, plan, brackets, start), folder)
+    low, high, early = replay(log, "vth", *plan, vdd, rising=False)
+    if early:
+        raise SimulationError(f"nominal die at code {MID_CODE}: hit was high before the injection at vth {low:.4f} V")
+    if low == plan[0] or high == plan[1]:
+        side = "below" if low == plan[0] else "above"
+        raise SimulationError(f"nominal die at code {MID_CODE}: the vth of its 50% point lies {side} the bracket "
+                              f"{plan[0]:.4f} to {plan[1]:.4f} V")
+    vth = tuned_vth(log, low, high)
+    tuned = (static_mid + vth - VTH_START, peak)
+    print(f"nominal: code {MID_CODE} fires at {TARGET_E} e- with vth between {low:.5f} and {high:.5f} V, "
+          f"{(peak - tuned[0]) * 1e3:.2f} mV past its static threshold")
+    print(f"nominal: vth tuned to {vth:.4f} V, and the ramp tripped at vth {nominal.trip_vth:.4f} V")
+    mapped = []
+    for code, bracket in brackets.items():
+        vcal_50, _ = parse_bisection(log, vcal, vdd, bracket, f"code{code}")
         static = nominal.thresholds[code] + vth - VTH_START
         dynamic = peak * vcal_50 / vcal
         print(f"nominal: code {code} with vth {vth:.4f} V fires at {dynamic / nominal.gain:.1f} e-, "
               f"{(dynamic - static) * 1e3:.2f} mV past its static threshold")
-        return static, dynamic
-
-    # Tune vth by the secant so that code 8 fires at half the injections of 2000 e-
-    static_mid = nominal.thresholds[MID_CODE]
-    first = half_point("nominal_bisection_1", VTH_START, MID_CODE,
-                       [static_mid + overdrive for overdrive in FIRST_OVERDRIVE])
-    vth_second = VTH_START + peak - first[1]
-    spread = SECANT_SPREAD * abs(peak - first[1]) + BRACKET_PAD
-    second = half_point("nominal_bisection_2", vth_second, MID_CODE, [peak - spread, peak + spread])
-    slope = (second[1] - first[1]) / (vth_second - VTH_START)
-    if not 0.3 < slope < 3:
-        raise SimulationError(f"the 50% point moved {slope:.2f} times as far as vth on the nominal die")
-    vth = vth_second + (peak - second[1]) / slope
-    print(f"nominal: vth tuned to {vth:.4f} V, and the ramp tripped at vth {nominal.trip_vth:.4f} V")
-
-    # Map the pulse response at both ends of the code range
-    mapped = []
-    for code in (0, 15) if ends else ():
-        shift = nominal.thresholds[code] - static_mid
-        expected = sorted(peak + slope * shift for slope in RESPONSE_SLOPE)
-        mapped.append(half_point(f"nominal_bisection_code{code}", vth, code,
-                                 [expected[0] - BRACKET_PAD, expected[1] + BRACKET_PAD]))
-    return Tuning(vcal, vth, [first, second, *mapped], nominal.trip_vth, start)
+        mapped.append((static, dynamic))
+    return Tuning(vcal, vth, [tuned, *mapped], nominal.trip_vth, start)
 
 
-def shared_tune(header, netlist, root, folder, vdd, ends=True):
-    """tune(), made once for all the samples of a corner in one sign-off run and read by the others.
-
-    The nominal die has no mismatch, so its tuning depends only on the corner and the netlists: the
-    samples' headers differ only in their title and seed lines (the 30 samples of each corner of the
-    clean-clone run on 577a48f printed the same tuning). The key is a hash of everything else that
-    the nominal decks read. The first sample that arrives tunes while the others wait on the lock,
-    and the result lies beside the run folders, which signoff empties at every run.
-    """
-    key = tuning_key(header, netlist, root, vdd, ends)
-    shared = Path(folder).parent / "nominal_tune"
-    shared.mkdir(exist_ok=True)
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = shared / f"{key}.json"
-        if record.exists():
-            saved = json.loads(record.read_text())
-            print(f"nominal: tuning read from {saved['folder']}, which tuned the same nominal die; it printed:")
-            print(saved["printed"], end="", flush=True)
-            return Tuning(saved["vcal"], saved["vth"], [tuple(pair) for pair in saved["response"]],
-                          saved["trip_vth"], [tuple(point) for point in saved["start"]])
-        printed = io.StringIO()
-        with contextlib.redirect_stdout(printed):
-            tuning = tune(header, netlist, root, folder, vdd, ends)
-        print(printed.getvalue(), end="", flush=True)
-        saved = {"key": key, "folder": str(folder), "printed": printed.getvalue(), "vcal": tuning.vcal,
-                 "vth": tuning.vth, "response": tuning.response, "trip_vth": tuning.trip_vth, "start": tuning.start}
-        temporary = shared / f"{key}.json.part"
-        temporary.write_text(json.dumps(saved))
-        temporary.replace(record)
-        return tuning
-
-
-def tuning_key(header, netlist, root, vdd, ends):
-    """Hash of what the nominal decks read: the header without its title and seed, the netlists and the flags."""
-    text = header_text(header, True)
-    lines = [line for line in text.splitlines() if not line.startswith("*")]
-    seeds = sum(len(re.findall(r"(?i)\bseed\s*=\s*\d+", line)) for line in lines)
-    if seeds != 1:
-        raise SimulationError(f"the header holds {seeds} seed settings, one expected")
-    lines = [re.sub(r"(?i)\bseed\s*=\s*\d+", "", line) for line in lines]
-    digest = hashlib.sha256("\n".join(lines).encode())
-    for path in [netlist] + [Path(root) / name for name in INCLUDED]:
-        digest.update(Path(path).read_bytes())
-    digest.update(repr((vdd, ends, TARGET_E, VTH_START)).encode())
-    return digest.hexdigest()[:20]
+def tuned_vth(log, low, high):
+    """The vth that the run held for the code ends, checked against the middle of its last interval."""
+    found = [numbers(line, values, 1)[0] for line, name, values in result_lines(log) if name == "tuned"]
+    if len(found) != 1:
+        raise SimulationError(f"the run printed {len(found)} tuned vth, one expected")
+    if abs(found[0] - (low + high) / 2) > (high - low) / 4:
+        raise SimulationError(f"the run held vth at {found[0]:.6f} V, outside its last interval {low:.6f} to {high:.6f} V")
+    return found[0]
 
 
 def read_sample(header, netlist, root, folder, vdd, tuning):
@@ -606,7 +619,7 @@ def main():
     root = Path.cwd()
     try:
         header, netlist, folder, vdd = environment()
-        tuning = shared_tune(header, netlist, root, folder, vdd)
+        tuning = tune(header, netlist, root, folder, vdd)
 
         # Read the sample's static thresholds and steps, and its 50% point at code 8
         sample, start, vcal_mid, points = read_sample(header, netlist, root, folder, vdd, tuning)

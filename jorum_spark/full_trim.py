@@ -76,7 +76,7 @@ def main():
         if corner not in ENC_E:
             raise disp.SimulationError(f"no ENC is known for corner {corner!r}")
         library = ctrl.instance_libraries(ctrl.build_library(root, Path(folder) / "controller"), 1)[0]
-        tuning = disp.shared_tune(header, netlist, root, folder, vdd)
+        tuning = disp.tune(header, netlist, root, folder, vdd)
 
         # Read the sample's static thresholds, its steps and the code that they predict, as disp does
         sample, start, vcal_mid, points = disp.read_sample(header, netlist, root, folder, vdd, tuning)

@@ -350,25 +350,63 @@ def test_gain_pulses_are_measured_where_they_come():
     assert disp.CHARGE_AT + disp.PULSE_WINDOW < disp.INJECT_AT
 
 
+def run_bisections(text, fires):
+    """The echoed steps of every bisection in a deck, against fires(code, vth, vcal)."""
+    lines = [line.strip() for line in text.splitlines()]
+    levels = {"vvth": float(next(line.split()[-1] for line in lines if line.startswith("Vvth vth 0 dc"))),
+              "vvcal": float(next(line.split()[-1] for line in lines if line.startswith("Vvcal vcal 0 dc")))}
+    bits = {int(line[4]): float(line.split()[-1]) for line in lines if line.startswith("Vbit")}
+    echoed = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("alter vbit"):
+            bits[int(line[10])] = float(line.split()[-1])
+        elif line.startswith("set low = "):
+            low = float(line.split()[-1])
+        elif line.startswith("set high = "):
+            high = float(line.split()[-1])
+        elif line.startswith("let tuned"):
+            levels["vvth"] = (low + high) / 2
+            echoed.append(f"result tuned {levels['vvth']!r}")
+        elif line.startswith("repeat "):
+            body = lines[index:lines.index("end", index) + 1]
+            source = next(word.split()[1] for word in body if word.startswith("alter "))
+            tag = next(word for word in body if word.startswith("echo")).split()[2]
+            rising = body[body.index(next(word for word in body if word.startswith("if top"))) + 1] == 'set high = "$middle"'
+            code = sum(1 << bit for bit, level in bits.items() if level > VDD / 2)
+            for _ in range(int(line.split()[1])):
+                middle = (low + high) / 2
+                levels[source] = middle
+                fired = fires(code, levels["vvth"], levels["vvcal"])
+                echoed.append(f"result {tag} {middle!r} {VDD if fired else 0.01} 0.0")
+                if fired == rising:
+                    high = middle
+                else:
+                    low = middle
+            index += len(body) - 1
+        index += 1
+    return "\n".join(echoed)
+
+
 def fake_die(code15_level=None):
     """A simulate() stand-in for a nominal die whose 50% point on out follows vth one to one."""
     peak, injection = 0.06, 0.065
-    vcal = disp.TARGET_E * disp.ELECTRON / disp.CINJ * peak / injection
+    vcal_per_volt = disp.TARGET_E * disp.ELECTRON / disp.CINJ / injection
     static = [0.64 - 0.0033 * code - 0.560 for code in range(16)]
     names = []
+
+    def fires(code, vth, vcal):
+        level = static[code] + (vth - disp.VTH_START) + 0.01
+        if code == 15 and code15_level is not None:
+            level = code15_level
+        return vcal / vcal_per_volt > level
 
     def simulate(name, text, folder):
         names.append(name)
         if name == "nominal_static":
             return static_log() + "\n" + solution_log([("xch.out", "0.5517"), ("hit", "4.6e-09")])
-        vth = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("Vvth vth 0 dc")))
-        low = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("set low = ")))
-        high = float(next(line.split()[-1] for line in text.splitlines() if line.startswith("set high = ")))
-        code = int(name.split("code")[1]) if "code" in name else disp.MID_CODE
-        level = static[code] + (vth - disp.VTH_START) + 0.01
-        if code == 15 and code15_level is not None:
-            level = code15_level
-        return bisection_log(vcal, vcal * level / peak, bracket=(low, high))
+        return run_bisections(text, fires)
 
     return simulate, names
 
@@ -380,14 +418,14 @@ def test_tune_maps_the_code_ends_only_when_asked(monkeypatch, tmp_path):
     simulate, names = fake_die()
     monkeypatch.setattr(disp, "simulate", simulate)
     full = disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
-    assert names[-2:] == ["nominal_bisection_code0", "nominal_bisection_code15"]
-    assert len(full.response) == 4
+    assert names == ["nominal_static", "nominal_bisections"]
+    assert len(full.response) == 3
     # The die's 50% point is its static threshold plus 10 mV, shifted by vth, so 2000 e- (60 mV) sets vth 3.6 mV low
     assert full.vth == pytest.approx(disp.VTH_START - 0.0036, abs=2e-4)
     names.clear()
     alone = disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD, ends=False)
-    assert names == ["nominal_static", "nominal_bisection_1", "nominal_bisection_2"]
-    assert len(alone.response) == 2 and alone.vth == pytest.approx(full.vth)
+    assert names == ["nominal_static", "nominal_bisections"]
+    assert len(alone.response) == 1 and alone.vth == pytest.approx(full.vth)
 
 
 def test_tune_fails_at_a_code_end_outside_its_bracket_only_when_mapped(monkeypatch, tmp_path):
@@ -399,3 +437,82 @@ def test_tune_fails_at_a_code_end_outside_its_bracket_only_when_mapped(monkeypat
     with pytest.raises(disp.SimulationError, match="every step"):
         disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
     assert disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD, ends=False).vth == pytest.approx(0.6264, abs=2e-4)
+
+
+def test_tune_maps_the_ends_under_the_tuned_vth(monkeypatch, tmp_path):
+    print("checking the pulse response that a synthetic tuning maps")
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    simulate, names = fake_die()
+    monkeypatch.setattr(disp, "simulate", simulate)
+    tuning = disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
+    # Every point of the synthetic die fires 10 mV past its static threshold, to the bisection's resolution
+    for static, dynamic in tuning.response:
+        assert dynamic - static == pytest.approx(0.01, abs=2e-4)
+    assert [static for static, _ in tuning.response[1:]] == pytest.approx(
+        [0.64 - 0.0033 * code - 0.560 + tuning.vth - disp.VTH_START for code in (0, 15)])
+
+
+def test_tune_keeps_to_its_own_run_folder(monkeypatch, tmp_path):
+    print("checking that a tuning leaves nothing beside its run folder")
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    simulate, names = fake_die()
+    monkeypatch.setattr(disp, "simulate", simulate)
+    disp.tune(header, "cells.spice", tmp_path, folder, VDD)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["header.spice", "tt_sample_1"]
+
+
+def test_tune_fails_when_the_vth_bisection_leaves_its_course(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    simulate, names = fake_die()
+
+    def off_course(name, text, folder):
+        log = simulate(name, text, folder)
+        if name != "nominal_bisections":
+            return log
+        lines = log.splitlines()
+        last = max(index for index, line in enumerate(lines) if line.startswith("result vth "))
+        words = lines[last].split()
+        words[2] = repr(float(words[2]) + 60e-6)
+        lines[last] = " ".join(words)
+        return "\n".join(lines)
+
+    monkeypatch.setattr(disp, "simulate", off_course)
+    with pytest.raises(disp.SimulationError, match="does not follow"):
+        disp.tune(header, "cells.spice", tmp_path, tmp_path, VDD)
+
+
+def test_full_trim_tunes_and_reads_the_sample_before_the_trim(monkeypatch, tmp_path, capsys):
+    print("starting a full trim on a synthetic die up to the controller's run")
+    from jorum_spark import ctrl, full_trim
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    simulate, names = fake_die()
+
+    def sample_too(name, text, folder):
+        if name == "sample_static":
+            names.append(name)
+            return static_log() + "\n" + solution_log([("xch.out", "0.5517"), ("hit", "4.6e-09")])
+        return simulate(name, text, folder)
+
+    def trim_run(name, text, folder):
+        raise ctrl.CosimError(f"{name} deck reached with vth {text.split('Vvth vth 0 dc ')[1].split()[0]} V")
+
+    monkeypatch.setattr(disp, "simulate", sample_too)
+    monkeypatch.setattr(ctrl, "build_library", lambda root, folder: "library")
+    monkeypatch.setattr(ctrl, "instance_libraries", lambda library, count: [library] * count)
+    monkeypatch.setattr(ctrl, "simulate", trim_run)
+    monkeypatch.setattr(full_trim, "trim_deck", lambda header, netlist, root, vth, *rest: f"Vvth vth 0 dc {vth:.6f}\n")
+    for key, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.chdir(tmp_path)
+    assert full_trim.main() == 1
+    printed = capsys.readouterr()
+    assert names == ["nominal_static", "nominal_bisections", "sample_static", "sample_bisection_mid"]
+    assert "the static search predicts code" in printed.out
+    assert "error: trim deck reached with vth 0.626" in printed.err
