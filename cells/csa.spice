@@ -33,10 +33,22 @@ XMdf5 ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.
 XMft ntail ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ If = 8 nA, one unit
 XMfa fb vbl ntail vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ low-Vt for tail headroom at 1.7 V, weak inversion at 4 nA sets gf for Cf/gf near 100 ns
 XMfb vss out ntail vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as XMfa
-XMfr nsk ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 nA into the sink diode
-XMfd1 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink diode, three units
-XMfd2 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink diode unit
-XMfd3 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink diode unit
+XMfr1 nsk ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 nA into the sink diode, four units of XMft
+XMfr2 nsk ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfr3 nsk ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfr4 nsk ibf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd1 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink diode, twelve units at the sink's density; 1 Mohm at 32 nA sets the gate filter near 100 kHz and quarters the diode's noise current in the sink
+XMfd2 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd3 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd4 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd5 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd6 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd7 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd8 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd9 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd10 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd11 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XMfd12 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMfk1 fb nsg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units sink 8 nA, so the servo still sources current when the reset pair's offset tips If to one side
 XMfk2 fb nsg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink unit
 XMfk3 fb nsg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sink unit
@@ -46,30 +58,15 @@ XMrk nsk en nsg vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 
 XCsg nsg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, against the diode's noise above a few hundred kHz
 
 * Sink gate precharge
-* Nothing holds the sink gate over a long power-down, and the sink diode's 8 nA alone takes tens
-* of microseconds to charge XCsg. A strong replica charges it during wake, then fast mode adds
-* exact unit copies of the sink diode and its current, so nsg ends within 1 mV of its level.
-* The extra units are switched at their sources, away from nsk. Drain switches on nsk kicked
-* it 15 mV low as fast mode ended, and XMrk passed that charge on to nsg, which stepped the
-* baseline by about 18 mV for the 5 us that the filter took to recover.
+* Nothing holds the sink gate over a long power-down, and even the 32 nA diode takes tens of
+* microseconds to charge XCsg. A strong replica charges it during wake, and the diode then pulls
+* nsg the rest of the way within the filter's 1.6 us. The diode and its current stay the same in
+* every mode, so no unit switches at the end of fast mode. Switched units left nsk wherever their
+* mismatch put it, 3.6 to 4.9 mV rms, and nsg followed after the servo had gone slow.
 XMsq nsq ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode, charges 1 pF by 0.5 V in about 2 us
 XMsw nsp wakeb nsq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only, so the replica draws nothing after it
 XMsd nsp nsp vss vss sky130_fd_pr__nfet_01v8 w=39.48 nf=94 l=2 ad=11.45 as=11.45 pd=79.8 ps=79.8 $ 94 fingers of the sink diode's unit, 2.66 nA each; ibn against ibf leaves it 15 mV off at the corners
 XMsc nsg wake nsp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the replica to the sink gate in wake
-XMfr2 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three units of XMfr, 24 nA more into the sink diode in fast mode
-XMfr3 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfr4 nsk ibf nfr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfrs nfr fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source switch, on in fast mode only
-XMfe1 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nine units of XMfd1 take the 24 nA at the same density; nsg follows through XMrk, and 0.5 us after fast mode it lies within 0.4 mV of its final level at the three corners (wakeup)
-XMfe2 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe3 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe4 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe5 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe6 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe7 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe8 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfe9 nsk nsk nfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-XMfes nfe fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ source switch, on in fast mode only
 
 * Leakage servo amplifier
 XMdl ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA diode
@@ -152,16 +149,19 @@ XCs so vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF filter, referred to vd
 * Servo filter preset
 * Leakage takes so to about vdd/2 over a long power-down, 0.1 to 0.2 V off its level, and the fast
 * servo slews XCs at only 40 mV/us. So so is parked at vss in power-down, and during wake a diode
-* of 16 XMcs units at 5 nA each, near the 4 nA that XMcs sources with no leakage, pulls it up to
-* XMcs's gate level. The fast servo slews so down far better than up, so the preset errs low. From below the diode's current grows exponentially, so the preset is fast
-* whatever the corner, and the fast servo takes up the rest of the leakage's share. Its sink is
-* mirrored from ibn through small devices, because the servo's own references settle in microseconds.
+* of 16 XMcs units pulls it up to XMcs's gate level for 10 nA. The need at 0 nA is the sink less
+* XMfa's share, about 5 nA with a sigma of 1.4 to 1.8 nA over mismatch, and a preset on the weak
+* side leaves the 0 nA loop at its slowest. So the preset is twice the mean need, and it still
+* rises as wake ends, which takes it lower. The 10 nA channel needs 15 nA and starts near its
+* level. The sink is mirrored from ibn through small devices, because the servo's own references
+* settle in microseconds.
 XMvc nvc ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode
 XMvg nvr wakeb nvc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only
 XMvr1 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-unit diode, small so it follows ibn within tens of ns
 XMvr2 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XMvr3 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMvk nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 83 nA, 5 nA for each diode finger
+XMvk1 nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 166 nA, 10 nA for each diode finger
+XMvk2 nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XMvw nvd wake nvk vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink on in wake only
 XMvd nvd nvd nvs vdd sky130_fd_pr__pfet_01v8 w=6.72 nf=16 l=20 ad=1.95 as=1.95 pd=20.7 ps=20.7 $ 16 fingers of the XMcs unit, same density; more fingers add gate charge as fast as gm
 XMvs nvs wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMce, on in wake only
