@@ -107,12 +107,12 @@ def peak_over(time, out, vthr, start):
     return max(inside)
 
 
-def final_levels(path):
+def final_levels(path, channels=FINAL_CHANNELS):
     """vthr - out of each channel at the enabled operating point, from the short run that keeps it."""
-    names = [f"{part}_{channel}" for channel in FINAL_CHANNELS for part in ("out", "vthr")]
+    names = [f"{part}_{channel}" for channel in channels for part in ("out", "vthr")]
     time, traces = read_traces(path, names)
     finals = {}
-    for channel in FINAL_CHANNELS:
+    for channel in channels:
         start = traces[f"vthr_{channel}"][0] - traces[f"out_{channel}"][0]
         end = traces[f"vthr_{channel}"][-1] - traces[f"out_{channel}"][-1]
         if abs(end - start) > FINAL_STEADY:
