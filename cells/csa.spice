@@ -149,19 +149,19 @@ XCs so vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF filter, referred to vd
 * Servo filter preset
 * Leakage takes so to about vdd/2 over a long power-down, 0.1 to 0.2 V off its level, and the fast
 * servo slews XCs at only 40 mV/us. So so is parked at vss in power-down, and during wake a diode
-* of 16 XMcs units pulls it up to XMcs's gate level for 10 nA. The need at 0 nA is the sink less
-* XMfa's share, about 5 nA with a sigma of 1.4 to 1.8 nA over mismatch, and a preset on the weak
-* side leaves the 0 nA loop at its slowest. So the preset is twice the mean need, and it still
-* rises as wake ends, which takes it lower. The 10 nA channel needs 15 nA and starts near its
-* level. The sink is mirrored from ibn through small devices, because the servo's own references
-* settle in microseconds.
+* of 16 XMcs units at 5 nA each pulls it up towards XMcs's gate level. From below the diode's
+* current grows exponentially, so the preset is fast whatever the corner. It is still rising when
+* wake ends, so it ends about 20 mV under the 0 nA level at tt, on the strong side of the 5 nA
+* need (sigma 1.4 to 1.8 nA over mismatch), where the loop is fastest. Twice the current put it
+* 53 mV under, and the fast servo's overshoot fired the 0 nA channel on 1500 e-. The 10 nA channel
+* needs 15 nA, and the fast servo slews so down from the preset. The sink is mirrored from ibn
+* through small devices, because the servo's own references settle in microseconds.
 XMvc nvc ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of the 250 nA ibn diode
 XMvg nvr wakeb nvc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only
 XMvr1 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-unit diode, small so it follows ibn within tens of ns
 XMvr2 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XMvr3 nvr nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMvk1 nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 166 nA, 10 nA for each diode finger
-XMvk2 nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMvk nvk nvr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 83 nA, 5 nA for each diode finger
 XMvw nvd wake nvk vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink on in wake only
 XMvd nvd nvd nvs vdd sky130_fd_pr__pfet_01v8 w=6.72 nf=16 l=20 ad=1.95 as=1.95 pd=20.7 ps=20.7 $ 16 fingers of the XMcs unit, same density; more fingers add gate charge as fast as gm
 XMvs nvs wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMce, on in wake only
