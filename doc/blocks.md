@@ -94,8 +94,8 @@ from the power-down operating point, which is the state after hours of power-dow
 |---|---|---|---|---|---|
 | csa | `in` (detector, 200 fF) | the input device's Vgs at 5 uA, 0.50 to 0.60 V | held at vbl by XMpi | the wake switch XMw, which ties out to in for 0.7 to 1.2 us | `wakeup`, 10 nA at slow_cold |
 | csa | `pl` (XCpl, 1 pF) | the ibn diode's level, 0.61 to 0.97 V | floats, 0 to 0.14 V after a long power-down | XMrb, which shorts the filter resistor in fast mode | `wakeup` |
-| csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then unit copies of the sink diode and its current (XMfe, XMfr2 to XMfr4), switched at their sources, in fast mode | `wakeup` |
-| csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
+| csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then the sink diode itself, twelve units at 32 nA in every mode, through XMrk (about 1.5 us) | `wakeup` |
+| csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below and leaves it about 20 mV under the 0 nA level at tt, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
 | csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
 | csa | `sx`, `sy` (the servo pair's gates) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |
 | bias | `kick` (XCkick, 160 fF) | vdd at enable | precharged to vdd by XMkick_pre | shared onto nref at enable | `chain`, 20 us power-downs |
