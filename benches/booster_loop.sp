@@ -16,7 +16,7 @@ Xbfast fastin 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
 * Break the booster loop between bo and the cascode gate bg
 Xdet in 0 detector cdet=200f ileak={ileak_a}
-Xcsa in out in vbl ibn ibc ibf ibl wake fast 0 en y x so so vdd 0 csa
+Xcsa in out in vbl ibn ibc ibf ibl wake fast 0 0 en y x so so vdd 0 csa
 Cload out 0 25f
 Ibn ibn 0 250n
 Ibc ibc 0 100n

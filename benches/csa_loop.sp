@@ -17,7 +17,7 @@ Xbfast fastin 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
 * Break the CSA loop between fb and in
 Xdet x 0 detector cdet={cdet} ileak={ileak_a}
-Xcsa x out y vbl ibn ibc ibf ibl wake fast 0 en bo bo so sg vdd 0 csa
+Xcsa x out y vbl ibn ibc ibf ibl wake fast 0 0 en bo bo so sg vdd 0 csa
 
 * Hold the leakage servo at its operating point
 * The servo stays a closed loop around the amplifier when the CSA loop is broken, and with

@@ -17,7 +17,7 @@ Xbfast fastin 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 * Pulse a CSA at 10 nA leakage
 Vmeta vdd vdda 0
 Xdeta ina 0 detector cdet=200f ileak={ileak_a}
-Xa ina outa ina vbl ibna ibca ibfa ibla wake fast 0 en boa boa soa soa vdda 0 csa
+Xa ina outa ina vbl ibna ibca ibfa ibla wake fast 0 0 en boa boa soa soa vdda 0 csa
 Cla outa 0 25f
 Ibna ibna 0 250n
 Ibca ibca 0 100n
@@ -28,7 +28,7 @@ Iq20k ina 0 pulse(0 {20000*qe/5n} 4u 10p 10p 4.99n 1)
 
 * Hold a second CSA at zero leakage
 Xdetb inb 0 detector cdet=200f ileak=0
-Xb inb outb inb vbl ibnb ibcb ibfb iblb wake fast 0 en bob bob sob sob vdd 0 csa
+Xb inb outb inb vbl ibnb ibcb ibfb iblb wake fast 0 0 en bob bob sob sob vdd 0 csa
 Clb outb 0 25f
 Ibnb ibnb 0 250n
 Ibcb ibcb 0 100n

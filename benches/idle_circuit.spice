@@ -19,7 +19,7 @@ Xb3 vddd 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 * Channel wired block by block, with the discriminator's supply apart
 Xdet in 0 detector cdet=200f ileak={ileak_a}
 Xref iref vddp periphery_iref iref={iref_a}
-Xcsa in out in vbl ibn ibc ibf ibl wake fast blank en boost boost servo servo vdd 0 csa
+Xcsa in out in vbl ibn ibc ibf ibl wake fast blank inj en boost boost servo servo vdd 0 csa
 Vdisc vdd vdd_disc 0
 Xdisc out vthr hit ib1 ib2 blank en vdd_disc 0 disc
 Xtrim vth vthr b0 b1 b2 b3 ilsb en vdd 0 trimdac

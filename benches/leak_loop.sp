@@ -18,7 +18,7 @@ Xbfast fastin 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
 * Break the servo between so and sg, slow mode, 0 nA leakage
 Xdets0 ins0 0 detector cdet=200f ileak=0
-Xcsas0 ins0 outs0 ins0 vbl ibns0 ibcs0 ibfs0 ibls0 wake slow 0 en bos0 bos0 ys0 xs0 vdd 0 csa
+Xcsas0 ins0 outs0 ins0 vbl ibns0 ibcs0 ibfs0 ibls0 wake slow 0 0 en bos0 bos0 ys0 xs0 vdd 0 csa
 Cloads0 outs0 0 25f
 Ibns0 ibns0 0 250n
 Ibcs0 ibcs0 0 100n
@@ -29,7 +29,7 @@ Izs0 0 xs0 dc 0 ac 0
 
 * Break the servo between so and sg, slow mode, 10 nA leakage
 Xdets10 ins10 0 detector cdet=200f ileak={ileak_a}
-Xcsas10 ins10 outs10 ins10 vbl ibns10 ibcs10 ibfs10 ibls10 wake slow 0 en bos10 bos10 ys10 xs10 vdd 0 csa
+Xcsas10 ins10 outs10 ins10 vbl ibns10 ibcs10 ibfs10 ibls10 wake slow 0 0 en bos10 bos10 ys10 xs10 vdd 0 csa
 Cloads10 outs10 0 25f
 Ibns10 ibns10 0 250n
 Ibcs10 ibcs10 0 100n
@@ -40,7 +40,7 @@ Izs10 0 xs10 dc 0 ac 0
 
 * Break the servo between so and sg, fast mode, 10 nA leakage
 Xdetf10 inf10 0 detector cdet=200f ileak={ileak_a}
-Xcsaf10 inf10 outf10 inf10 vbl ibnf10 ibcf10 ibff10 iblf10 wake fast 0 en bof10 bof10 yf10 xf10 vdd 0 csa
+Xcsaf10 inf10 outf10 inf10 vbl ibnf10 ibcf10 ibff10 iblf10 wake fast 0 0 en bof10 bof10 yf10 xf10 vdd 0 csa
 Cloadf10 outf10 0 25f
 Ibnf10 ibnf10 0 250n
 Ibcf10 ibcf10 0 100n
@@ -51,7 +51,7 @@ Izf10 0 xf10 dc 0 ac 0
 
 * Break the servo between so and sg, fast mode, 0 nA leakage
 Xdetf0 inf0 0 detector cdet=200f ileak=0
-Xcsaf0 inf0 outf0 inf0 vbl ibnf0 ibcf0 ibff0 iblf0 wake fast 0 en bof0 bof0 yf0 xf0 vdd 0 csa
+Xcsaf0 inf0 outf0 inf0 vbl ibnf0 ibcf0 ibff0 iblf0 wake fast 0 0 en bof0 bof0 yf0 xf0 vdd 0 csa
 Cloadf0 outf0 0 25f
 Ibnf0 ibnf0 0 250n
 Ibcf0 ibcf0 0 100n

@@ -40,6 +40,7 @@ Xloadq hitq 0 0 vddd vddd hitq_b sky130_fd_sc_hd__inv_1
 
 .save v(inj) v(hit) v(in) v(xch.out) v(xch.vthr) v(xch.xcsa.sx) v(xch.xcsa.sy) v(xch.servo) v(xch.xcsa.ng)
 .save v(xch.xinj.plate) v(inq) v(xchq.out) v(xchq.xcsa.sx) v(xchq.xcsa.sy) v(xchq.servo) v(hitq)
+.save v(xch.xcsa.gx) v(xch.xcsa.gy) v(xch.xcsa.look) v(xchq.xcsa.look)
 .tran 2n 135u 0 20n
 
 .control
@@ -61,6 +62,13 @@ let shift_e = shift_mv * 1e3 / gain_uv
 let quiet_shift_mv = (quiet_last - quiet_first) * 1e3
 let quiet_shift_e = quiet_shift_mv * 1e3 / gain_uv
 let servo_shift_mv = (servo_last - servo_first) * 1e3
-print gain_uv shift_mv shift_e quiet_shift_mv quiet_shift_e servo_shift_mv
-wrdata train.txt v(inj) v(hit) v(xch.out) v(xch.vthr) v(xch.xcsa.sx) v(xch.xcsa.sy) v(xch.servo) v(in) v(xch.xinj.plate) v(xchq.out) v(xchq.xcsa.sx) v(xchq.xcsa.sy) v(xchq.servo)
+
+* Time the servo hold after the 64th injection
+meas tran inj_fall when v(inj)=0.9 fall=64
+meas tran hold_end when v(xch.xcsa.look)=0.9 rise=64
+meas tran quiet_hold_end when v(xchq.xcsa.look)=0.9 rise=64
+let hold_after_us = (hold_end - inj_fall) * 1e6
+let quiet_hold_after_us = (quiet_hold_end - inj_fall) * 1e6
+print gain_uv shift_mv shift_e quiet_shift_mv quiet_shift_e servo_shift_mv hold_after_us quiet_hold_after_us
+wrdata train.txt v(inj) v(hit) v(xch.out) v(xch.vthr) v(xch.xcsa.sx) v(xch.xcsa.sy) v(xch.servo) v(in) v(xch.xinj.plate) v(xchq.out) v(xchq.xcsa.sx) v(xchq.xcsa.sy) v(xchq.servo) v(xch.xcsa.gx) v(xch.xcsa.gy) v(xch.xcsa.look)
 .endc

@@ -1,5 +1,5 @@
 * Charge-sensitive amplifier
-.subckt csa in out fb vbl ibn ibc ibf ibl wake fast blank en bo bg so sg vdd vss
+.subckt csa in out fb vbl ibn ibc ibf ibl wake fast blank inj en bo bg so sg vdd vss
 
 * Input branch
 XMin n1 in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA in weak inversion, gm 115 uS, Cgg about 80 fF against the 200 fF detector
@@ -96,8 +96,8 @@ XMlf10 nsf nld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1
 XMlf11 nsf nld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMlf12 nsf nld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XMls nst fast nsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast-mode switch
-XMlx ota sx nst vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 1.5 mV of offset, gate behind the input filter
-XMly nmy sy nst vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
+XMlx ota gx nst vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 1.5 mV of offset, gate behind the input filter
+XMly nmy gy nst vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
 XMpy nmy nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XMpx ota nmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 
@@ -143,6 +143,39 @@ XMrg sy fast vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * and sx starts from sy's level when the tie opens.
 XMtn sx tie sy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, minimum size, both ends on filter nodes
 XMtp sx tieb sy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
+
+* Servo input hold
+* Each injection edge kicks out by the whole injected charge, and the filter hands part of every
+* pulse to the pair, rectified by the filter's and the reset pair's mismatch. So the pair's gates
+* are held while inj is high and for about 0.6 us after it falls, which spans the pulses of both
+* edges, and the loop is closed for the rest of each 2 us period. Holding the gates rather than so
+* keeps the mirror's output node on XCs, where left open it would swing to a rail and dump its
+* charge on so at release. The hold must end before the next injection, because a loop held
+* through the whole burst integrates whatever error the switches leave.
+* A switch's channel charge, split onto both of its ends, stepped the held gates by 7 mV and
+* pumped sx by a few mV, so each switch is twice the unit and a unit dummy on each end takes
+* that charge back.
+XMgx sx look gx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, for the dummies below; nmos alone, the gates sit near vbl
+XMgy sy look gy vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the same switch on the vbl side, so its charge is common mode
+XMdx1 gx lookb gx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, one unit, half of XMgx's channel
+XMdx2 sx lookb sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy
+XMdy1 gy lookb gy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy
+XMdy2 sy lookb sy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy
+XMji rest ibl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 20 nA, one unit of XMdl, charges the timing node after inj falls
+XCj rest vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ about 11.5 fF, with the gates of XMja and XMjb sets the hold after inj falls
+XMjd rest inj njd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timing node while inj is high
+XMje njd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no path against XMjp in power-down
+XMjp rest en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the timing node high in power-down, so no hold at enable
+XMja late rest vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ late = not rest, long devices for a few uA on the slow ramp
+XMjb late rest vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+XMka look en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ look = not(en and (inj or late)); the switches stay closed in power-down
+XMkb look inj nku vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and-or-invert
+XMkc nku late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and-or-invert
+XMkd look en nkd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and-or-invert
+XMke nkd inj vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inj opens the switches directly, within a nanosecond of its edge
+XMkf nkd late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and-or-invert
+XMla lookb look vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy drive, one gate delay behind look
+XMlb lookb look vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
 * Servo hold switch and filter
 XMh so hold ota vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, so sits 0.6 to 1.0 V where a pmos alone is off

@@ -65,7 +65,7 @@ a servo left to integrate then would run to a rail.
 
 | Block | Ports (in order) |
 |---|---|
-| csa | in out fb vbl ibn ibc ibf ibl wake fast blank en bo bg so sg vdd vss |
+| csa | in out fb vbl ibn ibc ibf ibl wake fast blank inj en bo bg so sg vdd vss |
 | disc | inp inn hit ib1 ib2 blank en vdd vss |
 | trimdac | vth vthr b0 b1 b2 b3 ilsb en vdd vss |
 | inject | in inj vcal en vdd vss |
@@ -97,7 +97,8 @@ from the power-down operating point, which is the state after hours of power-dow
 | csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then unit copies of the sink diode and its current (XMfe, XMfr2 to XMfr4), switched at their sources, in fast mode | `wakeup` |
 | csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
 | csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
-| csa | `sx`, `sy` (the servo pair's gates) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |
+| csa | `sx`, `sy` (the servo filter's ends) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |
+| csa | `gx`, `gy` (the servo pair's gates) | the filter's level before each injection | joined to `sx` and `sy` | XMgx and XMgy, open while inj is high and for about 0.6 us after it falls, so no injection's pulses reach the pair | `train_tb` |
 | bias | `kick` (XCkick, 160 fF) | vdd at enable | precharged to vdd by XMkick_pre | shared onto nref at enable | `chain`, 20 us power-downs |
 | bias | `wake_ramp`, `fast_ramp`, `blank_ramp` (XCwake, XCfast, XCblank) | vdd at enable | precharged to vdd | discharged by 20 nA after enable and latched at vss once tripped | `chain`, 20 us power-downs |
 | trimdac | `vthr` (XCf, 2 pF) | vth minus the code's R_t drop | follows vth, since the DAC is off | R_t, 170 ns, with the unit gate line | `wakeup` (code 8 from power-down), `full_trim` (code steps) |
