@@ -147,8 +147,9 @@ XMtp sx tieb sy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * are held while inj is high and for about 0.6 us after it falls, which spans the pulses of both
 * edges, and the loop is closed for the rest of each 2 us period. Holding the gates rather than so
 * keeps the mirror's output node on XCs, where left open it would swing to a rail and dump its
-* charge on so at release. The hold must end before the next injection, because a loop held
-* through the whole burst integrates whatever error the switches leave.
+* charge on so at release: cutting so as well moved out by +81 to +199 e- over 64 injections on
+* two samples at slow_cold (train_tb). The hold must end before the next injection, because a loop
+* held through the whole burst integrates whatever error the switches leave.
 * A switch's channel charge, split onto both of its ends, stepped the held gates by 7 mV and
 * pumped sx by a few mV, so each switch is twice the unit and a unit dummy on each end takes
 * that charge back.
@@ -178,6 +179,13 @@ XMlb lookb look vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMh so hold ota vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate, so sits 0.6 to 1.0 V where a pmos alone is off
 XMhn so holdb ota vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ transmission gate
 XCs so vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF filter, referred to vdd like the compensation gate
+* In wake the hold switch leaves ota open, and the mirror's output node ran below the tail node,
+* which starved XMly and parked the mirror gate near vdd. The servo then did nothing for 1.25 us
+* after wake while the gate's 80 fF came down, and the channel's out ran to the rail and wound the
+* servo up (0 nA, mismatch sample 8 at tt). So ota is tied to the mirror gate in wake: both halves
+* are diodes, the pair and the mirror sit at their working levels, and the servo acts on so as soon
+* as wake ends.
+XMoy ota wakeb nmy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in wake only, minimum size for little charge on ota; pmos, since nmy sits 0.5 to 0.7 V under vdd
 
 * Servo filter preset
 * Leakage takes so to about vdd/2 over a long power-down, 0.1 to 0.2 V off its level, and the fast
