@@ -316,30 +316,37 @@ bisections at codes 0 and 15 of the nominal die run at the same vth and differ o
 so one deck could hold both and save one load a sample. This was not tried.
 
 
-## One tuning of the nominal die for all the samples of a corner
+## The nominal die's tuning inside every run
 
-The nominal die has no mismatch, so its static run and its four bisections gave the same tuning
-for every sample of a corner: in the clean-clone CI run on 577a48f, all 30 samples of each corner
+The nominal die has no mismatch, so its static run and its bisections give the same tuning for
+every sample of a corner: in the clean-clone CI run on 577a48f, all 30 samples of each corner
 printed the same tuned vth and trip (0.6251 and 0.5789 V at tt, 0.6185 and 0.5773 V and
 0.6355 and 0.5893 V at the other two). These five decks took 66 of the 106 s of CPU of sample 1
 at tt there (24.6 s the static run, 41.4 s the bisections), so each sample spent three fifths of
 its time on a result that every other sample of its corner also made.
 
-Since commit 25e4ae8, `disp` and the full trim call `shared_tune`: the first sample of a corner to
-arrive tunes the nominal die while the others wait on a file lock, and writes the tuning and what
-it printed into `nominal_tune/` beside the run folders; the others read it and print it under a
-line that names the folder that made it. The file's name is a hash of all that the nominal decks
-read except the header's title and seed lines (the header with its mismatch switch off, the
-netlist, the four included project files, vdd and the flags), so a sample whose inputs differ
-tunes again. signoff empties the bench's folder at every run, so no tuning outlives its run. Each
-sample still makes its own static run, its bisection at code 8, the search and the bisection at
-the code that it picks.
+For a while (commit 25e4ae8 to 99bb435) the first sample of a corner tuned the nominal die and
+wrote the tuning beside the run folders, and every other sample read it. That broke the rule that
+each run stands alone, and was taken out on 3e10f9b. Every sample now tunes the nominal die again
+inside its own run folder, in two decks in place of five:
 
-Checked on the CI seed at tt, samples 1 and 2 (`signoff sim signoff/channel.toml disp --corner tt
---samples 2 -j 2`, commit 74eebd0): both printed the same disc_trip_mv, thr_raw_e, thr_trim_e,
-lsb_e and trim_code, to the printed digit, as the same samples of the clean-clone CI run on
-577a48f (1913.20 and 1895.00 e- trimmed at code 6). The sample that read the tuning took 45.6 s of
-CPU, against 103.4 s for the one that made it. In the clean-clone CI run on 99bb435 the 90 samples
-printed 49.6 minutes of ngspice CPU in all (87 of them read the tuning), and every dispersion
-figure, the trim codes (4 to 13) and the range of the trimmed 50% points (1878 to 2090 e-) came
-out as in the CI run on 577a48f. The channel's spec check took 1053 s there, against 1515 s.
+- the nominal static run, as before, which gives the charge gain, the static threshold of every
+  code and the trip of the slow ramp;
+- one deck, `nominal_bisections`, which first bisects vth at code 8 with the 2000 e- injection,
+  inside a bracket from the static threshold at code 8 to 40 mV past it (the 50% point of a pulse
+  lies above the static threshold by the pulse's overdrive, which the static run cannot give),
+  with as many steps as reach the resolution of the full-range bisections at the steepest
+  expected response (nine steps at the gains of the three corners); then, with vth held at the
+  middle of its last interval, it bisects vcal at codes 0 and 15, each inside a bracket from the
+  static steps at the slopes that the response can take, padded by 4 mV.
+
+Each bracket is checked: a bisection that ends on an edge of its bracket, or a hit before the
+injection, stops the sample with an error rather than pass a wrong tuning. The search and the
+bisection at the picked code are the same as before, and every sample still makes its own static
+run. The unit tests in `tests/test_disp.py` check the bracket and its step count, the order of
+the bisections in the one deck, the mapping of the code ends under the tuned vth, a bisection
+that leaves its course, and that the tuning writes only into its own run folder, on logs that the
+tests write themselves.
+
+The figures of the CI run on this design are in the README's table of results, with the CPU
+time of the bench.
