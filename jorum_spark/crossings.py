@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/crossings/channel.toml"
@@ -19,7 +20,9 @@ DESCRIPTIONS = {
 
 
 def run(corner, cores):
-    command = ["signoff", "sim", CONFIG, *BLOCK_BENCHES, *ROW_BENCHES, "--corner", corner, "-j", str(cores)]
+    """One corner's benches, in a run folder of the corner's own, so that corners can run side by side."""
+    command = ["signoff", "sim", CONFIG, *BLOCK_BENCHES, *ROW_BENCHES, "--corner", corner, "-j", str(cores),
+               "--out", f"build/crossings/{corner}"]
     print("running " + " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return " ".join(command), done.returncode, (done.stdout + done.stderr).splitlines()
@@ -53,7 +56,11 @@ def record(results, path):
 
 def main():
     cores = int(sys.argv[1]) if len(sys.argv) > 1 else 8
-    results = {corner: run(corner, cores) for corner in CORNERS}
+    # The corners run side by side, since one corner's wake-up run alone takes most of its time
+    side = min(len(CORNERS), cores)
+    each = max(1, cores // side)
+    with ThreadPoolExecutor(side) as pool:
+        results = dict(zip(CORNERS, pool.map(lambda corner: run(corner, each), CORNERS)))
     record(results, "doc/crossings.md")
     for corner, (_, status, lines) in results.items():
         rows, _ = summarise(lines, corner)
