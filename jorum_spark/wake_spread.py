@@ -4,7 +4,7 @@ import sys
 
 from . import hits
 from .chain import supply
-from .wakeup import (HIGH_E, LOW_E, PERIOD, SAMPLE_LEAD, TRAIN_START, enable_time, final_levels, peak_over,
+from .wakeup import (HIGH_E, LOW_E, PERIOD, SAMPLE_LEAD, TRAIN_START, enable_time, final_levels, peak_over, print_wake,
                      score_channel, settle_time, split_events)
 from .waveform import WaveformError, read_traces, run_folder
 
@@ -63,11 +63,7 @@ def main():
     print(f"low_over_mv = {max(low for _, _, _, (low, _) in results.values()) * 1e3:.3g}")
     print(f"high_over_mv = {min(high for _, _, _, (_, high) in results.values()) * 1e3:.3g}")
     print(f"settle_us = {max(settled for _, settled, _, _ in results.values()) * 1e6:.4g}")
-    if None in wakes:
-        print("a channel answered no 3000 e- pulse")
-        print("wake_us = failed")
-    else:
-        print(f"wake_us = {max(wakes) * 1e6:.4g}")
+    print_wake(wakes, "a channel answered no 3000 e- pulse")
     return 0
 
 

@@ -192,6 +192,15 @@ def score_run(folder, vdd):
     return results, shift, peaks
 
 
+def print_wake(wakes, missing):
+    """The wake_us figure: the latest first hit, or failed with the reason when a channel had none."""
+    if None in wakes:
+        print(missing)
+        print("wake_us = failed")
+    else:
+        print(f"wake_us = {max(wakes) * 1e6:.4g}")
+
+
 def main():
     try:
         results, shift, peaks = score_run(run_folder(), supply())
@@ -217,11 +226,7 @@ def main():
     print(f"train_shift_mv = {shift * 1e3:.3g}")
     print(f"settle_us = {max(settled for _, settled, _ in trains.values()) * 1e6:.4g}")
     print(f"settle_quiet_us = {max(settled for _, settled, _ in quiet.values()) * 1e6:.4g}")
-    if None in wakes:
-        print("a channel detected no pulse of the train")
-        print("wake_us = failed")
-    else:
-        print(f"wake_us = {max(wakes) * 1e6:.4g}")
+    print_wake(wakes, "a channel detected no pulse of the train")
     return 0
 
 
