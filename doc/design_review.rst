@@ -10,7 +10,9 @@ trim controller's plan, worked through cycle by cycle before the controller was 
 C10 were found by the controller's benches, and the change that C9 led to was reviewed again in
 the same way (C11). W1 to W6 come from a review of the channel against its conditions of use
 (hours of power-down, a whole trim by the controller), which measured each case on the landed
-design.
+design. P1 to P7 come from a review of the power-down work, which ran the wake-up on fixed-seed
+mismatch samples and at more corners, and read the wake-up post-processor and the runs of the
+dispersion bench.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -373,3 +375,91 @@ where a row says so, and name the bench that printed them. Where a row says
      - Every such node is listed in the block notes with its level, its power-down state, what
        restores it and the bench that starts it at its worst level.
      - Reading of the netlists; ``wakeup`` from the power-down operating point.
+   * - P1
+     - ``wakeup`` on fixed-seed mismatch samples at tt: one sample's quiet 10 nA channel stepped
+       its baseline 40 mV up as blank fell, gave one 12 us false hit and missed the 2550 e- pulse;
+       no sample settled within 20 us, and one woke at 45.6 us. The sink gate's fast-mode units
+       handed over with 3.6 to 4.9 mV rms on nsk, and nsg followed after the servo had gone slow.
+     - Blocks wake-up on real channels
+     - The sink diode and its current stay the same in every mode, so no unit switches at the end
+       of fast mode. On the new short deck a 0 nA channel at tt also wound the servo up, because
+       the mirror's output node floated in wake; a minimum pmos now ties it to the mirror gate in
+       wake. A short deck, ``wake_spread``, wakes quiet channels at 10 and 0 nA from the
+       power-down operating point, each with its own vth tuned as ``wakeup`` tunes it, on 10
+       fixed-seed mismatch samples at every CI corner, with six rows of the project's own.
+     - ``wake_spread``, 10 samples at tt on 6786371: no false or long hit, no early error and no
+       miss, the first 3000 e- pulse answered on every sample (19.55 to 19.56 us), and the
+       threshold settled by 12.45 to 20.45 us (2 samples over 20 us). Slow_cold and fast_hot were
+       run on a variant that differs only in logic that acts while inj is high: the same, with 3
+       samples each over 20 us.
+       nsg moves -0.30 to +0.04 mV across the end of fast mode on the 10 samples at tt
+       (``signoff sim signoff/channel.toml wake_spread --corner tt --samples 10`` on 6786371).
+       The settling row misses and stays in the pending list with three recorded attempts.
+   * - P2
+     - The servo filter preset gave 5.2 nA against a 0 nA need of about 5.07 nA at tt, so under
+       mismatch it erred to the weak side for about half the samples; at fs, 1.8 V, 25 C the 0 nA
+       channel fired on 1450 e- and settled at 39.45 us. No quiet 0 nA channel was judged.
+     - Blocks wake-up at 0 nA
+     - The preset diode, at 5 nA a finger, is still rising when wake ends, so it ends under the
+       0 nA level on the strong side; the block notes say so. ``wakeup`` and ``wake_spread`` each
+       have a quiet 0 nA channel, and ``wake_spread_preset_0na`` prints the preset against each
+       sample's own enabled level.
+     - ``wake_spread_preset_0na``: -89.4 to -13.9 mV at tt (6786371), -74.5 to -3.8 mV at
+       slow_cold and -119.5 to -38.6 mV at fast_hot (the variant), under the level on every sample. In ``make crossings`` on
+       f49cd09, ``chain``'s 0 nA channel still fires on the 1500 e- pulse after a wake-up at fs,
+       1.8 V, 25 C (pending), and ``wakeup`` ran out of its time at every crossing, so the wake-up
+       rows there are not measured (pending).
+   * - P3
+     - ``jorum_spark/wakeup.py`` dropped the train's misses, accepted a final threshold 5 to
+       200 mV above the baseline, and took the last sample as the final value.
+     - Passes a dead or slow channel
+     - The train's misses after the first hit are a row (``wakeup_train_misses``, at most 0); the
+       final threshold must lie 25 to 100 mV above the baseline, and it is read from the enabled
+       operating point that the vth search solves.
+     - ``wakeup`` at tt and slow_cold on 6786371: no train miss, false hit or early error on any
+       channel; the train channels settle at 40.45 us against the enabled level, because of the
+       train's own baseline shift (pending).
+   * - P4
+     - The controller's 64 injections 2 us apart moved a mismatch sample's baseline by -76 to
+       +49 e-, and one fast_hot sample ended 1.16 LSB high.
+     - Misstates the trimmed threshold
+     - The servo pair's gates are held while inj is high and for about 0.6 us after it, so the
+       pulses of both edges do not reach the pair. Cutting so from the mirror during the hold as
+       well was tried and not kept: +81 to +199 e- on two slow_cold samples of ``train_tb``.
+     - ``make full-trim`` on f49cd09 (the full trim record): the six tt samples moved by -23.3 to
+       +46.6 e- over the first 64 injections, against -32.5 to +32.8 e- without the hold, so the
+       hold did not make the shift smaller on these samples; all six lie within one LSB, +0.006 LSB
+       on average.
+       The fast_hot rerun had not finished when this table was written, and slow_cold was not
+       rerun, so ``full_trim_fast_hot`` stays in the pending list with three recorded attempts.
+   * - P5
+     - ``disp`` tuned the nominal die in one sample's run and every other sample read the
+       tuning from a file beside the run folders, so runs shared results.
+     - Breaks run independence
+     - Every sample tunes the nominal die in its own run folder, in two decks in place of five:
+       the static run, then one deck that bisects vth at code 8 from the static run's bracket
+       and the charge at codes 0 and 15 under the tuned vth. The search and its brackets are
+       unchanged.
+     - ``disp`` in the clean-clone CI run on cd7c327: trim codes 5 to 15, trimmed sigma 47.7,
+       53.2 and 43.8 e- and untrimmed 277, 319 and 253 e- (tt, slow_cold, fast_hot), about 3.5
+       CPU-minutes a sample; but 3 of the 90 samples (tt 22, slow_cold 22 and 25) fired at every
+       step of the code-8 bisection's bracket, so they gave no 50% point and the run fails. The
+       bracket, from the sample's static run plus or minus 10 mV, must be widened or taken from
+       the sample's own response; this is open.
+   * - P6
+     - The early pulses after blank were 1450 and 2550 e-, easier than the 1500 and 2500 e- asked.
+     - Eases an own gate
+     - 1500 and 2500 e- in ``wakeup``, ``wake_spread`` and ``chain``'s wake-up pulses.
+     - ``wakeup``: no 1500 e- pulse fired and no 2500 e- pulse was missed at tt, slow_cold and
+       fast_hot, on the train and the quiet channels (the same CI run); ``wake_spread``: no early error on
+       the 30 samples.
+   * - P7
+     - A 3000 e- pulse 0.5 us after a 20 ke- one merged into the first hit, and a 1 MHz train
+       lowered the baseline by 11 to 12 mV; the datasheet stated neither.
+     - Unstated limit of use
+     - Two benches, ``rate`` (a 3000 e- train at a set period) and ``deadtime`` (3000 e- at a set
+       delay after 20 ke-), with no row; the datasheet gives their figures with the run.
+     - ``rate`` at tt on 6786371: the baseline moves by 0.00, -0.52 and -11.41 mV at 10 kHz,
+       100 kHz and 1 MHz, with no miss. ``deadtime`` at tt on 6786371: the 3000 e- pulse is
+       merged at 0.5 and 0.75 us and answered from 1 us on; the 20 ke- pulse is 0.84 us over
+       threshold.

@@ -34,19 +34,24 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of this tree at
-commit 99bb435, with an empty HOME. It ran 173 unit tests and `signoff run` on the three
-configurations, passed, and took 1387 s (23.1 minutes) on 8 cores, against the 25 minutes aimed
-at (the channel's spec check 1053 s, its faults check 260 s). Every row was met at every corner,
-the channel's faults check caught its three planted faults and the trim DAC's its one, and the channel, `signoff/disc.toml` and
-`signoff/trimdac.toml` ended in SIGNOFF PASS. A later clean-clone run on 11ed5e8, after the
-wake-up deck also refused a start with any servo filter or sink gate off its parked level,
-passed in 1244 s (spec 937 s, faults 242 s) with the same figures; there the quiet channel's
-1450 e- pulse peaked 8.35, 7.51 and 15.5 mV under vthr and its 2550 e- pulse 50.3, 34.6 and
-57.5 mV over it (tt, slow_cold, fast_hot, quiet_low_over_mv and quiet_high_over_mv). Every
-channel bench simulates the trim DAC and the discriminator from their extracted layouts (Magic,
-capacitance only) and the CSA, inject and bias blocks from their schematics, and signoff prints
-"on the schematic" for such a run because not all blocks are drawn. Corners are tt (1.8 V,
+The last clean-clone run of `.ci/run` (which calls `make test`), on commit cd7c327 with an empty
+HOME, in a clone outside this tree's parent folder, ran 211 unit tests, which passed, and then
+`signoff run` on the channel. Its `disp` gave no 50% point on 3 of its 90 samples (tt sample 22,
+slow_cold samples 22 and 25 fired at every step of the code-8 bisection's bracket), so that run
+fails, and its verdict and total time were not read when this was written; it had run for over
+65 minutes, against the 25 minutes aimed at, because `disp` now tunes the nominal die inside each
+sample (about 3.5 CPU-minutes a sample, 308 CPU-minutes in all) and `wake_spread` adds 30 runs of
+3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
+signoff/channel.toml --only lock` in this tree at the same commit passed. The figures of that run
+that were read are chain 0, 0 and 0 errors, time walk 42.29, 41.38 and 48.75 ns, idle 7.93 uA,
+power-down 0.37, 0.25 and 12.79 nA, and, over the 87 samples of `disp` that gave a 50% point, a
+trimmed dispersion of 47.7, 53.2 and 43.8 e- (tt, slow_cold, fast_hot). The table below is from
+the clean-clone run on 99bb435, on the design before the power-down repairs; its wake-up rows
+were judged with 1450 and 2550 e- pulses and the last sample as the settled value, which the
+current deck no longer does. Every channel bench simulates the trim DAC and the discriminator
+from their extracted layouts (Magic, capacitance only) and the CSA, inject and bias blocks from
+their schematics, and signoff prints "on the schematic" for such a run because not all blocks
+are drawn. Corners are tt (1.8 V,
 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
@@ -88,13 +93,14 @@ because the 22 static tail units that the time walk needs draw 1.54 uA. The trai
 `wakeup` sit 11.4, 12.4 and 10.5 mV below the channel without the train at the end of the run
 (train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
-The CPU time of each bench in that run, from the times of its run folders, was about 60 minutes
-for `disp` (90 runs; 49.6 minutes of it in ngspice, as the runs print), 25 for `wakeup` (three
-runs of up to 8.5 minutes, now with three channels), 10 for `chain`, 5 for `timewalk`, 5 for
-`model`, 3 for `ctrl_flow`, 3 for `ctrl_bench`, 2 for `enc`, and under 2 for every other bench,
-about 115 minutes in all, against 190 in the run on 577a48f. `disp` tunes the nominal die once
-for the 30 samples of a corner in place of once a sample (the dispersion bench's run time
-record).
+The CPU time of each bench in the clean-clone run on cd7c327, from the times of its run folders
+(one thread a run), read while its last benches were still running, was 326 minutes for `disp`
+(90 runs), 47 for the first 18 of the 30 runs of `wake_spread` (up to 4.0 minutes a run), 43 for
+`wakeup` (three runs, still running, the longest 15.9 minutes so far), 26 for `chain`, 15 for
+`timewalk`, 10 for `model`, 6 for `leak_loop`, 5 for `ctrl_flow`, 5 for `enc`, 4 for
+`ctrl_bench`, and under 2 for every other bench. With `wake_spread` complete the spec check
+needs some 520 CPU-minutes, about 65 minutes on 8 cores, against about 115 in the run on 99bb435,
+whose `disp` tuned the nominal die once a corner and shared it between runs.
 
 The controller bench trims 24 pixels drawn from the spread before trim (360 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
@@ -108,16 +114,18 @@ Records made outside CI, each with the command that wrote it:
 | Record | Command | Result |
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
-| [doc/crossings.md](doc/crossings.md) | `make crossings` | run on 2a9e76e: `chain` makes no error at all four crossings, and every locked row is met at each of them, apart from the stretch row for ENC, which the specification states at typical only (207.9 and 226.2 e- at the two ff crossings); the channel of `wakeup` without the train meets its early pulses and settles within 14.45 to 18.45 us at all four; the train channels settle at 23.45 us at ss, 1.9 V, -10 C and miss the 2550 e- pulse there and at ff, 1.9 V, 70 C with passives high, because the 1 MHz train lowers the baseline by 11.0 to 12.3 mV |
-| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; with one tuning of the nominal die a corner (25e4ae8), the same figures to the printed digit on samples 1 and 2 at tt, and 49.6 CPU-minutes of ngspice for the 90 samples of the CI run on 99bb435 |
-| [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on 25e4ae8 the controller trims six transistor samples at each corner through d_cosim; mean offsets from 2000 e- are -0.039, -0.145 and +0.274 LSB (tt, slow_cold, fast_hot), all within the 0.3 LSB aimed at, and 17 of the 18 samples lie within one LSB; fast_hot sample 5 ended 1.159 LSB high |
+| [doc/crossings.md](doc/crossings.md) | `make crossings` | run on f49cd09 at six crossings, with sf and fs at 1.8 V, 25 C added and the corners run side by side: `chain` makes no error at five of them and one at fs (its 0 nA channel fires on the 1500 e- pulse after the second wake-up); the time walk is 36.7 to 49.9 ns at five and 58.7 ns at fs, against 50; every other locked row is met at all six apart from the stretch row for ENC, which the specification states at typical only (208.1, 226.5 and 210.8 e- at the two ff crossings and fs); `wakeup` ran out of its 30 minutes at all six, so no wake-up row was measured there in this run |
+| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; since 3e10f9b every sample tunes the nominal die in its own run folder again, in two decks, which costs about 3.5 CPU-minutes a sample (308 CPU-minutes for the 90 samples of the clean-clone run on cd7c327), and three samples of that run fell outside the code-8 bracket |
+| [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: the full trim's sample at fast_hot
-that ended 1.159 LSB above 2000 e-; the settling row and the 2550 e- pulse of the train channels
-of `wakeup` at two crossings, which the deck's own 1 MHz train causes (the quiet channel meets
-both there); and the nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with
-passives high.
+Still open, in `signoff/pending`, which `make test` prints: the settling of `wakeup`'s train
+channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 300 e-
+below the enabled level; the settling of `wake_spread` on mismatch samples, where a few samples
+a corner read 20.45 us; the full trim's sample at fast_hot that ended 1.159 LSB above 2000 e- on
+25e4ae8, with the rerun of that corner and of slow_cold not finished; at the crossings, the time
+walk and one false hit at fs, 1.8 V, 25 C, the wake-up rows that ran out of time at all six, and
+the nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with passives high.
 
 ## Getting started
 
@@ -165,19 +173,22 @@ To run one bench at one corner while you design, use
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `chain` | sets vth as `timewalk` does, then two channels, at 10 nA and at 0 nA leakage, through two power-downs, four detector charges, one injection, and a 1450 e- and a 2550 e- pulse just after the second wake-up's blank; the post-processor counts missed, false and stuck hits | errors |
+| `chain` | sets vth as `timewalk` does, then two channels, at 10 nA and at 0 nA leakage, through two power-downs, four detector charges, one injection, and a 1500 e- and a 2500 e- pulse just after the second wake-up's blank; the post-processor counts missed, false and stuck hits | errors |
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
 | `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code with a settling check, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks; each bisection runs inside a bracket from what the run already knows and fails outside it; the sample's static run starts from the nominal die's operating point and ends its ramp 45 mV past the nominal trip | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
 | `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
-| `wakeup` | sets vth as `timewalk` does, then two channels at 10 nA and at 0 nA from the power-down operating point, enabled at 2 us, with 3000 e- every 1 us from enable and a 1450 e- and a 2550 e- pulse 16 and 17 us after it; only a hit within 200 ns of a pulse counts, and the worse channel gives each figure | wake_us, false_hits, early_errors, settle_us, end_drift_mv |
+| `wakeup` | sets vth as `timewalk` does, then four channels from the power-down operating point, enabled at 2 us: two at 10 nA and at 0 nA with 3000 e- every 1 us from enable, and two quiet ones at 10 nA and 0 nA; all four get a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; only a hit within 200 ns of a pulse counts; the train's misses after the first hit are counted, and the settled threshold is read from the enabled operating point that the vth search solves | wake_us, false_hits, train_misses, early_errors, early_errors_quiet, settle_us, settle_quiet_us, train_shift_mv, end_drift_mv |
+| `wake_spread` | per mismatch sample: two quiet channels at 10 and 0 nA, each with its own vth bisected so that code 8 fires at 2000 e- from its enabled operating point, woken from the power-down operating point, with a 1500 e- and a 2500 e- pulse 15.5 and 16.5 us after enable and 3000 e- at 19.5 and 21.5 us; it prints the servo filter preset and the sink gate's step across the end of fast mode against each channel's own enabled level | false_hits, early_errors, wake_us, misses, settle_us, presetz_mv |
+| `rate` | one channel at 10 nA and code 8 under a train of 3000 e- at a set period (`--at period=`), from the enabled operating point; the baseline before the last pulse against before the train; no row reads it | shift_mv, shift_e, threshold_shift_e, mean_shift_e, errors |
+| `deadtime` | a 3000 e- pulse at a set delay (`--at delay=`) after a 20 ke- pulse; whether it gets its own hit; no row reads it | tot_20k_us, answered, false_hits |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |
 | `ctrl_reset` | the controller in Icarus from an unknown state: reset with every input unknown, release with start low and with start high, a whole trim with hit toggling | unknown_outputs, reset_value_errors, false_starts |
 | `ctrl_bench` | the controller through d_cosim against the channel model, over 35 pixels in one transient, then a bisection of each pixel's 50% point at its code | failures, lsb_e |
 | `full_trim` | one transistor sample trimmed by the controller through d_cosim, then bisected at its code; run by `make full-trim`, no row reads it | trim_code, thr_trim_e, lsb_e, train_fraction, trim_failed |
 | `ctrl_flow` | the trim controller through the stock OpenROAD flow and the flow's KLayout DRC, then timed on the routed layout at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations |
-| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection; no row reads it | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv |
+| `train_tb` | two channels at code 8 under the controller's train of 64 injections of 2000 e- every 2 us, one with vth lifted so it never fires; the CSA output before the first and the 64th injection, and how long the servo's gates stay held after the 64th; no row reads it | shift_mv, shift_e, quiet_shift_mv, quiet_shift_e, gain_uv, hold_after_us |
 | `csa_tb`, `disc_tb`, `trimdac_tb`, `bias_tb`, `inject_tb` | block benches used while designing; no row reads them | |
 
 Digital inputs reach the channel through sky130_fd_sc_hd buffers on a supply of their own, hit is

@@ -96,6 +96,7 @@ from the power-down operating point, which is the state after hours of power-dow
 | csa | `pl` (XCpl, 1 pF) | the ibn diode's level, 0.61 to 0.97 V | floats, 0 to 0.14 V after a long power-down | XMrb, which shorts the filter resistor in fast mode | `wakeup` |
 | csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then the sink diode itself, twelve units at 32 nA in every mode, through XMrk (about 1.5 us) | `wakeup` |
 | csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below and leaves it about 20 mV under the 0 nA level at tt, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
+| csa | `ota` (the servo mirror's output, behind the hold switch) | so's level when the hold switch closes at the end of wake | not held | XMoy, which ties it to the mirror gate during wake, so the pair and the mirror sit at their working levels when wake ends | `wake_spread`, 0 nA on mismatch samples |
 | csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
 | csa | `sx`, `sy` (the servo filter's ends) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |
 | csa | `gx`, `gy` (the servo pair's gates) | the filter's level before each injection | joined to `sx` and `sy` | XMgx and XMgy, open while inj is high and for about 0.6 us after it falls, so no injection's pulses reach the pair | `train_tb` |

@@ -133,20 +133,40 @@ long the power-down lasted. When en rises, the bias block ties the CSA output to
 about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
 leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
 (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
-0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.6, 13.6 and 10.6 us (tt, slow_cold, fast_hot, the CI run on 99bb435). The
-threshold above the baseline comes within one LSB of its final value 18.45 us after en at each of them, so wait at
-least 25 us after en before you trim.
+0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57 and 13.57 us (tt and
+slow_cold, `signoff sim signoff/channel.toml wakeup` on 6786371; its fast_hot run ran out of
+time on a loaded machine). Without hits, the threshold above the
+baseline comes within one LSB of its enabled level 18.45 us after en on the nominal die at
+10 and 0 nA, and within 12.45 to 20.45 us on 10 mismatch samples at tt (`wake_spread` on 6786371). The slow servo removes the last few millivolts with a time constant of about 10 us, so
+wait at least 50 us after en before you trim. Under the 1 MHz train the threshold settles
+instead to a level about 300 e- higher, as the next paragraph gives.
 
-The baseline depends on the hit rate. Every hit drives the leakage servo's input filter to its
-saturated current for the width of the pulse, and the servo holds the mean of the output, so a
-steady train of 3000 e- hits at 1 MHz lowers the baseline by 11.4, 12.4 and 10.5 mV (tt,
-slow_cold, fast_hot; about 390 e- of threshold at tt), and by 11.0 to 12.3 mV at the four crossings of the ranges (wakeup bench, the 10 nA train
-channel against the channel without the train; CI run on 99bb435 and `make crossings` on
-2a9e76e). Each pulse moves the servo by
-the same charge, so the shift should scale with the rate, to about 0.1 mV at 10 kHz; lower
-rates were not simulated. Without the train, the
-threshold comes within one LSB of its final value 10.45, 18.45 and 15.45 us after en (tt,
-slow_cold, fast_hot, the same CI run).
+The baseline depends on the hit rate. Every pulse drives the leakage servo's input filter to
+its saturated current for the width of the pulse, and the servo holds the mean of the output, so
+each hit lowers the baseline for a while after it. With a steady train of 3000 e- on one channel
+at 10 nA and code 8 (tt, vth tuned so that code 8 fires at 2000 e-; schematic CSA, bias and
+injection with the extracted discriminator and trim DAC; `signoff sim signoff/channel.toml rate
+--corner tt --at period=1u,10u,100u` on 6786371), the baseline before the last pulse has moved
+from its level before the train by:
+
+| Hit rate | Pulses | Baseline shift | Threshold above the baseline | Missed or false hits |
+|---|---|---|---|---|
+| 10 kHz | 5 | 0.00 mV (0 e-) | +0.00 mV | 0 |
+| 100 kHz | 12 | -0.52 mV (-14 e-) | +0.53 mV (+14 e-) | 0 |
+| 1 MHz | 120 | -11.41 mV (-302 e-) | +11.41 mV (+301 e-) | 0 |
+
+At 1 MHz the threshold therefore sits about 300 e- higher than at low rates; at the 10 kHz of the
+specification the shift is under the printed 0.01 mV. The mean of out over the last period moves
+by only +0.02, +0.15 and +0.38 mV, because the servo holds that mean. Under the controller's
+injections the servo's gates are held while inj is high and for about 0.6 us after it, so a trim
+burst does not move the baseline the same way (see Trim procedure).
+
+Two pulses close together share one hit. In the same conditions, a 3000 e- pulse that follows a
+20 ke- pulse by 0.5 or 0.75 us is merged into the hit of the large one (which then lasts 0.92 and
+1.01 us); from 1 us on (1, 1.25, 1.5, 2, 3, 4 and 5 us were run) it gets a hit of its own, and the
+20 ke- pulse's time over threshold is 0.84 us (`signoff sim signoff/channel.toml deadtime
+--corner tt --at delay=0.5u,0.75u,1u,1.25u,1.5u,2u,3u,4u,5u` on 6786371). The dead time after a
+20 ke- hit is therefore about 1 us at tt; no other corner was run.
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
@@ -164,7 +184,7 @@ The trim sets each channel's code so that the channel fires on half of the injec
    slow_cold and 83.2 mV at fast_hot.
 2. Set the global vth so that a typical channel at code 8 fires at 2000 e-. On the simulated
    nominal die this is 0.625 V at tt, 0.616 V at slow_cold and 0.638 V at fast_hot.
-3. Enable the channels and wait at least 25 us.
+3. Enable the channels and wait at least 50 us.
 4. For each channel, raise the controller's start for at least two clocks. busy rises within
    three clocks. The controller sets each bit from b3 down to b0, waits 2 us for the DAC and
    the threshold node, fires 64 injections 2 us apart and keeps the bit if fewer than 32 fire.
@@ -175,11 +195,15 @@ The search ends on two neighbouring codes, the largest code at which the channel
 fewer than half of the injections and the code above it. The controller keeps the one whose hit
 count lies nearer 32, or the lower code on a tie, so the trimmed threshold lies within about
 half a step of 2000 e-.
-Note that the controller's own train of injections moves the CSA baseline of a mismatch sample
-by -45 to +49 e- (the full trim record, six transistor samples at each of tt, slow_cold and
-fast_hot, commit 25e4ae8), so a channel is trimmed against a threshold that differs by that much
-from the one that a single hit meets. The mean trimmed 50% point lay -0.04, -0.15 and +0.27 LSB
-from 2000 e- at the three corners, and one sample of the 18 (fast_hot) ended 1.16 LSB above it.
+Note that the controller's own train of injections moves the CSA baseline of a mismatch sample,
+although the servo's gates are held while inj is high and for about 0.6 us after it. In the full
+trim record (transistor samples, commit f49cd09) the six tt samples moved by -23.3 to +46.6 e-
+over the first 64 injections, so a channel is trimmed against a threshold that differs by that
+much from the one that a single hit meets. Their trimmed 50% points lay -0.76 to +0.75 LSB from
+2000 e-, +0.006 LSB on average.
+The other corners were not trimmed again on this design. On 25e4ae8, before the hold, six
+samples a corner lay -0.15 and +0.27 LSB from 2000 e- on average at slow_cold and fast_hot, and
+one fast_hot sample ended 1.16 LSB above it.
 
 A code of 15 alone does not tell a trimmed channel from one out of range. The channel either
 fired on fewer than half of the injections even at code 15, so that its threshold can lie more

@@ -224,6 +224,37 @@ charge for both passed through the pair and the mirror onto the 1.27 pF filter. 
 fastb supplies that charge through 6.7 fF onto the mirror gate and 2.8 fF onto the filter. Without
 a pulse train the step is now under 4 mV at tt and fast_hot.
 
+**Switched sink units moved a mismatch sample's baseline after fast mode.** The sink gate's
+fast-mode units, switched at their sources, left nsk where the nominal die puts it only if the
+units matched. A DC check over 30 samples of the reset sink moved nsk across the end of fast mode
+by 3.6 to 4.9 mV rms (extremes -10.7 and +14.2 mV), and nsg followed through its 4.6 us filter
+after the servo had gone slow: on one 0 nA channel at tt nsg fell 6.5 mV over the 20 us after fast
+mode, out fell 30 mV with it, and the slow servo took some 30 us to bring it back. Fix: the sink
+diode and its 32 nA stay the same in every mode, so nothing switches at the end of fast mode, and a
+strong replica precharges nsg during wake. `wake_spread` prints nsg's step across the end of fast
+mode: -0.30 to +0.04 mV over 10 samples at tt (schematic, `signoff sim signoff/channel.toml
+wake_spread --corner tt --samples 10` on 6786371).
+
+**The servo filter preset sat on the 0 nA channel's need.** The preset gave about 5.2 nA against
+a need of 5.07 nA at tt (4.89 and 5.18 nA at ss and ff), so under mismatch, with a need sigma of
+1.4 to 1.8 nA, it left about half the samples on the weak side, where the loop is also slowest;
+at fs, 1.8 V, 25 C the 0 nA train channel of `wakeup` fired on its early small pulse and settled
+at 39.45 us. Fix: the preset diode is still rising when wake ends, and ends 14 to 89 mV under the
+0 nA channel's enabled level on all 10 samples at tt (same run), where XMcs starts strong; twice
+its current put it 53 mV under on the nominal die and the fast servo's overshoot fired the 0 nA
+channel on 1500 e-. `wake_spread_preset_0na` keeps it on that side on every sample.
+
+**The servo did nothing for 1.25 us after wake, and a 0 nA channel wound up.** The servo's hold
+switch is open in wake, which left the mirror's output node ota floating; it ran below the tail
+node, starved the pair's other side and parked the mirror gate near vdd. When wake ended, the
+gate's 80 fF took 1.25 us to come down, and meanwhile the 0 nA channel of mismatch sample 8 at tt
+ran out to 0.07 V, the servo wound up, and fast mode ended with out 42 mV above its level; the
+slow servo had not brought it back by 20 us, and the channel missed the 2500 e- and the first
+3000 e- pulse (`wake_spread` at tt, on the merge of the power-down repairs). Fix: a minimum pmos
+ties ota to the mirror gate in wake, so both halves sit at their working levels and the servo acts
+as soon as wake ends. On the design with the fix, the 10 samples at tt make no false hit, no early
+error and no miss, and answer the first 3000 e- pulse (same run as above).
+
 ## Discriminator and trim DAC
 
 **A w-scaled pmos tail gave a ratio of 1.5 instead of 5.** The narrow-width threshold shift.
@@ -529,6 +560,39 @@ been run.
 
 ## Open
 
+**Under the 1 MHz train of `wakeup` the threshold settles at about 40 us.** Since the settled
+threshold is read from the enabled operating point on which vth is tuned, and no longer from the
+last sample of the run, the train channels of `wakeup` settle at 40.45 us at tt and slow_cold
+(`signoff sim signoff/channel.toml wakeup --corner tt,slow_cold,fast_hot` on 6786371, whose
+fast_hot run ran out of time on a loaded machine), against 20 us. The cause is the deck's own 1 MHz train of 3000 e-, which
+lowers the baseline by 11.4 to 12.4 mV (train_shift_mv), about 3.5 LSB, from that point, so the
+threshold settles to the train's level and not to the enabled one. `rate` gives the same shift on
+one channel from the enabled operating point (-11.41 mV at 1 MHz, -0.52 mV at 100 kHz, none at
+10 kHz; `signoff sim signoff/channel.toml rate --corner tt --at period=1u,10u,100u` on 6786371).
+The quiet channels of the same runs settle within 20 us. Holding the servo for a pulse's length
+after each hit would take the rate out of the baseline, but a hit held high by a baseline above
+the threshold would then freeze the servo that has to bring it back; it was not tried. The row
+stays in the pending list, and the datasheet gives the baseline against the rate.
+
+**On mismatch samples the quiet wake-up settles just after 20 us.** `wake_spread` puts the
+threshold within one LSB of each channel's enabled level by 10.45 to 20.45 us, and a few samples
+of each corner read 20.45 us, the first reading after 20 us (2 of 10 samples at tt on 6786371, and 3 of 10 at slow_cold and fast_hot on the variant named
+below). Two things are left at
+that time, read on the waveform of tt sample 3, and of slow_cold samples 8 and 9 of the variant
+named below: a residue
+of a few mV that the slow servo takes over from the hand-over at the end of fast mode and blank,
+which it removes with a time constant of about 10 us and a small overshoot, and the shift of 2 to
+3 mV that the 1500 and 2500 e- pulses at 15.5 and 16.5 us leave on the baseline for several us,
+which is the rate effect of two hits. A copy of the deck of slow_cold sample 8, run by hand to
+70 us, came within 0.5 mV of the enabled level only at about 43 us; it was made on a variant of
+the design whose only difference is logic that acts while inj is high, which this deck never
+raises. Three attempts are recorded: the sink units on in every mode, the mirror's output tied
+to its gate in wake (both kept, above), and the servo pair's gates held from the end of fast mode
+until blank falls in place of tying its inputs together, tried on copies of the decks of tt
+samples 3 and 7 (the tie switches reused as the extra logic, so every mismatch draw stayed in
+place): the late channel of each still read 20.45 us, so it was not kept. The row stays in the
+pending list with its figure.
+
 **Mismatch samples still see some baseline shift under the injection train.** On the nominal die
 the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections. On mismatch samples the
 shift is a step that settles within the first 8 injections and then stays flat to the 64th, so it
@@ -594,6 +658,22 @@ RTL's search on pixels spread evenly over the trim range, gives a mean trimmed o
 the three corners), the residue of the tie at 64, which keeps the lower code. Only a noiseless
 channel, whose counts are 0 and 64 and always tie, is biased, by +0.51 LSB. The fast_hot miss is
 therefore the train's shift, which lowers the threshold during the counts, and not the rule.
+
+Two more attempts hold the servo off the burst. The first, kept in the design, opens a switch
+between each filter end and its pair gate (XMgx, XMgy, with half-size dummies) while inj is high
+and for about 0.6 us after it falls, so the pulses of both edges never reach the pair. The second
+also cut so from the mirror's output during that hold. On two slow_cold samples of `train_tb` the
+second moved out by +81 and +108 e- on the channel that fires and +116 and +199 e- on the other,
+because the mirror's output, left open, swings to a rail and gives its charge to so at release,
+so it was taken out again. The first was judged on the full trim (`make full-trim` on f49cd09,
+the full trim record): the six tt samples moved by -23.3 to +46.6 e- over the first 64
+injections, against -32.5 to +32.8 e- without the hold on 25e4ae8, so on these populations the
+hold does not make the shift smaller. Each sample is another die after a change of the netlist,
+so only the spread can be compared. With the gates held for 0.6 us of every 2 us, the servo still
+integrates for the rest of each period, and the shift is then set by what the filter and the
+reset pair leave on out after each pulse, which the hold does not change.
+The rerun of fast_hot on the same design had not finished its trims when this record was
+written, and slow_cold was not rerun.
 
 **The 2550 e- pulse after blank was missed at two crossings.** In `wakeup` at ss, 1.9 V, -10 C
 and at ff, 1.9 V, 70 C with passives high, both channels missed the 2550 e- pulse 17 us after
