@@ -560,6 +560,15 @@ been run.
 
 ## Open
 
+**`disp` found no 50% point on 3 of 90 samples in the clean-clone run on cd7c327.** tt sample 22
+and slow_cold samples 22 and 25 fired at every step of the code-8 bisection, whose bracket is the
+static run's threshold plus or minus 10 mV on the sample's own CSA output (vcal 56.8 to 78.1 mV
+on tt sample 22), so their 50% points lie below it and the bench failed those samples. The
+other 87 gave trimmed dispersions of 47.7, 53.2 and 43.8 e-. The samples are other dies than
+in the runs that set the 10 mV, because the servo hold and the wake tie added devices to the
+CSA. The bracket has to follow the sample's own response (a wider spread with the steps that
+keep the resolution, or a second bracket when the first is exhausted); this was not done.
+
 **Under the 1 MHz train of `wakeup` the threshold settles at about 40 us.** Since the settled
 threshold is read from the enabled operating point on which vth is tuned, and no longer from the
 last sample of the run, the train channels of `wakeup` settle at 40.45 us at tt and slow_cold
