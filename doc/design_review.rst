@@ -445,7 +445,9 @@ where a row says so, and name the bench that printed them. Where a row says
        CPU-minutes a sample; but 3 of the 90 samples (tt 22, slow_cold 22 and 25) fired at every
        step of the code-8 bisection's bracket, so they gave no 50% point and the run fails. The
        bracket, from the sample's static run plus or minus 10 mV, must be widened or taken from
-       the sample's own response; this is open.
+       the sample's own response. A missed bracket is now followed once by the one beside it; on
+       tt sample 22, rerun by hand, that found the 50% point (1736.6 e- at code 8, trimmed to
+       2041.1 e- at code 6). Not yet through a CI run.
    * - P6
      - The early pulses after blank were 1450 and 2550 e-, easier than the 1500 and 2500 e- asked.
      - Eases an own gate

@@ -63,6 +63,14 @@ class SimulationError(Exception):
     """ngspice failed, or a figure that the search needs was not measured."""
 
 
+class OutsideBracket(SimulationError):
+    """A bisection in a bracket fired at every step (below) or never fired."""
+
+    def __init__(self, message, below):
+        super().__init__(message)
+        self.below = below
+
+
 @dataclass
 class StaticRun:
     """Figures of one static run, voltages on the CSA output."""
@@ -456,8 +464,8 @@ def parse_bisection(log, vcal, vdd, bracket=None, tag="step"):
         return 0.0, "hit was high before the injection, so the threshold lies below the baseline"
     if bracket is not None and (high == top_of_range or low == bottom_of_range):
         side = "never fired" if high == top_of_range else "fired at every step"
-        raise SimulationError(f"the channel {side} between {bottom_of_range * 1e3:.3f} and {top_of_range * 1e3:.3f} mV "
-                              f"of vcal, so its 50% point lies outside the bracket")
+        raise OutsideBracket(f"the channel {side} between {bottom_of_range * 1e3:.3f} and {top_of_range * 1e3:.3f} mV "
+                             f"of vcal, so its 50% point lies outside the bracket", below=high != top_of_range)
     if high == top_of_range:
         return top_of_range, "the channel never fired, so the threshold lies above the range"
     return (low + high) / 2, ""
@@ -604,10 +612,24 @@ def read_sample(header, netlist, root, folder, vdd, tuning):
 
 
 def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=None, start=()):
-    """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal."""
+    """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal.
+
+    A bracket that the channel fired at every step of, or never fired in, is followed once by the
+    bracket of the same width beside it on that side, with the same steps.
+    """
     log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code, bracket, start),
                    folder)
-    return parse_bisection(log, tuning.vcal, vdd, bracket)
+    try:
+        return parse_bisection(log, tuning.vcal, vdd, bracket)
+    except OutsideBracket as outside:
+        if bracket is None:
+            raise
+        width = bracket[1] - bracket[0]
+        beside = (bracket[0] - width, bracket[0]) if outside.below else (bracket[1], bracket[1] + width)
+        print(f"{name}: {outside}; bisecting again between {beside[0] * 1e3:.3f} and {beside[1] * 1e3:.3f} mV of vcal")
+        log = simulate(f"{name}_beside", bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code,
+                                                      beside, start), folder)
+        return parse_bisection(log, tuning.vcal, vdd, beside)
 
 
 def sample_bracket(tuning, sample, level, spread):

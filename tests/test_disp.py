@@ -516,3 +516,38 @@ def test_full_trim_tunes_and_reads_the_sample_before_the_trim(monkeypatch, tmp_p
     assert names == ["nominal_static", "nominal_bisections", "sample_static", "sample_bisection_mid"]
     assert "the static search predicts code" in printed.out
     assert "error: trim deck reached with vth 0.626" in printed.err
+
+
+def test_half_point_bisects_again_beside_a_bracket_it_missed(monkeypatch, tmp_path):
+    print("checking that a missed bracket is followed by the one beside it, on the side the channel showed")
+    decks, runs = [], []
+    monkeypatch.setattr(disp, "bisect_deck", lambda *args: decks.append(args[8]) or "deck")
+    monkeypatch.setattr(disp, "simulate", lambda name, text, folder: runs.append(name) or name)
+    answers = iter([disp.OutsideBracket("fired at every step", below=True), (0.045, "")])
+
+    def parse(log, vcal, vdd, bracket=None, tag="step"):
+        answer = next(answers)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(disp, "parse_bisection", parse)
+    tuning = disp.Tuning(0.064, 0.625, [], 0.575, ())
+    found = disp.half_point(None, None, tmp_path, tmp_path, VDD, tuning, 8, "sample_bisection_mid", (0.05, 0.07))
+    assert found == (0.045, "")
+    assert runs == ["sample_bisection_mid", "sample_bisection_mid_beside"]
+    assert decks[1] == pytest.approx((0.03, 0.05))
+
+
+def test_half_point_gives_up_after_the_bracket_beside(monkeypatch, tmp_path):
+    print("checking that a second missed bracket stops the sample")
+    monkeypatch.setattr(disp, "bisect_deck", lambda *args: "deck")
+    monkeypatch.setattr(disp, "simulate", lambda name, text, folder: name)
+
+    def parse(log, vcal, vdd, bracket=None, tag="step"):
+        raise disp.OutsideBracket("never fired", below=False)
+
+    monkeypatch.setattr(disp, "parse_bisection", parse)
+    tuning = disp.Tuning(0.064, 0.625, [], 0.575, ())
+    with pytest.raises(disp.SimulationError):
+        disp.half_point(None, None, tmp_path, tmp_path, VDD, tuning, 8, "sample_bisection_mid", (0.05, 0.07))

@@ -38,7 +38,8 @@ The last clean-clone run of `.ci/run` (which calls `make test`), on commit cd7c3
 HOME, in a clone outside this tree's parent folder, ran 211 unit tests, which passed, and then
 `signoff run` on the channel. Its `disp` gave no 50% point on 3 of its 90 samples (tt sample 22,
 slow_cold samples 22 and 25 fired at every step of the code-8 bisection's bracket), so that run
-fails, and its verdict and total time were not read when this was written; it had run for over
+fails (a missed bracket is now followed once by the one beside it, which found tt sample 22's
+point by hand, not yet in CI), and its verdict and total time were not read when this was written; it had run for over
 65 minutes, against the 25 minutes aimed at, because `disp` now tunes the nominal die inside each
 sample (about 3.5 CPU-minutes a sample, 308 CPU-minutes in all) and `wake_spread` adds 30 runs of
 3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
@@ -175,7 +176,7 @@ To run one bench at one corner while you design, use
 |---|---|---|
 | `chain` | sets vth as `timewalk` does, then two channels, at 10 nA and at 0 nA leakage, through two power-downs, four detector charges, one injection, and a 1500 e- and a 2500 e- pulse just after the second wake-up's blank; the post-processor counts missed, false and stuck hits | errors |
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
-| `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code with a settling check, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks; each bisection runs inside a bracket from what the run already knows and fails outside it; the sample's static run starts from the nominal die's operating point and ends its ramp 45 mV past the nominal trip | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
+| `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code with a settling check, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks; each bisection runs inside a bracket from what the run already knows, a sample's bisection that misses its bracket runs once more in the bracket of the same width beside it, and a second miss fails the sample; the sample's static run starts from the nominal die's operating point and ends its ramp 45 mV past the nominal trip | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
 | `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
 | `wakeup` | sets vth as `timewalk` does, then four channels from the power-down operating point, enabled at 2 us: two at 10 nA and at 0 nA with 3000 e- every 1 us from enable, and two quiet ones at 10 nA and 0 nA; all four get a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; only a hit within 200 ns of a pulse counts; the train's misses after the first hit are counted, and the settled threshold is read from the enabled operating point that the vth search solves | wake_us, false_hits, train_misses, early_errors, early_errors_quiet, settle_us, settle_quiet_us, train_shift_mv, end_drift_mv |

@@ -567,7 +567,13 @@ on tt sample 22), so their 50% points lie below it and the bench failed those sa
 other 87 gave trimmed dispersions of 47.7, 53.2 and 43.8 e-. The samples are other dies than
 in the runs that set the 10 mV, because the servo hold and the wake tie added devices to the
 CSA. The bracket has to follow the sample's own response (a wider spread with the steps that
-keep the resolution, or a second bracket when the first is exhausted); this was not done.
+keep the resolution, or a second bracket when the first is exhausted). Fix: a sample's bisection
+that misses its bracket now runs once more in the bracket of the same width beside it, on the
+side the channel showed, and a second miss still fails the sample. The deck of tt sample 22,
+rerun by hand in the environment of that CI run (`SPICE_USERINIT_DIR` and the sample's own header
+and netlist), fired at every step of the first bracket, found its 50% point at code 8 at
+1736.6 e- in the second, and trimmed to 2041.1 e- at code 6. The fix has not been through a CI
+run.
 
 **Under the 1 MHz train of `wakeup` the threshold settles at about 40 us.** Since the settled
 threshold is read from the enabled operating point on which vth is tuned, and no longer from the
