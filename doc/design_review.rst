@@ -405,7 +405,9 @@ where a row says so, and name the bench that printed them. Where a row says
        have a quiet 0 nA channel, and ``wake_spread_preset_0na`` prints the preset against each
        sample's own enabled level.
      - ``wake_spread_preset_0na``: -89.4 to -13.9 mV at tt (6786371), -74.5 to -3.8 mV at
-       slow_cold and -119.5 to -38.6 mV at fast_hot (the variant), under the level on every sample. In ``make crossings`` on
+       slow_cold and -119.5 to -38.6 mV at fast_hot (the variant). In the clean-clone CI run on
+       cd7c327, slow_cold sample 8 ended 1.27 mV above its level, and slow_cold sample 7's 0 nA
+       channel fired on the 1500 e- pulse; both are in the pending list. In ``make crossings`` on
        f49cd09, ``chain``'s 0 nA channel still fires on the 1500 e- pulse after a wake-up at fs,
        1.8 V, 25 C (pending), and ``wakeup`` ran out of its time at every crossing, so the wake-up
        rows there are not measured (pending).

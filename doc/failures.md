@@ -240,7 +240,8 @@ a need of 5.07 nA at tt (4.89 and 5.18 nA at ss and ff), so under mismatch, with
 1.4 to 1.8 nA, it left about half the samples on the weak side, where the loop is also slowest;
 at fs, 1.8 V, 25 C the 0 nA train channel of `wakeup` fired on its early small pulse and settled
 at 39.45 us. Fix: the preset diode is still rising when wake ends, and ends 14 to 89 mV under the
-0 nA channel's enabled level on all 10 samples at tt (same run), where XMcs starts strong; twice
+0 nA channel's enabled level on all 10 samples at tt (same run), where XMcs starts strong, but
+in the clean-clone CI run on cd7c327 one slow_cold sample of 10 ended 1.27 mV above it (open); twice
 its current put it 53 mV under on the nominal die and the fast servo's overshoot fired the 0 nA
 channel on 1500 e-. `wake_spread_preset_0na` keeps it on that side on every sample.
 
