@@ -39,7 +39,10 @@ HOME, in a clone outside this tree's parent folder, ran 211 unit tests, which pa
 `signoff run` on the channel. Its `disp` gave no 50% point on 3 of its 90 samples (tt sample 22,
 slow_cold samples 22 and 25 fired at every step of the code-8 bisection's bracket), so that run
 fails (a missed bracket is now followed once by the one beside it, which found tt sample 22's
-point by hand, not yet in CI), and its verdict and total time were not read when this was written; it had run for over
+point by hand, not yet in CI). Its channel spec check took 4413 s and passed 23 of its 29 items:
+besides `disp`, slow_cold sample 7's 0 nA channel of `wake_spread` fired on the 1500 e- pulse and
+slow_cold sample 8's preset ended 1.27 mV above its level (both now in the pending list), and the
+two settling rows already pending missed; the rest of that run was not read when this was written; it had run for over
 65 minutes, against the 25 minutes aimed at, because `disp` now tunes the nominal die inside each
 sample (about 3.5 CPU-minutes a sample, 308 CPU-minutes in all) and `wake_spread` adds 30 runs of
 3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
@@ -120,8 +123,9 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: the settling of `wakeup`'s train
-channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 300 e-
+Still open, in `signoff/pending`, which `make test` prints: one false hit, one early error and
+one preset on the weak side among the 30 `wake_spread` samples at slow_cold; the settling of
+`wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 300 e-
 below the enabled level; the settling of `wake_spread` on mismatch samples, where a few samples
 a corner read 20.45 us; the full trim's sample at fast_hot that ended 1.159 LSB above 2000 e- on
 25e4ae8, with the rerun of that corner and of slow_cold not finished; at the crossings, the time
