@@ -123,7 +123,8 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: one false hit, one early error and
+Not yet through a CI run: the fallback bracket of `disp` (see above). Still open, in
+`signoff/pending`, which `make test` prints: one false hit, one early error and
 one preset on the weak side among the 30 `wake_spread` samples at slow_cold; the settling of
 `wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 300 e-
 below the enabled level; the settling of `wake_spread` on mismatch samples, where a few samples
