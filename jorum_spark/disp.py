@@ -615,7 +615,7 @@ def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=N
     """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal.
 
     A bracket that the channel fired at every step of, or never fired in, is followed once by the
-    bracket of the same width beside it on that side, with the same steps.
+    bracket of the same width beside it on that side, whose steps end as finely.
     """
     log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code, bracket, start),
                    folder)

@@ -42,10 +42,11 @@ fails (a missed bracket is now followed once by the one beside it, which found t
 point by hand, not yet in CI). Its channel spec check took 4413 s and passed 23 of its 29 items:
 besides `disp`, slow_cold sample 7's 0 nA channel of `wake_spread` fired on the 1500 e- pulse and
 slow_cold sample 8's preset ended 1.27 mV above its level (both now in the pending list), and the
-two settling rows already pending missed; the rest of that run was not read when this was written; it had run for over
-65 minutes, against the 25 minutes aimed at, because `disp` now tunes the nominal die inside each
-sample (about 3.5 CPU-minutes a sample, 308 CPU-minutes in all) and `wake_spread` adds 30 runs of
-3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
+two settling rows already pending missed; the faults check, the other two configurations and
+the last line of that run were not read. The spec check alone took 4413 s (73.5 minutes), against
+the 25 minutes aimed at for the whole run, because `disp` now tunes the nominal die inside each
+sample (about 3.5 CPU-minutes of ngspice a sample, 308 in all, as the runs print) and
+`wake_spread` adds 30 runs of 3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
 signoff/channel.toml --only lock` in this tree at the same commit passed. The figures of that run
 that were read are chain 0, 0 and 0 errors, time walk 42.29, 41.38 and 48.75 ns, idle 7.93 uA,
 power-down 0.37, 0.25 and 12.79 nA, and, over the 87 samples of `disp` that gave a 50% point, a
@@ -98,13 +99,13 @@ because the 22 static tail units that the time walk needs draw 1.54 uA. The trai
 (train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
 The CPU time of each bench in the clean-clone run on cd7c327, from the times of its run folders
-(one thread a run), read while its last benches were still running, was 326 minutes for `disp`
-(90 runs), 47 for the first 18 of the 30 runs of `wake_spread` (up to 4.0 minutes a run), 43 for
-`wakeup` (three runs, still running, the longest 15.9 minutes so far), 26 for `chain`, 15 for
-`timewalk`, 10 for `model`, 6 for `leak_loop`, 5 for `ctrl_flow`, 5 for `enc`, 4 for
-`ctrl_bench`, and under 2 for every other bench. With `wake_spread` complete the spec check
-needs some 520 CPU-minutes, about 65 minutes on 8 cores, against about 115 in the run on 99bb435,
-whose `disp` tuned the nominal die once a corner and shared it between runs.
+(one thread a run), was 326 minutes for `disp` (90 runs, up to 4.8 minutes each), 93 for
+`wake_spread` (30 runs, up to 4.0 minutes), 80 for `wakeup` (three runs, the longest 28.4
+minutes, which is why it now has an hour a run), 26 for `chain`, 15 for `timewalk`, 10 for
+`model`, 6 for `leak_loop`, 5 for `ctrl_flow`, 5 for `enc`, 4 for `ctrl_bench`, and under 2 for
+every other bench, about 575 minutes in all, against about 115 in the run on 99bb435, whose
+`disp` tuned the nominal die once a corner and shared it between runs. The spec check took
+4413 s on 8 cores.
 
 The controller bench trims 24 pixels drawn from the spread before trim (360 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
