@@ -133,11 +133,12 @@ long the power-down lasted. When en rises, the bias block ties the CSA output to
 about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
 leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
 (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
-0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57 and 13.57 us (tt and
-slow_cold, `signoff sim signoff/channel.toml wakeup` on 6786371; its fast_hot run ran out of
-time on a loaded machine). Without hits, the threshold above the
+0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57, 13.57 and 10.57 us
+(tt, slow_cold, fast_hot, the clean-clone CI run on cd7c327). Without hits, the threshold above the
 baseline comes within one LSB of its enabled level 18.45 us after en on the nominal die at
-10 and 0 nA, and within 12.45 to 20.45 us on 10 mismatch samples at tt (`wake_spread` on 6786371). The slow servo removes the last few millivolts with a time constant of about 10 us, so
+10 and 0 nA at every corner, and within 9.45 to 20.45 us on 10 mismatch samples a corner
+(`wake_spread`, same run, 5 of its 30 samples over 20 us). On one slow_cold sample the 0 nA
+channel's output sat about 10 mV high from 10 to 19 us and fired on a 1500 e- pulse. The slow servo removes the last few millivolts with a time constant of about 10 us, so
 wait at least 50 us after en before you trim. Under the 1 MHz train the threshold settles
 instead to a level about 300 e- higher, as the next paragraph gives.
 
