@@ -24,3 +24,11 @@ Iset ndiode 0 {iref}
 XMd ndiode ndiode vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo out ndiode vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends periphery_iref
+
+* Periphery reference that comes up with its supply, for the power-up bench
+* The reference current follows vddp up to its full value at vddp = vdd. The mirror is the one above.
+.subckt periphery_iref_ramp out vddp iref=100n
+Bset ndiode 0 i={iref}*min(max(v(vddp)/{vdd}, 0), 1)
+XMd ndiode ndiode vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo out ndiode vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends periphery_iref_ramp
