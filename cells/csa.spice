@@ -11,10 +11,11 @@ XMdn ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.
 
 * Load gate filter
 * Filter the load gate, because the diode's noise reaches out amplified 20 times. XCpl loses its
-* level over a long power-down, so fast mode shorts the filter resistor.
+* level over a long power-down, and the supply ramp carries it to vdd, so it is parked at vss with
+* en low and fast mode shorts the filter resistor.
 XMrn ibn en pl vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor, a few hundred kohm with en high
 XCpl pl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, pole of a few hundred kHz
-XMrb ibn fast pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the filter in fast mode, so pl reaches the diode's level within 0.2 us from any start
+XMrb ibn fast pl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the filter in fast mode, so pl follows the diode up from vss and settles within about 1 us of enable at tt
 
 * Cascode booster
 XMbs bo n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt at 100 nA holds n1 near 0.34 V for cascode headroom, small for a fast n1 node
@@ -244,6 +245,7 @@ XMtf tie tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 
 * Power-down clamps
 XMpo out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out low
+XMpg pl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ load gate low with en low, where XCpl would carry it to vdd as the supply comes up; at most 0.74 V during a 1 us ramp and back at vss when it ends (tt)
 XMpi in enb vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks in at vbl, near its working level, so wake-up starts close
 XMpb bo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode on, so n1 follows out low
 XMpk nsk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sink diode low

@@ -12,7 +12,8 @@ the same way (C11). W1 to W6 come from a review of the channel against its condi
 (hours of power-down, a whole trim by the controller), which measured each case on the landed
 design. P1 to P7 come from a review of the power-down work, which ran the wake-up on fixed-seed
 mismatch samples and at more corners, and read the wake-up post-processor and the runs of the
-dispersion bench.
+dispersion bench. U1 and U2 come from a review that ran the first enable after the supply comes
+up and the model at the vth of use.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -467,3 +468,9 @@ where a row says so, and name the bench that printed them. Where a row says
        100 kHz and 1 MHz, with no miss. ``deadtime`` at tt on 6786371: the 3000 e- pulse is
        merged at 0.5 and 0.75 us and answered from 1 us on; the 20 ke- pulse is 0.84 us over
        threshold.
+   * - U1
+     - After a supply ramp with en low, XCpl holds the CSA load gate at vdd, and the first
+       enable hits at 88.5 us (tt).
+     - Misses a binding row
+     - XMpg parks pl at vss while en is low.
+     - ``powerup``: 11.57, 13.57, 10.57 us; 5 samples a corner, at most 14.57 us.

@@ -88,14 +88,17 @@ every node that only a capacitor holds drifts to a level set by junction leakage
 them may be trusted at enable. The table lists each node that a capacitor holds across
 power-down, fast mode, blank or a code change, the level that it must have when the mode
 changes, what restores it, and the bench that starts it at its worst level. `wakeup` starts
-from the power-down operating point, which is the state after hours of power-down.
+from the power-down operating point, which is the state after hours of power-down. The two
+capacitors tied to vdd (XCpl and XCs) would carry their nodes to vdd as the supply comes up, so
+both are parked at vss while en is low, the level that hours of power-down also leave.
+`powerup` brings the supply, vbl, vth and iref up from 0 V with en low and enables 2 us later.
 
 | Block | Node (capacitor) | Level needed | In power-down | Restored by | Worst start in |
 |---|---|---|---|---|---|
 | csa | `in` (detector, 200 fF) | the input device's Vgs at 5 uA, 0.50 to 0.60 V | held at vbl by XMpi | the wake switch XMw, which ties out to in for 0.7 to 1.2 us | `wakeup`, 10 nA at slow_cold |
-| csa | `pl` (XCpl, 1 pF) | the ibn diode's level, 0.61 to 0.97 V | floats, 0 to 0.14 V after a long power-down | XMrb, which shorts the filter resistor in fast mode | `wakeup` |
+| csa | `pl` (XCpl, 1 pF to vdd) | the ibn diode's level, 0.61 to 0.97 V | parked at vss by XMpg, also while the supply comes up, when XCpl would carry it to vdd | XMrb, which shorts the filter resistor in fast mode and charges it up from vss through the ibn diode | `wakeup`, `powerup` |
 | csa | `nsg` (XCsg, 1 pF) | the sink diode's level within 1 mV, 0.36 to 0.49 V | floats to 0 V | the 94-finger replica XMsd on a copy of ibn during wake, then the sink diode itself, twelve units at 32 nA in every mode, through XMrk (about 1.5 us) | `wakeup` |
-| csa | `so` (XCs, 1.27 pF) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below and leaves it about 20 mV under the 0 nA level at tt, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
+| csa | `so` (XCs, 1.27 pF to vdd) | the gate of XMcs for the leakage plus about 4 nA, 0.65 to 1.03 V | parked at vss by XMps, also while the supply comes up | a diode of 16 XMcs units at 5 nA each during wake, which pulls it up from below and leaves it about 20 mV under the 0 nA level at tt, then the servo in fast mode | `wakeup`, 0 nA at slow_cold |
 | csa | `ota` (the servo mirror's output, behind the hold switch) | so's level when the hold switch closes at the end of wake | not held | XMoy, which ties it to the mirror gate during wake, so the pair and the mirror sit at their working levels when wake ends | `wake_spread`, 0 nA on mismatch samples |
 | csa | `nmy`, `so` (XCk, XCq, from fastb) | the step of the servo's mirror and tail at the end of fast mode | not held | the rising fastb, which supplies that charge | `wakeup`, `chain` |
 | csa | `sx`, `sy` (the servo filter's ends) | the same level at the end of fast mode, whatever out is doing | tied together | XMtn and XMtp, which tie them from the end of fast mode until blank falls | `wakeup`, with a pulse every 1 us |

@@ -128,8 +128,12 @@ above the 1 uA stretch goal, because its static current is 1.75 uA.
 ## Power-down and wake-up
 
 When en falls, every bias branch is cut and every gate is parked at a rail, the CSA input
-is held at vbl and the servo filter at vss, so every enable starts from the same state however
-long the power-down lasted. When en rises, the bias block ties the CSA output to its input for
+is held at vbl and the servo filter and the CSA load gate at vss, so every enable starts from the
+same state however long the power-down lasted, and also when the supply has just come up with en
+low. With the supply, vbl, vth and iref brought up from 0 V in 1 us and en raised 2 us later, the
+first 3000 e- hit of a 1 MHz train comes 11.57, 13.57 and 10.57 us after en (tt, slow_cold,
+fast_hot, worst of 10 and 0 nA), and within 14.57 us on 5 mismatch samples a corner (`powerup`,
+`signoff sim signoff/channel.toml powerup --corner tt,slow_cold,fast_hot`). When en rises, the bias block ties the CSA output to its input for
 about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
 leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
 (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at

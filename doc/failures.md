@@ -128,6 +128,23 @@ Removing the filter bypass in fast mode, so that fast and slow mode see the puls
 the same filter, was tried against the baseline step below and dropped: the fast-mode loop kept
 only 15.6 degrees of phase margin (`leak_loop`).
 
+**The first enable after the supply came up took 88.5 us to the first hit.** With the supply,
+vbl, vth and iref brought up from 0 V in 1 us with no initial condition and en raised 2 us later
+(`powerup` at tt, vth 0.617 V on both channels, its train run on to 108 us for this entry), the
+10 nA channel first hit at 88.54 us and the 0 nA channel at 51.53 us, with 5 train pulses missed
+after the first hit and a 2500 e- pulse missed on each. XCpl ties the load gate `pl` to vdd, so
+the ramp carried pl to 1.80 V, and nothing drove it in power-down, with XMrn and XMrb both off.
+In fast mode XMrb joins pl to ibn, whose only sink is the 250 nA bias branch, so 1 pF came down
+in about 4 us, longer than the 2.1 us wake. When wake ended pl still sat 199 mV above ibn, the
+5 uA load was off, `in` was not restored, and the slow servo took tens of microseconds to bring
+out back. The wake-up benches never saw it, because the power-down operating point puts pl at
+0 to 0.14 V, the level that a long power-down leaves. Fix: XMpg parks pl at vss while en is low,
+and so that level holds after power-up too. XCs, the other capacitor on vdd, was already parked
+by XMps. With it the same run gives 11.57, 13.57 and 10.57 us at tt, slow_cold and fast_hot, and
+at most 14.57 us on 5 mismatch samples a corner with no miss and no false hit (`signoff sim
+signoff/channel.toml powerup --corner tt,slow_cold,fast_hot`, each channel at its own vth), and pl
+is within 0.29 mV of ibn as wake ends.
+
 **The baseline moved after fast mode ended, so counting started before the threshold settled.**
 With the 3000 e- train of `wakeup` (one pulse a microsecond) the threshold above the baseline came
 within one trim step of its final value 18.5, 21.5 and 15.5 us after enable (tt, slow_cold,
