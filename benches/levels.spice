@@ -4,3 +4,4 @@
 .param iref_a=100n
 .param ileak_a=10n
 .param cinj_f=5f
+.param rsource=1k

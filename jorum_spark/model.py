@@ -61,6 +61,20 @@ FAST_LENGTH = 10e-6
 STEP_AT = 56e-6
 DISC_STOP = 60e-6
 
+# Comparisons at the vth of use: the datasheet's typical vth, and the vth that the trim procedure
+# sets with injections of THRESHOLD_E, each from the transistors' own threshold plus 600 e- up
+SHEET_VTH = 0.625
+COMPARE_MARGIN_E = 600
+COMPARE_CHARGES = (3000, 6000, 10000, 20000)
+TRIM_SPAN = 0.02
+TRIM_STEPS = 10
+
+# Calibration of vcal: the charge that one injection moves into a held in
+CAL_VCAL = 0.1
+CAL_AT = 0.2e-6
+CAL_SPAN = 0.2e-6
+CAL_STOP = CAL_AT + CAL_SPAN + 10e-9
+
 # Hit rate of the average discriminator current
 RATE_CHARGE = 3000
 RATE_PERIOD = 100e-6
@@ -318,7 +332,7 @@ def pwl_lines(name, nodes, points, tolerance=10e-6):
 def transistor_deck(header, netlist, root, title, sources, control):
     return "\n".join([f"* model {title}", disp.header_text(header, False), f'.include "{netlist}"',
                       f'.include "{root}/benches/fixtures.spice"', f'.include "{root}/benches/levels.spice"',
-                      f'.include "{root}/cells/channel.spice"', f'.include "{root}/benches/disp_circuit.spice"',
+                      f'.include "{root}/cells/channel.spice"', f'.include "{root}/benches/model_channel_circuit.spice"',
                       *sources, *control, ".end", ""])
 
 
@@ -380,12 +394,81 @@ def delay_control(charges, vdd, max_step, rest_node):
     return lines
 
 
-def delays_deck(header, netlist, root, vdd, vth):
-    sources = [".param qin=2000", f"Vvth vth 0 dc {vth:.6f}", "Vvcal vcal 0 0", "Vinj inj_drive 0 0",
-               *disp.bit_sources(vdd, MID_CODE), f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)"]
-    control = [f".save v(hit) v(half) {FIRE_NODE}", ".control", *delay_control(CHECK_CHARGES, vdd, "1n", FIRE_NODE),
-               ".endc"]
-    return transistor_deck(header, netlist, root, "delay against charge", sources, control)
+def charge_sources(vth, vcal, vdd):
+    return [".param qin=2000", f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {vcal:.6f}", "Vinj inj_drive 0 0",
+            *disp.bit_sources(vdd, MID_CODE), f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)"]
+
+
+def delays_deck(header, netlist, root, vdd, vth, charges=CHECK_CHARGES, vcal=0.0):
+    control = [f".save v(hit) v(half) {FIRE_NODE}", ".control", *delay_control(charges, vdd, "1n", FIRE_NODE), ".endc"]
+    return transistor_deck(header, netlist, root, "delay against charge", charge_sources(vth, vcal, vdd), control)
+
+
+def threshold_control(vdd, max_step):
+    """Bisect the detector charge at which hit just rises; each step is echoed for parse_threshold."""
+    return [f"set low = {CHARGE_LOW}", f"set high = {CHARGE_HIGH}", f"repeat {CHARGE_STEPS}",
+            "  let middle = ($low + $high)/2", '  set middle = "$&middle"', "  alterparam qin = $middle", "  reset",
+            f"  tran 0.5n {PULSE_STOP:.9g} 0 {max_step}", f"  meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
+            '  echo "result charge_step $middle $&top"',
+            f"  if top > {vdd / 2:.4f}", '    set high = "$middle"', "  else", '    set low = "$middle"', "  end", "end"]
+
+
+def threshold_deck(header, netlist, root, vdd, vth, vcal=0.0):
+    control = [".save v(hit) v(half)", ".control", *threshold_control(vdd, "1n"), ".endc"]
+    return transistor_deck(header, netlist, root, "threshold charge", charge_sources(vth, vcal, vdd), control)
+
+
+def calibration_deck(header, netlist, root, vdd, vth, level):
+    """One injection at CAL_VCAL, then one at 0 V, into in held at its working level, with the charge through the
+    hold read over each edge. The difference leaves the injected charge alone, because the held input leaves
+    the CSA and its servo drifting by the same amount in both runs."""
+    sources = [f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {CAL_VCAL:.6f}", f"Vhold in 0 dc {level:.6f}",
+               f"Vinj inj_drive 0 pwl(0 0 {CAL_AT:.9g} 0 {CAL_AT + 2e-9:.9g} {vdd})", *disp.bit_sources(vdd, MID_CODE)]
+    control = [".save i(vhold)", ".control"]
+    for name, vcal in (("held", CAL_VCAL), ("empty", 0.0)):
+        control += [f"alter vvcal dc = {vcal:.6f}", f"tran 0.1n {CAL_STOP:.9g} 0 0.5n",
+                    f"meas tran moved integ i(vhold) from={CAL_AT:.9g} to={CAL_AT + CAL_SPAN:.9g}",
+                    f'echo "result {name} $&moved"']
+    control.append(".endc")
+    return transistor_deck(header, netlist, root, "charge of one injection into a held input", sources, control)
+
+
+def parse_calibration(log):
+    """vcal for THRESHOLD_E of injected charge, from the held input's charge over the two injection edges."""
+    found = {}
+    for line, name, values in disp.result_lines(log):
+        if name in ("held", "empty"):
+            found[name] = disp.numbers(line, values, 1)[0]
+    if len(found) != 2:
+        raise SimulationError("the calibration run did not print both injections")
+    # The hold sources the electrons that the falling plate draws out of in, so its charge is negative
+    electrons = -(found["held"] - found["empty"]) / ELECTRON
+    if not CAL_VCAL * 2e-15 / ELECTRON < electrons < CAL_VCAL * 20e-15 / ELECTRON:
+        raise SimulationError(f"one injection at {CAL_VCAL * 1e3:.0f} mV moved {electrons:.0f} e- into the held input")
+    return CAL_VCAL * THRESHOLD_E / electrons
+
+
+def injection_tune_deck(header, netlist, root, vdd, vcal, low, high):
+    """Bisect vth so that code 8 fires on half of the injections at vcal, as the trim procedure sets it."""
+    sources = [f"Vvth vth 0 dc {low!r}", f"Vvcal vcal 0 dc {vcal!r}", *disp.pulse_sources(vdd, MID_CODE, ())]
+    control = [".control", f"stop when v(hit) > {vdd / 2:.4f}",
+               *disp.bisect_lines("vvth", low, high, TRIM_STEPS, vdd / 2, "vth", rising=False), ".endc"]
+    return transistor_deck(header, netlist, root, f"vth for code {MID_CODE} on injections", sources, control)
+
+
+def trim_vth(header, netlist, root, folder, vdd, tuned, level):
+    """(vcal, vth) that the trim procedure sets on the transistors: vcal for THRESHOLD_E of injected charge, then vth
+    so that code 8 fires on half of the injections."""
+    vcal = parse_calibration(disp.simulate("calibration", calibration_deck(header, netlist, root, vdd, tuned, level), folder))
+    low, high = round(tuned - TRIM_SPAN, 6), round(tuned + TRIM_SPAN, 6)
+    log = disp.simulate("injection_tune", injection_tune_deck(header, netlist, root, vdd, vcal, low, high), folder)
+    end_low, end_high, early = disp.replay(log, "vth", low, high, TRIM_STEPS, vdd, rising=False)
+    if early:
+        raise SimulationError(f"hit was high before the injection at vth {end_low:.5f} V")
+    if end_low == low or end_high == high:
+        raise SimulationError(f"the vth at which code {MID_CODE} fires on half of the injections lies outside "
+                              f"{low:.4f} to {high:.4f} V")
+    return vcal, (end_low + end_high) / 2
 
 
 def parse_delays(log, charges, vdd, start=PULSE_AT):
@@ -788,25 +871,20 @@ def card_lines(values):
     return [".model channel_model_fit channel_model"] + ["+ " + " ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
 
 
-def model_deck(header, netlist, root, vdd, vth, card, sources, control, title):
+def model_deck(header, netlist, root, vdd, vth, card, sources, control, title, vcal=0.0):
     return "\n".join([f"* model {title}", disp.header_text(header, False), f'.include "{netlist}"',
                       f'.include "{root}/benches/fixtures.spice"', f'.include "{root}/benches/levels.spice"',
                       f'.include "{root}/benches/model_circuit.spice"', *card_lines(card),
-                      f"Vvth vth 0 dc {vth:.6f}", "Vvcal vcal 0 0", "Vinj inj_drive 0 0",
+                      f"Vvth vth 0 dc {vth:.6f}", f"Vvcal vcal 0 dc {vcal:.6f}", "Vinj inj_drive 0 0",
                       *disp.bit_sources(vdd, MID_CODE), *sources, ".control",
                       f"pre_osdi {root}/build/model/channel.osdi", *control, ".endc", ".end", ""])
 
 
-def model_delays_deck(header, netlist, root, vdd, vth, card):
+def model_delays_deck(header, netlist, root, vdd, vth, card, charges=CHECK_CHARGES, vcal=0.0):
     sources = [".param qin=2000", f"Iq in 0 pulse(0 {{qin*qe/{PULSE_WIDTH:g}}} {PULSE_AT:g} 10p 10p 4.99n 1)",
                ".save v(hit) v(half)"]
-    control = delay_control(CHECK_CHARGES, vdd, "0.2n", "v(hit)")
-    control += [f"set low = {CHARGE_LOW}", f"set high = {CHARGE_HIGH}", f"repeat {CHARGE_STEPS}",
-                "  let middle = ($low + $high)/2", '  set middle = "$&middle"', "  alterparam qin = $middle", "  reset",
-                f"  tran 0.5n {PULSE_STOP:.9g} 0 1n", f"  meas tran top max v(hit) from={PULSE_AT:.9g} to={PULSE_STOP:.9g}",
-                '  echo "result charge_step $middle $&top"',
-                f"  if top > {vdd / 2:.4f}", '    set high = "$middle"', "  else", '    set low = "$middle"', "  end", "end"]
-    return model_deck(header, netlist, root, vdd, vth, card, sources, control, "delay against charge")
+    control = delay_control(charges, vdd, "0.2n", "v(hit)") + threshold_control(vdd, "1n")
+    return model_deck(header, netlist, root, vdd, vth, card, sources, control, "delay against charge", vcal)
 
 
 def parse_threshold(log, vdd):
@@ -828,6 +906,37 @@ def parse_threshold(log, vdd):
     if low == CHARGE_LOW or high == CHARGE_HIGH:
         raise SimulationError("the model's threshold lies outside the bisection range")
     return (low + high) / 2
+
+
+@dataclass
+class Comparison:
+    """The model against the transistors at one vth, from the transistors' threshold plus 600 e- up."""
+
+    vth: float              # V
+    transistor_e: float     # threshold charge of the transistors, e-
+    transistor: dict        # delay at each charge, s
+    models: dict            # {card name: (threshold charge e-, {charge: delay s})}
+
+
+def compare(header, netlist, root, folder, vdd, name, vth, vcal, cards):
+    """Compare each of cards, {name: model card}, with the transistors at vth; an empty card is the model's
+    own defaults."""
+    log = disp.simulate(f"{name}_threshold", threshold_deck(header, netlist, root, vdd, vth, vcal), folder)
+    transistor_e = parse_threshold(log, vdd)
+    charges = (int(round(transistor_e)) + COMPARE_MARGIN_E, *COMPARE_CHARGES)
+    log = disp.simulate(f"{name}_delays", delays_deck(header, netlist, root, vdd, vth, charges, vcal), folder)
+    transistor = parse_delays(log, charges, vdd)
+    models = {}
+    for card_name, card in cards.items():
+        log = disp.simulate(f"{name}_{card_name}", model_delays_deck(header, netlist, root, vdd, vth, card, charges, vcal),
+                            folder)
+        models[card_name] = (parse_threshold(log, vdd), parse_delays(log, charges, vdd))
+    missing = [charge for charge in charges
+               if transistor[charge] is None or any(delays[charge] is None for _, delays in models.values())]
+    if missing:
+        raise SimulationError(f"at vth {vth:.5f} V the transistors or the model did not fire at "
+                              f"{', '.join(f'{charge} e-' for charge in missing)}")
+    return Comparison(vth, transistor_e, transistor, models)
 
 
 def rate_deck(header, netlist, root, vdd, vth, card):
@@ -914,6 +1023,15 @@ def main():
         threshold = parse_threshold(log, vdd)
         average = parse_rate(disp.simulate("model_rate", rate_deck(header, netlist, root, vdd, vth, card), folder))
         charge, error = worst_error(model, transistor)
+
+        # Compare again at the datasheet's vth and at the vth that the trim procedure sets
+        trim_vcal, trim = trim_vth(header, netlist, root, folder, vdd, vth, static.input_level)
+        print(f"trim procedure: vcal {trim_vcal * 1e3:.2f} mV for {THRESHOLD_E} e- of injected charge, "
+              f"then vth {trim:.5f} V for code {MID_CODE}", flush=True)
+        # The shipped model is the one that users run, so its defaults are held to the transistors as well
+        cards = {"fit": card, "shipped": {}}
+        cases = {"sheet": compare(header, netlist, root, folder, vdd, "sheet", SHEET_VTH, 0.0, cards),
+                 "trim": compare(header, netlist, root, folder, vdd, "trim", trim, trim_vcal, cards)}
     except SimulationError as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
@@ -927,6 +1045,15 @@ def main():
         print(f"delay_model_{key}_ns = {model[key] * 1e9:.3f}")
     print(f"worst at {charge} e-")
     print(f"delay_err_ns = {error * 1e9:.3f}")
+    for name, case in cases.items():
+        print(f"{name}: vth {case.vth:.5f} V, threshold {case.transistor_e:.1f} e- on the transistors")
+        for card_name, (threshold_e, delays) in case.models.items():
+            print(f"{name}, {card_name} model: threshold {threshold_e:.1f} e-, delays " + ", ".join(
+                f"{delays[key] * 1e9:.3f} against {case.transistor[key] * 1e9:.3f} ns at {key} e-" for key in delays))
+        for card_name, figure in (("shipped", f"delay_err_{name}_ns"), ("fit", f"fit_delay_err_{name}_ns")):
+            _, error = worst_error(case.models[card_name][1], case.transistor)
+            print(f"{figure} = {error * 1e9:.3f}")
+        print(f"{name}_threshold_diff_e = {case.models['shipped'][0] - case.transistor_e:.1f}")
     print(f"idisc_avg_ua = {average * 1e6:.4f}")
     return 0
 

@@ -246,3 +246,54 @@ def test_pwl_keeps_the_corners_of_a_ramp():
     pairs = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
     kept = list(zip(pairs[0::2], pairs[1::2]))
     assert [float(time) for time, _ in kept] == pytest.approx([0.0, 10e-9, 19e-9])
+
+
+def threshold_log(charge, steps=model.CHARGE_STEPS):
+    """The echoed charge bisection of a channel that fires from charge e- up."""
+    low, high, lines = model.CHARGE_LOW, model.CHARGE_HIGH, []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        fires = middle >= charge
+        lines.append(f"result charge_step {middle:.9g} {1.8 if fires else 3e-8}")
+        if fires:
+            high = middle
+        else:
+            low = middle
+    return "\n".join(lines)
+
+
+def test_threshold_replays_the_charge_bisection():
+    print("replaying a charge bisection that fires from 1967 e- up")
+    span = (model.CHARGE_HIGH - model.CHARGE_LOW) / 2 ** model.CHARGE_STEPS
+    assert model.parse_threshold(threshold_log(1967.0), VDD) == pytest.approx(1967.0, abs=span)
+    assert model.parse_threshold(threshold_log(4100.0), VDD) == pytest.approx(4100.0, abs=span)
+
+
+def test_threshold_fails_outside_its_range_or_on_a_short_log():
+    with pytest.raises(model.SimulationError, match="outside"):
+        model.parse_threshold(threshold_log(9000.0), VDD)
+    with pytest.raises(model.SimulationError, match="steps"):
+        model.parse_threshold(threshold_log(2000.0, model.CHARGE_STEPS - 1), VDD)
+    with pytest.raises(model.SimulationError, match="garbled"):
+        model.parse_threshold(threshold_log(2000.0).replace("1.8", "high", 1), VDD)
+
+
+def calibration_log(electrons, background=-3.8e-15):
+    """The held input's charge over an edge at CAL_VCAL and over one at 0 V, with the same background."""
+    return f"result held {background - electrons * ELECTRON:.6e}\nresult empty {background:.6e}\n"
+
+
+def test_calibration_scales_vcal_to_the_target_charge():
+    print("one injection at 100 mV moves 3100 e- into the held input, over a background of 24 ke-")
+    vcal = model.parse_calibration(calibration_log(3100.0))
+    assert vcal == pytest.approx(model.CAL_VCAL * model.THRESHOLD_E / 3100.0, rel=1e-5)
+    assert model.parse_calibration(calibration_log(3100.0, background=0.0)) == pytest.approx(vcal, rel=1e-5)
+
+
+def test_calibration_fails_on_a_wrong_sign_or_a_missing_run():
+    with pytest.raises(model.SimulationError, match="moved"):
+        model.parse_calibration(calibration_log(-3100.0))
+    with pytest.raises(model.SimulationError, match="both"):
+        model.parse_calibration(calibration_log(3100.0).splitlines()[0])
+    with pytest.raises(model.SimulationError, match="garbled"):
+        model.parse_calibration(calibration_log(3100.0).replace("result empty -", "result empty x"))
