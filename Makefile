@@ -20,7 +20,7 @@ LAYOUTS := build/layout/trimdac.gds build/layout/disc.gds
 export MPLCONFIGDIR := $(CURDIR)/build/.matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all main setup layout layout-plot model flow flow-plot test unit signoff crossings second-draw datasheet full-trim full-trim-record clean
+.PHONY: all main setup layout layout-plot model model-defaults flow flow-plot test unit signoff crossings second-draw datasheet full-trim full-trim-record clean
 
 all: main
 
@@ -69,6 +69,11 @@ model: build/model/channel.osdi
 build/model/channel.osdi: model/channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Write the fitted card of the last model run at tt into the model's defaults
+MODEL_CARD ?= build/signoff/channel.sim.model/spec/model/tt/model_card.spice
+model-defaults:
+	$(SYSTEM_PYTHON) -m jorum_spark.model_defaults $(MODEL_CARD) model/channel.va
 
 # Run what CI runs
 test: setup model unit signoff

@@ -474,3 +474,9 @@ where a row says so, and name the bench that printed them. Where a row says
      - Misses a binding row
      - XMpg parks pl at vss while en is low.
      - ``powerup``: 11.57, 13.57, 10.57 us; 5 samples a corner, at most 14.57 us.
+   * - U2
+     - With vth, vbl and vcal through 1 kohm, the shipped model's defaults run 3.3 and 4.0 ns
+       slow at the datasheet's and the trimmed vth; the bench compared only its own fit.
+     - Misses a binding row
+     - Defaults rewritten from the tt fit; rows hold the shipped model at both vths.
+     - ``model`` at tt: 0.90 and 0.46 ns.

@@ -9,8 +9,8 @@ module channel_model(in, hit, vth, vbl, vcal, inj, b0, b1, b2, b3, en, iref, vdd
     // State nodes, each a voltage whose time derivative is set below
     electrical held_charge, input_lag, csa_signal, leakage, threshold, first_stage, second_stage, boost;
 
-    // Defaults are the typical corner as the model bench fits them
-    // (signoff sim signoff/channel.toml model --corner tt, command.log of model/tt)
+    // Defaults are the typical corner as the model bench fits them, written into this file by
+    // make model-defaults from the card of signoff sim signoff/channel.toml model --corner tt
 
     // Input and leakage servo
     parameter real v_input = 0.5507 from (0:inf);           // V, level at which in is held
@@ -18,15 +18,15 @@ module channel_model(in, hit, vth, vbl, vcal, inj, b0, b1, b2, b3, en, iref, vdd
     parameter real tau_leakage = 1e-3 from (0:inf);         // s, servo time constant on the DC input current
 
     // Charge-sensitive amplifier
-    parameter real cf = 4.759e-15 from (0:inf);             // F, feedback capacitance, charge gain 1/cf
-    parameter real tau_input = 2.241e-9 from (0:inf);       // s, input node lag
-    parameter real tau_rise = 28.39e-9 from (0:inf);        // s, output rise time constant
-    parameter real i_reset = 4.653e-9 from (0:inf);         // A, constant reset current
-    parameter real v_reset_smooth = 0.1051 from (0:inf);    // V, out swing over which the reset current turns on
-    parameter real v_baseline = 1.723e-3;                   // V, out above vbl at rest
+    parameter real cf = 4.824e-15 from (0:inf);             // F, feedback capacitance, charge gain 1/cf
+    parameter real tau_input = 1.966e-9 from (0:inf);       // s, input node lag
+    parameter real tau_rise = 26.09e-9 from (0:inf);        // s, output rise time constant
+    parameter real i_reset = 4.83e-9 from (0:inf);          // A, constant reset current
+    parameter real v_reset_smooth = 0.1092 from (0:inf);    // V, out swing over which the reset current turns on
+    parameter real v_baseline = 1.717e-3;                   // V, out above vbl at rest
 
     // Injection
-    parameter real c_inject = 4.898e-15 from [0:inf);       // F, injection capacitor
+    parameter real c_inject = 5.101e-15 from [0:inf);       // F, injection capacitor
 
     // Threshold and trim DAC
     parameter real r_threshold = 80e3 from (0:inf);         // ohm, R_t from vth to vthr
@@ -34,25 +34,25 @@ module channel_model(in, hit, vth, vbl, vcal, inj, b0, b1, b2, b3, en, iref, vdd
     parameter real tau_threshold = 160e-9 from (0:inf);     // s, R_t times the vthr filter
 
     // Discriminator trip
-    parameter real v_trip = -2.127e-3;                      // V, trip offset referred to out, set on the 50% point
-    parameter real v_hysteresis = 6.229e-3 from [0:inf);    // V, threshold drop while hit is high
+    parameter real v_trip = -2.953e-3;                      // V, trip offset referred to out, set on the 50% point
+    parameter real v_hysteresis = 6.071e-3 from [0:inf);    // V, threshold drop while hit is high
     (* type="instance" *) parameter real voffset = 0;       // V, pixel offset referred to out, positive raises the threshold
 
     // Discriminator delay
-    parameter real v_pair = 0.1196 from (0:inf);            // V, overdrive that steers tanh(1) of the tail's difference
-    parameter real slew_first = 46.72e6 from (0:inf);       // 1/s, first stage rate in half swings
-    parameter real knee_first = 0.8368 from (0:inf);        // first stage output knee, in half swings
-    parameter real level_trip = -0.09086 from (-1:1);       // first stage level at which the second stage switches
-    parameter real t_second = 1.821e-9 from (0:inf);        // s, second stage and output delay
+    parameter real v_pair = 0.1192 from (0:inf);            // V, overdrive that steers tanh(1) of the tail's difference
+    parameter real slew_first = 50.91e6 from (0:inf);       // 1/s, first stage rate in half swings
+    parameter real knee_first = 0.7285 from (0:inf);        // first stage output knee, in half swings
+    parameter real level_trip = -0.1095 from (-1:1);        // first stage level at which the second stage switches
+    parameter real t_second = 2.371e-9 from (0:inf);        // s, second stage and output delay
 
     // Supply currents
     parameter real i_disc_static = 1.746e-6 from [0:inf);   // A, discriminator at rest, from vdisc
-    parameter real i_boost = 2.086e-6 from [0:inf);         // A, K-mirror boost when fully steered
-    parameter real v_boost_onset = 82.63e-3;                // V, out above vthr at half the boost
-    parameter real v_boost_width = 22.92e-3 from (0:inf);   // V, width of the boost onset
-    parameter real tau_boost = 786.6e-9 from (0:inf);       // s, lag of the K mirror
-    parameter real i_disc_hit = 174.9e-9 from [0:inf);      // A, second stage pull-up and hysteresis while hit is high
-    parameter real i_channel = 5.549e-6 from [0:inf);       // A, CSA, bias and injection from vdd
+    parameter real i_boost = 2.067e-6 from [0:inf);         // A, K-mirror boost when fully steered
+    parameter real v_boost_onset = 0.08261;                 // V, out above vthr at half the boost
+    parameter real v_boost_width = 0.02286 from (0:inf);    // V, width of the boost onset
+    parameter real tau_boost = 786.5e-9 from (0:inf);       // s, lag of the K mirror
+    parameter real i_disc_hit = 174.8e-9 from [0:inf);      // A, second stage pull-up and hysteresis while hit is high
+    parameter real i_channel = 5.575e-6 from [0:inf);       // A, CSA, bias and injection from vdd
     parameter real r_reference = 6e6 from (0:inf);          // ohm, iref pin load
 
     // Logic inputs

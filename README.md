@@ -184,7 +184,7 @@ To run one bench at one corner while you design, use
 | `enc` | `.noise` of v(out, vthr) from 1 kHz to 1 GHz over the charge gain, with and without the leakage's shot-noise element | enc_e, enc_quiet_e, gain_uv |
 | `disp` | per mismatch sample: vcal and vth tuned on the nominal die, charge gains read under a lifted threshold, vthr at every code with a settling check, the discriminator trip from a slow ramp, a bisection of the injected charge at code 8, the controller's search on the mapped steps, and a bisection at the code it picks; each bisection runs inside a bracket from what the run already knows, a sample's bisection that misses its bracket runs once more in the bracket of the same width beside it, and a second miss fails the sample; the sample's static run starts from the nominal die's operating point and ends its ramp 45 mV past the nominal trip | thr_raw_e, thr_trim_e, lsb_e, trim_code, code_at_limit |
 | `timewalk` | sets vth so that code 8 fires at 2000 e-, bisects the threshold charge, then delay at threshold + 600 e- minus delay at 20 ke- | walk_ns |
-| `model` | sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate | delay_err_ns, idisc_avg_ua |
+| `model` | with vth, vbl and vcal through 1 kohm on both sides: sets vth as `timewalk` does and measures the delay against charge, fits the model to a static channel run and a discriminator run, then runs the model at the same vth and at a 10 kHz hit rate; then sets vth as the trim procedure does (vcal from the charge of one injection into a held input, vth so that code 8 fires on half of the injections), and at that vth and at the datasheet's 0.625 V compares the fitted card and the shipped defaults with the transistors from their threshold + 600 e- to 20 ke- | delay_err_ns, delay_err_sheet_ns, delay_err_trim_ns, fit_delay_err_sheet_ns, fit_delay_err_trim_ns, idisc_avg_ua |
 | `wakeup` | sets vth as `timewalk` does, then four channels from the power-down operating point, enabled at 2 us: two at 10 nA and at 0 nA with 3000 e- every 1 us from enable, and two quiet ones at 10 nA and 0 nA; all four get a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; only a hit within 200 ns of a pulse counts; the train's misses after the first hit are counted, and the settled threshold is read from the enabled operating point that the vth search solves | wake_us, false_hits, train_misses, early_errors, early_errors_quiet, settle_us, settle_quiet_us, train_shift_mv, end_drift_mv |
 | `powerup` | two channels at 10 nA and 0 nA, each with its own vth bisected so that code 8 fires at 2000 e- from its enabled operating point, then the supply, vbl, vth and iref brought up from 0 V in 1 us with no initial condition, en raised 2 us later, 3000 e- every 1 us from enable and a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; it prints the CSA load gate against its diode as wake ends | wake_us, misses, false_hits, early_errors, load_gate_mv |
 | `wake_spread` | per mismatch sample: two quiet channels at 10 and 0 nA, each with its own vth bisected so that code 8 fires at 2000 e- from its enabled operating point, woken from the power-down operating point, with a 1500 e- and a 2500 e- pulse 15.5 and 16.5 us after enable and 3000 e- at 19.5 and 21.5 us; it prints the servo filter preset and the sink gate's step across the end of fast mode against each channel's own enabled level | false_hits, early_errors, wake_us, misses, settle_us, presetz_mv |

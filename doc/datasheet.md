@@ -84,7 +84,9 @@ blocks from their schematics. "Model" means the Verilog-A model.
 | Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | extracted | `leak_loop` |
 | Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
-| Model delay against charge, largest error | at most 3 ns | 0.73 ns | | | model and extracted | `model` |
+| Model delay against charge, largest error, vth for 2000 e- | at most 3 ns | 0.71 ns | | | model and extracted | `model` |
+| Shipped model's delay error at vth 0.625 V, threshold + 600 e- to 20 ke- | at most 3 ns (own) | 0.90 ns | | | model and extracted | `model` |
+| Shipped model's delay error at the vth that the trim procedure sets | at most 3 ns (own) | 0.46 ns | | | model and extracted | `model` |
 
 No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1878 and
 2090 e-.
@@ -110,8 +112,13 @@ because the model itself is silent.
 
 The delay curve is the `model` bench at tt, which measures the channel on transistors (trim DAC
 and discriminator extracted) with vth set so that code 8 fires at 2000 e-, and then the
-Verilog-A model fitted to block runs at the same corner. The largest difference between the two
-from 2600 e- to 20 ke- is 0.73 ns (CI run on 99bb435).
+Verilog-A model fitted to block runs at the same corner, both with vth, vbl and vcal through
+1 kohm. The largest difference between the two from 2600 e- to 20 ke- is 0.71 ns. The same run
+compares the shipped model, with its default parameters, at vth 0.625 V and at the vth that the
+trim procedure sets with injections (0.62756 V at tt, vcal 64.89 mV), from the transistors'
+threshold + 600 e- to 20 ke-: its thresholds lie 3.8 e- below and 0.0 e- from the transistors'
+(1967.5 and 2080.2 e-), and its delays within 0.90 and 0.46 ns (`signoff sim
+signoff/channel.toml model --corner tt`).
 
 ## Behavioural model
 
@@ -120,8 +127,9 @@ with `make model` (OpenVAF) and load `build/model/channel.osdi` in ngspice with 
 ports are the channel's pins followed by `out` and `vthr` (observation outputs) and `vdisc`, the
 discriminator's own supply pin. It models the charge gain and the constant-current return, the
 injection, the threshold with its trim code and hysteresis, the delay against overdrive and the
-discriminator's static and boosted supply current. Its parameter defaults are the typical fit,
-and `voffset` shifts the threshold of one instance. The model leaves out noise, wake-up and
+discriminator's static and boosted supply current. Its parameter defaults are the fit of the
+`model` bench at tt, written into the source by `make model-defaults`, and `voffset` shifts the
+threshold of one instance. The model leaves out noise, wake-up and
 baseline drift. At a 10 kHz rate of 3000 e- hits the model's discriminator averages 1.75 uA,
 above the 1 uA stretch goal, because its static current is 1.75 uA.
 

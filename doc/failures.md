@@ -556,6 +556,26 @@ tried in the replica and did not fit: it needed some 30 mV a half swing to bring
 2000 e-, which put a 12 ke- pulse 12 mV high before its hit. Fix: v_trip is moved until the fitted
 model fires at 2000 e-, where the transistors do. The delay error at 2600 e- is now 0.70 ns.
 
+**The shipped model was 3.3 to 4.0 ns slow at the vth of use.** The model bench fitted its card
+and compared it with the transistors in the same run, both taking vth from an ideal source at
+the one vth where v_trip was fitted, so the thresholds agreed by construction, and the defaults
+in `model/channel.va` were never run against the transistors. With vth, vbl and vcal through
+1 kohm on both sides, the shipped defaults put the threshold 30.1 e- above the transistors' at
+the datasheet's 0.625 V (1997.5 against 1967.5 e-) and 37.6 e- above at the vth that the trim
+procedure sets with injections (0.62756 V, vcal 64.89 mV, 2117.9 against 2080.2 e-), and ran
+3.29 and 3.99 ns slow at threshold + 600 e- and 1.16 and 1.48 ns slow at 20 ke-. The card that
+the same run fitted agreed within 0.90 and 0.46 ns there, so the defaults were a stale fit, made
+before later changes to the CSA (tau_rise 28.4 against 26.1 ns, t_second 1.82 against 2.37 ns,
+v_trip -2.13 against -2.95 mV). Fix: the model bench runs both sides with the 1 kohm sources,
+compares the fitted card and the shipped defaults at both vths, and holds the shipped model to
+3 ns there in rows of its own; `make model-defaults` writes the card of a tt run into the model's
+defaults. The shipped model now gives 0.90 and 0.46 ns, and the threshold within 3.8 and 0.0 e-
+(`signoff sim signoff/channel.toml model --corner tt`; the figures before the fix are the same
+comparison decks run with the old defaults on that bench's transistor runs). A first calibration
+of vcal subtracted the held input's current before the edge from its charge after it, and read
+68.78 mV, because the held input drifts by about 19 nA. It is now the difference of an edge at
+100 mV and one at 0 V.
+
 **The ib2 fault stopped the model bench instead of failing its row.** With one of the seven
 ib2 units left out (the planted fault, on a copy of the tree), the bench's vth bisection ended
 at 0.5016 V and the channel then fired at none of the check charges, so model_delay gave no
