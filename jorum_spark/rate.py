@@ -73,15 +73,15 @@ def main():
           f"the baseline before the train")
     print(f"{rate / 1e3:.4g} kHz of {TRAIN_E} e-: {score.events} pulses, {score.misses} missed, "
           f"{score.false_hits} false, {score.long_hits} too long")
-    shown = {name: f"{value * 1e3:+.2f} mV ({value / per_electron:+.0f} e-)" for name, value in shifts.items()}
+    # Give the shifts in mV only, because the first pulse fires and the discriminator's kick lifts its peak
+    shown = {name: f"{value * 1e3:+.2f} mV" for name, value in shifts.items()}
     print(f"before the last pulse the baseline has moved {shown['baseline']} and the threshold above it "
           f"{shown['threshold']}; the mean of out over the last period has moved {shown['mean']}")
     print(f"rate_khz = {rate / 1e3:.4g}")
     print(f"errors = {score.errors}")
     print(f"shift_mv = {shifts['baseline'] * 1e3:.3f}")
-    print(f"shift_e = {shifts['baseline'] / per_electron:.1f}")
-    print(f"threshold_shift_e = {shifts['threshold'] / per_electron:.1f}")
-    print(f"mean_shift_e = {shifts['mean'] / per_electron:.1f}")
+    print(f"threshold_shift_mv = {shifts['threshold'] * 1e3:.3f}")
+    print(f"mean_shift_mv = {shifts['mean'] * 1e3:.3f}")
     return 0
 
 

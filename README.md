@@ -127,7 +127,7 @@ Records made outside CI, each with the command that wrote it:
 Not yet through a CI run: the fallback bracket of `disp` (see above). Still open, in
 `signoff/pending`, which `make test` prints: one false hit, one early error and
 one preset on the weak side among the 30 `wake_spread` samples at slow_cold; the settling of
-`wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 300 e-
+`wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 11.4 mV (3.5 LSB)
 below the enabled level; the settling of `wake_spread` on mismatch samples, where a few samples
 a corner read 20.45 us; the full trim's sample at fast_hot that ended 1.159 LSB above 2000 e- on
 25e4ae8, with the rerun of that corner and of slow_cold not finished; at the crossings, the time
@@ -188,7 +188,7 @@ To run one bench at one corner while you design, use
 | `wakeup` | sets vth as `timewalk` does, then four channels from the power-down operating point, enabled at 2 us: two at 10 nA and at 0 nA with 3000 e- every 1 us from enable, and two quiet ones at 10 nA and 0 nA; all four get a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; only a hit within 200 ns of a pulse counts; the train's misses after the first hit are counted, and the settled threshold is read from the enabled operating point that the vth search solves | wake_us, false_hits, train_misses, early_errors, early_errors_quiet, settle_us, settle_quiet_us, train_shift_mv, end_drift_mv |
 | `powerup` | two channels at 10 nA and 0 nA, each with its own vth bisected so that code 8 fires at 2000 e- from its enabled operating point, then the supply, vbl, vth and iref brought up from 0 V in 1 us with no initial condition, en raised 2 us later, 3000 e- every 1 us from enable and a 1500 e- and a 2500 e- pulse 16 and 17 us after enable; it prints the CSA load gate against its diode as wake ends | wake_us, misses, false_hits, early_errors, load_gate_mv |
 | `wake_spread` | per mismatch sample: two quiet channels at 10 and 0 nA, each with its own vth bisected so that code 8 fires at 2000 e- from its enabled operating point, woken from the power-down operating point, with a 1500 e- and a 2500 e- pulse 15.5 and 16.5 us after enable and 3000 e- at 19.5 and 21.5 us; it prints the servo filter preset and the sink gate's step across the end of fast mode against each channel's own enabled level | false_hits, early_errors, wake_us, misses, settle_us, presetz_mv |
-| `rate` | one channel at 10 nA and code 8 under a train of 3000 e- at a set period (`--at period=`), from the enabled operating point; the baseline before the last pulse against before the train; no row reads it | shift_mv, shift_e, threshold_shift_e, mean_shift_e, errors |
+| `rate` | one channel at 10 nA and code 8 under a train of 3000 e- at a set period (`--at period=`), from the enabled operating point; the baseline before the last pulse against before the train; no row reads it | shift_mv, threshold_shift_mv, mean_shift_mv, errors |
 | `deadtime` | a 3000 e- pulse at a set delay (`--at delay=`) after a 20 ke- pulse; whether it gets its own hit; no row reads it | tot_20k_us, answered, false_hits |
 | `idle`, `pd` | settled supply current at code 15, and in power-down with the current entering through iref, vth, vbl and vcal | idd_ua, idisc_ua, ipd_na |
 | `csa_loop`, `booster_loop`, `leak_loop` | loop gain by double injection at the loop's own node, phase margin by `jorum_spark.loop` | pm_deg, ugf_hz |

@@ -40,8 +40,8 @@ channel's code. One pin powers the whole channel down between wear periods.
 | vcal | input | 50 to 85 mV for 2000 e- | injection amplitude, Q = Cinj * vcal |
 | inj | input | 0 to vdd | a rising edge injects Q as electrons; the falling edge injects the opposite charge, which never fires |
 | b0 to b3 | input | 0 to vdd | trim code; a larger code lowers the threshold |
-| en | input | 0 to vdd | high enables the channel, low powers it down |
-| iref | input | 100 nA sourced into the pin | bias reference |
+| en | input | 0 to vdd | high enables the channel, low powers it down; hold it low while vdd rises and raise it only once vdd is within 1.7 to 1.9 V |
+| iref | input | 100 nA sourced into the pin | bias reference; every channel must receive the same iref |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V | one supply |
 
 ## Operating conditions
@@ -52,8 +52,16 @@ channel's code. One pin powers the whole channel down between wear periods.
 | Temperature | -10 C | 25 C | 70 C |
 | Detector capacitance | 100 fF | 200 fF | 400 fF |
 | Detector leakage | 0 nA | | 10 nA |
-| Reference current iref | | 100 nA | |
+| Reference current iref, the same into every channel | | 100 nA | |
 | Input charge, linear | | | 10 ke- (20 ke- may clip and returns within 1 us) |
+
+Every bias current of the channel follows iref, and so do the trim DAC's LSB and the threshold,
+so mismatch between the channels' iref sources widens the threshold dispersion after trim, and a
+channel whose iref is far off can end outside the trim range. In the testbenches each channel's
+iref comes from its own pmos mirror (w = 2 um, l = 4 um) on a supply of its own, and in the
+dispersion runs that mirror is drawn with the sample's mismatch, so the dispersion figures below
+hold for that draw. The mirror alone spreads iref by 4.6% rms (60 mirrors on 30 seeds at tt,
+ngspice operating point). Sources that match worse than that widen the dispersion further.
 
 ## Characteristics
 
@@ -82,7 +90,7 @@ blocks from their schematics. "Model" means the Verilog-A model.
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5 deg | 74.9 deg | 60.8 deg | extracted | `csa_loop` (worst at 400 fF) |
 | Booster loop phase margin | at least 45 deg | 72.2 deg | 82.8 deg | 68.8 deg | extracted | `booster_loop` |
 | Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | extracted | `leak_loop` |
-| Trim DAC settling after a code change | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
+| Trim DAC settling after a one-LSB code change (each step from 0 to 15) | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
 | Model delay against charge, largest error, vth for 2000 e- | at most 3 ns | 0.71 ns | | | model and extracted | `model` |
 | Shipped model's delay error at vth 0.625 V, threshold + 600 e- to 20 ke- | at most 3 ns (own) | 0.90 ns | | | model and extracted | `model` |
@@ -137,22 +145,29 @@ above the 1 uA stretch goal, because its static current is 1.75 uA.
 
 When en falls, every bias branch is cut and every gate is parked at a rail, the CSA input
 is held at vbl and the servo filter and the CSA load gate at vss, so every enable starts from the
-same state however long the power-down lasted, and also when the supply has just come up with en
-low. With the supply, vbl, vth and iref brought up from 0 V in 1 us and en raised 2 us later, the
-first 3000 e- hit of a 1 MHz train comes 11.57, 13.57 and 10.57 us after en (tt, slow_cold,
-fast_hot, worst of 10 and 0 nA), and within 14.57 us on 5 mismatch samples a corner (`powerup`,
-`signoff sim signoff/channel.toml powerup --corner tt,slow_cold,fast_hot`). When en rises, the bias block ties the CSA output to its input for
-about 2.1 us, while a replica of the compensation source presets the servo filter, keeps the
-leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for about 11.3 us
-(tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at 10 nA and at
-0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57, 13.57 and 10.57 us
-(tt, slow_cold, fast_hot, the clean-clone CI run on cd7c327). Without hits, the threshold above the
-baseline comes within one LSB of its enabled level 18.45 us after en on the nominal die at
-10 and 0 nA at every corner, and within 9.45 to 20.45 us on 10 mismatch samples a corner
-(`wake_spread`, same run, 5 of its 30 samples over 20 us). On one slow_cold sample the 0 nA
-channel's output sat about 10 mV high from 10 to 19 us and fired on a 1500 e- pulse. The slow servo removes the last few millivolts with a time constant of about 10 us, so
-wait at least 50 us after en before you trim. Under the 1 MHz train the threshold settles
-instead to a level about 300 e- higher, as the next paragraph gives.
+same state however long the power-down lasted. When en rises, the bias block ties the CSA output
+to its input for about 2.1 us, while a replica of the compensation source presets the servo
+filter, keeps the leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for
+about 11.3 us (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at
+10 nA and at 0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57,
+13.57 and 10.57 us (tt, slow_cold, fast_hot, the clean-clone CI run on cd7c327). Without hits, the
+threshold above the baseline comes within one LSB of its enabled level 18.45 us after en on the
+nominal die at 10 and 0 nA at every corner, and within 9.45 to 20.45 us on 10 mismatch samples a
+corner (`wake_spread`, same run, 5 of its 30 samples over 20 us). On one slow_cold sample the
+0 nA channel's output sat about 10 mV high from 10 to 19 us and fired on a 1500 e- pulse. The
+slow servo removes the last few millivolts with a time constant of about 10 us, so wait at least
+50 us after en before you trim. Under the 1 MHz train the threshold settles instead to a level
+about 11.4 mV (3.5 LSB) higher, as the next paragraph gives.
+
+Hold en low while vdd rises, and raise it only once vdd is within 1.7 to 1.9 V. The first enable
+then starts from the power-down state too. With the supply, vbl, vth and iref brought up from
+0 V in 1 us and en raised 2 us later, the first 3000 e- hit of a 1 MHz train comes 11.57, 13.57
+and 10.57 us after en (tt, slow_cold, fast_hot, worst of 10 and 0 nA), and within 14.57 us on 5
+mismatch samples a corner (`signoff sim signoff/channel.toml powerup --corner
+tt,slow_cold,fast_hot`). The wake, fast and blank timers start from discharged capacitors, so a
+channel whose en is held high through the supply ramp never runs them and does not detect hits:
+out stays at vdd and `in` near 0 V (at tt with a 1 us ramp, hit stuck high from 8 us to the end
+of a 150 us run, in a copy of `powerup` with en following the supply).
 
 The baseline depends on the hit rate. Every pulse drives the leakage servo's input filter to
 its saturated current for the width of the pulse, and the servo holds the mean of the output, so
@@ -164,15 +179,15 @@ from its level before the train by:
 
 | Hit rate | Pulses | Baseline shift | Threshold above the baseline | Missed or false hits |
 |---|---|---|---|---|
-| 10 kHz | 5 | 0.00 mV (0 e-) | +0.00 mV | 0 |
-| 100 kHz | 12 | -0.52 mV (-14 e-) | +0.53 mV (+14 e-) | 0 |
-| 1 MHz | 120 | -11.41 mV (-302 e-) | +11.41 mV (+301 e-) | 0 |
+| 10 kHz | 5 | 0.00 mV | +0.00 mV | 0 |
+| 100 kHz | 12 | -0.52 mV | +0.53 mV | 0 |
+| 1 MHz | 120 | -11.41 mV | +11.41 mV | 0 |
 
-At 1 MHz the threshold therefore sits about 300 e- higher than at low rates; at the 10 kHz of the
-specification the shift is under the printed 0.01 mV. The mean of out over the last period moves
+At 1 MHz the threshold therefore sits about 11.4 mV (3.5 LSB) higher than at low rates; at the
+10 kHz of the specification the shift is under the printed 0.01 mV. The mean of out over the last period moves
 by only +0.02, +0.15 and +0.38 mV, because the servo holds that mean. Under the controller's
-injections the servo's gates are held while inj is high and for about 0.6 us after it, so a trim
-burst does not move the baseline the same way (see Trim procedure).
+injections the servo's gates are held while inj is high and for about 0.6 us after it (see Trim
+procedure).
 
 Two pulses close together share one hit. In the same conditions, a 3000 e- pulse that follows a
 20 ke- pulse by 0.5 or 0.75 us is merged into the hit of the large one (which then lasts 0.92 and
@@ -217,6 +232,10 @@ much from the one that a single hit meets. Their trimmed 50% points lay -0.76 to
 The other corners were not trimmed again on this design. On 25e4ae8, before the hold, six
 samples a corner lay -0.15 and +0.27 LSB from 2000 e- on average at slow_cold and fast_hot, and
 one fast_hot sample ended 1.16 LSB above it.
+At slow_cold the hold does not keep the train off the threshold. There a train of injections that
+fire raises the threshold above the baseline by more than one LSB, and a channel can stop firing
+after a few injections, so a trim at slow_cold can end on the wrong code. This fails the one LSB
+that the full trim record allows a sample, and it is not mended.
 
 A code of 15 alone does not tell a trimmed channel from one out of range. The channel either
 fired on fewer than half of the injections even at code 15, so that its threshold can lie more
