@@ -64,11 +64,13 @@ class SimulationError(Exception):
 
 
 class OutsideBracket(SimulationError):
-    """A bisection in a bracket fired at every step (below) or never fired."""
+    """A bisection in a bracket fired at every step (below) or never fired, and the interval (low, high) of vcal
+    that it ended on, at the bracket's edge."""
 
-    def __init__(self, message, below):
+    def __init__(self, message, below, end=None):
         super().__init__(message)
         self.below = below
+        self.end = end
 
 
 @dataclass
@@ -465,7 +467,8 @@ def parse_bisection(log, vcal, vdd, bracket=None, tag="step"):
     if bracket is not None and (high == top_of_range or low == bottom_of_range):
         side = "never fired" if high == top_of_range else "fired at every step"
         raise OutsideBracket(f"the channel {side} between {bottom_of_range * 1e3:.3f} and {top_of_range * 1e3:.3f} mV "
-                             f"of vcal, so its 50% point lies outside the bracket", below=high != top_of_range)
+                             f"of vcal, so its 50% point lies outside the bracket", below=high != top_of_range,
+                             end=(low, high))
     if high == top_of_range:
         return top_of_range, "the channel never fired, so the threshold lies above the range"
     return (low + high) / 2, ""
@@ -615,7 +618,8 @@ def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=N
     """The sample's 50% point at a code as (vcal, note), over the full range or inside a bracket of vcal.
 
     A bracket that the channel fired at every step of, or never fired in, is followed once by the
-    bracket of the same width beside it on that side, whose steps end as finely.
+    bracket of the same width beside it on that side, whose steps end as finely. When that one points
+    back, the 50% point lies at the edge that the two share, between the intervals that they ended on.
     """
     log = simulate(name, bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code, bracket, start),
                    folder)
@@ -629,7 +633,15 @@ def half_point(header, netlist, root, folder, vdd, tuning, code, name, bracket=N
         print(f"{name}: {outside}; bisecting again between {beside[0] * 1e3:.3f} and {beside[1] * 1e3:.3f} mV of vcal")
         log = simulate(f"{name}_beside", bisect_deck(header, netlist, root, False, tuning.vth, tuning.vcal, vdd, code,
                                                       beside, start), folder)
-        return parse_bisection(log, tuning.vcal, vdd, beside)
+        try:
+            return parse_bisection(log, tuning.vcal, vdd, beside)
+        except OutsideBracket as again:
+            if again.below == outside.below or again.end is None or outside.end is None:
+                raise
+            lower, upper = (again.end[0], outside.end[1]) if outside.below else (outside.end[0], again.end[1])
+            print(f"{name}_beside: {again}; the 50% point lies at the edge of the two brackets, between "
+                  f"{lower * 1e3:.3f} and {upper * 1e3:.3f} mV of vcal")
+            return (lower + upper) / 2, "at the edge of two brackets"
 
 
 def sample_bracket(tuning, sample, level, spread):

@@ -551,3 +551,40 @@ def test_half_point_gives_up_after_the_bracket_beside(monkeypatch, tmp_path):
     tuning = disp.Tuning(0.064, 0.625, [], 0.575, ())
     with pytest.raises(disp.SimulationError):
         disp.half_point(None, None, tmp_path, tmp_path, VDD, tuning, 8, "sample_bisection_mid", (0.05, 0.07))
+
+
+@pytest.mark.parametrize("first, second, edge", [
+    (disp.OutsideBracket("fired at every step", below=True, end=(0.05, 0.05002)),
+     disp.OutsideBracket("never fired", below=False, end=(0.04998, 0.05)), 0.05),
+    (disp.OutsideBracket("never fired", below=False, end=(0.06998, 0.07)),
+     disp.OutsideBracket("fired at every step", below=True, end=(0.07, 0.07002)), 0.07)])
+def test_half_point_at_the_edge_of_two_brackets(monkeypatch, tmp_path, first, second, edge):
+    print(f"checking that two bisections that point at each other give the edge they share, {edge * 1e3:.0f} mV")
+    monkeypatch.setattr(disp, "bisect_deck", lambda *args: "deck")
+    monkeypatch.setattr(disp, "simulate", lambda name, text, folder: name)
+    answers = iter([first, second])
+
+    def parse(log, vcal, vdd, bracket=None, tag="step"):
+        raise next(answers)
+
+    monkeypatch.setattr(disp, "parse_bisection", parse)
+    tuning = disp.Tuning(0.064, 0.625, [], 0.575, ())
+    found, note = disp.half_point(None, None, tmp_path, tmp_path, VDD, tuning, 8, "sample_bisection_mid", (0.05, 0.07))
+    assert found == pytest.approx(edge, abs=1e-9)
+    assert "edge" in note
+
+
+def test_bracket_miss_carries_the_interval_it_ended_on():
+    print("a bisection that fired at every step ends on the bottom interval of its bracket")
+    vcal, bracket = 0.064, (0.05, 0.07)
+    low, high, steps = disp.bisect_plan(vcal, bracket)
+    lines = []
+    lower, upper = low, high
+    for _ in range(steps):
+        middle = (lower + upper) / 2
+        lines.append(f"result step {middle!r} 1.8 0.0")
+        upper = middle
+    with pytest.raises(disp.OutsideBracket) as caught:
+        disp.parse_bisection("\n".join(lines), vcal, VDD, bracket)
+    assert caught.value.below
+    assert caught.value.end == (pytest.approx(low), pytest.approx(upper))
