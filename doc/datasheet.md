@@ -232,10 +232,13 @@ much from the one that a single hit meets. Their trimmed 50% points lay -0.76 to
 The other corners were not trimmed again on this design. On 25e4ae8, before the hold, six
 samples a corner lay -0.15 and +0.27 LSB from 2000 e- on average at slow_cold and fast_hot, and
 one fast_hot sample ended 1.16 LSB above it.
-At slow_cold the hold does not keep the train off the threshold. There a train of injections that
-fire raises the threshold above the baseline by more than one LSB, and a channel can stop firing
-after a few injections, so a trim at slow_cold can end on the wrong code. This fails the one LSB
-that the full trim record allows a sample, and it is not mended.
+At slow_cold the hold does not keep the train off the threshold. Over the controller's train of
+64 injections the threshold above the baseline moved by up to 3.5 mV, about one LSB, and a
+channel near its 50% point fired on a run of injections in the middle of the train and on none
+before or after it (36 of 64 on one mismatch sample, 6 of 64 on another; `signoff sim
+signoff/channel.toml train_tb --corner slow_cold --samples 5 --at vth_train=0.626,0.631`). The
+count of 64 there does not give the 50% point, so a trim at slow_cold can end on the wrong code,
+which fails the one LSB that the full trim record allows a sample. It is not mended.
 
 A code of 15 alone does not tell a trimmed channel from one out of range. The channel either
 fired on fewer than half of the injections even at code 15, so that its threshold can lie more

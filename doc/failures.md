@@ -610,8 +610,27 @@ that misses its bracket now runs once more in the bracket of the same width besi
 side the channel showed, and a second miss still fails the sample. The deck of tt sample 22,
 rerun by hand in the environment of that CI run (`SPICE_USERINIT_DIR` and the sample's own header
 and netlist), fired at every step of the first bracket, found its 50% point at code 8 at
-1736.6 e- in the second, and trimmed to 2041.1 e- at code 6. The fix has not been through a CI
-run.
+1736.6 e- in the second, and trimmed to 2041.1 e- at code 6. In the clean-clone CI run on
+8662d77, five of the 90 samples missed their first bracket; four found their 50% point in the
+bracket beside it, and the fifth lay on the edge of the two (the entry on that case below).
+
+**A new die's 0 nA channel ends fast mode 50 to 65 mV high.** XMpg, added to the CSA, moved the
+mismatch draws of every device after it, so the samples of `wake_spread` in the clean-clone CI
+run on 8662d77 are partly other dies than before. On sample 9 the 0 nA channel's out sat 65, 50
+and 49 mV above its enabled level when fast mode ended (slow_cold, tt, fast_hot), above vthr, and
+the slow servo took it down by only a few mV by 20 us. At slow_cold hit never rose and neither
+3000 e- pulse was answered; at tt and fast_hot it made 4 and 3 false hits. Its preset ended
+36 to 70 mV under the level, inside the range of samples that pass. A copy of the tt and
+slow_cold decks with XMpg's gate tied to vss, which keeps every draw and takes XMpg out, gave the
+same hits, so the die and not XMpg's action is the cause. Why this die's fast servo has not
+settled by the end of fast mode was not traced, and its rows, wake_spread_first_hit among them,
+are in the pending list.
+
+**A sample's 50% point lay on the edge of two brackets.** In the same CI run slow_cold sample 30
+of `disp` fired at every step of its code-8 bracket (47.943 to 67.571 mV of vcal) and at no step
+of the bracket beside it (28.315 to 47.943 mV), so the bench failed the sample although the two
+bisections had closed in on the edge that they share. Fix: when the bracket beside points back,
+the 50% point is taken between the intervals that the two bisections ended on.
 
 **Under the 1 MHz train of `wakeup` the threshold settles at about 40 us.** Since the settled
 threshold is read from the enabled operating point on which vth is tuned, and no longer from the
@@ -645,6 +664,19 @@ until blank falls in place of tying its inputs together, tried on copies of the 
 samples 3 and 7 (the tie switches reused as the extra logic, so every mismatch draw stayed in
 place): the late channel of each still read 20.45 us, so it was not kept. The row stays in the
 pending list with its figure.
+
+**At slow_cold the injection train moves the threshold by about one LSB.** The servo's gates are
+held while inj is high and for about 0.6 us after it, and the datasheet said that a trim burst
+therefore did not move the baseline. `train_tb` at slow_cold on 5 mismatch samples with vth
+0.626 and 0.631 V (`signoff sim signoff/channel.toml train_tb --corner slow_cold --samples 5
+--at vth_train=0.626,0.631`) shows otherwise. The threshold above the baseline fell by 0.4 to
+2.2 mV over 40 injections and by 3.5 mV by the 25th on one sample, and returned part of the way
+later. Near the 50% point that changes the count: one sample fired on none of the first 14
+injections, the next 24, none of the next 14 and the last 12 (36 of 64), another only on the
+13th to 18th. With vth 0.615 V, some 30 mV of overdrive, every sample fired on all 64. The
+count of 64 at slow_cold therefore depends on the train, and a trim there can end on the wrong
+code. The claim was withdrawn from the datasheet, and the case stays in the pending list under
+the full trim; it is not mended.
 
 **Mismatch samples still see some baseline shift under the injection train.** On the nominal die
 the symmetric servo filter leaves -0.22 and -0.26 mV over 64 injections. On mismatch samples the
