@@ -622,9 +622,11 @@ the slow servo took it down by only a few mV by 20 us. At slow_cold hit never ro
 3000 e- pulse was answered; at tt and fast_hot it made 4 and 3 false hits. Its preset ended
 36 to 70 mV under the level, inside the range of samples that pass. A copy of the tt and
 slow_cold decks with XMpg's gate tied to vss, which keeps every draw and takes XMpg out, gave the
-same hits, so the die and not XMpg's action is the cause. Why this die's fast servo has not
-settled by the end of fast mode was not traced, and its rows, wake_spread_first_hit among them,
-are in the pending list.
+same hits, so the die and not XMpg's action is the cause. At tt its servo filter, preset 48.8 mV
+under its level, had overshot to about 0.865 V against its 0.842 V level when fast mode ended,
+so XMcs sourced too little and out ran high, and the slow servo moved the filter by only about
+10 mV in the next 13 us. Why the fast-mode loop overshoots that far on this die was not traced,
+and its rows, wake_spread_first_hit among them, are in the pending list.
 
 **A sample's 50% point lay on the edge of two brackets.** In the same CI run slow_cold sample 30
 of `disp` fired at every step of its code-8 bracket (47.943 to 67.571 mV of vcal) and at no step
