@@ -12,9 +12,10 @@ from .hits import ELECTRON
 MODEL = "build/model/channel.osdi"
 
 # Worst spread before trim and worst ENC over the three corners, rounded up, from the
-# clean-clone CI run of signoff run signoff/channel.toml on commit 577a48f (rows
-# dispersion_raw, 356.04 e- at slow_cold, and enc, 207.0 e- at fast_hot, transistors)
-SIGMA_RAW_E = 360.0
+# clean-clone CI run of signoff run signoff/channel.toml on commit 8662d77 (disp's thr_raw_e,
+# 386 e- rms over the 29 slow_cold samples that gave a value, and enc, 207.2 e- at fast_hot,
+# transistors)
+SIGMA_RAW_E = 390.0
 ENC_E = 210.0
 
 DRAWN = 24
