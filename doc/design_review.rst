@@ -13,7 +13,8 @@ the same way (C11). W1 to W6 come from a review of the channel against its condi
 design. P1 to P7 come from a review of the power-down work, which ran the wake-up on fixed-seed
 mismatch samples and at more corners, and read the wake-up post-processor and the runs of the
 dispersion bench. U1 and U2 come from a review that ran the first enable after the supply comes
-up and the model at the vth of use.
+up and the model at the vth of use, and U3 from the clean-clone CI run in which the mismatch
+draws fell on other dies.
 Figures are from the transistor schematic, or from the extracted trim DAC and discriminator
 where a row says so, and name the bench that printed them. Where a row says
 "CI run", the figure is from ``signoff run signoff/channel.toml`` over its three corners.
@@ -407,7 +408,7 @@ where a row says so, and name the bench that printed them. Where a row says
        sample's own enabled level.
      - ``wake_spread_preset_0na``: -89.4 to -13.9 mV at tt (6786371), -74.5 to -3.8 mV at
        slow_cold and -119.5 to -38.6 mV at fast_hot (the variant). In the clean-clone CI run on
-       cd7c327, slow_cold sample 8 ended 1.27 mV above its level, and slow_cold sample 7's 0 nA
+       8662d77, slow_cold sample 8 ended 8.6 mV above its level, and slow_cold sample 7's 10 nA
        channel fired on the 1500 e- pulse; both are in the pending list. In ``make crossings`` on
        f49cd09, ``chain``'s 0 nA channel still fires on the 1500 e- pulse after a wake-up at fs,
        1.8 V, 25 C (pending), and ``wakeup`` ran out of its time at every crossing, so the wake-up
@@ -456,8 +457,9 @@ where a row says so, and name the bench that printed them. Where a row says
      - Eases an own gate
      - 1500 and 2500 e- in ``wakeup``, ``wake_spread`` and ``chain``'s wake-up pulses.
      - ``wakeup``: no 1500 e- pulse fired and no 2500 e- pulse was missed at tt, slow_cold and
-       fast_hot, on the train and the quiet channels (the same CI run); ``wake_spread``: no early error on
-       the 30 samples.
+       fast_hot, on the train and the quiet channels (the clean-clone CI run on 8662d77);
+       ``wake_spread`` in that run: early errors on sample 9 at every corner and on slow_cold
+       sample 7 (U3, pending).
    * - P7
      - A 3000 e- pulse 0.5 us after a 20 ke- one merged into the first hit, and a 1 MHz train
        lowered the baseline by 11 to 12 mV; the datasheet stated neither.
@@ -480,3 +482,8 @@ where a row says so, and name the bench that printed them. Where a row says
      - Misses a binding row
      - Defaults rewritten from the tt fit; rows hold the shipped model at both vths.
      - ``model`` at tt: 0.90 and 0.46 ns.
+   * - U3
+     - Sample 9's 0 nA channel leaves fast mode 49 to 65 mV high; docs gave older dies.
+     - Misses own rows
+     - None yet; docs give current figures.
+     - ``wake_spread``, 8662d77: false hits at tt, fast_hot; no hit by 21.5 us, slow_cold.

@@ -15,8 +15,8 @@ FIRST = 1e-6
 NOISE_SEED = 7100
 CODE = 8
 
-# ENC at tt that the datasheet's curve was drawn with, from the CI run on commit 381da12
-ENC_E = 186.0
+# ENC at tt that the datasheet's curve is drawn with, 195.6 e- in the CI run on commit 8662d77
+ENC_E = 196.0
 
 
 def schedule():

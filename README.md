@@ -34,85 +34,71 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The last clean-clone run of `.ci/run` (which calls `make test`), on commit cd7c327 with an empty
-HOME, in a clone outside this tree's parent folder, ran 211 unit tests, which passed, and then
-`signoff run` on the channel. Its `disp` gave no 50% point on 3 of its 90 samples (tt sample 22,
-slow_cold samples 22 and 25 fired at every step of the code-8 bisection's bracket), so that run
-fails (a missed bracket is now followed once by the one beside it, which found tt sample 22's
-point by hand, not yet in CI). Its channel spec check took 4413 s and passed 23 of its 29 items:
-besides `disp`, slow_cold sample 7's 0 nA channel of `wake_spread` fired on the 1500 e- pulse and
-slow_cold sample 8's preset ended 1.27 mV above its level (both now in the pending list), and the
-two settling rows already pending missed; the faults check, the other two configurations and
-the last line of that run were not read. The spec check alone took 4413 s (73.5 minutes), against
-the 25 minutes aimed at for the whole run, because `disp` now tunes the nominal die inside each
-sample (about 3.5 CPU-minutes of ngspice a sample, 308 in all, as the runs print) and
-`wake_spread` adds 30 runs of 3 to 4 CPU-minutes. Since that clone had no `../shared`, it compared no lock; `signoff run
-signoff/channel.toml --only lock` in this tree at the same commit passed. The figures of that run
-that were read are chain 0, 0 and 0 errors, time walk 42.29, 41.38 and 48.75 ns, idle 7.93 uA,
-power-down 0.37, 0.25 and 12.79 nA, and, over the 87 samples of `disp` that gave a 50% point, a
-trimmed dispersion of 47.7, 53.2 and 43.8 e- (tt, slow_cold, fast_hot). The table below is from
-the clean-clone run on 99bb435, on the design before the power-down repairs; its wake-up rows
-were judged with 1450 and 2550 e- pulses and the last sample as the settled value, which the
-current deck no longer does. Every channel bench simulates the trim DAC and the discriminator
-from their extracted layouts (Magic, capacitance only) and the CSA, inject and bias blocks from
-their schematics, and signoff prints "on the schematic" for such a run because not all blocks
-are drawn. Corners are tt (1.8 V,
-25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+The last clean-clone run of `.ci/run` (which calls `make test`), on commit 69b8fe0 with an empty
+HOME, in a clone outside this tree's parent folder, ran 240 unit tests, which passed, and then
+`signoff run` on the three configurations. @VERDICT@ Since that clone had no `../shared`, it
+compared no lock. Every channel bench simulates the trim DAC and the discriminator from their
+extracted layouts (Magic, capacitance only) and the CSA, inject and bias blocks from their
+schematics, and signoff prints "on the schematic" for such a run because not all blocks are
+drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot
+(ff, 1.9 V, 70 C, passives low). Every figure below is from that run.
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
 | Function at every corner | 0 wrong decisions | 0, 0, 0 | extracted | `chain` |
-| Threshold dispersion after trim | at most 80 e- | 49.9, 58.7, 40.4 e- | extracted | `disp`, 30 samples a corner |
-| Threshold dispersion before trim (printed) | none | 293, 356, 270 e- | extracted | `disp` |
-| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3, 41.4, 48.8 ns | extracted | `timewalk` |
-| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.57, 13.56, 10.57 us | extracted | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA (tt only) | extracted | `idle` |
-| Power-down current | at most 100 nA | 0.24 to 10.95 nA (10.95 at fast_hot) | extracted | `pd` |
+| Threshold dispersion after trim | at most 80 e- | 52.1, 51.3, 45.2 e- | extracted | `disp`, 30 samples a corner |
+| Threshold dispersion before trim (printed) | none | 326, 379, 311 e- | extracted | `disp` |
+| Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.29, 41.38, 48.75 ns | extracted | `timewalk` |
+| Wake-up to the first 3000 e- hit, from the power-down operating point, worse of 10 and 0 nA | at most 20 us | 11.57, 13.57, 10.57 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.93 uA (tt only) | extracted | `idle` |
+| Power-down current | at most 100 nA | 0.37, 0.25, 12.81 nA | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5, 74.9, 60.8 deg at 400 fF | extracted | `csa_loop` |
 | Booster loop phase margin | at least 45 deg | 72.2, 82.8, 68.8 deg | extracted | `booster_loop` |
-| Leakage loop phase margin | at least 45 deg | 53.9 deg worst (fast_hot) | extracted | `leak_loop` |
-| ENC, 200 fF, 10 nA | at most 300 e- | 195.4, 188.8, 207.0 e- | extracted | `enc` (.noise estimate) |
-| ENC at typical (stretch) | at most 200 e- | 195.4 e- | extracted | `enc` |
-| Model delay against charge, largest error | at most 3 ns | 0.73 ns (tt) | model against extracted | `model` |
+| Leakage loop phase margin | at least 45 deg | 53.7 deg worst (fast_hot) | extracted | `leak_loop` |
+| ENC, 200 fF, 10 nA | at most 300 e- | 195.6, 188.9, 207.2 e- | extracted | `enc` (.noise estimate) |
+| ENC at typical (stretch) | at most 200 e- | 195.6 e- | extracted | `enc` |
+| Model delay against charge, largest error | at most 3 ns | 0.71 ns (tt) | model against extracted | `model` |
+| Shipped model at vth 0.625 V and at the trim procedure's vth, from threshold + 600 e- (own rows) | at most 3 ns | 0.90 and 0.46 ns (tt) | model against extracted | `model` |
 | Average discriminator current at 10 kHz (stretch) | at most 1 uA | 1.75 uA, missed (tt) | model | `model` |
 | Wake-up false or long hits (own row) | 0 | 0, 0, 0 | extracted | `wakeup` |
-| Early pulses after blank, 1450 e- must not fire, 2550 e- must (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
-| Threshold settled within one LSB after enable, under a 1 MHz train of 3000 e- (own row) | at most 20 us | 18.45, 18.45, 18.45 us | extracted | `wakeup` |
-| Early pulses after blank on a channel without the train (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
-| Threshold settled within one LSB after enable, without the train (own row) | at most 20 us | 10.45, 18.45, 15.45 us | extracted | `wakeup` |
+| Early pulses after blank, 1500 e- must not fire, 2500 e- must, train channels (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
+| Train pulses missed after the first hit (own row) | 0 | 0, 0, 0 | extracted | `wakeup` |
+| Threshold settled within one LSB after enable, under a 1 MHz train of 3000 e- (own row) | at most 20 us | 40.45, 40.45, 40.45 us, missed (pending) | extracted | `wakeup` |
+| Early pulses after blank on the channels without the train (own row) | 0 errors | 0, 0, 0 | extracted | `wakeup` |
+| Threshold settled within one LSB after enable, without the train (own row) | at most 20 us | 18.45, 18.45, 18.45 us | extracted | `wakeup` |
+| First enable after power-up: first 3000 e- hit, worse of 10 and 0 nA (own row) | at most 20 us | 11.57, 13.57, 10.57 us | extracted | `powerup` |
+| First enable after power-up: misses, false hits, early errors (own rows) | 0 | 0, 0, 0 each | extracted | `powerup` |
+| First enable after power-up on 5 mismatch samples a corner: first hit (own row) | at most 20 us | 10.59 to 14.57 us, no miss or false hit | extracted | `powerup` |
+| CSA load gate against its diode as wake ends, after power-up (own rows) | at most 10 mV | 0.12 mV worst, 0.29 mV on samples | extracted | `powerup` |
+| Quiet wake-up on 10 mismatch samples a corner: first hit (own row) | at most 20 us | 19.55 to 19.57 us; slow_cold sample 9's 0 nA channel answered no pulse, missed (pending) | extracted | `wake_spread` |
+| Quiet wake-up on samples: false hits, early errors, settling, preset (own rows) | 0, 0, 20 us, 0 mV | 4 hits, 1 error, 20.45 us, +8.6 mV, missed (pending) | extracted | `wake_spread` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
 | Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
 | Controller route violations | 0 | 0 | routed | `ctrl_flow` |
-| Trim DAC settling after a code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
+| Trim DAC settling after a one-LSB code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 4 to 13 over the 90
-samples), and the trimmed 50% points lie between 1878 and 2090 e-, the same figures as the CI
-run on 577a48f, whose dispersions also match to the printed digit. The planted faults are a bias
-reference switch left closed (caught by the power-down row), the controller's half-count
-decision taken on one bit of the count (ctrl_bench fails), one unit of the bias block's ib2
-branch left out (model_delay misses), and a missing via on the trim DAC's gate line (caught by
-LVS in `signoff/trimdac.toml`). The average discriminator current is a stretch row and misses
-because the 22 static tail units that the time walk needs draw 1.54 uA. The train channels of
-`wakeup` sit 11.4, 12.4 and 10.5 mV below the channel without the train at the end of the run
-(train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
+In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 3 to 13 over the 90 samples), and the
+trimmed 50% points lie between 1883 and 2083 e-. The mismatch samples are partly other dies than
+in earlier runs, because XMpg, added to the CSA, moved the draws of every device after it. The
+planted faults are a bias reference switch left closed (the power-down row reads 101.2 nA), the
+controller's half-count decision taken on one bit of the count (`ctrl_bench` gives 27 wrong
+pixels), one unit of the bias block's ib2 branch left out (model_delay reads 3.58 ns), and a
+missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`); the faults
+check passed 3 of 3 in the channel and 1 of 1 in the trim DAC. The average discriminator current
+is a stretch row and misses because the 22 static tail units that the time walk needs draw
+1.54 uA. The train channels of `wakeup` sit 11.4, 12.4 and 10.5 mV below the channels without
+the train at the end of the run (train_shift_mv), the baseline that a 1 MHz train of 3000 e-
+costs.
 
-The CPU time of each bench in the clean-clone run on cd7c327, from the times of its run folders
-(one thread a run), was 326 minutes for `disp` (90 runs, up to 4.8 minutes each), 93 for
-`wake_spread` (30 runs, up to 4.0 minutes), 80 for `wakeup` (three runs, the longest 28.4
-minutes, which is why it now has an hour a run), 26 for `chain`, 15 for `timewalk`, 10 for
-`model`, 6 for `leak_loop`, 5 for `ctrl_flow`, 5 for `enc`, 4 for `ctrl_bench`, and under 2 for
-every other bench, about 575 minutes in all, against about 115 in the run on 99bb435, whose
-`disp` tuned the nominal die once a corner and shared it between runs. The spec check took
-4413 s on 8 cores.
+@CPU@
 
-The controller bench trims 24 pixels drawn from the spread before trim (360 e- rms), five pixels
+The controller bench trims 24 pixels drawn from the spread before trim (390 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
 check the bit order, with 210 e- rms of seeded charge noise on every injection. Both figures are
-the worst over the three corners of the clean-clone CI run on commit 577a48f (356.04 e- at
-slow_cold and 207.0 e- at fast_hot), rounded up. The controller's planted fault makes `ctrl_bench` fail in CI; its pixel count was not read
-from this run.
+the worst over the three corners of the clean-clone CI run on commit 8662d77 (386 e- at
+slow_cold over the 29 samples that gave a value, and 207.2 e- at fast_hot), rounded up.
 
 Records made outside CI, each with the command that wrote it:
 
@@ -124,15 +110,16 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Not yet through a CI run: the fallback bracket of `disp` (see above). Still open, in
-`signoff/pending`, which `make test` prints: one false hit, one early error and
-one preset on the weak side among the 30 `wake_spread` samples at slow_cold; the settling of
-`wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline about 11.4 mV (3.5 LSB)
-below the enabled level; the settling of `wake_spread` on mismatch samples, where a few samples
-a corner read 20.45 us; the full trim's sample at fast_hot that ended 1.159 LSB above 2000 e- on
-25e4ae8, with the rerun of that corner and of slow_cold not finished; at the crossings, the time
-walk and one false hit at fs, 1.8 V, 25 C, the wake-up rows that ran out of time at all six, and
-the nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with passives high.
+Still open, in `signoff/pending`, which `make test` prints: on the 30 `wake_spread` samples, one
+die (sample 9) whose 0 nA channel ends fast mode 49 to 65 mV high at every corner, makes false
+hits at tt and fast_hot, and at slow_cold answers no 3000 e- pulse within 21.5 us of en, so that
+die misses the 20 us wake-up; a slow_cold sample whose 10 nA channel fires on the 1500 e- pulse;
+a preset on the weak side at slow_cold; and settling that reads 20.45 us on 7 samples; the settling of `wakeup`'s train channels, which read 40.45 us because the deck's own
+1 MHz train holds the baseline about 11.4 mV (3.5 LSB) below the enabled level; the full trim,
+whose fast_hot rerun did not finish and which at slow_cold can end on the wrong code, because the
+injection train moves the threshold by about one LSB there; at the crossings, the time walk and
+one false hit at fs, 1.8 V, 25 C, the wake-up rows that ran out of time at all six, and the
+nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with passives high.
 
 ## Getting started
 

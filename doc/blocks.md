@@ -317,40 +317,43 @@ after x passes level_trip.
 
 `signoff sim signoff/channel.toml model --corner tt` fits the parameters to block runs on the
 transistors (the CSA, injection and bias schematics, the extracted discriminator and trim DAC)
-and writes them, as a `.model` card, to `model_card.spice` in its run folder.
+and writes them, as a `.model` card, to `model_card.spice` in its run folder. `make
+model-defaults` writes that card into the defaults of `model/channel.va`, which hold the values
+below.
 
 | Parameter | Value | Unit | Taken from |
 |---|---|---|---|
 | v_input | 0.5507 | V | `in` at rest in the channel |
 | r_input | 1 | kohm | chosen, low against the 200 fF detector |
 | tau_leakage | 1 | ms | chosen, long enough to remove only DC |
-| cf | 4.759 | fF | CSA fit |
-| tau_input | 2.24 | ns | CSA fit |
-| tau_rise | 28.39 | ns | CSA fit |
-| i_reset | 4.653 | nA | return slope of 20 ke- times cf |
-| v_reset_smooth | 105.1 | mV | CSA fit |
-| v_baseline | 1.723 | mV | out above vbl at rest, 10 nA leakage |
-| c_inject | 4.898 | fF | injection of 32 mV against the CSA fit |
+| cf | 4.824 | fF | CSA fit |
+| tau_input | 1.97 | ns | CSA fit |
+| tau_rise | 26.09 | ns | CSA fit |
+| i_reset | 4.830 | nA | return slope of 20 ke- times cf |
+| v_reset_smooth | 109.2 | mV | CSA fit |
+| v_baseline | 1.717 | mV | out above vbl at rest, 10 nA leakage |
+| c_inject | 5.101 | fF | injection of 32 mV against the CSA fit |
 | r_threshold | 80 | kohm | design value of R_t |
 | i_lsb | 41.35 | nA | vthr at codes 0 and 15 in the channel, over 15 r_threshold |
 | tau_threshold | 160 | ns | R_t times the 2 pF filter |
-| v_trip | -2.127 | mV | set so that the model fires at 2000 e- where the transistors do |
-| v_hysteresis | 6.229 | mV | trip less release on a slow ramp |
-| v_pair | 119.6 | mV | discriminator fit |
-| slew_first | 46.72 | 1/us | discriminator fit |
-| knee_first | 0.8368 | | discriminator fit |
-| level_trip | -0.0909 | | discriminator fit |
-| t_second | 1.821 | ns | discriminator fit |
+| v_trip | -2.953 | mV | set so that the model fires at 2000 e- where the transistors do |
+| v_hysteresis | 6.071 | mV | trip less release on a slow ramp |
+| v_pair | 119.2 | mV | discriminator fit |
+| slew_first | 50.91 | 1/us | discriminator fit |
+| knee_first | 0.7285 | | discriminator fit |
+| level_trip | -0.1095 | | discriminator fit |
+| t_second | 2.371 | ns | discriminator fit |
 | i_disc_static | 1.746 | uA | discriminator at rest |
-| i_disc_hit | 174.9 | nA | discriminator above the trip on the slow ramp |
-| i_boost | 2.086 | uA | boost fit |
+| i_disc_hit | 174.8 | nA | discriminator above the trip on the slow ramp |
+| i_boost | 2.067 | uA | boost fit |
 | v_boost_onset | 82.6 | mV | boost fit |
 | v_boost_width | 22.9 | mV | boost fit |
 | tau_boost | 0.787 | us | boost fit |
-| i_channel | 5.549 | uA | channel from vdd at rest, less i_disc_static |
+| i_channel | 5.575 | uA | channel from vdd at rest, less i_disc_static |
 
-The bench runs these steps at its corner. Steps 1 to 3 run on the transistors, step 4 on the
-bench's own replica of the model equations, and steps 5 and 6 on the model in ngspice.
+The bench runs these steps at its corner, with vth, vbl and vcal through 1 kohm on the
+transistors and on the model alike. Steps 1 to 3 and 7 run on the transistors, step 4 on the
+bench's own replica of the model equations, and steps 5, 6 and 8 on the model in ngspice.
 
 1. It bisects vth, 12 steps from 0.45 to 0.85 V, so that code 8 fires at 2000 e-, as the
    `timewalk` bench does, and measures the delay from the start of the charge pulse to hit at
@@ -368,28 +371,37 @@ bench's own replica of the model equations, and steps 5 and 6 on the model in ng
    same charges, and bisects its threshold charge.
 6. It runs the model with 3000 e- pulses every 100 us over five periods and averages the current
    into vdisc.
+7. It sets vth as the trim procedure does: vcal from the charge that one injection moves into a
+   held `in` (an edge at 100 mV less one at 0 V), then vth bisected so that code 8 fires on half
+   of the injections of 2000 e-.
+8. At that vth and at the datasheet's 0.625 V it bisects the transistors' threshold charge and
+   compares the delays from that threshold plus 600 e- to 20 ke- with the fitted card and with the
+   shipped defaults (`delay_err_trim_ns`, `delay_err_sheet_ns`).
 
 ### Figures at typical
 
-From `signoff sim signoff/channel.toml model --corner tt` (vth 0.62461 V). The transistor
-delays are from the channel with the extracted discriminator and trim DAC and the other blocks
-on their schematics. The model delays are from the model with the parameters above.
+From `signoff sim signoff/channel.toml model --corner tt` (vth 0.62598 V, with vth, vbl and vcal
+through 1 kohm). The transistor delays are from the channel with the extracted discriminator and
+trim DAC and the other blocks on their schematics. The model delays are from the model with the
+parameters above.
 
 | Charge (e-) | Transistors (ns) | Model (ns) | Difference (ns) |
 |---|---|---|---|
-| 2600 | 67.41 | 66.71 | -0.70 |
-| 3000 | 58.28 | 58.09 | -0.19 |
-| 4000 | 46.60 | 46.60 | 0.00 |
-| 6000 | 36.75 | 36.57 | -0.18 |
-| 10000 | 29.11 | 28.88 | -0.23 |
-| 20000 | 22.73 | 23.01 | 0.28 |
+| 2600 | 64.35 | 63.64 | -0.71 |
+| 3000 | 55.59 | 55.38 | -0.21 |
+| 4000 | 44.45 | 44.42 | -0.03 |
+| 6000 | 35.04 | 34.93 | -0.11 |
+| 10000 | 27.83 | 27.69 | -0.14 |
+| 20000 | 21.88 | 22.19 | 0.31 |
 
-The largest difference, `delay_err_ns`, is 0.70 ns against the specification's 3 ns. The model's
-own threshold is 2009 e-. The average discriminator current at a 10 kHz hit rate,
-`idisc_avg_ua`, is 1.746 uA on the model, which misses the stretch limit of 1 uA. Almost all of
-it is the static current, because the 22 static tail units that the time walk needs draw
-1.54 uA on their own. A 3000 e- hit adds about 0.03 pC on the model, since its overdrive stays
-below the boost onset.
+The largest difference, `delay_err_ns`, is 0.71 ns against the specification's 3 ns. The model's
+own threshold is 2009 e-. At 0.625 V the transistors' threshold is 1967.5 e- and the shipped
+model's 1963.7 e-, and at the vth that the trim procedure sets (0.62756 V, vcal 64.89 mV) both
+are 2080.2 e-; from there to 20 ke- the shipped model's delays lie within 0.90 and 0.46 ns of the
+transistors'. The average discriminator current at a 10 kHz hit rate, `idisc_avg_ua`, is
+1.746 uA on the model, which misses the stretch limit of 1 uA. Almost all of it is the static
+current, because the 22 static tail units that the time walk needs draw 1.54 uA on their own. A
+3000 e- hit adds about 0.03 pC on the model, since its overdrive stays below the boost onset.
 
 ### What the model leaves out
 
@@ -399,8 +411,8 @@ below the boost onset.
 - The transistor CSA's gain depends on the discriminator's state. In one-off runs of the channel
   at tt, a 2000 e- pulse gave 25.3 uV/e- at the working vth and 29.2 uV/e- with vth 0.2 V higher.
   The model is fitted at the working level only.
-- The model's trip on a slow ramp is -7.0 mV against -0.4 mV on the transistors, because v_trip is
-  set on the 50% point of a pulse.
+- The model's trip on a slow ramp is -7.65 mV against -1.32 mV on the transistors, because v_trip
+  is set on the 50% point of a pulse.
 - The boost turns on some 0.6 us after a large step on the transistors. The model's first-order
   lag starts at once.
 - In power-down the model only forces out and hit low and cuts its currents. The CSA state, the
@@ -408,6 +420,6 @@ below the boost onset.
 
 A slip in the bias block shows what the comparison catches (`tests/faults/bias_ib2_unit_missing.patch`).
 With one of the seven ib2 units left out, the discriminator in the channel runs on 60 nA units.
-The model, fitted to the discriminator at its design bias, stays at 65.84 ns for 2600 e- while
-the transistors take 69.72 ns, so `delay_err_ns` rises from 0.70 to 3.88 ns and the model_delay
+The model, fitted to the discriminator at its design bias, takes 62.91 ns for 2600 e- while
+the transistors take 66.49 ns, so `delay_err_ns` rises from 0.71 to 3.58 ns and the model_delay
 row fails (`signoff sim signoff/channel.toml model --corner tt` on a patched copy).

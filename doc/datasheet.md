@@ -65,56 +65,56 @@ ngspice operating point). Sources that match worse than that widen the dispersio
 
 ## Characteristics
 
-The figures come from the clean-clone CI run of `signoff run signoff/channel.toml` (through
-`make test`) on commit 99bb435, and the plots were drawn from it by `make datasheet`. Corners are
-tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C,
-passives low). "Extracted" means that the trim DAC and the discriminator, wherever a bench holds
-them, are simulated from their extracted layouts (capacitance only), and the CSA, inject and bias
-blocks from their schematics. "Model" means the Verilog-A model.
+The figures come from the clean-clone CI run of `signoff run` (through `make test`) on commit
+69b8fe0, and the plots were drawn from it by `make datasheet`. Corners are tt (1.8 V, 25 C),
+slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
+"Extracted" means that the trim DAC and the discriminator, wherever a bench holds them, are
+simulated from their extracted layouts (capacitance only), and the CSA, inject and bias blocks
+from their schematics. "Model" means the Verilog-A model.
 
 | Characteristic | Limit | tt | slow_cold | fast_hot | View | Run |
 |---|---|---|---|---|---|---|
-| Threshold dispersion after trim, 30 samples | at most 80 e- | 49.9 e- | 58.7 e- | 40.4 e- | extracted | `disp` |
-| Threshold dispersion before trim, code 8 | printed | 293 e- | 356 e- | 270 e- | extracted | `disp` |
-| Mean trimmed threshold | | 1980 e- | 1974 e- | 2010 e- | extracted | `disp` |
-| Trim step (mean of 30 samples) | | 150 e- | 186 e- | 129 e- | extracted | `disp` |
-| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 195 e- | 189 e- | 207 e- | extracted | `enc` (.noise estimate) |
+| Threshold dispersion after trim, 30 samples | at most 80 e- | 52.1 e- | 51.3 e- | 45.2 e- | extracted | `disp` |
+| Threshold dispersion before trim, code 8 | printed | 326 e- | 379 e- | 311 e- | extracted | `disp` |
+| Mean trimmed threshold | | 1972 e- | 1984 e- | 2003 e- | extracted | `disp` |
+| Trim step (mean of 30 samples) | | 146 e- | 177 e- | 128 e- | extracted | `disp` |
+| Equivalent noise charge, 200 fF, 10 nA | at most 300 e- (200 e- stretch at tt) | 196 e- | 189 e- | 207 e- | extracted | `enc` (.noise estimate) |
 | Time walk, threshold + 600 e- to 20 ke- | at most 50 ns | 42.3 ns | 41.4 ns | 48.8 ns | extracted | `timewalk` |
 | Discriminator delay, large overdrive | at most 20 ns | 13.3 ns | 13.8 ns | 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 | Wake-up, enable to the first 3000 e- hit, from the power-down operating point | at most 20 us | 11.6 us | 13.6 us | 10.6 us | extracted | `wakeup` |
-| Threshold settled within one LSB after enable, no train | at most 20 us (own) | 10.45 us | 18.45 us | 15.45 us | extracted | `wakeup` |
-| Idle supply current, code 15, pins included | at most 10 uA | 7.91 uA | | | extracted | `idle` |
+| Wake-up, the first enable after the supply comes up | at most 20 us | 11.6 us | 13.6 us | 10.6 us | extracted | `powerup` |
+| Threshold settled within one LSB after enable, no train | at most 20 us (own) | 18.45 us | 18.45 us | 18.45 us | extracted | `wakeup` |
+| Idle supply current, code 15, pins included | at most 10 uA | 7.93 uA | | | extracted | `idle` |
 | Discriminator idle current, code 15 | | 1.77 uA | | | extracted | `idle` |
 | Average discriminator current, 10 kHz of 3000 e- | at most 1 uA (stretch) | 1.75 uA (missed) | | | model | `model` |
-| Power-down current, leakage excluded | at most 100 nA | 0.35 nA | 0.24 nA | 10.95 nA | extracted | `pd` |
+| Power-down current, leakage excluded | at most 100 nA | 0.37 nA | 0.25 nA | 12.81 nA | extracted | `pd` |
 | CSA phase margin, 100 to 400 fF | at least 55 deg | 70.5 deg | 74.9 deg | 60.8 deg | extracted | `csa_loop` (worst at 400 fF) |
 | Booster loop phase margin | at least 45 deg | 72.2 deg | 82.8 deg | 68.8 deg | extracted | `booster_loop` |
-| Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.1 deg | 57.2 deg | 53.9 deg | extracted | `leak_loop` |
+| Leakage loop phase margin, 0 to 10 nA | at least 45 deg | 55.0 deg | 57.1 deg | 53.7 deg | extracted | `leak_loop` |
 | Trim DAC settling after a one-LSB code change (each step from 0 to 15) | at most 1 us | 0.53 us | 0.64 us | 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Function, pattern of hits and no-hits | 0 errors | 0 | 0 | 0 | extracted | `chain` |
 | Model delay against charge, largest error, vth for 2000 e- | at most 3 ns | 0.71 ns | | | model and extracted | `model` |
 | Shipped model's delay error at vth 0.625 V, threshold + 600 e- to 20 ke- | at most 3 ns (own) | 0.90 ns | | | model and extracted | `model` |
 | Shipped model's delay error at the vth that the trim procedure sets | at most 3 ns (own) | 0.46 ns | | | model and extracted | `model` |
 
-No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1878 and
-2090 e-.
+No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 1883 and
+2083 e-.
 
 ![Threshold of 30 mismatch samples before and after trim at each corner](sheet_threshold.png)
 
 ![Equivalent noise charge against detector capacitance at tt](sheet_enc.png)
 
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
-on the channel with the discriminator and trim DAC extracted (100 fF 167 e-, 200 fF 195 e-,
-300 fF 225 e-, 400 fF 255 e-), run by `make datasheet` on 99bb435.
+on the channel with the discriminator and trim DAC extracted (@ENCSWEEP@), run by
+`make datasheet` on 69b8fe0.
 
 ![S-curve of the nominal channel at code 8 on the model at tt](sheet_scurve.png)
 
 The S-curve is `python3 -m jorum_spark.scurve` on the model at tt, with vcal and vth
 calibrated on the nominal model pixel as the controller bench does. Each point is 64
-injections, each with seeded Gaussian charge noise of 186 e- rms, the ENC at tt of the CI run on
-381da12 (195 e- in the run on 99bb435, so the curve is drawn a little narrow). The
-curve crosses one half near 2000 e-, and its width follows the noise that the model is given,
-because the model itself is silent.
+injections, each with seeded Gaussian charge noise of 196 e- rms, the ENC at tt of the CI run
+(195.6 e-). The curve crosses one half near 2000 e-, and its width follows the noise that the
+model is given, because the model itself is silent.
 
 ![Delay from the charge to hit against charge at tt, transistors and model](sheet_walk.png)
 
@@ -150,11 +150,15 @@ to its input for about 2.1 us, while a replica of the compensation source preset
 filter, keeps the leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for
 about 11.3 us (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at
 10 nA and at 0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57,
-13.57 and 10.57 us (tt, slow_cold, fast_hot, the clean-clone CI run on cd7c327). Without hits, the
+13.57 and 10.57 us (tt, slow_cold, fast_hot, the clean-clone CI run on 69b8fe0). Without hits, the
 threshold above the baseline comes within one LSB of its enabled level 18.45 us after en on the
-nominal die at 10 and 0 nA at every corner, and within 9.45 to 20.45 us on 10 mismatch samples a
-corner (`wake_spread`, same run, 5 of its 30 samples over 20 us). On one slow_cold sample the
-0 nA channel's output sat about 10 mV high from 10 to 19 us and fired on a 1500 e- pulse. The
+nominal die at 10 and 0 nA at every corner, and within 10.45 to 20.45 us on 10 mismatch samples a
+corner (`wake_spread`, same run; 7 of its 30 samples read 20.45 us, the first reading after
+20 us). Not every die wakes as the nominal one does. On one of those samples the 0 nA channel's
+output sat 49 to 65 mV above its enabled level when fast mode ended, at every corner: it made
+false hits at tt and fast_hot, and at slow_cold it answered no 3000 e- pulse within 21.5 us of
+en, so on that die the channel misses the 20 us wake-up (failing). On a slow_cold sample the
+10 nA channel fired on the 1500 e- pulse after blank (failing). The
 slow servo removes the last few millivolts with a time constant of about 10 us, so wait at least
 50 us after en before you trim. Under the 1 MHz train the threshold settles instead to a level
 about 11.4 mV (3.5 LSB) higher, as the next paragraph gives.
@@ -198,7 +202,7 @@ Two pulses close together share one hit. In the same conditions, a 3000 e- pulse
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
-The wake-up picture is from the fast_hot run of `wakeup` in the CI run on 99bb435, which starts
+The wake-up picture is from the fast_hot run of `wakeup` in the CI run on 69b8fe0, which starts
 from the power-down operating point.
 
 ## Trim procedure
@@ -208,10 +212,14 @@ The trim sets each channel's code so that the channel fires on half of the injec
 
 1. Calibrate vcal. The injection capacitor (5 fF nominal) follows the MIM capacitor corner,
    while the detector charge does not, so set vcal so that Cinj * vcal equals 2000 e-
-   (0.32 fC) for your die. On the simulated nominal die this is 64.0 mV at tt, 51.1 mV at
-   slow_cold and 83.2 mV at fast_hot.
+   (0.32 fC) for your die. On the simulated nominal die at tt this is 64.89 mV (`model`, the
+   charge that one injection moves into a held input). The injection's peak on the CSA output
+   matches that of 2000 e- from the detector at a few percent less, 62.4, 50.8 and 79.2 mV at
+   tt, slow_cold and fast_hot (`disp`, which calibrates this way).
 2. Set the global vth so that a typical channel at code 8 fires at 2000 e-. On the simulated
-   nominal die this is 0.625 V at tt, 0.616 V at slow_cold and 0.638 V at fast_hot.
+   nominal die this is 0.6276 V at tt with the vcal of step 1 and vth, vbl and vcal through
+   1 kohm (`model`), and 0.625, 0.619 and 0.635 V at tt, slow_cold and fast_hot with the
+   peak-matched vcal and ideal sources (`disp`).
 3. Enable the channels and wait at least 50 us.
 4. For each channel, raise the controller's start for at least two clocks. busy rises within
    three clocks. The controller sets each bit from b3 down to b0, waits 2 us for the DAC and

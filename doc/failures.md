@@ -258,7 +258,7 @@ a need of 5.07 nA at tt (4.89 and 5.18 nA at ss and ff), so under mismatch, with
 at fs, 1.8 V, 25 C the 0 nA train channel of `wakeup` fired on its early small pulse and settled
 at 39.45 us. Fix: the preset diode is still rising when wake ends, and ends 14 to 89 mV under the
 0 nA channel's enabled level on all 10 samples at tt (same run), where XMcs starts strong, but
-in the clean-clone CI run on cd7c327 one slow_cold sample of 10 ended 1.27 mV above it (open); twice
+in the clean-clone CI run on 8662d77 slow_cold sample 8 ended 8.6 mV above it (open); twice
 its current put it 53 mV under on the nominal die and the fast servo's overshoot fired the 0 nA
 channel on 1500 e-. `wake_spread_preset_0na` keeps it on that side on every sample.
 
@@ -622,11 +622,15 @@ the slow servo took it down by only a few mV by 20 us. At slow_cold hit never ro
 3000 e- pulse was answered; at tt and fast_hot it made 4 and 3 false hits. Its preset ended
 36 to 70 mV under the level, inside the range of samples that pass. A copy of the tt and
 slow_cold decks with XMpg's gate tied to vss, which keeps every draw and takes XMpg out, gave the
-same hits, so the die and not XMpg's action is the cause. At tt its servo filter, preset 48.8 mV
-under its level, had overshot to about 0.865 V against its 0.842 V level when fast mode ended,
-so XMcs sourced too little and out ran high, and the slow servo moved the filter by only about
-10 mV in the next 13 us. Why the fast-mode loop overshoots that far on this die was not traced,
-and its rows, wake_spread_first_hit among them, are in the pending list.
+same hits, so the die and not XMpg's action is the cause. At tt its out stayed at 0.1 to 0.35 V,
+far under its level, from the end of wake until about 6 us after enable, against about 4.5 us
+on sample 6, so the servo filter, slewing all that time from a preset 48.8 mV under its
+level, overshot to 46 mV above it at 6 us after enable and was still 23 mV above it when fast
+mode ended at 7.98 us (7.65 to 9.12 us over the tt samples, the spread of the fast timer). XMcs
+then sourced too little, out ran high, and the slow servo moved the filter by only about 10 mV
+in the next 13 us. The rows of this die, wake_spread_first_hit among them, are in the pending
+list; a longer fast mode, or a limit on the filter's slew while out sits on a rail, was not
+tried.
 
 **A sample's 50% point lay on the edge of two brackets.** In the same CI run slow_cold sample 30
 of `disp` fired at every step of its code-8 bracket (47.943 to 67.571 mV of vcal) and at no step
