@@ -442,16 +442,14 @@ where a row says so, and name the bench that printed them. Where a row says
      - Breaks run independence
      - Every sample tunes the nominal die in its own run folder, in two decks in place of five:
        the static run, then one deck that bisects vth at code 8 from the static run's bracket
-       and the charge at codes 0 and 15 under the tuned vth. The search and its brackets are
-       unchanged.
-     - ``disp`` in the clean-clone CI run on cd7c327: trim codes 5 to 15, trimmed sigma 47.7,
-       53.2 and 43.8 e- and untrimmed 277, 319 and 253 e- (tt, slow_cold, fast_hot), about 3.5
-       CPU-minutes a sample; but 3 of the 90 samples (tt 22, slow_cold 22 and 25) fired at every
-       step of the code-8 bisection's bracket, so they gave no 50% point and the run fails. The
-       bracket, from the sample's static run plus or minus 10 mV, must be widened or taken from
-       the sample's own response. A missed bracket is now followed once by the one beside it; on
-       tt sample 22, rerun by hand, that found the 50% point (1736.6 e- at code 8, trimmed to
-       2041.1 e- at code 6). Not yet through a CI run.
+       and the charge at codes 0 and 15 under the tuned vth. A bisection that misses its
+       bracket runs once more in the bracket beside it, and a 50% point on the edge of the two
+       is taken there.
+     - ``disp`` in the clean-clone CI run on 427c7d0: every one of the 90 samples gave its 50%
+       point, trim codes 3 to 13, trimmed sigma 52.1, 51.3 and 45.2 e- and untrimmed 326, 379 and
+       311 e- (tt, slow_cold, fast_hot), 235 CPU-minutes of simulation for the 90 samples. Five
+       samples missed their first bracket and found the point in the one beside it, one of them
+       on the edge that the two brackets share.
    * - P6
      - The early pulses after blank were 1450 and 2550 e-, easier than the 1500 and 2500 e- asked.
      - Eases an own gate

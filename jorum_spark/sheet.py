@@ -12,8 +12,11 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 WAKE_NAMES = ["en", "charge", "hit", "charge_0na", "hit_0na"]
+# The traces of wakeup_more.txt, in the order of the wakeup deck's wrdata line
 WAKE_MORE = ["in", "out", "vthr", "blank", "fast", "wake", "servo", "nsg", "pl",
-             "in_0na", "out_0na", "vthr_0na", "servo_0na", "nsg_0na", "pl_0na"]
+             "in_0na", "out_0na", "vthr_0na", "servo_0na", "nsg_0na", "pl_0na",
+             "nsk_quiet", "nsg_quiet", "servo_quiet", "nsk_quiet_0na", "nsg_quiet_0na",
+             "servo_quiet_0na"]
 
 
 class SheetError(Exception):

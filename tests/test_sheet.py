@@ -71,3 +71,12 @@ def test_a_walk_without_its_model_delay_fails(tmp_path):
     log.write_text("delay_transistor_2600_ns = 63.81\ndelay_transistor_20000_ns = 21.78\ndelay_model_20000_ns = 22.1\n")
     with pytest.raises(sheet.SheetError, match="delay_model_2600_ns"):
         sheet.walk_curve(log)
+
+
+def test_wake_traces_follow_the_wakeup_deck():
+    print("counting the traces of wakeup_more.txt in the wakeup deck")
+    from pathlib import Path
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "wakeup.sp").read_text()
+    lines = [line for line in deck.splitlines() if line.startswith("wrdata wakeup_more.txt")]
+    assert len(lines) == 1
+    assert len(lines[0].split()[2:]) == len(sheet.WAKE_MORE)

@@ -34,14 +34,19 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The last clean-clone run of `.ci/run` (which calls `make test`), on commit 69b8fe0 with an empty
+The last clean-clone run of `.ci/run` (which calls `make test`), on commit 427c7d0 with an empty
 HOME, in a clone outside this tree's parent folder, ran 240 unit tests, which passed, and then
-`signoff run` on the three configurations. @VERDICT@ Since that clone had no `../shared`, it
-compared no lock. Every channel bench simulates the trim DAC and the discriminator from their
-extracted layouts (Magic, capacitance only) and the CSA, inject and bias blocks from their
-schematics, and signoff prints "on the schematic" for such a run because not all blocks are
-drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot
-(ff, 1.9 V, 70 C, passives low). Every figure below is from that run.
+`signoff run` on the three configurations. Its channel check ended `SIGNOFF OPEN channel (not signed
+off)`: the spec check passed 34 of its 40 items in 3794 s, and the six that failed are the wake-up
+rows of the pending list (`wakeup_settle` and five `wake_spread` rows), and the faults check passed
+3 of 3 in 1080 s. The trim DAC and the discriminator ended `SIGNOFF PASS trimdac` and `SIGNOFF PASS
+disc`. Only SIGNOFF PASS is signed off, so the channel is not; `.ci/run` exited 0 because every
+failed item is a row of `signoff/pending`, which it printed. The whole run took 88 minutes on 8
+cores. Since that clone had no `../shared`, it compared no lock. Every channel bench simulates the
+trim DAC and the discriminator from their extracted layouts (Magic, capacitance only) and the CSA,
+inject and bias blocks from their schematics, and signoff prints "on the schematic" for such a run
+because not all blocks are drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C,
+passives high) and fast_hot (ff, 1.9 V, 70 C, passives low). Every figure below is from that run.
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
@@ -70,7 +75,7 @@ drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high)
 | First enable after power-up: misses, false hits, early errors (own rows) | 0 | 0, 0, 0 each | extracted | `powerup` |
 | First enable after power-up on 5 mismatch samples a corner: first hit (own row) | at most 20 us | 10.59 to 14.57 us, no miss or false hit | extracted | `powerup` |
 | CSA load gate against its diode as wake ends, after power-up (own rows) | at most 10 mV | 0.12 mV worst, 0.29 mV on samples | extracted | `powerup` |
-| Quiet wake-up on 10 mismatch samples a corner: first hit (own row) | at most 20 us | 19.55 to 19.57 us; slow_cold sample 9's 0 nA channel answered no pulse, missed (pending) | extracted | `wake_spread` |
+| Quiet wake-up on 10 mismatch samples a corner: first hit (own row) | at most 20 us | 19.55 to 19.57 us on 29 samples; slow_cold sample 9's 0 nA channel answered no pulse, so the row gives no value, missed (pending) | extracted | `wake_spread` |
 | Quiet wake-up on samples: false hits, early errors, settling, preset (own rows) | 0, 0, 20 us, 0 mV | 4 hits, 1 error, 20.45 us, +8.6 mV, missed (pending) | extracted | `wake_spread` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
@@ -79,20 +84,27 @@ drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high)
 | Trim DAC settling after a one-LSB code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 3 to 13 over the 90 samples), and the
-trimmed 50% points lie between 1883 and 2083 e-. The mismatch samples are partly other dies than
-in earlier runs, because XMpg, added to the CSA, moved the draws of every device after it. The
-planted faults are a bias reference switch left closed (the power-down row reads 101.2 nA), the
-controller's half-count decision taken on one bit of the count (`ctrl_bench` gives 27 wrong
-pixels), one unit of the bias block's ib2 branch left out (model_delay reads 3.58 ns), and a
-missing via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`); the faults
-check passed 3 of 3 in the channel and 1 of 1 in the trim DAC. The average discriminator current
-is a stretch row and misses because the 22 static tail units that the time walk needs draw
-1.54 uA. The train channels of `wakeup` sit 11.4, 12.4 and 10.5 mV below the channels without
-the train at the end of the run (train_shift_mv), the baseline that a 1 MHz train of 3000 e-
-costs.
+In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 3 to 13 over the 90 samples),
+and the trimmed 50% points lie between 1883 and 2083 e-. The mismatch samples are partly other dies
+than in earlier runs, because XMpg, added to the CSA, moved the draws of every device after it. The
+planted faults are a bias reference switch left closed (the power-down row reads 100.9 to 113.7 nA),
+the controller's half-count decision taken on one bit of the count (`ctrl_bench` gives 27 wrong
+pixels), one unit of the bias block's ib2 branch left out (model_delay reads 3.58 ns), and a missing
+via on the trim DAC's gate line (caught by LVS in `signoff/trimdac.toml`); the faults check passed 3
+of 3 in the channel and 1 of 1 in the trim DAC. The average discriminator current is a stretch row
+and misses because the 22 static tail units that the time walk needs draw 1.54 uA. The train
+channels of `wakeup` sit 11.4, 12.4 and 10.5 mV below the channels without the train at the end of
+the run (train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
-@CPU@
+The CPU time of each bench in that run, from the times of its run folders (one thread a run), was
+238 minutes for `disp` (90 runs, up to 4.1 minutes each), 75 for `powerup` (18 runs, up to 5.0
+minutes), 70 for `wake_spread` (30 runs, up to 2.9 minutes), 54 for `wakeup` (three runs, the
+longest 19.1 minutes), 22 for `chain`, 16 for `model`, 7 for `timewalk`, 5 for `enc`, 3 for
+`leak_loop`, 2 for `ctrl_bench` and under 1 for every other simulated bench, about 490 minutes in
+all, and 21 more for the runs of the planted faults (18 of them the model bench under the ib2
+fault); `ctrl_flow` and `ctrl_reset` run no deck and were not timed this way. That is well over the
+25 minutes aimed at for the whole run, mostly because every `disp` sample tunes the nominal die in
+its own run folder.
 
 The controller bench trims 24 pixels drawn from the spread before trim (390 e- rms), five pixels
 placed on and beyond the ends of the trim range, and six pixels with an ideal comparator that
@@ -106,7 +118,7 @@ Records made outside CI, each with the command that wrote it:
 |---|---|---|
 | [doc/second_draw.md](doc/second_draw.md) | `make second-draw` | dispersion on seed 2: 41.6, 48.4 and 40.9 e-, run before the main pair was narrowed and the search took the nearer code, and not rerun since |
 | [doc/crossings.md](doc/crossings.md) | `make crossings` | run on f49cd09 at six crossings, with sf and fs at 1.8 V, 25 C added and the corners run side by side: `chain` makes no error at five of them and one at fs (its 0 nA channel fires on the 1500 e- pulse after the second wake-up); the time walk is 36.7 to 49.9 ns at five and 58.7 ns at fs, against 50; every other locked row is met at all six apart from the stretch row for ENC, which the specification states at typical only (208.1, 226.5 and 210.8 e- at the two ff crossings and fs); `wakeup` ran out of its 30 minutes at all six, so no wake-up row was measured there in this run |
-| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; since 3e10f9b every sample tunes the nominal die in its own run folder again, in two decks, which costs about 3.5 CPU-minutes a sample (308 CPU-minutes for the 90 samples of the clean-clone run on cd7c327), and three samples of that run fell outside the code-8 bracket |
+| [doc/disp_speed.md](doc/disp_speed.md) | `signoff sim signoff/channel.toml disp --corner tt -j 3`, on this bench and on 27013a9 | the same trim code on 28 of 30 samples at tt and thr_trim_e within 6 e- on those, the other two at near-ties; thr_trim_e sigma 44.1 e- against 43.0 e-; 3.4 times fewer Newton iterations and 2.5 times less CPU time a sample; after the static runs were shortened, the same trim code on all 30 samples and 5.1% fewer Newton iterations; since 3e10f9b every sample tunes the nominal die in its own run folder again, in two decks, which costs about 3.5 CPU-minutes a sample (308 CPU-minutes for the 90 samples of the clean-clone run on cd7c327), and three samples of that run fell outside the code-8 bracket; a bisection that misses its bracket now takes the one beside it, and in the clean-clone run on 427c7d0 every sample gave its 50% point |
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 

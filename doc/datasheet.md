@@ -66,7 +66,7 @@ ngspice operating point). Sources that match worse than that widen the dispersio
 ## Characteristics
 
 The figures come from the clean-clone CI run of `signoff run` (through `make test`) on commit
-69b8fe0, and the plots were drawn from it by `make datasheet`. Corners are tt (1.8 V, 25 C),
+427c7d0, and the plots were drawn from it by `make datasheet`. Corners are tt (1.8 V, 25 C),
 slow_cold (ss, 1.7 V, -10 C, passives high) and fast_hot (ff, 1.9 V, 70 C, passives low).
 "Extracted" means that the trim DAC and the discriminator, wherever a bench holds them, are
 simulated from their extracted layouts (capacitance only), and the CSA, inject and bias blocks
@@ -105,8 +105,8 @@ No trimmed sample ended at code 0 or 15, and the trimmed 50% points lie between 
 ![Equivalent noise charge against detector capacitance at tt](sheet_enc.png)
 
 The ENC sweep is `signoff sim signoff/channel.toml enc --corner tt --at cdet=100f,200f,300f,400f`
-on the channel with the discriminator and trim DAC extracted (@ENCSWEEP@), run by
-`make datasheet` on 69b8fe0.
+on the channel with the discriminator and trim DAC extracted (100 fF 166.9 e-, 200 fF 195.6 e-,
+300 fF 225.2 e-, 400 fF 255.2 e-), run by `make datasheet` in the clean clone of that CI run.
 
 ![S-curve of the nominal channel at code 8 on the model at tt](sheet_scurve.png)
 
@@ -150,7 +150,7 @@ to its input for about 2.1 us, while a replica of the compensation source preset
 filter, keeps the leakage servo in its fast mode for about 8.6 us, and holds hit low (blank) for
 about 11.3 us (tt; 10.1 to 12.7 us over the corners). From the power-down operating point, at
 10 nA and at 0 nA of leakage, the first 3000 e- hit of a 1 MHz train is detected within 11.57,
-13.57 and 10.57 us (tt, slow_cold, fast_hot, the clean-clone CI run on 69b8fe0). Without hits, the
+13.57 and 10.57 us (tt, slow_cold, fast_hot, the clean-clone CI run on 427c7d0). Without hits, the
 threshold above the baseline comes within one LSB of its enabled level 18.45 us after en on the
 nominal die at 10 and 0 nA at every corner, and within 10.45 to 20.45 us on 10 mismatch samples a
 corner (`wake_spread`, same run; 7 of its 30 samples read 20.45 us, the first reading after
@@ -202,7 +202,7 @@ Two pulses close together share one hit. In the same conditions, a 3000 e- pulse
 
 ![Wake-up at fast_hot with a 3000 e- pulse every 1 us (extracted, wakeup run of the CI)](sheet_wakeup.png)
 
-The wake-up picture is from the fast_hot run of `wakeup` in the CI run on 69b8fe0, which starts
+The wake-up picture is from the fast_hot run of `wakeup` in the CI run on 427c7d0, which starts
 from the power-down operating point.
 
 ## Trim procedure

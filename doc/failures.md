@@ -176,6 +176,12 @@ tt: the fast servo averages every pulse and the slow filter clips them.
 **Supply current alternated sign from step to step.** Trapezoidal integration rang on the supply
 source's current. Fix: every run uses Gear integration (`method=gear` in the configuration).
 
+**The datasheet's wake-up picture stopped being redrawn.** When the wakeup deck gained six
+traces of its quiet channels in `wakeup_more.txt` (12c7485), the datasheet's reader still named
+the 15 traces of before, so `make datasheet` stopped at that file (42 columns, 30 expected), and
+the wake-up picture stayed the one drawn from the run on 99bb435. Fix: the reader names all 21
+traces, and a unit test counts them against the deck's wrdata line.
+
 ## CSA
 
 **The load mirror gave 2.8 uA instead of 5 uA.** W=5 outputs against a W=1 diode fell in
@@ -461,6 +467,30 @@ stopped before the sample's static run, once the call was found while reading th
 unit test calls the full trim's main. Fix (25e4ae8): the full trim reads its sample through
 `disp.read_sample`, the code that `disp` itself runs, and the target builds the model.
 
+**`disp` found no 50% point on 3 of 90 samples in the clean-clone run on cd7c327.** tt sample 22
+and slow_cold samples 22 and 25 fired at every step of the code-8 bisection, whose bracket is the
+static run's threshold plus or minus 10 mV on the sample's own CSA output (vcal 56.8 to 78.1 mV
+on tt sample 22), so their 50% points lie below it and the bench failed those samples. The
+other 87 gave trimmed dispersions of 47.7, 53.2 and 43.8 e-. The samples are other dies than
+in the runs that set the 10 mV, because the servo hold and the wake tie added devices to the
+CSA. The bracket has to follow the sample's own response (a wider spread with the steps that
+keep the resolution, or a second bracket when the first is exhausted). Fix: a sample's bisection
+that misses its bracket now runs once more in the bracket of the same width beside it, on the
+side the channel showed, and a second miss still fails the sample. The deck of tt sample 22,
+rerun by hand in the environment of that CI run (`SPICE_USERINIT_DIR` and the sample's own header
+and netlist), fired at every step of the first bracket, found its 50% point at code 8 at
+1736.6 e- in the second, and trimmed to 2041.1 e- at code 6. In the clean-clone CI run on
+8662d77, five of the 90 samples missed their first bracket; four found their 50% point in the
+bracket beside it, and the fifth lay on the edge of the two (the entry on that case below).
+
+**A sample's 50% point lay on the edge of two brackets.** In the clean-clone CI run on 8662d77
+slow_cold sample 30 of `disp` fired at every step of its code-8 bracket (47.943 to 67.571 mV of vcal) and at no step
+of the bracket beside it (28.315 to 47.943 mV), so the bench failed the sample although the two
+bisections had closed in on the edge that they share. Fix: when the bracket beside points back,
+the 50% point is taken between the intervals that the two bisections ended on. In the
+clean-clone CI run on 427c7d0 every one of the 90 samples gave its 50% point; five took the
+bracket beside, and one of them lay on the shared edge.
+
 ## Trim DAC layout
 
 Figures in this section are from the extracted layout, `signoff run signoff/trimdac.toml`.
@@ -598,22 +628,6 @@ been run.
 
 ## Open
 
-**`disp` found no 50% point on 3 of 90 samples in the clean-clone run on cd7c327.** tt sample 22
-and slow_cold samples 22 and 25 fired at every step of the code-8 bisection, whose bracket is the
-static run's threshold plus or minus 10 mV on the sample's own CSA output (vcal 56.8 to 78.1 mV
-on tt sample 22), so their 50% points lie below it and the bench failed those samples. The
-other 87 gave trimmed dispersions of 47.7, 53.2 and 43.8 e-. The samples are other dies than
-in the runs that set the 10 mV, because the servo hold and the wake tie added devices to the
-CSA. The bracket has to follow the sample's own response (a wider spread with the steps that
-keep the resolution, or a second bracket when the first is exhausted). Fix: a sample's bisection
-that misses its bracket now runs once more in the bracket of the same width beside it, on the
-side the channel showed, and a second miss still fails the sample. The deck of tt sample 22,
-rerun by hand in the environment of that CI run (`SPICE_USERINIT_DIR` and the sample's own header
-and netlist), fired at every step of the first bracket, found its 50% point at code 8 at
-1736.6 e- in the second, and trimmed to 2041.1 e- at code 6. In the clean-clone CI run on
-8662d77, five of the 90 samples missed their first bracket; four found their 50% point in the
-bracket beside it, and the fifth lay on the edge of the two (the entry on that case below).
-
 **A new die's 0 nA channel ends fast mode 50 to 65 mV high.** XMpg, added to the CSA, moved the
 mismatch draws of every device after it, so the samples of `wake_spread` in the clean-clone CI
 run on 8662d77 are partly other dies than before. On sample 9 the 0 nA channel's out sat 65, 50
@@ -631,12 +645,6 @@ then sourced too little, out ran high, and the slow servo moved the filter by on
 in the next 13 us. The rows of this die, wake_spread_first_hit among them, are in the pending
 list; a longer fast mode, or a limit on the filter's slew while out sits on a rail, was not
 tried.
-
-**A sample's 50% point lay on the edge of two brackets.** In the same CI run slow_cold sample 30
-of `disp` fired at every step of its code-8 bracket (47.943 to 67.571 mV of vcal) and at no step
-of the bracket beside it (28.315 to 47.943 mV), so the bench failed the sample although the two
-bisections had closed in on the edge that they share. Fix: when the bracket beside points back,
-the 50% point is taken between the intervals that the two bisections ended on.
 
 **Under the 1 MHz train of `wakeup` the threshold settles at about 40 us.** Since the settled
 threshold is read from the enabled operating point on which vth is tuned, and no longer from the
