@@ -34,19 +34,21 @@ currents and wake-up timing are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-The last clean-clone run of `.ci/run` (which calls `make test`), on commit 427c7d0 with an empty
-HOME, in a clone outside this tree's parent folder, ran 240 unit tests, which passed, and then
-`signoff run` on the three configurations. Its channel check ended `SIGNOFF OPEN channel (not signed
-off)`: the spec check passed 34 of its 40 items in 3794 s, and the six that failed are the wake-up
-rows of the pending list (`wakeup_settle` and five `wake_spread` rows), and the faults check passed
-3 of 3 in 1080 s. The trim DAC and the discriminator ended `SIGNOFF PASS trimdac` and `SIGNOFF PASS
-disc`. Only SIGNOFF PASS is signed off, so the channel is not; `.ci/run` exited 0 because every
-failed item is a row of `signoff/pending`, which it printed. The whole run took 88 minutes on 8
-cores. Since that clone had no `../shared`, it compared no lock. Every channel bench simulates the
-trim DAC and the discriminator from their extracted layouts (Magic, capacitance only) and the CSA,
-inject and bias blocks from their schematics, and signoff prints "on the schematic" for such a run
-because not all blocks are drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C,
-passives high) and fast_hot (ff, 1.9 V, 70 C, passives low). Every figure below is from that run.
+The last two clean-clone runs of `.ci/run` (which calls `make test`), on commit 427c7d0 and on
+0dc2291, which changes only the datasheet's plot reader, a unit test and documents, each with an
+empty HOME in a clone outside this tree's parent folder, ran 240 and 241 unit tests, which passed,
+and then `signoff run` on the three configurations, with the same values in every row. Each channel
+check ended `SIGNOFF OPEN channel (not signed off)`: the spec check passed 34 of its 40 items (in
+3794 and 3026 s), and the six that failed are the wake-up rows of the pending list (`wakeup_settle`
+and five `wake_spread` rows), and the faults check passed 3 of 3 (in 1080 and 735 s). The trim DAC
+and the discriminator ended `SIGNOFF PASS trimdac` and `SIGNOFF PASS disc`. Only SIGNOFF PASS is
+signed off, so the channel is not; `.ci/run` exited 0 because every failed item is a row of
+`signoff/pending`, which it printed. The runs took 83 and 64 minutes on 8 cores. Since those clones
+had no `../shared`, they compared no lock. Every channel bench simulates the trim DAC and the
+discriminator from their extracted layouts (Magic, capacitance only) and the CSA, inject and bias
+blocks from their schematics, and signoff prints "on the schematic" for such a run because not all
+blocks are drawn. Corners are tt (1.8 V, 25 C), slow_cold (ss, 1.7 V, -10 C, passives high) and
+fast_hot (ff, 1.9 V, 70 C, passives low). Every figure below is from those runs.
 
 | Row | Limit | Figure (tt, slow_cold, fast_hot) | View | Run |
 |---|---|---|---|---|
@@ -84,7 +86,7 @@ passives high) and fast_hot (ff, 1.9 V, 70 C, passives low). Every figure below 
 | Trim DAC settling after a one-LSB code change | at most 1 us | 0.53, 0.64, 0.43 us | extracted | `signoff run signoff/trimdac.toml` |
 | Discriminator delay, large pulse | at most 20 ns | 13.3, 13.8, 12.7 ns | extracted | `signoff run signoff/disc.toml` |
 
-In `disp` of that run no trimmed sample ended at code 0 or 15 (codes 3 to 13 over the 90 samples),
+In `disp` of those runs no trimmed sample ended at code 0 or 15 (codes 3 to 13 over the 90 samples),
 and the trimmed 50% points lie between 1883 and 2083 e-. The mismatch samples are partly other dies
 than in earlier runs, because XMpg, added to the CSA, moved the draws of every device after it. The
 planted faults are a bias reference switch left closed (the power-down row reads 100.9 to 113.7 nA),
@@ -96,7 +98,7 @@ and misses because the 22 static tail units that the time walk needs draw 1.54 u
 channels of `wakeup` sit 11.4, 12.4 and 10.5 mV below the channels without the train at the end of
 the run (train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
-The CPU time of each bench in that run, from the times of its run folders (one thread a run), was
+The CPU time of each bench in the run on 427c7d0, from the times of its run folders (one thread a run), was
 238 minutes for `disp` (90 runs, up to 4.1 minutes each), 75 for `powerup` (18 runs, up to 5.0
 minutes), 70 for `wake_spread` (30 runs, up to 2.9 minutes), 54 for `wakeup` (three runs, the
 longest 19.1 minutes), 22 for `chain`, 16 for `model`, 7 for `timewalk`, 5 for `enc`, 3 for
