@@ -79,4 +79,10 @@ def test_wake_traces_follow_the_wakeup_deck():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "wakeup.sp").read_text()
     lines = [line for line in deck.splitlines() if line.startswith("wrdata wakeup_more.txt")]
     assert len(lines) == 1
-    assert len(lines[0].split()[2:]) == len(sheet.WAKE_MORE)
+    nodes = lines[0].split()[2:]
+    assert len(nodes) == len(sheet.WAKE_MORE)
+    plotted = {"in": "v(in10)", "out": "v(xch10.out)", "vthr": "v(xch10.vthr)",
+               "blank": "v(xch10.blank)", "servo": "v(xch10.servo)", "nsg": "v(xch10.xcsa.nsg)",
+               "out_0na": "v(xch0.out)"}
+    for name, node in plotted.items():
+        assert nodes[sheet.WAKE_MORE.index(name)] == node

@@ -78,7 +78,7 @@ fast_hot (ff, 1.9 V, 70 C, passives low). Every figure below is from those runs.
 | First enable after power-up on 5 mismatch samples a corner: first hit (own row) | at most 20 us | 10.59 to 14.57 us, no miss or false hit | extracted | `powerup` |
 | CSA load gate against its diode as wake ends, after power-up (own rows) | at most 10 mV | 0.12 mV worst, 0.29 mV on samples | extracted | `powerup` |
 | Quiet wake-up on 10 mismatch samples a corner: first hit (own row) | at most 20 us | 19.55 to 19.57 us on 29 samples; slow_cold sample 9's 0 nA channel answered no pulse, so the row gives no value, missed (pending) | extracted | `wake_spread` |
-| Quiet wake-up on samples: false hits, early errors, settling, preset (own rows) | 0, 0, 20 us, 0 mV | 4 hits, 1 error, 20.45 us, +8.6 mV, missed (pending) | extracted | `wake_spread` |
+| Quiet wake-up on samples: false hits, early errors, settling, preset (own rows) | 0, 0, 20 us, 0 mV | up to 4 false hits a sample (3 samples), an early error on 4 samples, 20.45 us on 7 samples, +8.6 mV on 1, missed (pending) | extracted | `wake_spread` |
 | Controller against the model, wrong codes | 0 pixels | 0 of 35 | model | `ctrl_bench` |
 | Controller outputs unknown after reset | 0 bits | 0 | RTL in Icarus | `ctrl_reset` |
 | Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 77.09 and 0.161 ns | routed | `ctrl_flow` |
@@ -98,9 +98,9 @@ and misses because the 22 static tail units that the time walk needs draw 1.54 u
 channels of `wakeup` sit 11.4, 12.4 and 10.5 mV below the channels without the train at the end of
 the run (train_shift_mv), the baseline that a 1 MHz train of 3000 e- costs.
 
-The CPU time of each bench in the run on 427c7d0, from the times of its run folders (one thread a run), was
-238 minutes for `disp` (90 runs, up to 4.1 minutes each), 75 for `powerup` (18 runs, up to 5.0
-minutes), 70 for `wake_spread` (30 runs, up to 2.9 minutes), 54 for `wakeup` (three runs, the
+The CPU time of each bench in the run on 427c7d0, from the times of its run folders (one thread a
+run), was 238 minutes for `disp` (90 runs, up to 4.1 minutes each), 75 for `powerup` (18 runs, up to
+5.0 minutes), 70 for `wake_spread` (30 runs, up to 2.9 minutes), 54 for `wakeup` (three runs, the
 longest 19.1 minutes), 22 for `chain`, 16 for `model`, 7 for `timewalk`, 5 for `enc`, 3 for
 `leak_loop`, 2 for `ctrl_bench` and under 1 for every other simulated bench, about 490 minutes in
 all, and 21 more for the runs of the planted faults (18 of them the model bench under the ib2
@@ -124,16 +124,17 @@ Records made outside CI, each with the command that wrote it:
 | [doc/full_trim.md](doc/full_trim.md) | `make full-trim TRIM_SAMPLES=6 TRIM_JOBS=6` | on f49cd09, with the servo's gates held during each injection, the six tt samples trim to a mean of +0.006 LSB from 2000 e- and all lie within one LSB (-0.760 to +0.754 LSB), with train shifts of -23.3 to +46.6 e-; the fast_hot rerun had not finished its trims when this was written and slow_cold was not rerun; on 25e4ae8, without the hold, six samples a corner gave -0.039, -0.145 and +0.274 LSB, and fast_hot sample 5 ended 1.159 LSB high |
 | [doc/datasheet.md](doc/datasheet.md) | `make datasheet` | the datasheet's curves, from the CI run above, an ENC sweep and an S-curve on the model |
 
-Still open, in `signoff/pending`, which `make test` prints: on the 30 `wake_spread` samples, one
-die (sample 9) whose 0 nA channel ends fast mode 49 to 65 mV high at every corner, makes false
-hits at tt and fast_hot, and at slow_cold answers no 3000 e- pulse within 21.5 us of en, so that
-die misses the 20 us wake-up; a slow_cold sample whose 10 nA channel fires on the 1500 e- pulse;
-a preset on the weak side at slow_cold; and settling that reads 20.45 us on 7 samples; the settling of `wakeup`'s train channels, which read 40.45 us because the deck's own
-1 MHz train holds the baseline about 11.4 mV (3.5 LSB) below the enabled level; the full trim,
-whose fast_hot rerun did not finish and which at slow_cold can end on the wrong code, because the
-injection train moves the threshold by about one LSB there; at the crossings, the time walk and
-one false hit at fs, 1.8 V, 25 C, the wake-up rows that ran out of time at all six, and the
-nominal die at code 15 within its noise of the trip at ff, 1.9 V, 70 C with passives high.
+Still open, in `signoff/pending`, which `make test` prints: on the 30 `wake_spread` samples, one die
+(sample 9) whose 0 nA channel ends fast mode 49 to 65 mV high at every corner, makes false hits at
+tt and fast_hot, and at slow_cold answers no 3000 e- pulse within 21.5 us of en, so that die misses
+the 20 us wake-up; a slow_cold sample whose 10 nA channel fires on the 1500 e- pulse; a preset on
+the weak side at slow_cold; and settling that reads 20.45 us on 7 samples; the settling of
+`wakeup`'s train channels, which read 40.45 us because the deck's own 1 MHz train holds the baseline
+about 11.4 mV (3.5 LSB) below the enabled level; the full trim, whose fast_hot rerun did not finish
+and which at slow_cold can end on the wrong code, because the injection train moves the threshold by
+about one LSB there; at the crossings, the time walk and one false hit at fs, 1.8 V, 25 C, the
+wake-up rows that ran out of time at all six, and the nominal die at code 15 within its noise of the
+trip at ff, 1.9 V, 70 C with passives high.
 
 ## Getting started
 
